@@ -1,0 +1,62 @@
+CELLS := ot_hv_inv_1 ot_hv_tap
+TAPS := ot_hv_tap
+PYTHON ?= python3
+PIP_PACKAGES := numpy scipy matplotlib jinja2 liberty-parser pytest klayout
+export PYTHONPATH := $(CURDIR)
+
+BUILD_NETLISTS := $(CELLS:%=build/netlist/%.spice)
+GDS := $(CELLS:%=build/gds/%.gds)
+BUILD_LEFS := $(CELLS:%=build/lef/%.lef) build/lef/ot_hv_site.lef
+TEMPLATE := tech/ot_hv_template.toml otrank/template.py
+
+.PHONY: all build views netlist lef setup signoff test clean
+.DELETE_ON_ERROR:
+
+all: build views
+
+# Everything under build/; the committed views stay as they are, so that signoff's
+# rebuilt check compares them with what the sources give now.
+build: $(BUILD_NETLISTS) $(GDS) $(BUILD_LEFS)
+
+views: netlist lef
+netlist: $(CELLS:%=netlist/%.spice)
+lef: $(CELLS:%=lef/%.lef) lef/ot_hv_site.lef
+
+# NETLISTS
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc otrank/netlist.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m otrank.netlist $* -o $@
+
+netlist/%.spice: build/netlist/%.spice
+	cp $< $@
+
+# LAYOUT
+build/gds/%.gds: layout/%.py layout/row.py otrank/devices.py $(TEMPLATE)
+	@mkdir -p $(@D)
+	$(PYTHON) layout/$*.py $@
+
+# LEF
+build/lef/ot_hv_site.lef: otrank/lef.py $(TEMPLATE)
+	@mkdir -p $(@D)
+	$(PYTHON) -m otrank.lef --site -o $@
+
+build/lef/%.lef: build/gds/%.gds build/netlist/%.spice otrank/lef.py $(TEMPLATE)
+	@mkdir -p $(@D)
+	$(PYTHON) -m otrank.lef $* --gds build/gds/$*.gds --netlist build/netlist/$*.spice \
+		$(if $(filter $*,$(TAPS)),--class welltap) -o $@
+
+lef/%.lef: build/lef/%.lef
+	cp $< $@
+
+# CHECKS
+signoff:
+	signoff run signoff/otrank.toml
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+setup:
+	$(PYTHON) -m pip install --quiet $(PIP_PACKAGES)
+
+clean:
+	rm -rf build

@@ -1,0 +1,229 @@
+Design review
+=============
+
+The architecture was examined against the specification before any design work
+started. Each finding came with a concrete failing case and was fixed in the architecture.
+The table below keeps every case with its severity, the fix and the test or run that covers
+it. Where the part is not built yet, the row says so and names its row in signoff/pending.
+
+The figures in the failing cases (currents, energies, run times) come with the findings.
+Our own runs reproduce only what the covering tests named here check.
+
+Findings on the architecture
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Reset of the StrongARM cells does not hold Q low. With D = 1 the stage holds
+       S_B = 0 after CLK rises, and RESET_B then falls while CLK is still high. Resetting
+       one NAND of the output latch only forces Q_N high, so Q stays 1, and when reset is
+       released with CLK high Q rises with no clock edge. ot_hv_dfrbp_msa_1 fails the
+       same way.
+     - high
+     - Reset also forces the sense stage to its 0 decision and keeps it there after
+       release until CLK falls. The ratioed reset devices are sized with margin at ss, fs
+       and sf.
+     - Not built yet (``todo:cell:ot_hv_dfrbp_sa_1``, ``todo:cell:ot_hv_dfrbp_msa_1``).
+       The cells get their own reset bench at tt, ss, fs and sf, in which RESET_B is
+       pulsed while CLK is high and with its edges just around the CLK edge, and Q must
+       stay 0 until the next rising CLK. signoff's logic check and the recovery and
+       removal arcs cover it as well.
+   * - 2
+     - The D-arrival search looked only before the clock. For ot_hv_dfrbp_hl_1 at EE16
+       and tt the minimum D-Q delay lies at a negative setup time, inside a window of
+       about 200 ps. A sweep of offsets before the clock returns its end point, the dense
+       sweep over the same range agrees, and the test passes on a wrong minimum. One
+       missed capture also inverts the data pattern for every later cycle.
+     - high
+     - D is swept from well before the clock to past the last offset that still captures
+       after it, and the state is restored every cycle. Every bracket is checked, and a
+       minimum at an end of the range is an error. Constraints may be negative.
+     - Not built yet (``todo:study:dq_search``). Planned tests use synthetic curves with
+       the minimum at a negative offset (must be found) and outside the range (must
+       fail), the dense sweep on ot_hv_dfrbp_tg_1 and ot_hv_dfrbp_hl_1, and a constraint
+       search whose value lies outside its first bracket (must fail).
+   * - 3
+     - A copy of the kit's .spiceinit loads the wrong kit. PDK is sky130A on these
+       machines, so the copy loads psp103.osdi from the sky130A tree, then cannot find
+       cornerMOShv.lib, and ngspice exits with status 1. Every simulation of ours fails.
+     - high
+     - The run-folder code writes its own .spiceinit with the four osdi paths taken from
+       $PDK_ROOT/ihp-sg13g2 and names cornerMOShv.lib by its absolute path. It checks
+       the four osdi files and the model file before the first run, and an osdi load
+       error in a log fails the run.
+     - tests/test_spice.py runs an hv deck through the run-folder code with PDK=sky130A
+       and with PDK unset (both pass), and with PDK_ROOT at a folder named nokit (fails
+       and names the missing files).
+   * - 4
+     - The one-seed fault changed nothing, and nothing caught a zero sigma. Without a
+       seed, ngspice draws a new one in every process, so a bench that ignores
+       SIGNOFF_SEED still varies. A sigma row with only a maximum passes at 0. The
+       harness's zero-variance error never runs under signoff, which runs one sample per
+       call. A ``set rndseed`` in .control does not repeat, and only ``.option seed``
+       does.
+     - medium
+     - The bench writes ``.option seed`` from SIGNOFF_SEED after the header, and the
+       fault patch writes a constant there instead. The locked rows bind the D-Q sigma to
+       a minimum above zero. The fault has its own 5-sample sigma row, and the
+       zero-variance error is raised by the ``make mc`` driver.
+     - The locked sigma rows (at least 0.01 ps) are in signoff/otrank.limits.toml. The
+       bench, the fault and the driver are not built yet (``todo:fault:mc_one_seed``,
+       ``todo:study:mc_ci``, ``todo:study:mc_full``). Planned: the fault against the
+       5-sample row, a 3-sample ``make mc`` smoke run with the patch that must raise the
+       zero-variance error, and a test that two seeds give different D-Q delays and one
+       seed gives the same delay twice.
+   * - 5
+     - The planted reset-L fault was rounded away. The nmosHV PCell rounds L down to the
+       5 nm grid, so 0.4546 um (+1.01 %) is drawn as 0.450 um. The GDS does not change,
+       LVS passes and the fault is not caught.
+     - medium
+     - The fault moves L by one grid step, to 0.455 um (+1.1 %). The layout helpers fail
+       any L or W/ng that is off the 5 nm grid.
+     - tests/test_layout_grid.py runs the grid check with 0.4546 um (fails) and 0.455 um
+       (passes). The fault patch and the test that the patched GDS holds a 0.455 um gate
+       are not built yet (``todo:fault:reset_l``).
+   * - 6
+     - The tap pitch given to OpenROAD leaves row ends 40 um from a tie. With
+       ``tapcell -distance 40`` the checkerboard gives interior rows one tap every 80 um,
+       and no row has a tap in its first 39.8 um. A cell at x = 0 is then about 39 um
+       from a tie, against 20 um in LU.a and LU.b. LU.b is in the default deck, so the
+       routed DRC fails.
+     - high
+     - The template keeps the latch-up distance and a separate tapcell distance of at
+       most 18 um, which OpenROAD uses as its half pitch. ``-endcap_master ot_hv_tap``
+       places a tie at both ends of every row.
+     - tech/ot_hv_template.toml sets latchup_um to 20 um and tapcell_distance_um to
+       17.76 um (37 sites), and otrank/template.py checks the distance against LU.a and
+       LU.b when it reads the template. The block is not built yet
+       (``todo:block:routed``). Planned: a block of four or more rows over 80 um wide with
+       a cell forced to the left edge, judged by signoff's routed DRC.
+   * - 7
+     - Integrating the current through the input ports lost most of the input cost. With
+       C_u = 1.48 fF at tt, the port integral of its input is +8.7 fJ rising and -7.1 fJ
+       falling, 1.6 fJ per cycle, while the driver's supply delivers 16.2 fJ. Cells with
+       heavy inputs look cheap, and wider input devices look free in the sizing sweep.
+     - high
+     - The cell, the D driver and the clock buffers get separate supplies. A drivers-only
+       reference run is subtracted, and so is C_L V^2 for every cycle in which Q rises.
+     - Not built yet (``todo:study:energy``). Planned: a stand-in cell of linear
+       capacitors must give C_clk V^2 plus half C_D V^2 per cycle within 5 %, again with
+       the two values swapped, and one real cell is compared with its Liberty energy.
+   * - 8
+     - The CI budget did not close. A Monte Carlo sample as first planned (sweep,
+       bisection, setup search, capture test) costs about 35 s. 100 samples plus 50 for
+       the seed fault take 44 min on 2 cores, and CI comes to about 87 min against the
+       specification's 60.
+     - high
+     - The CI bench takes at most 5 s per sample, with one ngspice process and one
+       transient around a cached nominal minimum. The setup shift is measured only by
+       ``make mc``, the seed fault runs on a 5-sample row, CI prints the time of every
+       stage, and the budget adds up to 48 min.
+     - Not built yet (``todo:study:mc_ci``). Planned: .ci/run under ``taskset -c 0,1``
+       with its stage times, and ``signoff sim`` of each Monte Carlo bench at 4 samples,
+       at most 5 s each.
+   * - 9
+     - The sizing grid had no bound. At about 16 s a point, 4 device groups of 6 widths
+       give 15,552 points per topology (9 h on 8 cores), and 6 groups give 560,000
+       points (311 h).
+     - high
+     - At most five device groups in steps of the minimum width, a budget of 500 points
+       per topology and load point including buffering, a fixed taper for the output
+       inverters and 10 to 20 sizings per deck. ``make study TOPOLOGY= LOAD=`` runs one
+       slice.
+     - Not built yet (``todo:study:resizing``). Planned: a dry run that prints the point
+       count and core-hours, a test that fails a grid one point past the budget, and a
+       timed run of one topology written to runs/.
+   * - 10
+     - Constraint tables would break the Liberty budget. There are 74 constraint
+       searches per corner, which take about 14 min on 2 cores as scalars and about 2.4 h
+       as 4 by 4 tables.
+     - medium
+     - Setup, hold, recovery, removal and minimum pulse width are scalars at the nominal
+       slew, each found in at most 10 bisection steps, with the searches spread over the
+       workers. The budget is 400 transients per flip-flop and corner.
+     - Not built yet (``todo:view:liberty_tt``, ``todo:view:liberty_ss``). Planned: a
+       characteriser dry run that counts transients, a test that fails a plan past the
+       budget, and ``make lib`` timed under ``taskset -c 0,1``.
+   * - 11
+     - Faults that patch a source had no cheap rebuild. signoff's copy keeps the old GDS
+       unless the fault rebuilds it, and the only rebuilding target was ``make`` (about
+       28 min a copy). With D and SE swapped, the setup search never brackets and
+       ``make`` fails, which counts as a crash and not as a catch.
+     - medium
+     - Per-cell Makefile targets. Each fault's build remakes only the netlist and GDS
+       that the patch touches, never the characteriser, the block or the datasheets. A
+       test checks that each patched build differs from the original.
+     - Not built yet (every ``todo:fault:`` row). Planned: ``signoff run --only faults``,
+       in which each fault's log must show the named check failing and no build error.
+   * - 12
+     - The xschem netlists were not reproducible and could lack the subcircuit. xschem
+       writes an absolute sch_path line, and it comments out the .subckt line unless
+       top_subckt is set.
+     - low
+     - The netlister sets top_subckt and removes the sch_path lines.
+     - signoff's [[rebuilt]] check on netlist/, in ``signoff run``.
+   * - 13
+     - [routed] was given a cell list. It takes only odb, def and gds, and any other key
+       is a SIGNOFF ERROR.
+     - low
+     - The block contains every row cell that [library] lists, and [routed] names files
+       only.
+     - A rule for the block. [routed] is not configured yet (``todo:block:routed``), and
+       ``signoff validate`` reads it once it is.
+   * - 14
+     - The library cells have no CLKB pin, so the study's second clock buffer had
+       nothing to drive.
+     - low
+     - Each flip-flop schematic has a core subcircuit with CLK and CLKB, wrapped by the
+       library cell together with its clock inverter. The study drives the core.
+     - Not built yet (``todo:cell:ot_hv_dfrbp_tg_1``, ``todo:study:testbench``). Planned:
+       the study bench on the core netlist of ot_hv_dfrbp_tg_1.
+
+Second review
+-------------
+
+Two more cases were raised later as an issue against the architecture. Both were found by
+reading it, and nothing was simulated for them, so their currents and times are estimates.
+Both change cells that are not built yet, so their rules are written into the cell rows of
+signoff/pending as well as into the rows named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The sense-amplifier cells draw static supply current in reset while CLK is low.
+       With RESET_B = 0 and CLK = 0, the StrongARM precharge PMOS from VDD to R_B and the
+       reset NMOS from R_B to VSS are both on. About 100 uA of PMOS on-current flows per
+       flip-flop for as long as reset lasts, about 100 mA for 1000 bits.
+     - high, because 100 mA per 1000 bits flows next to analog blocks
+     - An NMOS gated by CLK is placed in series with the R_B reset device. While CLK is
+       low the latch reset already holds Q. The reset bench limits the static supply
+       current with CLK low and with CLK high.
+     - Not built yet (``todo:review:sa_reset_current``, ``todo:cell:ot_hv_dfrbp_sa_1``,
+       ``todo:cell:ot_hv_dfrbp_msa_1``).
+   * - S2
+     - A slow CLK edge can race new data through the transmission-gate cells. The
+       library cell makes CLKB with one inverter, so the CLK pin drives the transmission
+       gates directly. With CLK falling at a 20 to 80 % slew of 1 ns, the master PMOS and
+       the slave NMOS overlap for about 1 ns, longer than the delay of the master
+       inverter. New D can then overwrite the slave, and Q changes on the falling edge.
+     - high, because the flip-flop captures the wrong data
+     - The transmission-gate library cells get two clock inverters, so both core clocks
+       are regenerated inside the cell. A falling-edge bench with D unlike Q runs at the
+       largest clock slew of the Liberty tables, at a fast corner (ff) as well.
+     - Not built yet (``todo:review:tg_slow_clock``, ``todo:cell:ot_hv_dfrbp_tg_1``,
+       ``todo:cell:ot_hv_sdfrbp_tg_1``, ``todo:cell:ot_hv_edfrbp_tg_1``).

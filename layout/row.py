@@ -1,0 +1,215 @@
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from otrank import template as row_template
+from otrank.devices import check_size
+
+KIT_PYTHON = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
+sys.path[:0] = [str(KIT_PYTHON), str(KIT_PYTHON / "pycell4klayout-api" / "source" / "python")]
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "GatPoly.pin": (5, 2),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "pSD": (14, 0),
+    "DigiBnd": (16, 0),
+    "NWell": (31, 0),
+    "NWell.pin": (31, 2),
+    "nBuLay": (32, 0),
+    "ThickGateOx": (44, 0),
+    "prBoundary": (189, 4),
+}
+
+# Layers that the PCells draw per device and that the row draws once, edge to edge
+ROW_LAYERS = ("NWell", "pSD", "ThickGateOx", "nBuLay")
+PCELL_PINS = ("Metal1.pin", "GatPoly.pin", "NWell.pin")
+
+CONTACT = 0.16
+POLY_ENCLOSURE = 0.07
+METAL1_ENCLOSURE = 0.05
+SIDE_METAL_UM = 0.11              # inner Metal1 from the left and right edge (half of M1.e)
+PSD_TIE_ENCLOSURE = 0.03          # pSD.c1
+VIA1 = 0.19
+VIA1_END_ENCLOSURE = 0.05         # V1.c1
+
+TEMPLATE = row_template.load()
+
+
+def dbu(value_um):
+    return int(round(value_um * 1000))
+
+
+class Device:
+    """One placed transistor with its gate and diffusion columns in um."""
+
+    def __init__(self, model, region_by_layer):
+        self.model = model
+        active = region_by_layer["Activ"].bbox()
+        self.left, self.bottom = active.left / 1000, active.bottom / 1000
+        self.right, self.top = active.right / 1000, active.top / 1000
+        gates = region_by_layer["GatPoly"] & region_by_layer["Activ"]
+        self.gates = sorted((box.left / 1000, box.right / 1000) for box in (polygon.bbox() for polygon in gates.each_merged()))
+        self.columns = sorted((box.left / 1000, box.right / 1000)
+                              for box in (polygon.bbox() for polygon in region_by_layer["Metal1"].each_merged()))
+
+    @property
+    def gate_centre(self):
+        return [(left + right) / 2 for left, right in self.gates]
+
+
+class Cell:
+    """A row cell drawn on the template: devices and ties from the kit PCells, rows of
+    NWell, pSD, ThickGateOx and DigiBnd drawn once over the whole cell."""
+
+    def __init__(self, name, sites, psd_band=True):
+        self.template = TEMPLATE
+        self.name = name
+        self.width = round(sites * TEMPLATE.site_width_um, 6)
+        self.height = TEMPLATE.row_height_um
+        self.psd_band = psd_band
+        self.psd_islands = []
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell(name)
+        self.library = db.Library.library_by_name("SG13_dev")
+        if self.library is None:
+            raise RuntimeError("SG13_dev PCell library did not load")
+
+    # SHAPES
+    def layer(self, name):
+        layer, datatype = LAYERS[name]
+        return self.layout.layer(layer, datatype)
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.top.shapes(self.layer(layer)).insert(
+            db.Box(dbu(min(x0, x1)), dbu(min(y0, y1)), dbu(max(x0, x1)), dbu(max(y0, y1))))
+
+    def label(self, name, x, y):
+        self.top.shapes(self.layer("Metal1.text")).insert(db.Text(name, db.Trans(dbu(x), dbu(y))))
+
+    def pin(self, name, x0, y0, x1, y1):
+        """A Metal1 pin bar with its pin shape and label."""
+        if name not in ("VDD", "VSS"):
+            self._check_pin(name, x0, y0, x1, y1)
+        for layer in ("Metal1", "Metal1.pin"):
+            self.box(layer, x0, y0, x1, y1)
+        self.label(name, (x0 + x1) / 2, (y0 + y1) / 2)
+
+    def _check_pin(self, name, x0, y0, x1, y1):
+        t = self.template
+        if abs(x1 - x0) < t.pin_width_um - 1e-9:
+            raise ValueError(f"{self.name}: pin {name} narrower than {t.pin_width_um} um")
+        reach = VIA1 / 2 + VIA1_END_ENCLOSURE
+        crossed = [y for y in t.pin_tracks_um if min(y0, y1) <= y - reach + 1e-9 and y + reach <= max(y0, y1) + 1e-9]
+        if len(crossed) < t.pin_min_tracks:
+            raise ValueError(f"{self.name}: pin {name} crosses {len(crossed)} pin tracks, "
+                             f"fewer than {t.pin_min_tracks}")
+
+    def poly_contact(self, x, y):
+        """Cont on GatPoly centred at (x, y), with its poly and Metal1 pads."""
+        half = CONTACT / 2
+        poly = half + POLY_ENCLOSURE
+        self.box("GatPoly", x - poly, y - poly, x + poly, y + poly)
+        self.box("Cont", x - half, y - half, x + half, y + half)
+        self.box("Metal1", x - half - METAL1_ENCLOSURE, y - poly,
+                 x + half + METAL1_ENCLOSURE, y + poly)
+
+    # DEVICES
+    def _place(self, pcell, params, x, y):
+        variant = self.layout.create_cell(pcell, "SG13_dev", params)
+        if variant is None:
+            raise RuntimeError(f"PCell {pcell} not found in SG13_dev")
+        active = db.Region(variant.begin_shapes_rec(self.layer("Activ"))).bbox()
+        shift = db.Trans(dbu(x) - active.left, dbu(y) - active.bottom)
+        self.top.insert(db.CellInstArray(variant.cell_index(), shift))
+        return {name: db.Region(variant.begin_shapes_rec(self.layer(name))).transformed(shift)
+                for name in ("Activ", "GatPoly", "Metal1")}
+
+    def _device(self, model, x, y, w, l, ng):
+        pcell = check_size(model, w, l, ng)
+        params = {"w": f"{w:.3f}u", "l": f"{l:.3f}u", "ng": str(ng)}
+        return Device(model, self._place(pcell, params, x, y))
+
+    def nmos(self, x, y, w, l=0.45, ng=1):
+        """NMOS with the lower left corner of its Activ at (x, y)."""
+        device = self._device("sg13_hv_nmos", x, y, w, l, ng)
+        low, high = self.template.nmos_band_um
+        self._in_band(device, low, high)
+        return device
+
+    def pmos(self, x, y, w, l=0.40, ng=1):
+        device = self._device("sg13_hv_pmos", x, y, w, l, ng)
+        low, high = self.template.pmos_band_um
+        self._in_band(device, low, high)
+        return device
+
+    def _in_band(self, device, low, high):
+        margin = self.template.side_margin_um
+        if device.bottom < low - 1e-9 or device.top > high + 1e-9:
+            raise ValueError(f"{self.name}: {device.model} Activ {device.bottom}..{device.top} "
+                             f"leaves its band {low}..{high}")
+        if device.left < margin - 1e-9 or device.right > self.width - margin + 1e-9:
+            raise ValueError(f"{self.name}: {device.model} Activ closer than {margin} um to a side")
+
+    def ntap(self, x, y, w, l):
+        """NWell tie, lower left corner of its Activ at (x, y)."""
+        return self._place("ntap1", {"w": f"{w:.3f}u", "l": f"{l:.3f}u"}, x, y)
+
+    def ptap(self, x, y, w, l):
+        shapes = self._place("ptap1", {"w": f"{w:.3f}u", "l": f"{l:.3f}u"}, x, y)
+        self.psd_islands.append((x - PSD_TIE_ENCLOSURE, y - PSD_TIE_ENCLOSURE,
+                                 x + w + PSD_TIE_ENCLOSURE, y + l + PSD_TIE_ENCLOSURE))
+        return shapes
+
+    # FINISH
+    def finish(self):
+        t = self.template
+        self.top.flatten(-1, True)
+
+        # ntap1 draws an nBuLay under every tie. A buried layer per tap would break NBL.b
+        # between the taps of neighbouring rows, and the digital well needs none, so it goes.
+        for name in ROW_LAYERS + PCELL_PINS:
+            self.top.shapes(self.layer(name)).clear()
+
+        self.box("NWell", 0, t.nwell_edge_um, self.width, self.height)
+        if self.psd_band:
+            self.box("pSD", 0, t.psd_edge_um, self.width, self.height)
+        for island in self.psd_islands:
+            self.box("pSD", *island)
+        if t.tgo:
+            self.box("ThickGateOx", 0, 0, self.width, self.height)
+        if t.digibnd:
+            self.box("DigiBnd", 0, 0, self.width, self.height)
+        self.box("prBoundary", 0, 0, self.width, self.height)
+
+        half = t.rail_width_um / 2
+        self.pin("VSS", 0, -half, self.width, half)
+        self.pin("VDD", 0, self.height - half, self.width, self.height + half)
+        self._check_sides()
+
+    def _check_sides(self):
+        inner = db.Region(self.top.begin_shapes_rec(self.layer("Metal1")))
+        half = self.template.rail_width_um / 2
+        rails = db.Region(db.Box(0, dbu(-half), dbu(self.width), dbu(half)))
+        rails.insert(db.Box(0, dbu(self.height - half), dbu(self.width), dbu(self.height + half)))
+        inner = (inner - rails).merged()
+        keep = db.Box(dbu(SIDE_METAL_UM), dbu(-half), dbu(self.width - SIDE_METAL_UM), dbu(self.height + half))
+        outside = inner - db.Region(keep)
+        if not outside.is_empty():
+            raise ValueError(f"{self.name}: inner Metal1 within {SIDE_METAL_UM} um of a side: {outside.bbox()}")
+
+    def write(self, path):
+        self.finish()
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        options = db.SaveLayoutOptions()
+        options.write_context_info = False
+        self.layout.write(str(path), options)

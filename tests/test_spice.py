@@ -1,0 +1,168 @@
+from pathlib import Path
+
+import pytest
+
+from otrank import spice
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def inverter_deck(kit, corner="tt"):
+    title, body = (CASES / "hv_inverter.sp").read_text().split("\n", 1)
+    return f"{title}\n{spice.corner_lib(corner, kit)}\n{body}"
+
+
+def check_inverter(run):
+    assert run.values["vhigh"] == pytest.approx(3.3, abs=0.01)
+    assert 10e-12 < run.values["tphl"] < 1e-9
+
+
+# WHOLE RUNS
+
+def test_runs_with_wrong_pdk(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK", "sky130A")
+    kit = spice.kit_paths()
+    run = spice.run_deck(tmp_path / "worker0", inverter_deck(kit), kit)
+    check_inverter(run)
+
+    spiceinit = (tmp_path / "worker0" / ".spiceinit").read_text()
+    assert "$" not in spiceinit
+    assert "set num_threads=1" in spiceinit
+    assert spiceinit.count(str(kit.root)) == 4
+
+
+def test_runs_without_pdk(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK", raising=False)
+    kit = spice.kit_paths()
+    check_inverter(spice.run_deck(tmp_path, inverter_deck(kit, "ss"), kit))
+
+
+def test_missing_kit_names_every_file(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    kit = spice.kit_paths()
+    with pytest.raises(spice.KitError) as error:
+        spice.run_deck(tmp_path / "run", inverter_deck(kit), kit)
+    for name in (*spice.OSDI_FILES, "cornerMOShv.lib"):
+        assert name in str(error.value)
+    assert not (tmp_path / "run").exists()
+
+
+def test_one_missing_file_is_named(tmp_path):
+    kit = spice.kit_paths(tmp_path / "nokit")
+    for path in (*kit.osdi, kit.models):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("")
+    kit.osdi[1].unlink()
+    with pytest.raises(spice.KitError, match="psp103_nqs.osdi") as error:
+        spice.check_kit(kit)
+    assert "psp103.osdi" not in str(error.value)
+
+
+def test_unset_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(spice.KitError, match="PDK_ROOT"):
+        spice.kit_paths()
+
+
+def test_corner_lines():
+    kit = spice.kit_paths("pdk")
+    assert spice.corner_lib("fs", kit).endswith("cornerMOShv.lib' mos_fs")
+    assert spice.corner_lib("tt", kit, mismatch=True).endswith(" mos_tt_mismatch")
+    with pytest.raises(ValueError):
+        spice.corner_lib("nokit", kit)
+
+
+def test_unloadable_osdi_fails_the_run(tmp_path):
+    # ngspice exits 0 when an osdi file will not load and the deck does not use
+    # its model, so only the log shows it.
+    real = spice.kit_paths()
+    kit = spice.kit_paths(tmp_path / "pdk")
+    osdi_folder = kit.osdi[0].parent
+    osdi_folder.mkdir(parents=True)
+    for source, target in zip(real.osdi, kit.osdi):
+        target.symlink_to(source)
+    kit.osdi[1].unlink()
+    kit.osdi[1].write_text("not a shared object\n")
+    kit.models.parent.symlink_to(real.models.parent, target_is_directory=True)
+
+    with pytest.raises(spice.SpiceError, match="psp103_nqs.osdi") as error:
+        spice.run_deck(tmp_path / "run", inverter_deck(kit), kit)
+    assert "exit status" not in str(error.value)
+
+
+def test_deck_error_fails_the_run(tmp_path):
+    kit = spice.kit_paths()
+    deck = inverter_deck(kit).replace("sg13_hv_nmos w=", "sg13_hv_nmosx w=")
+    with pytest.raises(spice.SpiceError, match="exit status 1") as error:
+        spice.run_deck(tmp_path, deck, kit)
+    assert "unknown subckt" in str(error.value)
+
+
+def test_stale_log_is_not_read(tmp_path):
+    (tmp_path / "deck.log").write_text("vhigh = 3.3\n")
+    with pytest.raises(spice.SpiceError, match="no log"):
+        spice.run_deck(tmp_path, "empty\n.end\n", ngspice="true")
+
+
+def test_missing_ngspice(tmp_path):
+    with pytest.raises(spice.SpiceError, match="ngspice not found"):
+        spice.run_deck(tmp_path, "empty\n.end\n", ngspice=str(tmp_path / "ngspice"))
+
+
+def test_hung_run_is_stopped(tmp_path):
+    stand_in = tmp_path / "slow"
+    stand_in.write_text("#!/bin/sh\nexec sleep 30\n")
+    stand_in.chmod(0o755)
+    with pytest.raises(spice.SpiceError, match="still running"):
+        spice.run_deck(tmp_path / "run", "empty\n.end\n", ngspice=str(stand_in), timeout=0.5)
+
+
+# LOG CHECK
+
+GOOD_LOG = """
+Circuit: hv inverter
+
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+No. of Data Rows : 820
+
+  Measurements for Transient Analysis
+
+vhigh               =  3.300000e+00
+tphl                =  7.581587e-11 targ=  1.125816e-09 trig=  1.050000e-09
+v(out) = 3.300002e+00
+
+Total elapsed time (seconds) = 0.123
+Maximum ngspice program size =   20.930 MB.
+"""
+
+
+def test_good_log():
+    assert spice.check_log(GOOD_LOG) == {"vhigh": 3.3, "tphl": 7.581587e-11, "v(out)": 3.300002}
+
+
+@pytest.mark.parametrize("lines, message", [
+    # as written by ngspice 45 for an osdi file that is not there
+    (['Error opening osdi lib "nokit/osdi/psp103.osdi": No such file or directory!',
+      "Error: Library nokit/osdi/psp103.osdi couldn't be loaded!"], "psp103.osdi"),
+    (["Unknown model type psp103va - ignored"], "psp103va"),
+    (["Error: measure  tphl  trig(TRIG) : out of interval"], "out of interval"),
+    (["Error on line 5 or its substitute:"], "line 5"),
+    (["tphl = failed"], "tphl has no numeric value"),
+    (["tphl = 7.5e-11x"], "tphl has no numeric value"),
+    (["tphl = nan"], "tphl has no numeric value"),
+    (["tphl ="], "tphl has no numeric value"),
+    (["tphl = 7.5e-11", "tphl = 7.6e-11"], "printed again"),
+])
+def test_bad_log(lines, message):
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.check_log(GOOD_LOG + "\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("text", [None, "", "\n  \n"])
+def test_missing_or_empty_log(text):
+    with pytest.raises(spice.SpiceError, match="log"):
+        spice.check_log(text)
+
+
+def test_repeated_equal_value_passes():
+    assert spice.check_log("tphl = 7.5e-11\ntphl = 7.5e-11\n") == {"tphl": 7.5e-11}

@@ -1,0 +1,71 @@
+# Otrank
+
+Otrank is a 3.3 V flip-flop library for IHP SG13G2, drawn only with the thick-oxide devices
+sg13_hv_nmos and sg13_hv_pmos, together with a load-aware study of the flip-flop topologies in
+it. It is meant for mixed-signal teams whose 3.3 V control and configuration logic sits beside
+analog blocks. The kit ships no 3.3 V core cells, so every cell here is our own, on our own
+site (`ot_hv_site`), and never shares a row with sg13g2_stdcell.
+
+## Cells
+
+| Cell | Function | Views |
+|---|---|---|
+| ot_hv_inv_1 | Y = !A | schematic, netlist, layout script, LEF, functional Verilog |
+| ot_hv_tap | NWell tie to VDD, substrate tie to VSS | schematic, netlist, layout script, LEF, Verilog |
+
+The flip-flops, the other cells, Liberty, Verilog timing, datasheets, the routed block and the
+study are not built yet. Each has a row in `signoff/pending`.
+
+## Set-up on a fresh machine
+
+The machine must have the kit under `$PDK_ROOT/ihp-sg13g2`, and xschem, KLayout, ngspice,
+Magic, netgen and the sign-off command `signoff` on the PATH. The Python packages are
+installed by `make setup`.
+
+Build the library and sign it off:
+
+```
+make setup && make && make signoff
+```
+
+Run the tests:
+
+```
+make setup && make test
+```
+
+## Sign-off
+
+The project needs the command `signoff`, which judges what `make` has built: the kit's DRC,
+abutment, LVS against the xschem netlists, extraction, LEF against the layout, originality
+against the kit's cells, and that the committed netlists and LEF files equal the rebuilt ones.
+It is configured in `signoff/otrank.toml`, which includes the locked
+`signoff/otrank.limits.toml`.
+
+Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every check
+that failed is on the pending list, `signoff/pending`, with its reason. That list also holds a
+`todo:` row for every cell, view, study step and fault of the specification that is not built
+yet, and no release is cut while it holds a row.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| tech/ot_hv_template.toml | row template: site, height, rails, pin tracks, well and implant edges, tap distance |
+| xschem/ | schematics and symbols, the source of truth |
+| netlist/ | netlists written from the schematics by `make netlist` |
+| layout/ | klayout.db layout scripts and the row helpers |
+| lef/, verilog/ | library views |
+| otrank/ | Python: template reader, netlister, LEF writer, ngspice run folders |
+| signoff/ | signoff configuration, locked limits, pending list |
+| doc/ | design review and row template notes |
+| tests/ | pytest files, with our own inputs in tests/cases/ |
+
+`make` writes everything under `build/` and then copies the netlists and LEF files over the
+committed ones. `make build` leaves the committed views alone, so signoff's rebuilt check can
+compare them.
+
+## Packages
+
+Python 3.11 with klayout, numpy, scipy, matplotlib, jinja2, liberty-parser and pytest, all
+from PyPI by `make setup`.
