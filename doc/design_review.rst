@@ -88,7 +88,8 @@ Findings on the architecture
      - The fault moves L by one grid step, to 0.455 um (+1.1 %). The layout helpers fail
        any L or W/ng that is off the 5 nm grid.
      - tests/test_layout_grid.py runs the grid check with 0.4546 um (fails) and 0.455 um
-       (passes). The fault patch and the test that the patched GDS holds a 0.455 um gate
+       (passes), and tests/test_layout.py draws a 0.455 um gate and refuses 0.4546 um
+       before the PCell is asked. The fault patch and the test that the patched GDS holds a 0.455 um gate
        are not built yet (``todo:fault:reset_l``).
    * - 6
      - The tap pitch given to OpenROAD leaves row ends 40 um from a tie. With
@@ -168,8 +169,11 @@ Findings on the architecture
        writes an absolute sch_path line, and it comments out the .subckt line unless
        top_subckt is set.
      - low
-     - The netlister sets top_subckt and removes the sch_path lines.
-     - signoff's [[rebuilt]] check on netlist/, in ``signoff run``.
+     - The netlister sets xschem's top_is_subckt, removes the sch_path lines and fails
+       when the .subckt line is missing.
+     - signoff's [[rebuilt]] check on netlist/, in ``signoff run``, and
+       tests/test_netlist.py (a commented .subckt fails, and a run with another HOME and
+       PDK=sky130A gives the committed netlist).
    * - 13
      - [routed] was given a cell list. It takes only odb, def and gds, and any other key
        is a SIGNOFF ERROR.

@@ -59,7 +59,10 @@ Pins
 
 A signal pin is a vertical Metal1 bar at least as wide as a Via1 with its enclosure, crossing
 at least two of the listed pin tracks. A track counts as crossed when the bar covers a Via1
-on it with its Metal1 end enclosure. Routing runs on Metal2 and above.
+on it with its Metal1 end enclosure. Each bar also holds a whole Via1 on a Metal2 track.
+Those tracks lie on the site edges, because the kit's technology LEF gives Metal2 the site
+pitch and no offset. The layout helpers refuse a pin that breaks either rule. Routing runs on
+Metal2 and above.
 
 Tap distance
 ------------

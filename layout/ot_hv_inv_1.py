@@ -6,7 +6,7 @@ cell = Cell("ot_hv_inv_1", sites=4)
 
 # DEVICES
 nmos = cell.nmos(0.395, 0.44, w=0.60)
-pmos = cell.pmos(0.42, 3.34, w=1.26)
+pmos = cell.pmos(0.42, 3.20, w=1.40)
 (n_source, n_drain), (p_source, p_drain) = nmos.columns, pmos.columns
 
 # SOURCES TO RAILS
@@ -21,6 +21,6 @@ cell.box("GatPoly", 0.34, 1.95, gate_right, 2.25)
 cell.pin("A", 0.36, 1.40, 0.62, 2.98)
 
 # OUTPUT
-cell.pin("Y", 1.23, nmos.bottom, 1.49, pmos.top)
+cell.pin("Y", 1.29, nmos.bottom, 1.55, pmos.top)
 
 cell.write(sys.argv[1])

@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 from pathlib import Path
@@ -39,6 +40,7 @@ SIDE_METAL_UM = 0.11              # inner Metal1 from the left and right edge (h
 PSD_TIE_ENCLOSURE = 0.03          # pSD.c1
 VIA1 = 0.19
 VIA1_END_ENCLOSURE = 0.05         # V1.c1
+VIA1_SIDE_ENCLOSURE = 0.01        # V1.c
 
 TEMPLATE = row_template.load()
 
@@ -108,6 +110,10 @@ class Cell:
         t = self.template
         if abs(x1 - x0) < t.pin_width_um - 1e-9:
             raise ValueError(f"{self.name}: pin {name} narrower than {t.pin_width_um} um")
+        side = VIA1 / 2 + VIA1_SIDE_ENCLOSURE
+        first = math.ceil((min(x0, x1) + side) / t.site_width_um - 1e-9)
+        if first * t.site_width_um + side > max(x0, x1) + 1e-9:
+            raise ValueError(f"{self.name}: pin {name} holds no Via1 on a Metal2 track at a site edge")
         reach = VIA1 / 2 + VIA1_END_ENCLOSURE
         crossed = [y for y in t.pin_tracks_um if min(y0, y1) <= y - reach + 1e-9 and y + reach <= max(y0, y1) + 1e-9]
         if len(crossed) < t.pin_min_tracks:

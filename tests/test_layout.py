@@ -76,3 +76,14 @@ def test_row_layers_span_the_cell(tmp_path):
     assert bbox("pSD") == db.Box(0, int(t.psd_edge_um * 1000), width, int(t.row_height_um * 1000))
     assert bbox("ThickGateOx") == db.Box(0, 0, width, int(t.row_height_um * 1000))
     assert bbox("nBuLay").empty()
+
+
+def test_pin_off_the_metal2_tracks():
+    cell = row.Cell("track_case", sites=4)
+    with pytest.raises(ValueError, match="no Via1 on a Metal2 track"):
+        cell.pin("Y", 1.23, 0.44, 1.54, 4.60)
+
+
+def test_pin_on_a_metal2_track():
+    cell = row.Cell("track_case", sites=4)
+    cell.pin("Y", 1.23, 0.44, 1.545, 4.60)
