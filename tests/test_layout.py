@@ -1,3 +1,5 @@
+import os
+import subprocess
 import sys
 
 import klayout.db as db
@@ -35,21 +37,23 @@ def test_device_near_a_side():
         cell.pmos(0.30, 3.34, w=1.26)
 
 
-def test_pin_on_one_track():
+PIN_CASES = [
+    ((0.36, 1.50, 0.62, 2.24), "crosses 1 pin tracks"),
+    ((0.36, 1.50, 0.62, 2.25), None),
+    ((0.36, 1.40, 0.61, 2.98), "narrower"),
+    ((1.23, 0.44, 1.54, 4.60), "no Via1 on a Metal2 track"),
+    ((1.23, 0.44, 1.545, 4.60), None),
+]
+
+
+@pytest.mark.parametrize("bar, message", PIN_CASES)
+def test_pin_rules(bar, message):
     cell = row.Cell("pin_case", sites=4)
-    with pytest.raises(ValueError, match="crosses 1 pin tracks"):
-        cell.pin("A", 0.36, 1.50, 0.62, 2.24)
-
-
-def test_pin_on_two_tracks():
-    cell = row.Cell("pin_case", sites=4)
-    cell.pin("A", 0.36, 1.50, 0.62, 2.25)
-
-
-def test_pin_too_narrow():
-    cell = row.Cell("pin_case", sites=4)
-    with pytest.raises(ValueError, match="narrower"):
-        cell.pin("A", 0.36, 1.40, 0.61, 2.98)
+    if message is None:
+        cell.pin("A", *bar)
+    else:
+        with pytest.raises(ValueError, match=message):
+            cell.pin("A", *bar)
 
 
 def test_metal_on_a_side(tmp_path):
@@ -71,19 +75,29 @@ def test_row_layers_span_the_cell(tmp_path):
     def bbox(name):
         return db.Region(top.begin_shapes_rec(layout.layer(*row.LAYERS[name]))).bbox()
 
-    width = int(round(cell.width * 1000))
-    assert bbox("NWell") == db.Box(0, int(t.nwell_edge_um * 1000), width, int(t.row_height_um * 1000))
-    assert bbox("pSD") == db.Box(0, int(t.psd_edge_um * 1000), width, int(t.row_height_um * 1000))
-    assert bbox("ThickGateOx") == db.Box(0, 0, width, int(t.row_height_um * 1000))
+    width = round(cell.width * 1000)
+    assert bbox("NWell") == db.Box(0, round(t.nwell_edge_um * 1000), width, round(t.row_height_um * 1000))
+    assert bbox("pSD") == db.Box(0, round(t.psd_edge_um * 1000), width, round(t.row_height_um * 1000))
+    assert bbox("ThickGateOx") == db.Box(0, 0, width, round(t.row_height_um * 1000))
     assert bbox("nBuLay").empty()
 
 
-def test_pin_off_the_metal2_tracks():
-    cell = row.Cell("track_case", sites=4)
-    with pytest.raises(ValueError, match="no Via1 on a Metal2 track"):
-        cell.pin("Y", 1.23, 0.44, 1.54, 4.60)
 
+def test_tap_ties(tmp_path):
+    path = tmp_path / "ot_hv_tap.gds"
+    subprocess.run([sys.executable, str(ROOT / "layout" / "ot_hv_tap.py"), str(path)], check=True,
+                   env=dict(os.environ, PYTHONPATH=str(ROOT)))
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
 
-def test_pin_on_a_metal2_track():
-    cell = row.Cell("track_case", sites=4)
-    cell.pin("Y", 1.23, 0.44, 1.545, 4.60)
+    def region(name):
+        return db.Region(top.begin_shapes_rec(layout.layer(*row.LAYERS[name])))
+
+    active = region("Activ")
+    nwell_tie = active & region("NWell")
+    substrate_tie = active - region("NWell")
+    assert nwell_tie.count() == 1 and substrate_tie.count() == 1
+    assert (nwell_tie & region("pSD")).is_empty()
+    assert (substrate_tie - region("pSD")).is_empty()
+    assert region("nBuLay").is_empty()
