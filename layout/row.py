@@ -29,7 +29,7 @@ LAYERS = {
     "prBoundary": (189, 4),
 }
 
-# Layers that the PCells draw per device and that the row draws once, edge to edge
+# PCell layers that the row replaces with its own shapes
 ROW_LAYERS = ("NWell", "pSD", "ThickGateOx", "nBuLay")
 PCELL_PINS = ("Metal1.pin", "GatPoly.pin", "NWell.pin")
 
@@ -78,6 +78,7 @@ class Cell:
         self.height = TEMPLATE.row_height_um
         self.psd_band = psd_band
         self.psd_islands = []
+        self.pins = []
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.layout.technology_name = "sg13g2"
@@ -102,9 +103,8 @@ class Cell:
         """A Metal1 pin bar with its pin shape and label."""
         if name not in ("VDD", "VSS"):
             self._check_pin(name, x0, y0, x1, y1)
-        for layer in ("Metal1", "Metal1.pin"):
-            self.box(layer, x0, y0, x1, y1)
-        self.label(name, (x0 + x1) / 2, (y0 + y1) / 2)
+        self.box("Metal1", x0, y0, x1, y1)
+        self.pins.append((name, (x0, y0, x1, y1)))
 
     def _check_pin(self, name, x0, y0, x1, y1):
         t = self.template
@@ -200,6 +200,9 @@ class Cell:
         half = t.rail_width_um / 2
         self.pin("VSS", 0, -half, self.width, half)
         self.pin("VDD", 0, self.height - half, self.width, self.height + half)
+        for name, (x0, y0, x1, y1) in self.pins:
+            self.box("Metal1.pin", x0, y0, x1, y1)
+            self.label(name, (x0 + x1) / 2, (y0 + y1) / 2)
         self._check_sides()
 
     def _check_sides(self):

@@ -101,3 +101,18 @@ def test_tap_ties(tmp_path):
     assert (nwell_tie & region("pSD")).is_empty()
     assert (substrate_tie - region("pSD")).is_empty()
     assert region("nBuLay").is_empty()
+
+
+def test_pin_shapes_and_labels(tmp_path):
+    cell = row.Cell("pin_shape_case", sites=4)
+    cell.nmos(0.40, 0.44, w=0.60)
+    cell.pin("A", 0.36, 1.40, 0.62, 2.98)
+    cell.write(tmp_path / "pins.gds")
+    layout = db.Layout()
+    layout.read(str(tmp_path / "pins.gds"))
+    top = layout.top_cell()
+    pins = db.Region(top.begin_shapes_rec(layout.layer(*row.LAYERS["Metal1.pin"])))
+    labels = sorted(shape.shape().text.string
+                    for shape in top.begin_shapes_rec(layout.layer(*row.LAYERS["Metal1.text"])))
+    assert labels == ["A", "VDD", "VSS"]
+    assert pins.count() == 3
