@@ -89,8 +89,8 @@ Findings on the architecture
        any L or W/ng that is off the 5 nm grid.
      - tests/test_layout_grid.py runs the grid check with 0.4546 um (fails) and 0.455 um
        (passes), and tests/test_layout.py draws a 0.455 um gate and refuses 0.4546 um
-       before the PCell is asked. The fault patch and the test that the patched GDS holds a 0.455 um gate
-       are not built yet (``todo:fault:reset_l``).
+       before the PCell is asked. The fault patch and the test that the patched GDS holds
+       a 0.455 um gate are not built yet (``todo:fault:reset_l``).
    * - 6
      - The tap pitch given to OpenROAD leaves row ends 40 um from a tie. With
        ``tapcell -distance 40`` the checkerboard gives interior rows one tap every 80 um,

@@ -21,6 +21,6 @@ cell.box("GatPoly", 0.34, 1.95, gate_right, 2.25)
 cell.pin("A", 0.36, 1.40, 0.62, 2.98)
 
 # OUTPUT
-cell.pin("Y", 1.29, nmos.bottom, 1.55, pmos.top)
+cell.pin("Y", 1.27, nmos.bottom, 1.55, pmos.top)
 
 cell.write(sys.argv[1])

@@ -82,7 +82,6 @@ def test_row_layers_span_the_cell(tmp_path):
     assert bbox("nBuLay").empty()
 
 
-
 def test_tap_ties(tmp_path):
     path = tmp_path / "ot_hv_tap.gds"
     subprocess.run([sys.executable, str(ROOT / "layout" / "ot_hv_tap.py"), str(path)], check=True,
