@@ -6,9 +6,16 @@ from pathlib import Path
 import klayout.db as db
 
 from otrank import template as row_template
-from otrank.devices import check_size
+from otrank.devices import DeviceError, check_size
 
-KIT_PYTHON = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
+# KIT PCELLS
+# A missing kit ends in one line here, because the PCell import below would otherwise
+# fail deep inside the kit's own modules.
+if not os.environ.get("PDK_ROOT", "").strip():
+    sys.exit("layout/row.py: PDK_ROOT is not set, so the SG13_dev PCells of ihp-sg13g2 cannot be loaded")
+KIT_PYTHON = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
+if not (KIT_PYTHON / "sg13g2_pycell_lib").is_dir():
+    sys.exit(f"layout/row.py: no SG13_dev PCells under {KIT_PYTHON}")
 sys.path[:0] = [str(KIT_PYTHON), str(KIT_PYTHON / "pycell4klayout-api" / "source" / "python")]
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
@@ -33,16 +40,21 @@ LAYERS = {
 ROW_LAYERS = ("NWell", "pSD", "ThickGateOx", "nBuLay")
 PCELL_PINS = ("Metal1.pin", "GatPoly.pin", "NWell.pin")
 
-CONTACT = 0.16
-POLY_ENCLOSURE = 0.07
-METAL1_ENCLOSURE = 0.05
+CONTACT = 0.16                    # Cnt.a
+POLY_ENCLOSURE = 0.07             # Cnt.d
+METAL1_ENCLOSURE = 0.05           # M1.c1
 SIDE_METAL_UM = 0.11              # inner Metal1 from the left and right edge (half of M1.e)
 PSD_TIE_ENCLOSURE = 0.03          # pSD.c1
-VIA1 = 0.19
-VIA1_END_ENCLOSURE = 0.05         # V1.c1
-VIA1_SIDE_ENCLOSURE = 0.01        # V1.c
+EPSILON = 1e-9
 
-TEMPLATE = row_template.load()
+try:
+    TEMPLATE = row_template.load()
+except row_template.TemplateError as error:
+    sys.exit(f"layout/row.py: {error}")
+
+
+class LayoutError(ValueError):
+    pass
 
 
 def dbu(value_um):
@@ -61,10 +73,6 @@ class Device:
         self.gates = sorted((box.left / 1000, box.right / 1000) for box in (polygon.bbox() for polygon in gates.each_merged()))
         self.columns = sorted((box.left / 1000, box.right / 1000)
                               for box in (polygon.bbox() for polygon in region_by_layer["Metal1"].each_merged()))
-
-    @property
-    def gate_centre(self):
-        return [(left + right) / 2 for left, right in self.gates]
 
 
 class Cell:
@@ -85,7 +93,7 @@ class Cell:
         self.top = self.layout.create_cell(name)
         self.library = db.Library.library_by_name("SG13_dev")
         if self.library is None:
-            raise RuntimeError("SG13_dev PCell library did not load")
+            raise LayoutError("SG13_dev PCell library did not load")
 
     # SHAPES
     def layer(self, name):
@@ -108,17 +116,24 @@ class Cell:
 
     def _check_pin(self, name, x0, y0, x1, y1):
         t = self.template
-        if abs(x1 - x0) < t.pin_width_um - 1e-9:
-            raise ValueError(f"{self.name}: pin {name} narrower than {t.pin_width_um} um")
-        side = VIA1 / 2 + VIA1_SIDE_ENCLOSURE
-        first = math.ceil((min(x0, x1) + side) / t.site_width_um - 1e-9)
-        if first * t.site_width_um + side > max(x0, x1) + 1e-9:
-            raise ValueError(f"{self.name}: pin {name} holds no Via1 on a Metal2 track at a site edge")
-        reach = VIA1 / 2 + VIA1_END_ENCLOSURE
-        crossed = [y for y in t.pin_tracks_um if min(y0, y1) <= y - reach + 1e-9 and y + reach <= max(y0, y1) + 1e-9]
+        left, right = min(x0, x1), max(x0, x1)
+        bottom, top = min(y0, y1), max(y0, y1)
+        if right - left < t.pin_width_um - EPSILON:
+            raise LayoutError(f"{self.name}: pin {name} narrower than {t.pin_width_um} um")
+
+        # Via1 on a Metal2 track at a site edge
+        cover = t.pin_edge_cover_um
+        first = math.ceil((left + cover) / t.site_width_um - EPSILON)
+        if first * t.site_width_um + cover > right + EPSILON:
+            raise LayoutError(f"{self.name}: pin {name} holds no Via1 on a Metal2 track at a site edge "
+                              f"({cover} um of Metal1 each side of the edge)")
+
+        # Via1 on the pin tracks
+        reach = t.rule("V1.a") / 2 + t.rule("V1.c1")
+        crossed = [y for y in t.pin_tracks_um if bottom <= y - reach + EPSILON and y + reach <= top + EPSILON]
         if len(crossed) < t.pin_min_tracks:
-            raise ValueError(f"{self.name}: pin {name} crosses {len(crossed)} pin tracks, "
-                             f"fewer than {t.pin_min_tracks}")
+            raise LayoutError(f"{self.name}: pin {name} crosses {len(crossed)} pin tracks, "
+                              f"fewer than {t.pin_min_tracks}")
 
     def poly_contact(self, x, y):
         """Cont on GatPoly centred at (x, y), with its poly and Metal1 pads."""
@@ -133,7 +148,7 @@ class Cell:
     def _place(self, pcell, params, x, y):
         variant = self.layout.create_cell(pcell, "SG13_dev", params)
         if variant is None:
-            raise RuntimeError(f"PCell {pcell} not found in SG13_dev")
+            raise LayoutError(f"PCell {pcell} not found in SG13_dev")
         active = db.Region(variant.begin_shapes_rec(self.layer("Activ"))).bbox()
         shift = db.Trans(dbu(x) - active.left, dbu(y) - active.bottom)
         self.top.insert(db.CellInstArray(variant.cell_index(), shift))
@@ -160,11 +175,11 @@ class Cell:
 
     def _in_band(self, device, low, high):
         margin = self.template.side_margin_um
-        if device.bottom < low - 1e-9 or device.top > high + 1e-9:
-            raise ValueError(f"{self.name}: {device.model} Activ {device.bottom}..{device.top} "
+        if device.bottom < low - EPSILON or device.top > high + EPSILON:
+            raise LayoutError(f"{self.name}: {device.model} Activ {device.bottom}..{device.top} "
                              f"leaves its band {low}..{high}")
-        if device.left < margin - 1e-9 or device.right > self.width - margin + 1e-9:
-            raise ValueError(f"{self.name}: {device.model} Activ closer than {margin} um to a side")
+        if device.left < margin - EPSILON or device.right > self.width - margin + EPSILON:
+            raise LayoutError(f"{self.name}: {device.model} Activ closer than {margin} um to a side")
 
     def ntap(self, x, y, w, l):
         """NWell tie, lower left corner of its Activ at (x, y)."""
@@ -214,7 +229,7 @@ class Cell:
         keep = db.Box(dbu(SIDE_METAL_UM), dbu(-half), dbu(self.width - SIDE_METAL_UM), dbu(self.height + half))
         outside = inner - db.Region(keep)
         if not outside.is_empty():
-            raise ValueError(f"{self.name}: inner Metal1 within {SIDE_METAL_UM} um of a side: {outside.bbox()}")
+            raise LayoutError(f"{self.name}: inner Metal1 within {SIDE_METAL_UM} um of a side: {outside.bbox()}")
 
     def write(self, path):
         self.finish()
@@ -222,3 +237,14 @@ class Cell:
         options = db.SaveLayoutOptions()
         options.write_context_info = False
         self.layout.write(str(path), options)
+
+
+def main(draw):
+    """Run a cell script's draw() and write its GDS, with any error as one line."""
+    script = Path(sys.argv[0]).name
+    if len(sys.argv) != 2:
+        sys.exit(f"usage: {script} OUTPUT.gds")
+    try:
+        draw().write(sys.argv[1])
+    except (LayoutError, DeviceError, row_template.TemplateError) as error:
+        sys.exit(f"layout/{script}: {error}")

@@ -14,6 +14,9 @@ def check_size(model, w_um, l_um, ng=1):
     """Refuse sizes that the nmosHV and pmosHV PCells would round down without a warning."""
     if model not in MODELS:
         raise DeviceError(f"{model}: only sg13_hv_nmos and sg13_hv_pmos are used")
+    for name, value in (("W", w_um), ("L", l_um)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise DeviceError(f"{model}: {name} must be a number in um, got {value!r}")
     if not isinstance(ng, int) or isinstance(ng, bool) or ng < 1:
         raise DeviceError(f"{model}: ng must be a whole number of fingers, got {ng!r}")
     if not on_grid(l_um, GRID_UM):

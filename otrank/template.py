@@ -11,16 +11,20 @@ GRID_UM = 0.005
 EPSILON = 1e-9
 
 RULE_ID = re.compile(r"^[A-Za-z][A-Za-z0-9]*\.[a-z][0-9a-z]*$")
+NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 
 FLOAT_KEYS = (
     "site_width_um", "metal1_pitch_um", "row_height_um", "rail_width_um", "pin_width_um",
-    "nwell_edge_um", "psd_edge_um", "side_margin_um", "latchup_um", "tapcell_distance_um",
+    "pin_edge_cover_um", "nwell_edge_um", "psd_edge_um", "side_margin_um", "latchup_um",
+    "tapcell_distance_um",
 )
 BAND_KEYS = ("nmos_band_um", "pmos_band_um")
 VALUE_KEYS = FLOAT_KEYS + BAND_KEYS + (
     "site_name", "pin_tracks_um", "pin_min_tracks", "tgo", "digibnd",
 )
 UNIT_INVERTER_KEYS = ("nmos_w_um", "nmos_l_um", "pmos_w_um", "pmos_l_um")
+TABLE_KEYS = ("unit_inverter", "rules", "governed_by")
+KIT_TECH_LEF = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
 
 # Least sizes of the thick-oxide devices (Gat.a3, Gat.a4 and the least W of both)
 MIN_W_UM = 0.30
@@ -38,6 +42,7 @@ class TemplateError(ValueError):
 
 @dataclass
 class Template:
+    path: Path                      # the file it was read from
     site_name: str
     site_width_um: float
     metal1_pitch_um: float
@@ -46,6 +51,7 @@ class Template:
     pin_tracks_um: list
     pin_width_um: float
     pin_min_tracks: int
+    pin_edge_cover_um: float
     nwell_edge_um: float
     psd_edge_um: float
     nmos_band_um: tuple
@@ -60,6 +66,8 @@ class Template:
     governed_by: dict = field(default_factory=dict)
 
     def rule(self, name):
+        if name not in self.rules:
+            raise TemplateError(f"{self.path}: rule {name} is not in [rules]")
         return self.rules[name]["value_um"]
 
     @property
@@ -69,7 +77,7 @@ class Template:
     def sites(self, width_um):
         count = width_um / self.site_width_um
         if abs(count - round(count)) > EPSILON:
-            raise TemplateError(f"width {width_um} um is not a whole number of sites")
+            raise TemplateError(f"{self.path}: width {width_um} um is not a whole number of sites")
         return round(count)
 
 
@@ -79,8 +87,19 @@ def on_grid(value_um, grid_um=GRID_UM):
 
 
 def kit_tech_lef():
-    root = os.environ.get("PDK_ROOT", "")
-    return Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise TemplateError(f"PDK_ROOT is not set, so the kit's technology LEF ({KIT_TECH_LEF}) cannot be found")
+    return Path(root) / KIT_TECH_LEF
+
+
+def _text(path, what):
+    try:
+        return path.read_text(encoding="utf-8")
+    except UnicodeDecodeError as error:
+        raise TemplateError(f"{path}: {what} is not UTF-8 text (byte {error.start})") from None
+    except OSError as error:
+        raise TemplateError(f"{path}: cannot read {what} ({error.strerror})") from None
 
 
 def lef_pitch(lef_path, layer):
@@ -89,82 +108,111 @@ def lef_pitch(lef_path, layer):
     if not path.is_file():
         raise TemplateError(f"technology LEF not found: {path}")
     inside = False
-    for line in path.read_text().splitlines():
+    for line in _text(path, "technology LEF").splitlines():
         words = line.split()
         if words[:2] == ["LAYER", layer]:
             inside = True
         elif inside and words[:1] == ["END"]:
             break
         elif inside and words[:1] == ["PITCH"]:
-            return float(words[1].rstrip(";"))
+            try:
+                return float(words[1].rstrip(";"))
+            except (IndexError, ValueError):
+                raise TemplateError(f"{path}: garbled PITCH of {layer}: {line.strip()}") from None
     raise TemplateError(f"no PITCH for {layer} in {path}")
 
 
-def _number(data, key):
-    value = data.get(key)
+def _number(value, name, path):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise TemplateError(f"{key} must be a number, got {value!r}")
+        raise TemplateError(f"{path}: {name} must be a number, got {value!r}")
     return float(value)
 
 
-def _parse(data):
+def _prose(entry):
+    return len(entry.split()) >= 2 and "." not in entry
+
+
+def _parse(data, path):
+    def fail(message):
+        raise TemplateError(f"{path}: {message}")
+
+    # VALUES
     for key in VALUE_KEYS:
         if key not in data:
-            raise TemplateError(f"missing key {key}")
-    values = {key: _number(data, key) for key in FLOAT_KEYS}
+            fail(f"missing key {key}")
+    for key in TABLE_KEYS:
+        if key not in data:
+            fail(f"missing table {key}")
+    for key in data:
+        if key not in VALUE_KEYS + TABLE_KEYS:
+            fail(f"unknown key {key}")
+    values = {"path": path}
+    values.update({key: _number(data[key], key, path) for key in FLOAT_KEYS})
     for key in BAND_KEYS:
         band = data[key]
         if not isinstance(band, list) or len(band) != 2:
-            raise TemplateError(f"{key} must be [low, high]")
-        values[key] = tuple(_number({key: x}, key) for x in band)
+            fail(f"{key} must be [low, high]")
+        values[key] = tuple(_number(y, key, path) for y in band)
     tracks = data["pin_tracks_um"]
     if not isinstance(tracks, list) or not tracks:
-        raise TemplateError("pin_tracks_um must be a list of y values")
-    values["pin_tracks_um"] = [_number({"pin_tracks_um": y}, "pin_tracks_um") for y in tracks]
-    if not isinstance(data["site_name"], str) or not data["site_name"]:
-        raise TemplateError("site_name must be a name")
+        fail("pin_tracks_um must be a list of y values")
+    values["pin_tracks_um"] = [_number(y, "pin_tracks_um", path) for y in tracks]
+    if not isinstance(data["site_name"], str) or not NAME.match(data["site_name"]):
+        fail(f"site_name must be a name, got {data['site_name']!r}")
     values["site_name"] = data["site_name"]
     if not isinstance(data["pin_min_tracks"], int) or isinstance(data["pin_min_tracks"], bool):
-        raise TemplateError("pin_min_tracks must be a whole number")
+        fail(f"pin_min_tracks must be a whole number, got {data['pin_min_tracks']!r}")
     values["pin_min_tracks"] = data["pin_min_tracks"]
     for key in ("tgo", "digibnd"):
         if not isinstance(data[key], bool):
-            raise TemplateError(f"{key} must be true or false")
+            fail(f"{key} must be true or false, got {data[key]!r}")
         values[key] = data[key]
 
-    unit = data.get("unit_inverter")
+    # UNIT INVERTER
+    unit = data["unit_inverter"]
     if not isinstance(unit, dict):
-        raise TemplateError("missing table unit_inverter")
-    values["unit_inverter"] = {key: _number(unit, key) for key in UNIT_INVERTER_KEYS}
+        fail("unit_inverter must be a table")
+    for key in UNIT_INVERTER_KEYS:
+        if key not in unit:
+            fail(f"missing key unit_inverter.{key}")
+    for key in unit:
+        if key not in UNIT_INVERTER_KEYS:
+            fail(f"unknown key unit_inverter.{key}")
+    values["unit_inverter"] = {key: _number(unit[key], f"unit_inverter.{key}", path)
+                               for key in UNIT_INVERTER_KEYS}
 
-    rules = data.get("rules")
+    # RULES
+    rules = data["rules"]
     if not isinstance(rules, dict) or not rules:
-        raise TemplateError("missing table rules")
+        fail("rules must be a table of rules")
     for name, rule in rules.items():
+        if not RULE_ID.match(name):
+            fail(f"{name!r} in [rules] is not a rule name such as NW.c1")
         if not isinstance(rule, dict):
-            raise TemplateError(f"rule {name} must be a table")
-        _number(rule, "value_um")
+            fail(f"rule {name} must be a table")
+        _number(rule.get("value_um"), f"rule {name} value_um", path)
         if rule.get("deck") not in ("default", "maximal", "none"):
-            raise TemplateError(f"rule {name}: deck must be default, maximal or none")
+            fail(f"rule {name}: deck must be default, maximal or none")
     values["rules"] = rules
 
-    governed = data.get("governed_by")
+    # GOVERNING RULES
+    # An entry is a rule of [rules] or prose of two or more words without a dot, so a
+    # misspelled rule such as NW.C1 cannot pass as prose.
+    governed = data["governed_by"]
     if not isinstance(governed, dict):
-        raise TemplateError("missing table governed_by")
+        fail("governed_by must be a table")
+    for key in governed:
+        if key not in VALUE_KEYS:
+            fail(f"unknown key governed_by.{key}")
     for key in VALUE_KEYS:
-        names = governed.get(key)
-        if not isinstance(names, list) or not names:
-            raise TemplateError(f"governed_by has no rule for {key}")
-        for name in names:
-            if RULE_ID.match(name) and name not in rules:
-                raise TemplateError(f"{key} names rule {name}, which is not in rules")
+        entries = governed.get(key)
+        if not isinstance(entries, list) or not entries:
+            fail(f"governed_by has no rule for {key}")
+        for entry in entries:
+            if not isinstance(entry, str) or not (entry in rules or _prose(entry)):
+                fail(f"governed_by.{key} entry {entry!r} is neither a rule in [rules] nor prose")
     values["governed_by"] = governed
     return Template(**values)
-
-
-def _require(condition, rule, message):
-    if not condition:
-        raise TemplateError(f"{rule}: {message}")
 
 
 def check(template, tech_lef=None):
@@ -173,95 +221,103 @@ def check(template, tech_lef=None):
     r = t.rule
     tech_lef = tech_lef or kit_tech_lef()
 
-    _require(t.site_name != "CoreSite", "site", "the site must be our own, not CoreSite")
+    def require(condition, rule, message):
+        if not condition:
+            raise TemplateError(f"{t.path}: {rule}: {message}")
+
+    require(t.site_name != "CoreSite", "site", "the site must be our own, not CoreSite")
     for key in FLOAT_KEYS:
         value = getattr(t, key)
-        _require(value > 0, "range", f"{key} must be positive")
-        _require(on_grid(value), "grid", f"{key} = {value} is off the 5 nm grid")
-    for y in t.pin_tracks_um + list(t.nmos_band_um) + list(t.pmos_band_um):
-        _require(on_grid(y), "grid", f"{y} is off the 5 nm grid")
+        require(value > 0, "range", f"{key} must be positive")
+        require(on_grid(value), "grid", f"{key} = {value} is off the 5 nm grid")
+    for key in ("pin_tracks_um",) + BAND_KEYS:
+        for y in getattr(t, key):
+            require(on_grid(y), "grid", f"{key} value {y} is off the 5 nm grid")
 
     # PITCHES
-    _require(math.isclose(t.site_width_um, lef_pitch(tech_lef, "Metal2")), "site",
-             "site width must equal the Metal2 pitch")
-    _require(math.isclose(t.metal1_pitch_um, lef_pitch(tech_lef, "Metal1")), "site",
-             "metal1_pitch_um must equal the Metal1 pitch")
+    require(math.isclose(t.site_width_um, lef_pitch(tech_lef, "Metal2")), "site",
+            "site width must equal the Metal2 pitch")
+    require(math.isclose(t.metal1_pitch_um, lef_pitch(tech_lef, "Metal1")), "site",
+            "metal1_pitch_um must equal the Metal1 pitch")
     tracks = t.row_height_um / t.metal1_pitch_um
-    _require(abs(tracks - round(tracks)) < 1e-6 and round(tracks) >= 12, "height",
-             "row height must be 12 or more whole Metal1 tracks")
+    require(abs(tracks - round(tracks)) < 1e-6 and round(tracks) >= 12, "height",
+            "row height must be 12 or more whole Metal1 tracks")
 
     # RAILS AND PINS
     rail_inner = t.rail_width_um / 2
-    _require(t.rail_width_um >= r("M1.a") - EPSILON, "M1.a", "rail narrower than Metal1 width")
-    _require(t.rail_width_um > 0.3, "M1.e", "rails are drawn wider than 0.3 um")
-    _require(t.pin_width_um >= r("V1.a") + 2 * r("V1.c") - EPSILON, "V1.a",
-             "pin bar too narrow for a Via1")
+    require(t.rail_width_um >= r("M1.a") - EPSILON, "M1.a", "rail narrower than Metal1 width")
+    require(t.rail_width_um > 0.3, "M1.e", "rails are drawn wider than 0.3 um")
+    require(t.pin_width_um >= r("V1.a") + 2 * r("V1.c") - EPSILON, "V1.a",
+            "pin bar too narrow for a Via1")
+    require(t.pin_edge_cover_um >= r("V1.a") / 2 + r("V1.c") - EPSILON, "V1.c",
+            "pin bar covers the site edge under its Via1 too little")
     previous = 0.0
     for y in t.pin_tracks_um:
         steps = y / t.metal1_pitch_um
-        _require(abs(steps - round(steps)) < 1e-6, "tracks", f"pin track {y} is off the Metal1 grid")
-        _require(y > previous, "tracks", "pin tracks must rise")
+        require(abs(steps - round(steps)) < 1e-6, "tracks", f"pin track {y} is off the Metal1 grid")
+        require(y > previous, "tracks", "pin tracks must rise")
         previous = y
         wire = r("M1.a") / 2
-        _require(y - wire - rail_inner >= r("M1.e") - EPSILON, "M1.e",
-                 f"pin track {y} too close to the VSS rail")
-        _require(t.row_height_um - rail_inner - y - wire >= r("M1.e") - EPSILON, "M1.e",
-                 f"pin track {y} too close to the VDD rail")
-    _require(1 <= t.pin_min_tracks <= len(t.pin_tracks_um), "tracks", "pin_min_tracks out of range")
+        require(y - wire - rail_inner >= r("M1.e") - EPSILON, "M1.e",
+                f"pin track {y} too close to the VSS rail")
+        require(t.row_height_um - rail_inner - y - wire >= r("M1.e") - EPSILON, "M1.e",
+                f"pin track {y} too close to the VDD rail")
+    require(1 <= t.pin_min_tracks <= len(t.pin_tracks_um), "tracks", "pin_min_tracks out of range")
 
     # BANDS
     n_low, n_high = t.nmos_band_um
     p_low, p_high = t.pmos_band_um
-    _require(n_high - n_low >= MIN_W_UM - EPSILON, "band", "NMOS band narrower than one device")
-    _require(p_high - p_low >= MIN_W_UM - EPSILON, "band", "PMOS band narrower than one device")
-    _require(n_low - rail_inner >= r("M1.e") - EPSILON, "M1.e",
-             "NMOS source Metal1 too close to the VSS rail")
-    _require(t.row_height_um - rail_inner - p_high >= r("M1.e") - EPSILON, "M1.e",
-             "PMOS source Metal1 too close to the VDD rail")
-    _require(n_low >= r("TGO.c") - EPSILON, "TGO.c", "NMOS gate too close to the row's bottom edge")
-    _require(t.row_height_um - p_high >= r("TGO.c") - EPSILON, "TGO.c",
-             "PMOS gate too close to the row's top edge")
-    _require(2 * n_low >= r("Act.b") - EPSILON, "Act.b", "Activ of flipped rows too close")
+    require(n_high - n_low >= MIN_W_UM - EPSILON, "band", "NMOS band narrower than one device")
+    require(p_high - p_low >= MIN_W_UM - EPSILON, "band", "PMOS band narrower than one device")
+    require(n_low - rail_inner >= r("M1.e") - EPSILON, "M1.e",
+            "NMOS source Metal1 too close to the VSS rail")
+    require(t.row_height_um - rail_inner - p_high >= r("M1.e") - EPSILON, "M1.e",
+            "PMOS source Metal1 too close to the VDD rail")
+    require(n_low >= r("TGO.c") - EPSILON, "TGO.c", "NMOS gate too close to the row's bottom edge")
+    require(t.row_height_um - p_high >= r("TGO.c") - EPSILON, "TGO.c",
+            "PMOS gate too close to the row's top edge")
+    require(2 * n_low >= r("Act.b") - EPSILON, "Act.b", "Activ of flipped rows too close")
 
     # NWELL
-    _require(t.nwell_edge_um - n_high >= r("NW.d1") - EPSILON, "NW.d1", "NWell too close to N+Activ")
-    _require(t.nwell_edge_um - n_high >= r("NW.f1") - EPSILON, "NW.f1", "NWell too close to a substrate tie")
-    _require(p_low - t.nwell_edge_um >= r("NW.c1") - EPSILON, "NW.c1", "NWell encloses P+Activ too little")
-    _require(p_low - t.nwell_edge_um >= r("NW.e1") - EPSILON, "NW.e1", "NWell encloses an NWell tie too little")
-    _require(t.row_height_um - p_high >= r("NW.c1") - EPSILON, "NW.c1",
-             "NWell encloses P+Activ too little at the top edge")
-    _require(t.row_height_um - t.nwell_edge_um >= r("NW.a") - EPSILON, "NW.a", "NWell band too narrow")
-    _require(2 * t.nwell_edge_um >= r("NW.b") - EPSILON, "NW.b", "NWell of flipped rows too close")
+    require(t.nwell_edge_um - n_high >= r("NW.d1") - EPSILON, "NW.d1", "NWell too close to N+Activ")
+    require(t.nwell_edge_um - n_high >= r("NW.f1") - EPSILON, "NW.f1", "NWell too close to a substrate tie")
+    require(p_low - t.nwell_edge_um >= r("NW.c1") - EPSILON, "NW.c1", "NWell encloses P+Activ too little")
+    require(p_low - t.nwell_edge_um >= r("NW.e1") - EPSILON, "NW.e1", "NWell encloses an NWell tie too little")
+    require(t.row_height_um - p_high >= r("NW.c1") - EPSILON, "NW.c1",
+            "NWell encloses P+Activ too little at the top edge")
+    require(t.row_height_um - t.nwell_edge_um >= r("NW.a") - EPSILON, "NW.a", "NWell band too narrow")
+    require(2 * t.nwell_edge_um >= r("NW.b") - EPSILON, "NW.b", "NWell of flipped rows too close")
 
     # PSD
-    _require(t.psd_edge_um - n_high >= r("pSD.j1") - EPSILON, "pSD.j1", "pSD too close to an NFET gate")
-    _require(t.psd_edge_um - n_high >= r("pSD.d") - EPSILON, "pSD.d", "pSD too close to N+Activ")
-    _require(p_low - t.psd_edge_um >= r("pSD.i1") - EPSILON, "pSD.i1", "pSD encloses a PFET gate too little")
-    _require(p_low - t.psd_edge_um >= r("pSD.c") - EPSILON, "pSD.c", "pSD encloses P+Activ too little")
+    require(t.psd_edge_um - n_high >= r("pSD.j1") - EPSILON, "pSD.j1", "pSD too close to an NFET gate")
+    require(t.psd_edge_um - n_high >= r("pSD.d") - EPSILON, "pSD.d", "pSD too close to N+Activ")
+    require(p_low - t.psd_edge_um >= r("pSD.i1") - EPSILON, "pSD.i1", "pSD encloses a PFET gate too little")
+    require(p_low - t.psd_edge_um >= r("pSD.c") - EPSILON, "pSD.c", "pSD encloses P+Activ too little")
 
     # SIDES
     for rule in ("TGO.a", "NW.c1", "pSD.c"):
-        _require(t.side_margin_um >= r(rule) - EPSILON, rule, "side margin too small")
+        require(t.side_margin_um >= r(rule) - EPSILON, rule, "side margin too small")
 
     # TIES
-    _require(t.latchup_um <= min(r("LU.a"), r("LU.b")) + EPSILON, "LU.a", "latch-up distance above the rule")
+    binding = min(("LU.a", "LU.b"), key=r)
+    require(t.latchup_um <= r(binding) + EPSILON, binding, "latch-up distance above the rule")
     sites = t.tapcell_distance_um / t.site_width_um
-    _require(abs(sites - round(sites)) < 1e-6, "tapcell", "tapcell distance is not a whole number of sites")
-    _require(t.tapcell_distance_um + TAP_RESERVE_UM <= t.latchup_um + EPSILON, "LU.b",
-             "tapcell distance leaves no room for the tap within the latch-up distance")
+    require(abs(sites - round(sites)) < 1e-6, "tapcell", "tapcell distance is not a whole number of sites")
+    require(t.tapcell_distance_um + TAP_RESERVE_UM <= t.latchup_um + EPSILON, "LU.b",
+            "tapcell distance leaves no room for the tap within the latch-up distance")
 
     # MARKERS
-    _require(t.tgo, "TGO.e", "ThickGateOx must cover every cell")
-    _require(t.digibnd, "DigiBnd", "DigiBnd must cover every cell, or the digital NWell values do not hold")
+    require(t.tgo, "TGO.e", "ThickGateOx must cover every cell")
+    require(t.digibnd, "DigiBnd", "DigiBnd must cover every cell, or the digital NWell values do not hold")
 
     # UNIT INVERTER
     unit = t.unit_inverter
-    _require(unit["nmos_w_um"] >= MIN_W_UM - EPSILON and unit["pmos_w_um"] >= MIN_W_UM - EPSILON,
-             "W", "unit inverter below the least width")
-    _require(unit["nmos_l_um"] >= MIN_L_NMOS_UM - EPSILON, "Gat.a3", "unit NMOS shorter than 0.45 um")
-    _require(unit["pmos_l_um"] >= MIN_L_PMOS_UM - EPSILON, "Gat.a4", "unit PMOS shorter than 0.40 um")
+    require(unit["nmos_w_um"] >= MIN_W_UM - EPSILON, "W", "unit NMOS narrower than 0.30 um")
+    require(unit["pmos_w_um"] >= MIN_W_UM - EPSILON, "W", "unit PMOS narrower than 0.30 um")
+    require(unit["nmos_l_um"] >= MIN_L_NMOS_UM - EPSILON, "Gat.a3", "unit NMOS shorter than 0.45 um")
+    require(unit["pmos_l_um"] >= MIN_L_PMOS_UM - EPSILON, "Gat.a4", "unit PMOS shorter than 0.40 um")
     for key, value in unit.items():
-        _require(on_grid(value), "grid", f"unit_inverter.{key} is off the 5 nm grid")
+        require(on_grid(value), "grid", f"unit_inverter.{key} is off the 5 nm grid")
     return template
 
 
@@ -270,7 +326,7 @@ def load(path=TEMPLATE, tech_lef=None):
     if not path.is_file():
         raise TemplateError(f"template not found: {path}")
     try:
-        data = tomllib.loads(path.read_text())
+        data = tomllib.loads(_text(path, "template"))
     except tomllib.TOMLDecodeError as error:
         raise TemplateError(f"{path}: {error}") from error
-    return check(_parse(data), tech_lef)
+    return check(_parse(data, path), tech_lef)

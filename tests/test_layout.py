@@ -11,6 +11,31 @@ from otrank.template import ROOT
 sys.path.insert(0, str(ROOT / "layout"))
 import row  # noqa: E402
 
+STEP = 0.005
+TEMPLATE = row.TEMPLATE
+WIDTH = 4 * TEMPLATE.site_width_um
+N_LOW, N_HIGH = TEMPLATE.nmos_band_um
+P_LOW, P_HIGH = TEMPLATE.pmos_band_um
+MARGIN = TEMPLATE.side_margin_um
+
+
+def read(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout, layout.top_cell()
+
+
+def region(layout, top, layer, datatype):
+    return db.Region(top.begin_shapes_rec(layout.layer(layer, datatype)))
+
+
+def run_script(script, output, **environment):
+    return subprocess.run([sys.executable, str(ROOT / "layout" / script), str(output)],
+                          env=dict(os.environ, PYTHONPATH=str(ROOT), **environment),
+                          capture_output=True, text=True)
+
+
+# DEVICE SIZES
 
 def test_grid_refused_before_the_pcell_rounds():
     cell = row.Cell("grid_case", sites=4)
@@ -25,55 +50,135 @@ def test_drawn_gate_length():
     assert right - left == pytest.approx(0.455, abs=1e-6)
 
 
-def test_device_outside_its_band():
-    cell = row.Cell("band_case", sites=4)
-    with pytest.raises(ValueError, match="leaves its band"):
-        cell.nmos(0.40, 1.20, w=0.60)
+# DEVICE BANDS AND SIDES
+
+def activ_length(model):
+    cell = row.Cell("probe", sites=4)
+    device = cell.nmos(MARGIN, N_LOW, w=0.60) if model == "nmos" else cell.pmos(MARGIN, P_LOW, w=0.60)
+    return device.right - device.left
 
 
-def test_device_near_a_side():
-    cell = row.Cell("side_case", sites=4)
-    with pytest.raises(ValueError, match="to a side"):
-        cell.pmos(0.30, 3.34, w=1.26)
+PLACEMENTS = [
+    ("nmos", lambda: MARGIN, lambda: N_LOW - STEP, "leaves its band"),
+    ("nmos", lambda: MARGIN, lambda: N_LOW, None),
+    ("nmos", lambda: MARGIN, lambda: N_HIGH - 0.60 + STEP, "leaves its band"),
+    ("nmos", lambda: MARGIN, lambda: N_HIGH - 0.60, None),
+    ("pmos", lambda: MARGIN, lambda: P_LOW - STEP, "leaves its band"),
+    ("pmos", lambda: MARGIN, lambda: P_HIGH - 0.60 + STEP, "leaves its band"),
+    ("pmos", lambda: MARGIN, lambda: P_HIGH - 0.60, None),
+    ("nmos", lambda: MARGIN - STEP, lambda: N_LOW, "to a side"),
+    ("nmos", lambda: WIDTH - MARGIN - activ_length("nmos") + STEP, lambda: N_LOW, "to a side"),
+    ("nmos", lambda: WIDTH - MARGIN - activ_length("nmos"), lambda: N_LOW, None),
+    ("pmos", lambda: MARGIN - STEP, lambda: P_LOW, "to a side"),
+    ("pmos", lambda: WIDTH - MARGIN - activ_length("pmos") + STEP, lambda: P_LOW, "to a side"),
+    ("pmos", lambda: WIDTH - MARGIN - activ_length("pmos"), lambda: P_LOW, None),
+]
+PLACEMENT_IDS = ["n band bottom", "n band bottom inside", "n band top", "n band top inside",
+                 "p band bottom", "p band top", "p band top inside", "n left", "n right",
+                 "n right inside", "p left", "p right", "p right inside"]
+
+
+@pytest.mark.parametrize("model, x, y, message", PLACEMENTS, ids=PLACEMENT_IDS)
+def test_device_placement(model, x, y, message):
+    cell = row.Cell("placement_case", sites=4)
+    place = cell.nmos if model == "nmos" else cell.pmos
+    x, y = round(x(), 3), round(y(), 3)
+    if message is None:
+        place(x, y, w=0.60)
+    else:
+        with pytest.raises(row.LayoutError, match=message):
+            place(x, y, w=0.60)
+
+
+# PINS
+# Site edges at 0.48 um steps carry the Metal2 tracks. A bar must cover the edge under its
+# Via1 by 0.105 um on each side, and reach 0.145 um past each pin track it counts.
+
+COVER = TEMPLATE.pin_edge_cover_um
+REACH = TEMPLATE.rule("V1.a") / 2 + TEMPLATE.rule("V1.c1")
+
+
+def test_pin_rule_values():
+    assert COVER == pytest.approx(0.105)
+    assert REACH == pytest.approx(0.145)
 
 
 PIN_CASES = [
     ((0.36, 1.50, 0.62, 2.24), "crosses 1 pin tracks"),
     ((0.36, 1.50, 0.62, 2.25), None),
-    ((0.36, 1.40, 0.61, 2.98), "narrower"),
+    ((0.36, 1.40, 0.615, 2.98), "narrower"),
+    ((0.36, 1.40, 0.62, 2.98), None),
+    ((0.48 - COVER + STEP, 1.40, 0.48 - COVER + STEP + 0.26, 2.98), "no Via1 on a Metal2 track"),
+    ((0.48 - COVER, 1.40, 0.48 - COVER + 0.26, 2.98), None),
+    ((0.48 + COVER - STEP - 0.26, 1.40, 0.48 + COVER - STEP, 2.98), "no Via1 on a Metal2 track"),
+    ((0.48 + COVER - 0.26, 1.40, 0.48 + COVER, 2.98), None),
+    ((0.36, 0.84 - REACH + STEP, 0.62, 1.26 + REACH), "crosses 1 pin tracks"),
+    ((0.36, 0.84 - REACH, 0.62, 1.26 + REACH - STEP), "crosses 1 pin tracks"),
+    ((0.36, 0.84 - REACH, 0.62, 1.26 + REACH), None),
     ((1.23, 0.44, 1.54, 4.60), "no Via1 on a Metal2 track"),
     ((1.23, 0.44, 1.545, 4.60), None),
 ]
+PIN_IDS = ["one track", "two tracks", "narrow", "wide enough", "left cover short", "left cover",
+           "right cover short", "right cover", "lower reach short", "upper reach short", "reach",
+           "wide bar cover short", "wide bar cover"]
 
 
-@pytest.mark.parametrize("bar, message", PIN_CASES)
-def test_pin_rules(bar, message):
+@pytest.mark.parametrize("bar, message", PIN_CASES, ids=PIN_IDS)
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_pin_rules(bar, message, order):
+    bar = tuple(round(value, 3) for value in bar)
+    if order == "reversed":
+        bar = (bar[2], bar[3], bar[0], bar[1])
     cell = row.Cell("pin_case", sites=4)
     if message is None:
         cell.pin("A", *bar)
     else:
-        with pytest.raises(ValueError, match=message):
+        with pytest.raises(row.LayoutError, match=message):
             cell.pin("A", *bar)
 
 
-def test_metal_on_a_side(tmp_path):
+# SIDE METAL
+
+@pytest.mark.parametrize("x0, x1, refused", [
+    (row.SIDE_METAL_UM - STEP, 0.40, True),
+    (row.SIDE_METAL_UM, 0.40, False),
+    (1.40, WIDTH - row.SIDE_METAL_UM + STEP, True),
+    (1.40, WIDTH - row.SIDE_METAL_UM, False),
+], ids=["left", "left inside", "right", "right inside"])
+def test_metal_near_a_side(tmp_path, x0, x1, refused):
     cell = row.Cell("side_metal_case", sites=4)
-    cell.box("Metal1", 0.05, 1.0, 0.40, 1.3)
-    with pytest.raises(ValueError, match="of a side"):
+    cell.box("Metal1", round(x0, 3), 1.0, round(x1, 3), 1.3)
+    if refused:
+        with pytest.raises(row.LayoutError, match="of a side"):
+            cell.write(tmp_path / "side.gds")
+    else:
         cell.write(tmp_path / "side.gds")
+
+
+# DRAWN SHAPES
+
+def test_poly_contact_shapes(tmp_path):
+    cell = row.Cell("contact_case", sites=4)
+    cell.poly_contact(0.96, 2.10)
+    cell.write(tmp_path / "contact.gds")
+    layout, top = read(tmp_path / "contact.gds")
+
+    # Cont 0.16 um, GatPoly 0.07 um around it, Metal1 0.05 um at the ends
+    assert region(layout, top, 6, 0).bbox() == db.Box(880, 2020, 1040, 2180)
+    assert region(layout, top, 5, 0).bbox() == db.Box(810, 1950, 1110, 2250)
+    metal = region(layout, top, 8, 0) & db.Region(db.Box(500, 1000, 1400, 3000))
+    assert metal.bbox() == db.Box(830, 1950, 1090, 2250)
 
 
 def test_row_layers_span_the_cell(tmp_path):
     cell = row.Cell("layers_case", sites=4)
     cell.pmos(0.42, 3.34, w=1.26)
     cell.write(tmp_path / "layers.gds")
-    layout = db.Layout()
-    layout.read(str(tmp_path / "layers.gds"))
-    top = layout.top_cell()
+    layout, top = read(tmp_path / "layers.gds")
     t = cell.template
 
     def bbox(name):
-        return db.Region(top.begin_shapes_rec(layout.layer(*row.LAYERS[name]))).bbox()
+        return region(layout, top, *row.LAYERS[name]).bbox()
 
     width = round(cell.width * 1000)
     assert bbox("NWell") == db.Box(0, round(t.nwell_edge_um * 1000), width, round(t.row_height_um * 1000))
@@ -84,22 +189,29 @@ def test_row_layers_span_the_cell(tmp_path):
 
 def test_tap_ties(tmp_path):
     path = tmp_path / "ot_hv_tap.gds"
-    subprocess.run([sys.executable, str(ROOT / "layout" / "ot_hv_tap.py"), str(path)], check=True,
-                   env=dict(os.environ, PYTHONPATH=str(ROOT)))
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.top_cell()
+    result = run_script("ot_hv_tap.py", path)
+    assert result.returncode == 0, result.stderr
+    layout, top = read(path)
+    active, nwell, psd = region(layout, top, 1, 0), region(layout, top, 31, 0), region(layout, top, 14, 0)
 
-    def region(name):
-        return db.Region(top.begin_shapes_rec(layout.layer(*row.LAYERS[name])))
-
-    active = region("Activ")
-    nwell_tie = active & region("NWell")
-    substrate_tie = active - region("NWell")
+    nwell_tie = active & nwell
+    substrate_tie = active - nwell
     assert nwell_tie.count() == 1 and substrate_tie.count() == 1
-    assert (nwell_tie & region("pSD")).is_empty()
-    assert (substrate_tie - region("pSD")).is_empty()
-    assert region("nBuLay").is_empty()
+    assert (nwell_tie & psd).is_empty()
+    assert (substrate_tie - psd).is_empty()
+    assert region(layout, top, 32, 0).is_empty()
+
+
+def test_pcell_pins_are_dropped(tmp_path):
+    # ntap1 draws NWell.pin (31/2) and every device draws Metal1.pin (8/2); only the
+    # ports keep pin shapes.
+    path = tmp_path / "ot_hv_tap.gds"
+    assert run_script("ot_hv_tap.py", path).returncode == 0
+    layout, top = read(path)
+    assert region(layout, top, 31, 2).is_empty()
+    assert region(layout, top, 5, 2).is_empty()
+    rails = db.Region(db.Box(0, -220, 1440, 220)) + db.Region(db.Box(0, 4820, 1440, 5260))
+    assert (region(layout, top, 8, 2) - rails).is_empty()
 
 
 def test_pin_shapes_and_labels(tmp_path):
@@ -107,11 +219,33 @@ def test_pin_shapes_and_labels(tmp_path):
     cell.nmos(0.40, 0.44, w=0.60)
     cell.pin("A", 0.36, 1.40, 0.62, 2.98)
     cell.write(tmp_path / "pins.gds")
-    layout = db.Layout()
-    layout.read(str(tmp_path / "pins.gds"))
-    top = layout.top_cell()
-    pins = db.Region(top.begin_shapes_rec(layout.layer(*row.LAYERS["Metal1.pin"])))
-    labels = sorted(shape.shape().text.string
-                    for shape in top.begin_shapes_rec(layout.layer(*row.LAYERS["Metal1.text"])))
+    layout, top = read(tmp_path / "pins.gds")
+    pins = region(layout, top, 8, 2)
+    labels = sorted(shape.shape().text.string for shape in top.begin_shapes_rec(layout.layer(8, 25)))
     assert labels == ["A", "VDD", "VSS"]
     assert pins.count() == 3
+
+
+# SCRIPT ERRORS
+
+def test_unset_pdk_root_is_one_line(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    result = subprocess.run([sys.executable, str(ROOT / "layout" / "ot_hv_tap.py"), str(tmp_path / "tap.gds")],
+                            env=dict(environment, PYTHONPATH=str(ROOT)), capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stderr.splitlines() == [
+        "layout/row.py: PDK_ROOT is not set, so the SG13_dev PCells of ihp-sg13g2 cannot be loaded"]
+
+
+def test_kit_without_pcells_is_one_line(tmp_path):
+    result = run_script("ot_hv_tap.py", tmp_path / "tap.gds", PDK_ROOT=str(tmp_path / "nokit"))
+    assert result.returncode == 1
+    assert result.stderr.splitlines() == [
+        f"layout/row.py: no SG13_dev PCells under {tmp_path / 'nokit'}/ihp-sg13g2/libs.tech/klayout/python"]
+
+
+def test_missing_output_argument(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "layout" / "ot_hv_tap.py")],
+                            env=dict(os.environ, PYTHONPATH=str(ROOT)), capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stderr.splitlines() == ["usage: ot_hv_tap.py OUTPUT.gds"]
