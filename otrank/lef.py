@@ -45,11 +45,30 @@ def _logical_lines(text):
     return lines
 
 
+def _input(path, what):
+    if not path.exists():
+        raise LefError(f"{what} not found: {path}")
+    if not path.is_file():
+        raise LefError(f"{path}: {what} is not a file")
+    if path.stat().st_size == 0:
+        raise LefError(f"{path}: {what} is empty")
+
+
+def _keyword(line):
+    words = line.split()
+    return words[0].lower() if words else ""
+
+
 def read_ports(netlist_path, cell):
     path = Path(netlist_path)
-    if not path.is_file():
-        raise LefError(f"netlist not found: {path}")
-    lines = _logical_lines(path.read_text())
+    _input(path, "netlist")
+    try:
+        lines = _logical_lines(path.read_text(encoding="utf-8"))
+    except UnicodeDecodeError as error:
+        raise LefError(f"{path}: netlist is not UTF-8 text (byte {error.start} is "
+                       f"0x{error.object[error.start]:02x})") from error
+    except OSError as error:
+        raise LefError(f"{path}: cannot read netlist ({error.strerror})") from error
 
     start = None
     for index, line in enumerate(lines):
@@ -62,20 +81,32 @@ def read_ports(netlist_path, cell):
     names = lines[start].split()[2:]
     if not names:
         raise LefError(f"{path}: .subckt {cell} has no ports")
-    if len(set(names)) != len(names):
-        raise LefError(f"{path}: .subckt {cell} repeats a port")
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise LefError(f"{path}: .subckt {cell} repeats port {', '.join(repeated)}")
+
+    # cell body up to its own .ends
+    body = []
+    for line in lines[start + 1:]:
+        if _keyword(line) == ".ends":
+            break
+        if _keyword(line) == ".subckt":
+            raise LefError(f"{path}: .subckt {cell} has no .ends before the next .subckt")
+        body.append(line)
+    else:
+        raise LefError(f"{path}: .subckt {cell} has no .ends")
 
     kinds = {}
-    for line in lines[start + 1:]:
-        if line.lower().startswith(".ends"):
-            break
+    for line in body:
         if not line.upper().startswith("*.PININFO"):
             continue
         for item in line.split()[1:]:
             match = re.fullmatch(r"([^:\s]+):([IOB])", item)
             if not match:
                 raise LefError(f"{path}: cannot read PININFO entry {item!r}")
-            kinds[match.group(1)] = match.group(2)
+            name, kind = match.groups()
+            if kinds.setdefault(name, kind) != kind:
+                raise LefError(f"{path}: PININFO gives port {name} both {kinds[name]} and {kind}")
     if not kinds:
         raise LefError(f"{path}: .subckt {cell} has no *.PININFO line")
 
@@ -95,8 +126,7 @@ def read_ports(netlist_path, cell):
 
 def _load_cell(gds_path, cell):
     path = Path(gds_path)
-    if not path.is_file():
-        raise LefError(f"GDS not found: {path}")
+    _input(path, "GDS")
     layout = db.Layout()
     try:
         layout.read(str(path))
@@ -113,10 +143,13 @@ def _load_cell(gds_path, cell):
 def _outline(layout, top, template):
     index = layout.find_layer(*OUTLINE)
     shapes = list(top.shapes(index).each()) if index is not None else []
-    if len(shapes) != 1 or not shapes[0].is_box():
+    if len(shapes) != 1:
         raise LefError(f"{top.name}: the outline on {OUTLINE[0]}/{OUTLINE[1]} must be exactly one "
                        f"rectangle, found {len(shapes)} shape(s)")
-    box = shapes[0].box
+    (shape,) = shapes
+    if not shape.is_box():
+        raise LefError(f"{top.name}: the outline on {OUTLINE[0]}/{OUTLINE[1]} is not a rectangle")
+    box = shape.box
     if box.left != 0 or box.bottom != 0:
         raise LefError(f"{top.name}: outline starts at ({_um(box.left)}, {_um(box.bottom)}), not at (0, 0)")
 
@@ -146,11 +179,11 @@ def _labels(layout, top, layer):
 def _rectangles(region, what):
     if not region.non_rectilinear().is_empty():
         raise LefError(f"{what} has metal that is not rectilinear")
+
+    # A rectilinear polygon splits into horizontal trapezoids that are all rectangles
     boxes = []
     for polygon in region.each():
         for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
-            if not piece.is_box():
-                raise LefError(f"{what} has a piece that does not split into rectangles")
             box = piece.bbox()
             boxes.append((box.left, box.bottom, box.right, box.top))
     return sorted(boxes)
@@ -328,8 +361,12 @@ def main(argv=None):
         return 1
 
     output = Path(args.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(text)
+    try:
+        output.parent.mkdir(parents=True, exist_ok=True)
+        output.write_text(text)
+    except OSError as error:
+        print(f"{COMMAND}: {output}: cannot write LEF ({error.strerror})", file=sys.stderr)
+        return 1
     return 0
 
 

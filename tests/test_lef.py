@@ -1,6 +1,7 @@
 import copy
 import dataclasses
 import json
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -32,6 +33,9 @@ def _fill(layout, cell, case):
     for spec, boxes in case.get("shapes", {}).items():
         for box in boxes:
             cell.shapes(_layer(layout, spec)).insert(db.DBox(*box))
+    for spec, polygons in case.get("polygons", {}).items():
+        for points in polygons:
+            cell.shapes(_layer(layout, spec)).insert(db.DPolygon([db.DPoint(*point) for point in points]))
     for spec, texts in case.get("texts", {}).items():
         for name, x, y in texts:
             cell.shapes(_layer(layout, spec)).insert(db.DText(name, x, y))
@@ -128,8 +132,30 @@ def _height_past_row(case):
     case["outline"] = [0.0, 0.0, 0.96, 5.045]
 
 
-def _outline_off_origin(case):
+def _outline_off_origin_in_x(case):
     case["outline"] = [0.005, 0.0, 0.965, 5.04]
+
+
+def _outline_off_origin_in_y(case):
+    case["outline"] = [0.0, 0.005, 0.96, 5.045]
+
+
+def _outline_of_no_width(case):
+    case["outline"] = [0.0, 0.0, 0.0, 5.04]
+
+
+def _outline_not_rectangle(case):
+    case["outline"] = None
+    case["polygons"] = {"189/4": [[[0.0, 0.0], [0.96, 0.0], [0.96, 5.035], [0.955, 5.035], [0.955, 5.04],
+                                   [0.0, 5.04]]]}
+
+
+def _obstruction_one_step_off_vertical(case):
+    case["polygons"] = {"8/0": [[[0.40, 3.0], [0.55, 3.0], [0.555, 3.15], [0.40, 3.15]]]}
+
+
+def _pin_with_chamfer(case):
+    case["polygons"] = {"8/0": [[[0.10, 2.52], [0.36, 2.52], [0.10, 2.78]]]}
 
 
 def _port_without_label(case):
@@ -163,7 +189,12 @@ def _short_through_subcell(case):
     (_width_past_two_sites, "whole number"),
     (_width_short_of_two_sites, "whole number"),
     (_height_past_row, "row height"),
-    (_outline_off_origin, "(0, 0)"),
+    (_outline_off_origin_in_x, "starts at (0.005, 0), not at (0, 0)"),
+    (_outline_off_origin_in_y, "starts at (0, 0.005), not at (0, 0)"),
+    (_outline_of_no_width, "width 0 um is not a whole number"),
+    (_outline_not_rectangle, "outline on 189/4 is not a rectangle"),
+    (_obstruction_one_step_off_vertical, "lefcase_inv OBS has metal that is not rectilinear"),
+    (_pin_with_chamfer, "lefcase_inv pin A has metal that is not rectilinear"),
     (_port_without_label, "no label for port A"),
     (_label_names_no_port, "names no port"),
     (_label_just_off_metal, "not on Metal1"),
@@ -172,7 +203,7 @@ def _short_through_subcell(case):
     (_short_through_subcell, "short"),
 ])
 def test_layout_fault_raises(tmp_path, row, change, reason):
-    with pytest.raises(lef.LefError, match=reason.replace("(", r"\(").replace(")", r"\)")):
+    with pytest.raises(lef.LefError, match=re.escape(reason)):
         build(tmp_path, row, changed(change))
 
 
@@ -209,10 +240,44 @@ def test_gds_without_the_cell_raises(tmp_path, row):
     ("VSS:B", "VSS:B Q:O", "not a port"),
     (".subckt lefcase_inv", ".subckt lefcase_nand", "no .subckt lefcase_inv"),
     (" VDD VSS\n*.PININFO A:I Y:O VDD:B", " VSS\n*.PININFO A:I Y:O", "no VDD port"),
+    (" VSS\n*.PININFO A:I Y:O VDD:B VSS:B", "\n*.PININFO A:I Y:O VDD:B", "no VSS port"),
+    (" A Y VDD VSS\n", "\n", "has no ports"),
+    (" A Y VDD VSS\n", " A Y VDD VSS A\n", "repeats port A"),
+    ("VSS:B\n", "VSS:B A:O\n", "port A both I and O"),
+    ("VSS:B\n", "VSS:B\n*.PININFO A:O\n", "port A both I and O"),
+    (".ends\n", "", "has no .ends"),
+    (".ends\n", ".subckt lefcase_buf A Y VDD VSS\n.ends\n", "no .ends before the next .subckt"),
 ])
 def test_netlist_fault_raises(tmp_path, row, old, new, reason):
     with pytest.raises(lef.LefError, match=reason):
         build(tmp_path, row, netlist=netlist_with(tmp_path, old, new))
+
+
+def test_pininfo_conflict_in_the_other_order_raises(tmp_path, row):
+    netlist = netlist_with(tmp_path, "*.PININFO A:I", "*.PININFO A:O Y:O VDD:B VSS:B\n*.PININFO A:I")
+    with pytest.raises(lef.LefError, match="port A both O and I"):
+        build(tmp_path, row, netlist=netlist)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("VSS:B\n", "VSS:B A:I\n"),
+    ("VSS:B\n", "VSS:B\n*.PININFO A:I\n"),
+])
+def test_pininfo_entry_given_twice_passes(tmp_path, row, old, new):
+    text = build(tmp_path, row, netlist=netlist_with(tmp_path, old, new))
+    body = text.split("\n", 1)[1]  # the header names the netlist, which is in tmp_path here
+    assert body == (CASES / "inv2.lef").read_text().split("\n", 1)[1]
+
+
+def test_unreadable_netlist_raises(tmp_path, row, monkeypatch):
+    gds = draw(INVERTER, tmp_path / f"{CELL}.gds")
+
+    # The tests may run as root, which reads any file, so the refusal is simulated
+    def refuse(*args, **kwargs):
+        raise PermissionError(13, "Permission denied")
+    monkeypatch.setattr(Path, "read_text", refuse)
+    with pytest.raises(lef.LefError, match=re.escape("cannot read netlist (Permission denied)")):
+        lef.macro_text(CELL, gds, CASES / "inv2.spice", template=row)
 
 
 def test_missing_netlist_raises(tmp_path, row):
@@ -244,6 +309,54 @@ def test_command_fails_with_reason(tmp_path):
     assert result.returncode == 1
     assert "outline" in result.stderr
     assert not output.exists()
+
+
+def _binary_netlist(folder):
+    path = folder / "binary.spice"
+    path.write_bytes(b"* lefcase_inv\n\xff\xfe\n")
+    return {"--netlist": path}, f"{path}: netlist is not UTF-8 text (byte 14 is 0xff)"
+
+
+def _empty_netlist(folder):
+    path = folder / "empty.spice"
+    path.write_text("")
+    return {"--netlist": path}, f"{path}: netlist is empty"
+
+
+def _netlist_folder(folder):
+    path = folder / "netlist"
+    path.mkdir()
+    return {"--netlist": path}, f"{path}: netlist is not a file"
+
+
+def _gds_folder(folder):
+    path = folder / "gds"
+    path.mkdir()
+    return {"--gds": path}, f"{path}: GDS is not a file"
+
+
+def _empty_gds(folder):
+    path = folder / "empty.gds"
+    path.write_bytes(b"")
+    return {"--gds": path}, f"{path}: GDS is empty"
+
+
+def _output_folder(folder):
+    path = folder / "out"
+    path.mkdir()
+    return {"-o": path}, f"{path}: cannot write LEF (Is a directory)"
+
+
+@pytest.mark.parametrize("fault", [_binary_netlist, _empty_netlist, _netlist_folder, _gds_folder,
+                                   _empty_gds, _output_folder])
+def test_command_reports_bad_input_in_one_line(tmp_path, fault):
+    options = {"--gds": draw(INVERTER, tmp_path / f"{CELL}.gds"), "--netlist": CASES / "inv2.spice",
+               "-o": tmp_path / "out.lef"}
+    bad, reason = fault(tmp_path)
+    options.update(bad)
+    result = _run(CELL, *(str(word) for pair in options.items() for word in pair))
+    assert result.returncode == 1
+    assert result.stderr == f"python3 -m otrank.lef: {reason}\n"
 
 
 def test_command_writes_site(tmp_path):
