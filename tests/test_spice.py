@@ -20,7 +20,7 @@ def check_inverter(run):
 # WHOLE RUNS
 
 def test_runs_with_wrong_pdk(monkeypatch, tmp_path):
-    monkeypatch.setenv("PDK", "sky130A")
+    monkeypatch.setenv("PDK", "nokit")
     kit = spice.kit_paths()
     run = spice.run_deck(tmp_path / "worker0", inverter_deck(kit), kit)
     check_inverter(run)
