@@ -1,13 +1,13 @@
 CELLS := ot_hv_inv_1 ot_hv_tap
 TAPS := ot_hv_tap
 PYTHON ?= python3
-PIP_PACKAGES := numpy scipy matplotlib jinja2 liberty-parser pytest klayout
 export PYTHONPATH := $(CURDIR)
 
 BUILD_NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 BUILD_LEFS := $(CELLS:%=build/lef/%.lef) build/lef/ot_hv_site.lef
 TEMPLATE := tech/ot_hv_template.toml otrank/template.py
+SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 
 .PHONY: all build views netlist lef setup signoff test clean
 .DELETE_ON_ERROR:
@@ -22,9 +22,15 @@ views: netlist lef
 netlist: $(CELLS:%=netlist/%.spice)
 lef: $(CELLS:%=lef/%.lef) lef/ot_hv_site.lef
 
+# Each step removes its output first. A failed run would otherwise leave the previous
+# file in build/, and signoff would judge it.
+
 # NETLISTS
-build/netlist/%.spice: xschem/%.sch xschem/xschemrc otrank/netlist.py
+# Every schematic and symbol, because a cell's port order comes from its symbol and a
+# flip-flop netlist holds its child cells.
+build/netlist/%.spice: xschem/%.sch $(SCHEMATICS) xschem/xschemrc otrank/netlist.py
 	@mkdir -p $(@D)
+	@rm -f $@
 	$(PYTHON) -m otrank.netlist $* -o $@
 
 netlist/%.spice: build/netlist/%.spice
@@ -33,15 +39,18 @@ netlist/%.spice: build/netlist/%.spice
 # LAYOUT
 build/gds/%.gds: layout/%.py layout/row.py otrank/devices.py $(TEMPLATE)
 	@mkdir -p $(@D)
+	@rm -f $@
 	$(PYTHON) layout/$*.py $@
 
 # LEF
 build/lef/ot_hv_site.lef: otrank/lef.py $(TEMPLATE)
 	@mkdir -p $(@D)
+	@rm -f $@
 	$(PYTHON) -m otrank.lef --site -o $@
 
 build/lef/%.lef: build/gds/%.gds build/netlist/%.spice otrank/lef.py $(TEMPLATE)
 	@mkdir -p $(@D)
+	@rm -f $@
 	$(PYTHON) -m otrank.lef $* --gds build/gds/$*.gds --netlist build/netlist/$*.spice \
 		$(if $(filter $*,$(TAPS)),--class welltap) -o $@
 
@@ -49,14 +58,14 @@ lef/%.lef: build/lef/%.lef
 	cp $< $@
 
 # CHECKS
-signoff:
+signoff: build
 	signoff run signoff/otrank.toml
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 setup:
-	$(PYTHON) -m pip install --quiet $(PIP_PACKAGES)
+	packages=$$($(PYTHON) -m otrank.requirements) && $(PYTHON) -m pip install --quiet $$packages
 
 clean:
 	rm -rf build

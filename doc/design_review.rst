@@ -59,9 +59,9 @@ Findings on the architecture
        $PDK_ROOT/ihp-sg13g2 and names cornerMOShv.lib by its absolute path. It checks
        the four osdi files and the model file before the first run, and an osdi load
        error in a log fails the run.
-     - tests/test_spice.py runs an hv deck through the run-folder code with PDK=sky130A
-       and with PDK unset (both pass), and with PDK_ROOT at a folder named nokit (fails
-       and names the missing files).
+     - tests/test_spice.py runs an hv deck through the run-folder code with PDK set to
+       the made-up name nokit and with PDK unset (both pass), and with PDK_ROOT at a folder
+       named nokit (fails and names the missing files).
    * - 4
      - The one-seed fault changed nothing, and nothing caught a zero sigma. Without a
        seed, ngspice draws a new one in every process, so a bench that ignores
@@ -167,13 +167,14 @@ Findings on the architecture
    * - 12
      - The xschem netlists were not reproducible and could lack the subcircuit. xschem
        writes an absolute sch_path line, and it comments out the .subckt line unless
-       top_subckt is set.
+       top_is_subckt is set.
      - low
      - The netlister sets xschem's top_is_subckt, removes the sch_path lines and fails
        when the .subckt line is missing.
      - signoff's [[rebuilt]] check on netlist/, in ``signoff run``, and
-       tests/test_netlist.py (a commented .subckt fails, and a run with another HOME and
-       PDK=sky130A gives the committed netlist).
+       tests/test_netlist.py (a commented .subckt fails, the sch_path lines are dropped,
+       and netlists made with an empty HOME and PDK set to nokit hold the schematic's
+       port order and device sizes).
    * - 13
      - [routed] was given a cell list. It takes only odb, def and gds, and any other key
        is a SIGNOFF ERROR.

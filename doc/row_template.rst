@@ -1,10 +1,12 @@
 Row template
 ============
 
-Every Otrank cell sits on our own site, ``ot_hv_site``, in rows of 12 Metal1 tracks. The
-numbers live in ``tech/ot_hv_template.toml`` and nowhere else. ``otrank/template.py`` reads
-that file and refuses any value that breaks the layout rule it names, so the layout scripts,
-the LEF writer and the tests all see one checked set. This note gives the reasons behind the
+Every Otrank cell sits on our own site, ``ot_hv_site``, in rows of 12 Metal1 tracks. The row
+numbers, and the rule values that they and the pin checks depend on, live in
+``tech/ot_hv_template.toml``. ``otrank/template.py`` reads that file and refuses any value that
+breaks the layout rule it names, so the layout scripts, the LEF writer and the tests all see
+one checked set. The layout helpers keep only the sizes of their own contact drawing (Cont,
+its GatPoly and Metal1 enclosures and the pSD around a substrate tie). This note gives the reasons behind the
 numbers and the flip-flop sketch that fixed the row height.
 
 Cross-section
@@ -32,8 +34,11 @@ values inside DigiBnd:
 - The PCells draw Metal1 over the full height of every source and drain, so M1.e (0.22 um to
   a rail wider than 0.3 um) sets the outer ends of both bands.
 
-Several of these rules are checked only by the kit's maximal deck, not by the default deck
-that signoff runs. The template marks each rule with the deck that checks it.
+Many of the template's rules (TGO.a, TGO.c, TGO.e, NW.a, NW.c1, NW.d1, NW.e1, pSD.c, pSD.d,
+pSD.i1, pSD.j1, LU.a and V1.c1) are checked only by the kit's maximal deck. signoff runs that
+deck as well as the default one, and its drc extra log lists them, so every rule of the
+template is checked on every cell. The template marks each rule with the lighter of the two
+decks that checks it, and tests/test_template.py compares the marks with both decks.
 
 Layout helpers
 --------------
@@ -59,10 +64,14 @@ Pins
 
 A signal pin is a vertical Metal1 bar at least as wide as a Via1 with its enclosure, crossing
 at least two of the listed pin tracks. A track counts as crossed when the bar covers a Via1
-on it with its Metal1 end enclosure. Each bar also holds a whole Via1 on a Metal2 track.
-Those tracks lie on the site edges, because the kit's technology LEF gives Metal2 the site
-pitch and no offset. The layout helpers refuse a pin that breaks either rule. Routing runs on
-Metal2 and above.
+on it with its Metal1 endcap enclosure (half of V1.a plus V1.c1, 0.145 um each way). Each bar
+also holds a whole Via1 on a Metal2 track. Those tracks lie on the site edges, because the
+kit's technology LEF gives Metal2 the site pitch and no offset, so the bar must cover one site
+edge by ``pin_edge_cover_um`` on each side (half of V1.a plus V1.c, 0.105 um). The layout
+helpers refuse a pin that breaks any of these rules. Routing runs on Metal2 and above.
+
+Long bars block the horizontal Metal1 that a cell needs inside, so flip-flop pins should
+cross ``pin_min_tracks`` and little more.
 
 Tap distance
 ------------
@@ -70,8 +79,9 @@ Tap distance
 OpenROAD's ``tapcell -distance`` places taps in a checkerboard whose interior rows get a tap
 every two distances. The template keeps the latch-up distance of LU.a and LU.b apart from the
 tapcell distance, which is a whole number of sites and leaves 2 um of the latch-up reach for
-the tap and the cell beside it. The block flow adds ``-endcap_master ot_hv_tap`` so every row
-starts and ends on a tie.
+the tap and the cell beside it. There is no block flow yet. When it comes, it will give
+``tapcell`` the option ``-endcap_master ot_hv_tap``, so that every row starts and ends on a
+tie.
 
 Flip-flop sketch
 ----------------

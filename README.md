@@ -19,13 +19,13 @@ study are not built yet. Each has a row in `signoff/pending`.
 ## Set-up on a fresh machine
 
 The machine must have the kit under `$PDK_ROOT/ihp-sg13g2`, and xschem, KLayout, ngspice,
-Magic, netgen and the sign-off command `signoff` on the PATH. The Python packages are
-installed by `make setup`.
+Magic, netgen and the sign-off command `signoff` on the PATH. The Python packages, pinned in
+`pyproject.toml`, are installed by `make setup`.
 
 Build the library and sign it off:
 
 ```
-make setup && make && make signoff
+make setup && make signoff
 ```
 
 Run the tests:
@@ -33,6 +33,15 @@ Run the tests:
 ```
 make setup && make test
 ```
+
+`make signoff` builds everything under `build/` first and then runs `signoff`, so it never
+judges a file left by an earlier build. It does not copy `build/` over the committed views,
+so signoff's rebuilt check fails when a source has changed and its netlist or LEF has not been
+committed again. After a change, `make views` copies the rebuilt netlists and LEF files over
+the committed ones.
+
+signoff's lock check compares `signoff/otrank.limits.toml` with the locked copy in
+`../shared/lock`, so the `shared` folder must sit beside the checkout.
 
 ## Sign-off
 
@@ -61,11 +70,12 @@ yet, and no release is cut while it holds a row.
 | doc/ | design review and row template notes |
 | tests/ | pytest files, with our own inputs in tests/cases/ |
 
-`make` writes everything under `build/` and then copies the netlists and LEF files over the
-committed ones. `make build` leaves the committed views alone, so signoff's rebuilt check can
-compare them.
+`make build` writes everything under `build/` and leaves the committed views alone, so
+signoff's rebuilt check can compare them. `make` does the same and then copies the netlists
+and LEF files over the committed ones.
 
 ## Packages
 
-Python 3.11 with klayout, numpy, scipy, matplotlib, jinja2, liberty-parser and pytest, all
-from PyPI by `make setup`.
+Python 3.11 with klayout, and pytest for the tests, both from PyPI by `make setup` at the
+versions pinned in `pyproject.toml`. Packages join that list with the first code that imports
+them.
