@@ -37,8 +37,7 @@ make setup && make test
 `make signoff` builds everything under `build/` first and then runs `signoff`, so it never
 judges a file left by an earlier build. It does not copy `build/` over the committed views,
 so signoff's rebuilt check fails when a source has changed and its netlist or LEF has not been
-committed again. After a change, `make views` copies the rebuilt netlists and LEF files over
-the committed ones.
+committed again.
 
 signoff's lock check compares `signoff/otrank.limits.toml` with the locked copy in
 `../shared/lock`, so the `shared` folder must sit beside the checkout.
@@ -65,14 +64,14 @@ yet, and no release is cut while it holds a row.
 | netlist/ | netlists written from the schematics by `make netlist` |
 | layout/ | klayout.db layout scripts and the row helpers |
 | lef/, verilog/ | library views |
-| otrank/ | Python: template reader, netlister, LEF writer, ngspice run folders |
+| otrank/ | Python: template reader, netlister, LEF writer, ngspice run folders, package pins |
 | signoff/ | signoff configuration, locked limits, pending list |
 | doc/ | design review and row template notes |
 | tests/ | pytest files, with our own inputs in tests/cases/ |
 
 `make build` writes everything under `build/` and leaves the committed views alone, so
-signoff's rebuilt check can compare them. `make` does the same and then copies the netlists
-and LEF files over the committed ones.
+signoff's rebuilt check can compare them. `make` (or `make views` after a build) also copies
+the rebuilt netlists and LEF files over the committed ones, for a commit after a change.
 
 ## Packages
 
