@@ -25,6 +25,11 @@ pSD from its edge to the top edge, both across the full width, so abutted and fl
 merge them. A lone cell between taps is legal as well, because the side margin keeps every
 Activ far enough from the cell sides for TGO.a, NW.c1 and pSD.c.
 
+GatPoly keeps ``poly_edge_um`` (0.09 um, half of Gat.b) from every edge of the outline, so
+poly under a shared rail or across an abutted side stays Gat.b apart from the poly of the
+neighbouring cell. A cell may therefore run GatPoly under a rail, as long as it keeps that
+distance from the edge. The layout helpers refuse a cell whose GatPoly comes closer.
+
 The bands are set by the rules between the wells and the devices, all in their digital
 values inside DigiBnd:
 

@@ -219,6 +219,7 @@ class Cell:
             self.box("Metal1.pin", x0, y0, x1, y1)
             self.label(name, (x0 + x1) / 2, (y0 + y1) / 2)
         self._check_sides()
+        self._check_poly()
 
     def _check_sides(self):
         inner = db.Region(self.top.begin_shapes_rec(self.layer("Metal1")))
@@ -230,6 +231,15 @@ class Cell:
         outside = inner - db.Region(keep)
         if not outside.is_empty():
             raise LayoutError(f"{self.name}: inner Metal1 within {SIDE_METAL_UM} um of a side: {outside.bbox()}")
+
+    def _check_poly(self):
+        poly = db.Region(self.top.begin_shapes_rec(self.layer("GatPoly"))).merged()
+        edge = self.template.poly_edge_um
+        keep = db.Box(dbu(edge), dbu(edge), dbu(self.width - edge), dbu(self.height - edge))
+        outside = poly - db.Region(keep)
+        if not outside.is_empty():
+            offending = next(poly.interacting(outside).each()).bbox()
+            raise LayoutError(f"{self.name}: GatPoly within {edge} um of an edge: {offending}")
 
     def write(self, path):
         self.finish()

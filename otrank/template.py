@@ -15,8 +15,8 @@ NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 
 FLOAT_KEYS = (
     "site_width_um", "metal1_pitch_um", "row_height_um", "rail_width_um", "pin_width_um",
-    "pin_edge_cover_um", "nwell_edge_um", "psd_edge_um", "side_margin_um", "latchup_um",
-    "tapcell_distance_um",
+    "pin_edge_cover_um", "nwell_edge_um", "psd_edge_um", "side_margin_um", "poly_edge_um",
+    "latchup_um", "tapcell_distance_um",
 )
 BAND_KEYS = ("nmos_band_um", "pmos_band_um")
 VALUE_KEYS = FLOAT_KEYS + BAND_KEYS + (
@@ -57,6 +57,7 @@ class Template:
     nmos_band_um: tuple
     pmos_band_um: tuple
     side_margin_um: float
+    poly_edge_um: float
     latchup_um: float
     tapcell_distance_um: float
     tgo: bool
@@ -297,6 +298,10 @@ def check(template, tech_lef=None):
     # SIDES
     for rule in ("TGO.a", "NW.c1", "pSD.c"):
         require(t.side_margin_um >= r(rule) - EPSILON, rule, "side margin too small")
+
+    # GATPOLY AT THE EDGES
+    require(t.poly_edge_um >= r("Gat.b") / 2 - EPSILON, "Gat.b",
+            "GatPoly of neighbouring cells would be closer than Gat.b")
 
     # TIES
     binding = min(("LU.a", "LU.b"), key=r)

@@ -1,4 +1,6 @@
+import dataclasses
 import os
+import re
 import subprocess
 import sys
 
@@ -153,6 +155,81 @@ def test_metal_near_a_side(tmp_path, x0, x1, refused):
             cell.write(tmp_path / "side.gds")
     else:
         cell.write(tmp_path / "side.gds")
+
+
+# GATPOLY AT THE EDGES
+# Poly of the flipped row and of the next cell lies mirrored across the outline, so every
+# GatPoly box keeps poly_edge_um (half of Gat.b) from each edge.
+
+EDGE = TEMPLATE.poly_edge_um
+HEIGHT = TEMPLATE.row_height_um
+
+
+def poly_line(side, gap):
+    """A 0.20 um GatPoly box at gap from one edge of a 4-site cell."""
+    return {
+        "left": (gap, 1.00, gap + 0.20, 3.00),
+        "right": (WIDTH - gap - 0.20, 1.00, WIDTH - gap, 3.00),
+        "bottom": (0.40, gap, 1.50, gap + 0.20),
+        "top": (0.40, HEIGHT - gap - 0.20, 1.50, HEIGHT - gap),
+    }[side]
+
+
+def test_poly_edge_value():
+    assert EDGE == pytest.approx(TEMPLATE.rule("Gat.b") / 2)
+
+
+@pytest.mark.parametrize("side", ["left", "right", "bottom", "top"])
+@pytest.mark.parametrize("gap, refused", [(EDGE, False), (EDGE - STEP, True)],
+                         ids=["at the limit", "one step closer"])
+def test_poly_near_an_edge(tmp_path, side, gap, refused):
+    cell = row.Cell("poly_edge_case", sites=4)
+    box = tuple(round(value, 3) for value in poly_line(side, gap))
+    cell.box("GatPoly", *box)
+    if refused:
+        shown = db.Box(*(round(value * 1000) for value in box))
+        message = f"poly_edge_case: GatPoly within {EDGE} um of an edge: {shown}"
+        with pytest.raises(row.LayoutError, match=re.escape(message)):
+            cell.write(tmp_path / "poly.gds")
+    else:
+        cell.write(tmp_path / "poly.gds")
+
+
+def pcell_poly_gap(place):
+    """GatPoly of a PCell placed at the band edge, from the nearer row edge."""
+    cell = row.Cell("probe", sites=4)
+    place(cell)
+    cell.finish()
+    box = db.Region(cell.top.begin_shapes_rec(cell.layer("GatPoly"))).bbox()
+    return round(min(box.bottom, round(HEIGHT * 1000) - box.top) / 1000, 3)
+
+
+PCELLS = {
+    "nmos": lambda cell: cell.nmos(MARGIN, N_LOW, w=0.60),
+    "pmos": lambda cell: cell.pmos(MARGIN, P_HIGH - 0.60, w=0.60),
+}
+
+
+@pytest.mark.parametrize("model", ["nmos", "pmos"])
+def test_pcell_poly_passes(tmp_path, model):
+    cell = row.Cell("pcell_poly_case", sites=4)
+    PCELLS[model](cell)
+    cell.write(tmp_path / "pcell.gds")
+
+
+@pytest.mark.parametrize("model", ["nmos", "pmos"])
+@pytest.mark.parametrize("raise_by, refused", [(0.0, False), (STEP, True)], ids=["at the limit", "one step closer"])
+def test_pcell_poly_is_checked(tmp_path, model, raise_by, refused):
+    # A raised limit puts the PCell's own gate end at or just inside it.
+    limit = round(pcell_poly_gap(PCELLS[model]) + raise_by, 3)
+    cell = row.Cell("pcell_poly_case", sites=4)
+    cell.template = dataclasses.replace(TEMPLATE, poly_edge_um=limit)
+    PCELLS[model](cell)
+    if refused:
+        with pytest.raises(row.LayoutError, match=re.escape(f"pcell_poly_case: GatPoly within {limit} um of an edge")):
+            cell.write(tmp_path / "pcell.gds")
+    else:
+        cell.write(tmp_path / "pcell.gds")
 
 
 # DRAWN SHAPES

@@ -57,6 +57,8 @@ def test_template_loads():
     assert t.pin_edge_cover_um == 0.105
     assert t.rule("V1.a") == 0.19
     assert t.rule("V1.c1") == 0.05
+    assert t.poly_edge_um == 0.09
+    assert t.rule("Gat.b") == 0.18
 
 
 # MISSING AND GARBLED INPUT
@@ -78,6 +80,9 @@ GARBLED = [
     ([(TRACKS, "pin_tracks_um = []")], "pin_tracks_um must be a list"),
     ([(TRACKS, 'pin_tracks_um = [0.84, "1.26"]')], "pin_tracks_um must be a number, got '1.26'"),
     ([("nwell_edge_um = 2.10", "nwell_edge_um = 2.10\nnwell_edge = 2.10")], "unknown key nwell_edge$"),
+    ([cut("poly_edge_um = 0.09", "\n")], "missing key poly_edge_um"),
+    ([("poly_edge_um = 0.09", 'poly_edge_um = "0.09"')], "poly_edge_um must be a number, got '0.09'"),
+    ([("poly_edge_um = 0.09", "poly_edge_um = 0.09 0.10")], re.escape("Expected newline or end of document")),
     # site_name
     ([('site_name = "ot_hv_site"', "site_name = 5")], "site_name must be a name, got 5"),
     ([('site_name = "ot_hv_site"', 'site_name = ""')], "site_name must be a name, got ''"),
@@ -221,6 +226,7 @@ PAST = [
     # positive values and the grid
     ([("side_margin_um = 0.31", "side_margin_um = 0.0")], "range", "side_margin_um must be positive"),
     ([("pin_edge_cover_um = 0.105", "pin_edge_cover_um = 0")], "range", "pin_edge_cover_um must be positive"),
+    ([("poly_edge_um = 0.09", "poly_edge_um = 0.0")], "range", "poly_edge_um must be positive"),
     ([("latchup_um = 20.0", "latchup_um = -0.005")], "range", "latchup_um must be positive"),
     ([("nwell_edge_um = 2.10", "nwell_edge_um = 2.102")], "grid", "nwell_edge_um = 2.102"),
     ([("nmos_band_um = [0.44, 1.70]", "nmos_band_um = [0.442, 1.70]")], "grid", "nmos_band_um value 0.442"),
@@ -274,6 +280,11 @@ PAST = [
     ([("side_margin_um = 0.31", "side_margin_um = 0.305")], "NW.c1", "side margin"),
     ([rule("TGO.a", 0.315)], "TGO.a", "side margin"),
     ([rule("pSD.c", 0.315)], "pSD.c", "side margin"),
+    # GatPoly at the edges
+    ([("poly_edge_um = 0.09", "poly_edge_um = 0.085")], "Gat.b", "closer than Gat.b"),
+    ([("poly_edge_um = 0.09", "poly_edge_um = 0.092")], "grid", "poly_edge_um = 0.092"),
+    ([rule("Gat.b", 0.185)], "Gat.b", "closer than Gat.b"),
+    ([rule("Gat.b", 0.20)], "Gat.b", "closer than Gat.b"),
     # ties, the smaller of LU.a and LU.b binds
     ([("latchup_um = 20.0", "latchup_um = 20.005")], "LU.a", "latch-up distance"),
     ([("latchup_um = 20.0", "latchup_um = 20.005"), rule("LU.a", 20.005)], "LU.b", "latch-up distance"),
@@ -328,6 +339,7 @@ INSIDE = [
     [rule("pSD.d", 0.40)],
     [rule("pSD.c", 0.40), ("side_margin_um = 0.31", "side_margin_um = 0.40")],
     [rule("TGO.a", 0.31)],
+    [rule("Gat.b", 0.20), ("poly_edge_um = 0.09", "poly_edge_um = 0.10")],
     [("latchup_um = 20.0", "latchup_um = 20.005"), rule("LU.a", 20.005), rule("LU.b", 20.005)],
     [("nmos_w_um = 0.30", "nmos_w_um = 0.305"), ("pmos_w_um = 0.30", "pmos_w_um = 0.305")],
 ]
