@@ -310,8 +310,13 @@ PINS = ("ipin.sym", "opin.sym", "iopin.sym")
 MOS = ("sg13g2_pr/sg13_hv_nmos.sym", "sg13g2_pr/sg13_hv_pmos.sym")
 
 
+OWN = {path.name for path in XSCHEM.glob("*.sym")}
+FLIP_FLOP = "ot_hv_dfrbp_tg_1"
+CORE = "ot_hv_dfrbp_tg_1_core"
+
+
 def schematic_view(cell):
-    devices, pins = {}, set()
+    devices, instances, pins = {}, {}, set()
     for line in (XSCHEM / f"{cell}.sch").read_text().splitlines():
         if not line.startswith("C "):
             continue
@@ -323,9 +328,11 @@ def schematic_view(cell):
         elif found["symbol"] in MOS:
             name = properties.get("spiceprefix", "X") + properties["name"]
             devices[name] = tuple(properties[key] for key in ("model", "w", "l", "ng", "m"))
+        elif found["symbol"] in OWN:
+            instances[properties["name"]] = Path(found["symbol"]).stem
         else:
             assert found["symbol"] == "lab_pin.sym", line
-    return devices, pins
+    return devices, instances, pins
 
 
 def symbol_pins(cell):
@@ -333,29 +340,155 @@ def symbol_pins(cell):
     return re.findall(r"^B 5 .*\{name=(\S+) dir=\w+\}$", text, re.MULTILINE)
 
 
-@pytest.mark.parametrize("cell, count", [("ot_hv_inv_1", 2), ("ot_hv_tap", 0)])
-def test_netlist_matches_schematic(tmp_path, ci, cell, count):
+def blocks_of(text):
+    """Ports and element lines of every .subckt, in the order written."""
+    blocks, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            current = blocks[words[1]] = (words[2:], [])
+        elif words[0].lower() == ".ends":
+            current = None
+        else:
+            assert current is not None, line
+            current[1].append(words)
+    return blocks
+
+
+def netlist_of(cell, tmp_path, schematic=None):
     out = tmp_path / f"{cell}.spice"
-    assert netlist.main([cell, "-o", str(out)]) == 0
-    lines = out.read_text().splitlines()
-    devices, pins = schematic_view(cell)
-    assert len(devices) == count
+    arguments = [cell, "-o", str(out)] + (["--schematic", str(schematic)] if schematic else [])
+    assert netlist.main(arguments) == 0
+    return out.read_text()
 
-    # port order
-    ports = symbol_pins(cell)
-    assert set(ports) == pins
-    assert subckt_lines(out.read_text()) == [[".subckt", cell] + ports]
 
-    # devices and sizes
-    written = {}
-    for line in lines:
-        if line[:1] == "X":
-            words = line.split()
-            parameters = dict(word.split("=", 1) for word in words[6:])
-            assert not any("=" in word for word in words[1:6]), line
-            assert parameters.keys() == {"w", "l", "ng", "m"}, line
-            written[words[0]] = (words[5],) + tuple(parameters[key] for key in ("w", "l", "ng", "m"))
-    assert written == devices
+@pytest.mark.parametrize("cell, count, children", [
+    ("ot_hv_inv_1", 2, []),
+    ("ot_hv_tap", 0, []),
+    (FLIP_FLOP, 4, [CORE]),
+    (CORE, 24, []),
+])
+def test_netlist_matches_schematic(tmp_path, ci, cell, count, children):
+    blocks = blocks_of(netlist_of(cell, tmp_path))
+    assert sorted(blocks) == sorted([cell] + children)
+    assert len(schematic_view(cell)[0]) == count
+
+    for name, (ports, elements) in blocks.items():
+        devices, instances, pins = schematic_view(name)
+
+        # port order
+        assert set(symbol_pins(name)) == pins
+        assert ports == symbol_pins(name)
+
+        # devices, sizes and instances
+        written, called = {}, {}
+        for words in elements:
+            if words[0][:1] == "X":
+                parameters = dict(word.split("=", 1) for word in words[6:])
+                assert not any("=" in word for word in words[1:6]), words
+                assert parameters.keys() == {"w", "l", "ng", "m"}, words
+                written[words[0]] = (words[5],) + tuple(parameters[key] for key in ("w", "l", "ng", "m"))
+            else:
+                assert len(words) == len(symbol_pins(words[-1])) + 2, words
+                called[words[0]] = words[-1]
+        assert written == devices
+        assert called == instances
+
+
+# FLIP-FLOP AGAINST ITS DEVICE LIST
+
+# The layout is drawn from these rows: name, model, drain, gate, source, body, W in um.
+CELL_DEVICES = """
+MN_CLKN    sg13_hv_nmos clk_n         CLK      VSS           VSS 0.45
+MP_CLKN    sg13_hv_pmos clk_n         CLK      VDD           VDD 1.00
+MN_CLKP    sg13_hv_nmos clk_p         clk_n    VSS           VSS 0.45
+MP_CLKP    sg13_hv_pmos clk_p         clk_n    VDD           VDD 1.00
+"""
+
+CORE_DEVICES = """
+MN_IN      sg13_hv_nmos master        CLKB     D             VSS 0.60
+MP_IN      sg13_hv_pmos master        CLK      D             VDD 0.90
+MP_NAND_M  sg13_hv_pmos master_b      master   VDD           VDD 0.90
+MP_NAND_R  sg13_hv_pmos master_b      RESET_B  VDD           VDD 0.90
+MN_NAND_M  sg13_hv_nmos master_b      master   nand_stack    VSS 0.60
+MN_NAND_R  sg13_hv_nmos nand_stack    RESET_B  VSS           VSS 0.60
+MP_MKEEP_D sg13_hv_pmos master_keep_p master_b VDD           VDD 0.30
+MP_MKEEP_C sg13_hv_pmos master        CLKB     master_keep_p VDD 0.30
+MN_MKEEP_C sg13_hv_nmos master        CLK      master_keep_n VSS 0.30
+MN_MKEEP_D sg13_hv_nmos master_keep_n master_b VSS           VSS 0.30
+MN_PASS    sg13_hv_nmos slave         CLK      master_b      VSS 0.60
+MP_PASS    sg13_hv_pmos slave         CLKB     master_b      VDD 0.90
+MN_SLAVE   sg13_hv_nmos slave_b       slave    VSS           VSS 0.30
+MP_SLAVE   sg13_hv_pmos slave_b       slave    VDD           VDD 0.70
+MP_SKEEP_C sg13_hv_pmos slave         CLK      slave_keep_p  VDD 0.30
+MP_SKEEP_D sg13_hv_pmos slave_keep_p  slave_b  VDD           VDD 0.30
+MP_SRESET  sg13_hv_pmos slave         RESET_B  VDD           VDD 0.30
+MN_SKEEP_C sg13_hv_nmos slave         CLKB     slave_keep_n  VSS 0.30
+MN_SKEEP_D sg13_hv_nmos slave_keep_n  slave_b  slave_reset   VSS 0.30
+MN_SRESET  sg13_hv_nmos slave_reset   RESET_B  VSS           VSS 0.30
+MN_Q       sg13_hv_nmos Q             slave    VSS           VSS 0.70
+MP_Q       sg13_hv_pmos Q             slave    VDD           VDD 1.50
+MN_QN      sg13_hv_nmos Q_N           slave_b  VSS           VSS 0.70
+MP_QN      sg13_hv_pmos Q_N           slave_b  VDD           VDD 1.50
+"""
+
+LENGTH = {"sg13_hv_nmos": "0.45u", "sg13_hv_pmos": "0.40u"}
+
+
+def device_list(table):
+    expected = {}
+    for row in table.strip().splitlines():
+        name, model, drain, gate, source, body, width = row.split()
+        expected["X" + name] = [drain, gate, source, body, model, f"w={width}u", f"l={LENGTH[model]}", "ng=1", "m=1"]
+    return expected
+
+
+def devices_written(elements):
+    return {words[0]: words[1:] for words in elements if words[0][:1] == "X"}
+
+
+def test_flip_flop_netlist_holds_cell_and_core(tmp_path, ci):
+    text = netlist_of(FLIP_FLOP, tmp_path)
+    assert subckt_lines(text) in (
+        [[".subckt", FLIP_FLOP, "Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"],
+         [".subckt", CORE, "Q", "Q_N", "CLK", "CLKB", "D", "RESET_B", "VDD", "VSS"]],
+        [[".subckt", CORE, "Q", "Q_N", "CLK", "CLKB", "D", "RESET_B", "VDD", "VSS"],
+         [".subckt", FLIP_FLOP, "Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"]])
+
+    # core instance
+    _, elements = blocks_of(text)[FLIP_FLOP]
+    calls = [words for words in elements if words[0][:1] != "X"]
+    assert len(calls) == 1 and calls[0][0] == "x1" and calls[0][-1] == CORE
+    assert len(calls[0]) == len(symbol_pins(CORE)) + 2
+    assert dict(zip(symbol_pins(CORE), calls[0][1:-1])) == {
+        "Q": "Q", "Q_N": "Q_N", "CLK": "clk_p", "CLKB": "clk_n", "D": "D", "RESET_B": "RESET_B",
+        "VDD": "VDD", "VSS": "VSS"}
+
+
+@pytest.mark.parametrize("subckt, table", [(FLIP_FLOP, CELL_DEVICES), (CORE, CORE_DEVICES)])
+def test_flip_flop_devices_match_device_list(tmp_path, ci, subckt, table):
+    _, elements = blocks_of(netlist_of(FLIP_FLOP, tmp_path))[subckt]
+    assert devices_written(elements) == device_list(table)
+
+
+@pytest.mark.parametrize("old, new, device, changed", [
+    ("name=MN_Q l=0.45u w=0.70u", "name=MN_Q l=0.45u w=0.75u", "XMN_Q", (5, "w=0.75u")),
+    ("C {lab_pin.sym} -180 -80 0 0 {name=l37 lab=CLK}", "C {lab_pin.sym} -180 -80 0 0 {name=l37 lab=CLKB}",
+     "XMP_SKEEP_C", (1, "CLKB")),
+])
+def test_device_list_catches_edited_core(tmp_path, ci, old, new, device, changed):
+    text = (XSCHEM / f"{CORE}.sch").read_text()
+    assert text.count(old) == 1
+    schematic = tmp_path / f"{CORE}.sch"
+    schematic.write_text(text.replace(old, new))
+
+    written = devices_written(blocks_of(netlist_of(CORE, tmp_path, schematic))[CORE][1])
+    expected = device_list(CORE_DEVICES)
+    assert [name for name in expected if written[name] != expected[name]] == [device]
+    index, value = changed
+    assert written[device][index] == value
 
 
 # ENVIRONMENT
