@@ -1,4 +1,4 @@
-CELLS := ot_hv_inv_1 ot_hv_tap
+CELLS := ot_hv_inv_1 ot_hv_tap ot_hv_dfrbp_tg_1
 TAPS := ot_hv_tap
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
@@ -9,7 +9,7 @@ BUILD_LEFS := $(CELLS:%=build/lef/%.lef) build/lef/ot_hv_site.lef
 TEMPLATE := tech/ot_hv_template.toml otrank/template.py
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all build views netlist lef setup signoff test clean
+.PHONY: all build views netlist lef setup signoff test bench clean
 .DELETE_ON_ERROR:
 
 all: build views
@@ -56,6 +56,15 @@ build/lef/%.lef: build/gds/%.gds build/netlist/%.spice otrank/lef.py $(TEMPLATE)
 
 lef/%.lef: build/lef/%.lef
 	cp $< $@
+
+# EXTRACTION AND BENCHES
+# The extracted netlist is the one that signoff simulates, written by its own extractor.
+build/extracted/%.spice: build/gds/%.gds netlist/%.spice
+	@rm -f $@
+	signoff extract signoff/otrank.toml $*
+
+bench: build/extracted/ot_hv_dfrbp_tg_1.spice
+	$(PYTHON) -m otrank.bench ot_hv_dfrbp_tg_1
 
 # CHECKS
 signoff: build

@@ -1,0 +1,60 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+FAULTS = sorted((ROOT / "tests" / "faults").glob("*.patch"))
+COPIED = ("layout", "otrank", "tech")
+
+
+def project_copy(tmp_path):
+    copy = tmp_path / "project"
+    for name in COPIED:
+        shutil.copytree(ROOT / name, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
+    return copy
+
+
+def apply(copy, patch):
+    result = subprocess.run(["patch", "-p1", "--forward", "-i", str(patch)], cwd=copy,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+def gate_lengths(copy, cell):
+    gds = copy / "build" / f"{cell}.gds"
+    environment = dict(os.environ, PYTHONPATH=str(copy))
+    result = subprocess.run([sys.executable, f"layout/{cell}.py", str(gds)], cwd=copy, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    poly = db.Region(top.begin_shapes_rec(layout.layer(5, 0)))
+    active = db.Region(top.begin_shapes_rec(layout.layer(1, 0)))
+    gates = [polygon.bbox() for polygon in (poly & active).each_merged()]
+    return sorted((round(box.width() * layout.dbu, 4), round(box.center().x * layout.dbu, 3)) for box in gates)
+
+
+@pytest.mark.parametrize("patch", FAULTS, ids=[path.stem for path in FAULTS])
+def test_patch_says_it_is_a_test_bug(patch):
+    first = patch.read_text().splitlines()[0]
+    assert first.lower().startswith("deliberate test bug:"), first
+
+
+def test_reset_length_fault_draws_one_longer_gate(tmp_path):
+    clean = gate_lengths(project_copy(tmp_path / "clean"), "ot_hv_dfrbp_tg_1")
+    copy = project_copy(tmp_path / "fault")
+    apply(copy, ROOT / "tests" / "faults" / "reset_l.patch")
+    faulty = gate_lengths(copy, "ot_hv_dfrbp_tg_1")
+
+    assert {length for length, _ in clean} == {0.40, 0.45}
+    assert len(clean) == len(faulty) == 28
+    changed = sorted(set(faulty) - set(clean))
+    assert [length for length, _ in changed] == [0.455]
+    # the reset device of the master NAND, at x = 7.99 um
+    assert changed[0][1] == pytest.approx(7.99, abs=0.01)
