@@ -16,6 +16,7 @@ OSDI_ERROR = re.compile(
 )
 ERROR_LINE = re.compile(r"^\s*error\b", re.IGNORECASE)
 PRINTED_VALUE = re.compile(r"^\s*([^\s=]+)\s*=\s*(\S*)")
+MEMORY_REPORT = re.compile(r"^\s*Stack\s*=\s*\d+ bytes\.\s*$")  # ngspice's report at the end of a batch run
 
 
 class KitError(RuntimeError):
@@ -102,7 +103,7 @@ def check_log(text, source="log"):
             continue
 
         printed = PRINTED_VALUE.match(line)
-        if not printed:
+        if not printed or MEMORY_REPORT.match(line):
             continue
         name, raw = printed.groups()
         try:

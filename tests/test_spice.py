@@ -13,6 +13,7 @@ def inverter_deck(kit, corner="tt"):
 
 
 def check_inverter(run):
+    assert run.values.keys() == {"vhigh", "tphl"}
     assert run.values["vhigh"] == pytest.approx(3.3, abs=0.01)
     assert 10e-12 < run.values["tphl"] < 1e-9
 
@@ -133,6 +134,7 @@ v(out) = 3.300002e+00
 
 Total elapsed time (seconds) = 0.123
 Maximum ngspice program size =   20.930 MB.
+Stack = 0 bytes.
 """
 
 
@@ -162,6 +164,11 @@ def test_bad_log(lines, message):
 def test_missing_or_empty_log(text):
     with pytest.raises(spice.SpiceError, match="log"):
         spice.check_log(text)
+
+
+def test_memory_report_is_no_value():
+    assert "Stack" not in spice.check_log(GOOD_LOG)
+    assert spice.check_log("Stack = 0 bytes\n") == {"Stack": 0.0}
 
 
 def test_repeated_equal_value_passes():
