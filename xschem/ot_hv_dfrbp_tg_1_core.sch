@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Wn 0.70 um and Wp 1.50 um in the output inverters give equal CLK to Q rise and fall, about 425 ps into 16 C_u at tt in the schematic.
+T {Wn 0.70 um and Wp 1.50 um in the output inverters give equal CLK to Q rise and fall at tt, 394 and 395 ps into 24 fF on this netlist.
 The keeper and clocked feedback devices are at the least width because they never fight a write.
 MP_SRESET needs no clock because the pass gate drives slave high from master_b whenever CLK is high during reset.} -1420 400 0 0 0.25 0.25 {}
 N -1420 0 -1320 0 {lab=D}
