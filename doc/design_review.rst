@@ -89,8 +89,10 @@ Findings on the architecture
        any L or W/ng that is off the 5 nm grid.
      - tests/test_layout_grid.py runs the grid check with 0.4546 um (fails) and 0.455 um
        (passes), and tests/test_layout.py draws a 0.455 um gate and refuses 0.4546 um
-       before the PCell is asked. The fault patch and the test that the patched GDS holds
-       a 0.455 um gate are not built yet (``todo:fault:reset_l``).
+       before the PCell is asked. The fault tests/faults/reset_l.patch moves MN_NAND_R of
+       ot_hv_dfrbp_tg_1 to 0.455 um, and its [[fault]] entry must fail lvs, which it does
+       in ``signoff run``. tests/test_faults.py builds the patched layout and finds exactly
+       one gate changed, to 0.455 um, at the reset device.
    * - 6
      - The tap pitch given to OpenROAD leaves row ends 40 um from a tie. With
        ``tapcell -distance 40`` the checkerboard gives interior rows one tap every 80 um,
@@ -189,8 +191,10 @@ Findings on the architecture
      - low
      - Each flip-flop schematic has a core subcircuit with CLK and CLKB, wrapped by the
        library cell together with its clock inverter. The study drives the core.
-     - Not built yet (``todo:cell:ot_hv_dfrbp_tg_1``, ``todo:study:testbench``). Planned:
-       the study bench on the core netlist of ot_hv_dfrbp_tg_1.
+     - xschem/ot_hv_dfrbp_tg_1_core.sch has CLK and CLKB ports, and the library cell wraps
+       it with its clock inverters. tests/test_netlist.py checks that the cell's instance
+       connects clk_p to CLK and clk_n to CLKB. The study bench on the core netlist is not
+       built yet (``todo:study:testbench``).
 
 Second review
 -------------
@@ -230,5 +234,9 @@ signoff/pending as well as into the rows named below.
      - The transmission-gate library cells get two clock inverters, so both core clocks
        are regenerated inside the cell. A falling-edge bench with D unlike Q runs at the
        largest clock slew of the Liberty tables, at a fast corner (ff) as well.
-     - Not built yet (``todo:review:tg_slow_clock``, ``todo:cell:ot_hv_dfrbp_tg_1``,
-       ``todo:cell:ot_hv_sdfrbp_tg_1``, ``todo:cell:ot_hv_edfrbp_tg_1``).
+     - ot_hv_dfrbp_tg_1 has two clock inverters. Our function bench holds Q through a 4 ns
+       clock fall with D unlike Q at tt and ss on the extracted netlist (run
+       bench_ot_hv_dfrbp_tg_1_20261220T010404Z_fb13ac8). The bench at the largest Liberty
+       clock slew and at ff is not built yet (``todo:bench:tg_falling_edge``), nor are the
+       other two cells (``todo:review:tg_slow_clock``, ``todo:cell:ot_hv_sdfrbp_tg_1``,
+       ``todo:cell:ot_hv_edfrbp_tg_1``).

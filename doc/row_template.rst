@@ -160,6 +160,10 @@ the sketch. Where Metal1 runs out, RESET_B can run in GatPoly along its three ga
 Metal2 jumper inside the cell goes into the LEF as an obstruction. A 13-track row was not
 needed for this count of horizontal nets.
 
+The drawn ot_hv_dfrbp_tg_1 came to 38 sites with 28 devices and Metal1 only. It moved the two
+clocks from the channel into GatPoly under the rails, which left the channel to RESET_B and
+the local nets. The cell note ot_hv_dfrbp_tg_1 (section Layout) describes it.
+
 The maximal deck was run on the template while it was being fixed: three flipped rows of
 taps, inverters and a test cell with devices at both band edges gave no violation, and the
 same cell with its devices moved 0.05 um past the band ends gave pSD.i1 and pSD.j1 errors.

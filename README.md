@@ -12,9 +12,11 @@ site (`ot_hv_site`), and never shares a row with sg13g2_stdcell.
 |---|---|---|
 | ot_hv_inv_1 | Y = !A | schematic, netlist, layout script, LEF, functional Verilog |
 | ot_hv_tap | NWell tie to VDD, substrate tie to VSS | schematic, netlist, layout script, LEF, Verilog |
+| ot_hv_dfrbp_tg_1 | D flip-flop, rising edge, asynchronous active-low reset, Q and Q_N | two-level schematic (core with CLK and CLKB), netlist, layout script, LEF, functional Verilog, function bench |
 
-The flip-flops, the other cells, Liberty, Verilog timing, datasheets, the routed block and the
-study are not built yet. Each has a row in `signoff/pending`.
+The other flip-flops and cells, Liberty, Verilog timing, datasheets, the routed block and the
+study are not built yet. Each has a row in `signoff/pending`. The cell note ot_hv_dfrbp_tg_1
+in doc/ describes the flip-flop and its bench results.
 
 ## Set-up on a fresh machine
 
@@ -46,7 +48,9 @@ signoff's lock check compares `signoff/otrank.limits.toml` with the locked copy 
 
 The project needs the command `signoff`, which judges what `make` has built: the kit's DRC,
 abutment, LVS against the xschem netlists, extraction, LEF against the layout, originality
-against the kit's cells, and that the committed netlists and LEF files equal the rebuilt ones.
+against the kit's cells, the extracted cells in ngspice against their Verilog at tt and ss,
+that the committed netlists and LEF files equal the rebuilt ones, and that each planted fault
+of tests/faults/ is caught.
 It is configured in `signoff/otrank.toml`, which includes the locked
 `signoff/otrank.limits.toml`.
 
@@ -54,6 +58,14 @@ Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that e
 that failed is on the pending list, `signoff/pending`, with its reason. That list also holds a
 `todo:` row for every cell, view, study step and fault of the specification that is not built
 yet, and no release is cut while it holds a row.
+
+## Function bench
+
+`make bench` extracts ot_hv_dfrbp_tg_1 with `signoff extract` and runs
+benches/ot_hv_dfrbp_tg_1_function.sp on that netlist at the corners of the locked limits (tt
+and ss). It checks capture, hold through a sharp and a slow falling clock and asynchronous
+reset, prints the delays, and writes its report to runs/. It is a designer's check beside
+signoff's logic check, and CI runs only its tests.
 
 ## Layout
 
@@ -63,11 +75,13 @@ yet, and no release is cut while it holds a row.
 | xschem/ | schematics and symbols, the source of truth |
 | netlist/ | netlists written from the schematics by `make netlist` |
 | layout/ | klayout.db layout scripts and the row helpers |
+| benches/ | ngspice decks of our own benches |
 | lef/, verilog/ | library views |
-| otrank/ | Python: template reader, netlister, LEF writer, ngspice run folders, package pins |
+| otrank/ | Python: template reader, netlister, LEF writer, ngspice run folders, function bench, package pins |
 | signoff/ | signoff configuration, locked limits, pending list |
-| doc/ | design review and row template notes |
-| tests/ | pytest files, with our own inputs in tests/cases/ |
+| doc/ | design review, row template and cell notes |
+| runs/ | short reports of bench runs, named by target, UTC time and commit |
+| tests/ | pytest files, our own inputs in tests/cases/, planted faults in tests/faults/ |
 
 `make build` writes everything under `build/` and leaves the committed views alone, so
 signoff's rebuilt check can compare them. `make` (or `make views` after a build) also copies
