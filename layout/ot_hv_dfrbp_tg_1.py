@@ -1,4 +1,4 @@
-from row import Cell, main
+from row import CONTACT, METAL1_ENCLOSURE, POLY_ENCLOSURE, Cell, main
 
 # Both clocks run in GatPoly under the rails: clk_n along VSS, clk_p along VDD. Every
 # other gate keeps its end cap 0.18 um clear of those lines, so the N devices start at
@@ -16,8 +16,8 @@ LINK = 3.60                      # under the narrow P devices
 
 WIRE = 0.16
 POLY_RUN = 0.16                  # clock poly through the channel and the other band
-PAD = 0.15                       # half of a poly contact pad
-METAL_PAD = (0.13, 0.08)         # half sizes of Metal1 on a poly contact
+PAD = CONTACT / 2 + POLY_ENCLOSURE                        # half of a poly contact pad
+METAL_PAD = (CONTACT / 2 + METAL1_ENCLOSURE, CONTACT / 2)   # Metal1 on a poly contact, halves
 
 
 def gate_x(device, index):
@@ -51,7 +51,7 @@ class Router:
 
     def contact(self, x, y):
         """Poly contact with its Metal1 drawn flat along the level."""
-        half = 0.08
+        half = CONTACT / 2
         self.poly(x - PAD, y - PAD, x + PAD, y + PAD)
         self.cell.box("Cont", x - half, y - half, x + half, y + half)
         self.metal(x - METAL_PAD[0], y - METAL_PAD[1], x + METAL_PAD[0], y + METAL_PAD[1])
@@ -72,16 +72,6 @@ class Router:
     def to_vdd(self, device, index):
         left, right = device.columns[index]
         self.metal(left, device.top - 0.1, right, self.cell.height)
-
-    def gate_down(self, device, index, y):
-        """Extend an N gate up into the channel to y."""
-        left, right = device.gates[index]
-        self.poly(left, device.top, right, y)
-
-    def gate_up(self, device, index, y):
-        """Extend a P gate down into the channel to y."""
-        left, right = device.gates[index]
-        self.poly(left, y, right, device.bottom)
 
     def shared_gate(self, nmos, n_index, pmos, p_index):
         """One poly from an N gate to the P gate above it."""
