@@ -21,7 +21,8 @@ in doc/ describes the flip-flop and its bench results.
 ## Set-up on a fresh machine
 
 The machine must have the kit under `$PDK_ROOT/ihp-sg13g2`, and xschem, KLayout, ngspice,
-Magic, netgen and the sign-off command `signoff` on the PATH. The Python packages, pinned in
+Magic, netgen, Icarus Verilog, Yosys and the sign-off command `signoff` on the PATH. CI
+installs patch and git from the Debian packages when they are missing. The Python packages, pinned in
 `pyproject.toml`, are installed by `make setup`.
 
 Build the library and sign it off:
