@@ -140,6 +140,21 @@ def summary(cell, netlist, results):
     return "\n".join(lines) + "\n"
 
 
+def configuration(cell, netlist, body, names):
+    def shown(path):
+        path = Path(path).resolve()
+        return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+    known = corners()
+    lines = [f'cell = "{cell}"', f'netlist = "{shown(netlist)}"', f'deck = "{shown(body)}"',
+             f'limits = "{shown(LIMITS)}"', f"settled = {SETTLED}"]
+    for name in names:
+        process, vdd, temp = known[name]
+        lines += ["", "[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd:g}",
+                  f"temp = {temp:g}"]
+    return "\n".join(lines) + "\n"
+
+
 def table(results):
     lines = ["corner,item,expected,q_v,q_n_v,passed"]
     for corner, (rows, delays) in results.items():
@@ -178,9 +193,7 @@ def main(argv=None):
     report.mkdir(parents=True, exist_ok=True)
     (report / "summary.md").write_text(f"Run {run_id}.\n\n" + text)
     (report / "results.csv").write_text(table(results))
-    for name in names:
-        deck_file = folder / name / f"{args.cell}_{name}.sp"
-        (report / deck_file.name).write_text(deck_file.read_text())
+    (report / "config.toml").write_text(configuration(args.cell, netlist, body, names))
     failed = [f"{name} at {corner}" for corner, (rows, _) in results.items() for name, *_, passed in rows if not passed]
     if failed:
         print(f"otrank.bench: {args.cell}: failed {', '.join(failed)}", file=sys.stderr)

@@ -164,7 +164,10 @@ def test_command_writes_the_run(tmp_path, capsys):
     assert bench.main([CELL, "--netlist", str(NETLIST), "--corners", "tt", "--runs", str(tmp_path)]) == 0
     (report,) = tmp_path.iterdir()
     assert report.name.startswith(f"bench_{CELL}_")
-    assert sorted(path.name for path in report.iterdir()) == [f"{CELL}_tt.sp", "results.csv", "summary.md"]
+    assert sorted(path.name for path in report.iterdir()) == ["config.toml", "results.csv", "summary.md"]
+    config = (report / "config.toml").read_text()
+    assert f'netlist = "netlist/{CELL}.spice"' in config
+    assert 'name = "tt"' in config and 'name = "ss"' not in config
     csv = (report / "results.csv").read_text().splitlines()
     assert csv[0] == "corner,item,expected,q_v,q_n_v,passed"
     assert len(csv) == 1 + len(bench.EXPECTED_Q) + len(bench.DELAYS)

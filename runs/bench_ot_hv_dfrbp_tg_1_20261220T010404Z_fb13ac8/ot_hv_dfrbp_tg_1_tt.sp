@@ -1,7 +1,0 @@
-* ot_hv_dfrbp_tg_1 function on ot_hv_dfrbp_tg_1.spice at tt
-.lib '/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib' mos_tt
-.temp 25
-.param vdd=3.3
-.include '/work/main/build/extracted/ot_hv_dfrbp_tg_1.spice'
-.include '/work/main/benches/ot_hv_dfrbp_tg_1_function.sp'
-.end
