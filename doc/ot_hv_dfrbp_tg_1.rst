@@ -140,7 +140,7 @@ Pins are vertical Metal1 bars at site edges, each crossing two pin tracks or mor
 Sign-off
 --------
 
-``signoff run signoff/otrank.toml`` at commit fb13ac8 passed drc, abutment (with ot_hv_inv_1
+``signoff run signoff/otrank.toml`` at commit 3ab48fe passed drc, abutment (with ot_hv_inv_1
 and ot_hv_tap in every flip), lvs (28 devices and 7 ports), pex, lef, original and logic for
 this cell. Magic's extraction gives 20.46 fF of wiring capacitance and no resistors, because
 parasitics stay at "c". The reset-length fault (tests/faults/reset_l.patch) moves MN_NAND_R from
@@ -156,7 +156,7 @@ within 10 % of the rails after each step: reset with CLK low, through a rising C
 released with CLK high, capture of 1 and of 0, hold through a sharp falling CLK with D unlike
 Q, hold through a 4 ns falling CLK with D unlike Q, reset with CLK low and high from Q = 1, and
 capture after release. Every step passed at both corners in run
-bench_ot_hv_dfrbp_tg_1_20261220T010404Z_fb13ac8. Its delays at 50 %, with 24 fF on Q and on
+bench_ot_hv_dfrbp_tg_1_20261220T010629Z_3ab48fe. Its delays at 50 %, with 24 fF on Q and on
 Q_N and 100 ps input edges, were:
 
 .. list-table::
@@ -187,7 +187,7 @@ Q_N and 100 ps input edges, were:
      - 761
      - 466
 
-The schematic column comes from run bench_ot_hv_dfrbp_tg_1_20261220T010359Z_fb13ac8, the same
+The schematic column comes from run bench_ot_hv_dfrbp_tg_1_20261220T010623Z_3ab48fe, the same
 bench on netlist/ot_hv_dfrbp_tg_1.spice. The wiring adds about 12 % to CLK to Q. The bench is
 a designer's check and stands in for no signoff check. It was not run at ff, and the falling
 edge at the largest clock slew of the Liberty tables waits for that Liberty
