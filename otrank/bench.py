@@ -119,7 +119,8 @@ def commit():
     result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"git rev-parse failed: {result.stderr.strip()}")
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
     return result.stdout.strip() + ("-dirty" if dirty else "")
 
 
@@ -133,18 +134,20 @@ def summary(cell, netlist, results):
         for rows, _ in results.values():
             _, _, q, q_n, passed = rows[index]
             cells.append(f"{q:.2f}, {q_n:.2f}{'' if passed else ' FAIL'}")
-        lines.append(f"| {name} | {rows[index][1]} | " + " | ".join(cells) + " |")
+        lines.append(f"| {name} | {EXPECTED_Q[name]} | " + " | ".join(cells) + " |")
     lines += ["", "| delay (ps) | " + " | ".join(results) + " |", "|---|" + "---|" * len(results)]
     for name in DELAYS:
         lines.append(f"| {name} | " + " | ".join(f"{delays[name]:.0f}" for _, delays in results.values()) + " |")
     return "\n".join(lines) + "\n"
 
 
-def configuration(cell, netlist, body, names):
-    def shown(path):
-        path = Path(path).resolve()
-        return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+def shown(path):
+    """A path inside the project relative to its root, so that reports name no machine."""
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
+
+def configuration(cell, netlist, body, names):
     known = corners()
     lines = [f'cell = "{cell}"', f'netlist = "{shown(netlist)}"', f'deck = "{shown(body)}"',
              f'limits = "{shown(LIMITS)}"', f"settled = {SETTLED}"]
@@ -187,7 +190,7 @@ def main(argv=None):
         print(f"otrank.bench: {error}", file=sys.stderr)
         return 1
 
-    text = summary(args.cell, netlist.relative_to(ROOT) if netlist.is_relative_to(ROOT) else netlist, results)
+    text = summary(args.cell, shown(netlist), results)
     print(text)
     report = args.runs / run_id
     report.mkdir(parents=True, exist_ok=True)
