@@ -187,3 +187,13 @@ def test_command_fails_on_unknown_corner(tmp_path, capsys):
     assert bench.main([CELL, "--netlist", str(NETLIST), "--corners", "nokit_corner", "--runs", str(tmp_path)]) == 1
     assert "no corner nokit_corner" in capsys.readouterr().err
     assert list(tmp_path.iterdir()) == []
+
+
+def test_command_fails_when_the_core_takes_clk_from_the_pin(tmp_path, capsys):
+    # With one clock inverter the pin's slow fall drives the gates, and D races to Q.
+    one_inverter = tmp_path / "one_inverter.spice"
+    text = NETLIST.read_text().replace("x1 Q Q_N clk_p clk_n ", "x1 Q Q_N CLK clk_n ")
+    assert text != NETLIST.read_text()
+    one_inverter.write_text(text)
+    assert bench.main([CELL, "--netlist", str(one_inverter), "--corners", "tt", "--runs", str(tmp_path / "runs")]) == 1
+    assert capsys.readouterr().err.strip().endswith("failed hold_slow_fall at tt")
