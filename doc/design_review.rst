@@ -234,9 +234,11 @@ signoff/pending as well as into the rows named below.
      - The transmission-gate library cells get two clock inverters, so both core clocks
        are regenerated inside the cell. A falling-edge bench with D unlike Q runs at the
        largest clock slew of the Liberty tables, at a fast corner (ff) as well.
-     - ot_hv_dfrbp_tg_1 has two clock inverters. Our function bench holds Q through a 4 ns
-       clock fall with D unlike Q at tt and ss on the extracted netlist (run
-       bench_ot_hv_dfrbp_tg_1_20261220T010629Z_3ab48fe). The bench at the largest Liberty
+     - ot_hv_dfrbp_tg_1 has two clock inverters. Our function bench holds Q through a
+       20 ns clock fall with D unlike Q at tt and ss on the extracted netlist (run
+       bench_ot_hv_dfrbp_tg_1_20261220T011209Z_b317336). tests/test_bench.py runs the same
+       bench at tt with the core clocked straight from the pin, and there Q takes the new
+       D during the fall. The bench at the largest Liberty
        clock slew and at ff is not built yet (``todo:bench:tg_falling_edge``), nor are the
        other two cells (``todo:review:tg_slow_clock``, ``todo:cell:ot_hv_sdfrbp_tg_1``,
        ``todo:cell:ot_hv_edfrbp_tg_1``).

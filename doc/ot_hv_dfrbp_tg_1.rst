@@ -154,9 +154,9 @@ Function bench
 ``signoff extract`` writes, at tt (3.3 V, 25 °C) and ss (3.0 V, 125 °C). It checks Q and Q_N
 within 10 % of the rails after each step: reset with CLK low, through a rising CLK and
 released with CLK high, capture of 1 and of 0, hold through a sharp falling CLK with D unlike
-Q, hold through a 4 ns falling CLK with D unlike Q, reset with CLK low and high from Q = 1, and
-capture after release. Every step passed at both corners in run
-bench_ot_hv_dfrbp_tg_1_20261220T010629Z_3ab48fe. Its delays at 50 %, with 24 fF on Q and on
+Q, hold through a 20 ns falling CLK with D unlike Q, reset with CLK low and high from Q = 1,
+and capture after release. Every step passed at both corners in run
+bench_ot_hv_dfrbp_tg_1_20261220T011209Z_b317336. Its delays at 50 %, with 24 fF on Q and on
 Q_N and 100 ps input edges, were:
 
 .. list-table::
@@ -187,8 +187,13 @@ Q_N and 100 ps input edges, were:
      - 761
      - 466
 
-The schematic column comes from run bench_ot_hv_dfrbp_tg_1_20261220T010623Z_3ab48fe, the same
-bench on netlist/ot_hv_dfrbp_tg_1.spice. The wiring adds about 12 % to CLK to Q. The bench is
-a designer's check and stands in for no signoff check. It was not run at ff, and the falling
+The schematic column comes from run bench_ot_hv_dfrbp_tg_1_20261220T011201Z_b317336, the same
+bench on netlist/ot_hv_dfrbp_tg_1.spice. The wiring adds about 12 % to CLK to Q.
+
+The slow fall is there for the race of the second design review (case S2). tests/test_bench.py
+runs the bench at tt on a copy of the schematic netlist whose core takes CLK straight from the
+pin, as a cell with one clock inverter would. There D passes to Q during the 20 ns fall and
+the step hold_slow_fall fails, while the cell with two inverters holds Q. The bench is a
+designer's check and stands in for no signoff check. It was not run at ff, and the falling
 edge at the largest clock slew of the Liberty tables waits for that Liberty
 (``todo:bench:tg_falling_edge``).
