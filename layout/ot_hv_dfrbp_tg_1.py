@@ -1,4 +1,4 @@
-from row import CONTACT, METAL1_ENCLOSURE, POLY_ENCLOSURE, Cell, main
+from row import CONTACT, METAL1_ENCLOSURE, Cell, main
 
 # Both clocks run in GatPoly under the rails: clk_n along VSS, clk_p along VDD. Every
 # other gate keeps its end cap 0.18 um clear of those lines, so the N devices start at
@@ -16,8 +16,7 @@ LINK = 3.60                      # under the narrow P devices
 
 WIRE = 0.16
 POLY_RUN = 0.16                  # clock poly through the channel and the other band
-PAD = CONTACT / 2 + POLY_ENCLOSURE                        # half of a poly contact pad
-METAL_PAD = (CONTACT / 2 + METAL1_ENCLOSURE, CONTACT / 2)   # Metal1 on a poly contact, halves
+METAL_PAD = CONTACT / 2 + METAL1_ENCLOSURE   # half width of Metal1 on a poly contact
 
 
 def gate_x(device, index):
@@ -50,16 +49,12 @@ class Router:
         self.cell.box("GatPoly", x0, y0, x1, y1)
 
     def contact(self, x, y):
-        """Poly contact with its Metal1 drawn flat along the level."""
-        half = CONTACT / 2
-        self.poly(x - PAD, y - PAD, x + PAD, y + PAD)
-        self.cell.box("Cont", x - half, y - half, x + half, y + half)
-        self.metal(x - METAL_PAD[0], y - METAL_PAD[1], x + METAL_PAD[0], y + METAL_PAD[1])
+        self.cell.poly_contact(x, y, flat=True)
 
     def level(self, y, x0, x1):
         """Horizontal Metal1 run at a level, reaching over the pads at both ends."""
         left, right = min(x0, x1), max(x0, x1)
-        self.metal(left - METAL_PAD[0], y - WIRE / 2, right + METAL_PAD[0], y + WIRE / 2)
+        self.metal(left - METAL_PAD, y - WIRE / 2, right + METAL_PAD, y + WIRE / 2)
 
     def drop(self, x, y0, y1):
         """Vertical Metal1 from a diffusion column or pad to a level."""

@@ -135,14 +135,16 @@ class Cell:
             raise LayoutError(f"{self.name}: pin {name} crosses {len(crossed)} pin tracks, "
                               f"fewer than {t.pin_min_tracks}")
 
-    def poly_contact(self, x, y):
-        """Cont on GatPoly centred at (x, y), with its poly and Metal1 pads."""
+    def poly_contact(self, x, y, flat=False):
+        """Cont on GatPoly centred at (x, y), with its poly and Metal1 pads. A flat pad is
+        only as tall as the Cont, for a horizontal Metal1 run through it."""
         half = CONTACT / 2
         poly = half + POLY_ENCLOSURE
+        metal_half_height = half if flat else poly
         self.box("GatPoly", x - poly, y - poly, x + poly, y + poly)
         self.box("Cont", x - half, y - half, x + half, y + half)
-        self.box("Metal1", x - half - METAL1_ENCLOSURE, y - poly,
-                 x + half + METAL1_ENCLOSURE, y + poly)
+        self.box("Metal1", x - half - METAL1_ENCLOSURE, y - metal_half_height,
+                 x + half + METAL1_ENCLOSURE, y + metal_half_height)
 
     # DEVICES
     def _place(self, pcell, params, x, y):

@@ -247,6 +247,19 @@ def test_poly_contact_shapes(tmp_path):
     assert metal.bbox() == db.Box(830, 1950, 1090, 2250)
 
 
+def test_flat_poly_contact_shapes(tmp_path):
+    cell = row.Cell("flat_contact_case", sites=4)
+    cell.poly_contact(0.96, 2.10, flat=True)
+    cell.write(tmp_path / "contact.gds")
+    layout, top = read(tmp_path / "contact.gds")
+
+    # Metal1 0.05 um at the ends and flush with the Cont above and below
+    assert region(layout, top, 6, 0).bbox() == db.Box(880, 2020, 1040, 2180)
+    assert region(layout, top, 5, 0).bbox() == db.Box(810, 1950, 1110, 2250)
+    metal = region(layout, top, 8, 0) & db.Region(db.Box(500, 1000, 1400, 3000))
+    assert metal.bbox() == db.Box(830, 2020, 1090, 2180)
+
+
 def test_row_layers_span_the_cell(tmp_path):
     cell = row.Cell("layers_case", sites=4)
     cell.pmos(0.42, 3.34, w=1.26)
