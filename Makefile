@@ -9,18 +9,41 @@ BUILD_LEFS := $(CELLS:%=build/lef/%.lef) build/lef/ot_hv_site.lef
 TEMPLATE := tech/ot_hv_template.toml otrank/template.py
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all build views netlist lef setup signoff test bench clean
+# LIBERTY AND VERILOG
+LOGIC_CELLS := $(filter-out $(TAPS),$(CELLS))
+CORNER_LIBS := ot_hv_tt_3p30V_25C.lib ot_hv_ss_3p00V_125C.lib
+TYPICAL_LIB := build/lib/ot_hv_tt_3p30V_25C.lib
+BUILD_LIBS := $(CORNER_LIBS:%=build/lib/%)
+BUILD_VERILOG := $(CELLS:%=build/verilog/%.v)
+CHARACTERISER := otrank/characterise.py otrank/cu.py otrank/spice.py otrank/bench.py \
+	otrank/templates/characterise.sp.j2 otrank/templates/liberty.lib.j2 otrank/templates/cu.sp.j2 \
+	signoff/otrank.limits.toml $(TEMPLATE)
+
+.PHONY: all build views netlist lef lib liberty verilog setup signoff test bench clean
 .DELETE_ON_ERROR:
 
 all: build views
 
 # Everything under build/; the committed views stay as they are, so that signoff's
 # rebuilt check compares them with what the sources give now.
-build: $(BUILD_NETLISTS) $(GDS) $(BUILD_LEFS)
+build: $(BUILD_NETLISTS) $(GDS) $(BUILD_LEFS) $(BUILD_LIBS) $(BUILD_VERILOG)
 
-views: netlist lef
-netlist: $(CELLS:%=netlist/%.spice)
-lef: $(CELLS:%=lef/%.lef) lef/ot_hv_site.lef
+# The committed views have no rule of their own: a rule would let any target that reads
+# them copy a newer build over them, and the rebuilt check would then compare a file with
+# itself. Only these four targets copy.
+views: netlist lef liberty verilog
+netlist: $(BUILD_NETLISTS)
+	cp $^ netlist/
+lef: $(BUILD_LEFS)
+	cp $^ lef/
+liberty: $(BUILD_LIBS)
+	@mkdir -p lib
+	cp $^ lib/
+verilog: $(BUILD_VERILOG)
+	cp $^ verilog/
+
+# `make lib` characterises into build/lib; `make liberty` copies the result to lib/.
+lib: $(BUILD_LIBS)
 
 # Each step removes its output first. A failed run would otherwise leave the previous
 # file in build/, and signoff would judge it.
@@ -32,9 +55,6 @@ build/netlist/%.spice: xschem/%.sch $(SCHEMATICS) xschem/xschemrc otrank/netlist
 	@mkdir -p $(@D)
 	@rm -f $@
 	$(PYTHON) -m otrank.netlist $* -o $@
-
-netlist/%.spice: build/netlist/%.spice
-	cp $< $@
 
 # LAYOUT
 build/gds/%.gds: layout/%.py layout/row.py otrank/devices.py $(TEMPLATE)
@@ -54,14 +74,24 @@ build/lef/%.lef: build/gds/%.gds build/netlist/%.spice otrank/lef.py $(TEMPLATE)
 	$(PYTHON) -m otrank.lef $* --gds build/gds/$*.gds --netlist build/netlist/$*.spice \
 		$(if $(filter $*,$(TAPS)),--class welltap) -o $@
 
-lef/%.lef: build/lef/%.lef
-	cp $< $@
-
 # EXTRACTION AND BENCHES
 # The extracted netlist is the one that signoff simulates, written by its own extractor.
 build/extracted/%.spice: build/gds/%.gds netlist/%.spice
 	@rm -f $@
 	signoff extract signoff/otrank.toml $*
+
+# LIBERTY
+# Both corners come from one run, so that the jobs of all cells and corners share the workers.
+$(BUILD_LIBS) &: $(LOGIC_CELLS:%=build/extracted/%.spice) $(CELLS:%=build/lef/%.lef) $(CHARACTERISER)
+	@mkdir -p build/lib
+	@rm -f $(BUILD_LIBS)
+	$(PYTHON) -m otrank.characterise $(CELLS) --lef build/lef --out build/lib
+
+# VERILOG
+build/verilog/%.v: $(TYPICAL_LIB) otrank/verilog.py otrank/templates/verilog/%.v.j2
+	@mkdir -p $(@D)
+	@rm -f $@
+	$(PYTHON) -m otrank.verilog $* --liberty $(TYPICAL_LIB) -o $@
 
 bench: build/extracted/ot_hv_dfrbp_tg_1.spice
 	$(PYTHON) -m otrank.bench ot_hv_dfrbp_tg_1

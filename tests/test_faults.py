@@ -58,3 +58,20 @@ def test_reset_length_fault_draws_one_longer_gate(tmp_path):
     assert [length for length, _ in changed] == [0.455]
     # the reset device of the master NAND, at x = 7.99 um
     assert changed[0][1] == pytest.approx(7.99, abs=0.01)
+
+
+def worst_in(copy, values):
+    environment = dict(os.environ, PYTHONPATH=str(copy))
+    script = f"from otrank.characterise import worst; print(worst({values!r}))"
+    result = subprocess.run([sys.executable, "-c", script], cwd=copy, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return result.stdout.strip()
+
+
+def test_worst_delay_fault_takes_the_least(tmp_path):
+    values = {"clk0": 0.5, "clk1": 0.7}
+    assert worst_in(project_copy(tmp_path / "clean"), values) == "('clk1', 0.7)"
+    copy = project_copy(tmp_path / "fault")
+    apply(copy, ROOT / "tests" / "faults" / "worst_delay_min.patch")
+    assert worst_in(copy, values) == "('clk0', 0.5)"

@@ -79,12 +79,17 @@ def stand_in_signoff(tmp_path):
     return folder, marker
 
 
-def test_signoff_builds_first(copy, stand_in_signoff):
-    folder, marker = stand_in_signoff
-    assert make(copy, "signoff", path=folder).returncode == 0
-    assert marker.exists()
-    assert (copy / "build" / "gds" / "ot_hv_tap.gds").is_file()
-    assert (copy / "build" / "lef" / "ot_hv_inv_1.lef").is_file()
+def test_signoff_builds_first(copy):
+    # A dry run, because the build now includes extraction and characterisation.
+    result = make(copy, "-n", "signoff")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    last = lines.index("signoff run signoff/otrank.toml")
+    for step in ("layout/ot_hv_tap.py build/gds/ot_hv_tap.gds", "-m otrank.lef ot_hv_inv_1",
+                 "signoff extract signoff/otrank.toml ot_hv_dfrbp_tg_1", "-m otrank.characterise",
+                 "-m otrank.verilog ot_hv_dfrbp_tg_1"):
+        found = [number for number, line in enumerate(lines) if step in line]
+        assert found and max(found) < last, step
 
 
 def test_signoff_stops_on_a_failed_build(copy, stand_in_signoff):

@@ -1,0 +1,92 @@
+Liberty characterisation
+========================
+
+We characterise every logic cell from ngspice runs on the netlist that ``signoff extract``
+writes (build/extracted/CELL.spice), so the arcs that signoff simulates again see the same
+parasitics. ``make lib`` runs otrank.characterise for both corners of the locked limits and
+writes build/lib/ot_hv_tt_3p30V_25C.lib and build/lib/ot_hv_ss_3p00V_125C.lib. ``make
+liberty`` copies them to lib/, where they are committed, and signoff's rebuilt check compares
+the two. The Verilog models in verilog/ are generated from the tt file by otrank.verilog.
+
+Tables and thresholds
+---------------------
+
+Delay and slew tables are 5 by 5, input slew by output load, with a linear input ramp. Delay
+is taken at 50 % and slew from 20 to 80 %, as in the kit's Liberty.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Axis
+     - Points
+   * - input slew (ns, 20 to 80 %)
+     - 0.05, 0.2, 0.5, 1.0, 2.0
+   * - output load
+     - 1, 4, 16, 32 and 64 C_u
+
+C_u is the input capacitance of the unit hv inverter of the row template (both devices
+0.30 um wide), measured by otrank.cu at each corner by charge over swing, with a 0.2 ns ramp
+and a fan-out of one. It is 1.484 fF at tt and 1.422 fF at ss, so each library's load axis
+ends at its own 64 C_u (95.0 fF and 91.0 fF). The file header states the C_u it used.
+
+The first slew, 50 ps, is the nominal slew. Constraints, pulse widths and pin capacitances are
+scalar values at that slew, because signoff's arcs check simulates a scalar constraint at the
+first slew of the tables. The Verilog specify delays are the table entries at 0.2 ns and
+16 C_u, about what ot_hv_inv_1 itself gives into 16 C_u.
+
+How each figure is measured
+---------------------------
+
+Each deck holds several copies of the cell, each with its own supply source and load, so one
+PSP model load serves a whole table row.
+
+- CLK to Q and Q_N: one transient per slew with ten copies, Q loaded on five and Q_N on the
+  other five, the other output open. The clock captures a 1, then a 0.
+- RESET_B to Q and Q_N: one transient per slew. Reset is asserted from Q = 1 with each of the
+  four levels of CLK and D, and each table entry is the slowest of the four.
+- Energy of an output arc: the supply energy of the event, less the static leakage over its
+  span and less C_L V^2 when the loaded output rises. Q and Q_N each carry the whole energy of
+  the CLK event, as signoff measures it for each output pin.
+- Energy of an input pin (CLK with D equal to Q, D with CLK low and with CLK high, RESET_B with
+  Q already 0): a copy per pin and slew toggles the pin twice, starting from an operating
+  point seeded from the capacitance run. A copy that has just seen other edges would carry
+  their tails into the window: the stack nodes between the clocked keeper devices are kicked
+  past the rails and drain through their junctions for tens of ns.
+- Pin capacitance: the charge that the input source delivers over an edge, divided by vdd,
+  on the worse side state (D is read with CLK low, where the master follows it, and high).
+- Leakage: the power of all sources at an operating point of each state, six states for the
+  flip-flop and two for the inverter, seeded from the node voltages of the same state in a
+  transient. The current just after an edge is no measure of it, for the same reason as above.
+- Charges are read from a running integral of the source current. ngspice's ``.meas integ``
+  gave 10.5 fC in place of 8.5 fC for a window that opened inside a long time step just
+  before a current spike.
+- Setup, hold, recovery, removal and the pulse widths: a bisection of 10 steps after a check
+  of the bracket, one transient per step. The test passes while CLK to Q stays within 10 % of
+  the value of a copy whose input moved long before, and Q ends at the expected rail. Removal
+  passes while Q stays below 10 % of vdd. The RESET_B pulse width is the longer of the values
+  with CLK low and with CLK high.
+- Every transient uses Gear integration with ``trtol=0.1``. The trapezoidal rule rang in the
+  quiet spans, and the default truncation error gave slews 17 % long into small loads. The
+  table decks allow steps of up to 1 ns in the quiet spans, which changed no delay or charge
+  by more than 0.03 % against 100 ps and saves a third of the run time.
+
+The worst of several values (the slowest reset side state, the longer pulse width, the worse
+capacitance and the summary's worst delay) is picked by one function, otrank.characterise.worst.
+The named fault "reported worst delay taken as min" patches it.
+
+ot_hv_tap
+---------
+
+The tie has no output and no logic. Following ``signoff help models``, a ``[[cell]]`` entry
+names a bench (benches/ot_hv_tap_rails.sp) and the reason, and the bench's binding row
+``tap_rail_current`` (at most 1 nA between VDD and VSS) stands in for logic and arcs. The tie
+is also a cell of both Liberty files, with its area, ``dont_use`` and ``dont_touch`` and no
+pins, so that OpenROAD and OpenSTA can read a block that places it.
+
+Budget
+------
+
+A dry run (``python3 -m otrank.characterise CELLS --dry-run``) prints the transients and
+simulated ns per cell and corner without running them. The plan for ot_hv_dfrbp_tg_1 is 132
+transients per corner against a budget of 400, of which 120 are the worst case of the ten
+bisections.

@@ -1,0 +1,257 @@
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import jinja2
+from liberty.parser import parse_liberty
+from liberty.tokenized import ParserError
+from liberty.types import EscapedString
+
+COMMAND = "python3 -m otrank.verilog"
+TEMPLATES = Path(__file__).resolve().parent / "templates" / "verilog"
+
+# Delay table point used for every specify path: a load of 16 C_u, and a 0.2 ns input slew,
+# which is about what ot_hv_inv_1 itself gives into 16 C_u
+TABLE_SIZE = 5
+SLEW_INDEX = 1  # index_1
+LOAD_INDEX = 2  # index_2
+TIME_UNIT = "1ns"
+
+NUMBER = re.compile(r"[-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d+)?")
+
+
+class VerilogError(ValueError):
+    pass
+
+
+# LIBERTY ACCESS
+
+def _text(value):
+    return value.value if isinstance(value, EscapedString) else str(value)
+
+
+def _number(text, where):
+    if not NUMBER.fullmatch(text.strip()):
+        raise VerilogError(f"{where}: {text.strip()!r} is not a number")
+    return float(text)
+
+
+def _ns(value):
+    text = f"{value:.3f}"
+    return "0.000" if text == "-0.000" else text
+
+
+def _only(groups, what):
+    if not groups:
+        raise VerilogError(f"no {what}")
+    if len(groups) > 1:
+        raise VerilogError(f"{len(groups)} groups for {what}")
+    return groups[0]
+
+
+def _named(parent, kind, name, what):
+    return _only([group for group in parent.groups
+                  if group.group_name == kind and group.args and _text(group.args[0]) == name], what)
+
+
+def _attribute(group, name, where):
+    values = group.get_attributes(name)
+    if not values:
+        raise VerilogError(f"{where} has no {name}")
+    if len(values) > 1:
+        raise VerilogError(f"{where} has {len(values)} {name} attributes")
+    return values[0]
+
+
+def read_library(path):
+    path = Path(path)
+    if not path.exists():
+        raise VerilogError("Liberty file not found")
+    if not path.is_file():
+        raise VerilogError("Liberty path is not a file")
+    try:
+        text = path.read_text(encoding="utf-8")
+    except UnicodeDecodeError as error:
+        raise VerilogError(f"Liberty file is not UTF-8 text (byte {error.start})") from None
+    except OSError as error:
+        raise VerilogError(f"cannot read Liberty file ({error.strerror})") from None
+    try:
+        library = parse_liberty(text)
+    except ParserError as error:
+        raise VerilogError(f"cannot parse Liberty ({error})") from None
+    if library.group_name != "library":
+        raise VerilogError(f"top group is {library.group_name}, not library")
+
+    unit = _text(_attribute(library, "time_unit", "library"))
+    if unit != TIME_UNIT:
+        raise VerilogError(f"time_unit is {unit}, expected {TIME_UNIT}")
+    return library
+
+
+def find_cell(library, cell):
+    return _named(library, "cell", cell, f"cell {cell}")
+
+
+def _pin(cell, name):
+    return _named(cell, "pin", name, f"pin {name}")
+
+
+def _arc(pin, related, timing_type):
+    where = f"{timing_type} arc from {related} on pin {pin.args[0]}"
+    arcs = [group for group in pin.get_groups("timing")
+            if [_text(value) for value in group.get_attributes("related_pin")] == [related]
+            and [_text(value) for value in group.get_attributes("timing_type")] == [timing_type]]
+    return _only(arcs, where), where
+
+
+def _axis(table, name, where):
+    values = _attribute(table, name, where)
+    entries = [entry for item in values for entry in _text(item).split(",")]
+    if len(entries) != TABLE_SIZE:
+        raise VerilogError(f"{where} {name} has {len(entries)} entries, expected {TABLE_SIZE}")
+    for entry in entries:
+        _number(entry, f"{where} {name}")
+
+
+def delay(pin, related, timing_type, table_name):
+    """The table entry at SLEW_INDEX, LOAD_INDEX, without interpolation."""
+    arc, where = _arc(pin, related, timing_type)
+    table = _only(arc.get_groups(table_name), f"{table_name} table in {where}")
+    where = f"{table_name} of {where}"
+    _axis(table, "index_1", where)
+    _axis(table, "index_2", where)
+
+    rows = [_text(row) for row in _attribute(table, "values", where)]
+    if len(rows) != TABLE_SIZE:
+        raise VerilogError(f"{where} has {len(rows)} rows of values, expected {TABLE_SIZE}")
+    grid = []
+    for number, row in enumerate(rows, start=1):
+        entries = row.split(",")
+        if len(entries) != TABLE_SIZE:
+            raise VerilogError(f"{where} values row {number} has {len(entries)} entries, expected {TABLE_SIZE}")
+        grid.append([_number(entry, f"{where} values row {number}") for entry in entries])
+
+    value = grid[SLEW_INDEX][LOAD_INDEX]
+    if value < 0:
+        raise VerilogError(f"{where} is negative ({value}) at slew index {SLEW_INDEX}, load index {LOAD_INDEX}")
+    return _ns(value)
+
+
+def constraint(pin, related, timing_type, name):
+    arc, where = _arc(pin, related, timing_type)
+    table = _only(arc.get_groups(name), f"{name} in {where}")
+    values = _attribute(table, "values", f"{name} of {where}")
+    if len(values) != 1 or "," in _text(values[0]):
+        raise VerilogError(f"{name} of {where} is not a scalar")
+    return _ns(_number(_text(values[0]), f"{name} of {where}"))
+
+
+def pulse_width(pin, name):
+    """A scalar of the pin's min_pulse_width arc: rise_constraint for a high pulse, fall_constraint
+    for a low one."""
+    width = constraint(pin, pin.args[0], "min_pulse_width", name)
+    if width.startswith("-"):
+        raise VerilogError(f"{name} of the min_pulse_width arc on pin {pin.args[0]} is negative ({width})")
+    return width
+
+
+# CELLS
+
+def _inverter(cell):
+    output = _pin(cell, "Y")
+    return {
+        "rise": delay(output, "A", "combinational", "cell_rise"),
+        "fall": delay(output, "A", "combinational", "cell_fall"),
+    }
+
+
+def _flip_flop(cell):
+    q, q_n = _pin(cell, "Q"), _pin(cell, "Q_N")
+    clock, data, reset = _pin(cell, "CLK"), _pin(cell, "D"), _pin(cell, "RESET_B")
+    return {
+        "clock_q_rise": delay(q, "CLK", "rising_edge", "cell_rise"),
+        "clock_q_fall": delay(q, "CLK", "rising_edge", "cell_fall"),
+        "clock_q_n_rise": delay(q_n, "CLK", "rising_edge", "cell_rise"),
+        "clock_q_n_fall": delay(q_n, "CLK", "rising_edge", "cell_fall"),
+        "clear": delay(q, "RESET_B", "clear", "cell_fall"),
+        "preset": delay(q_n, "RESET_B", "preset", "cell_rise"),
+        "setup_rise": constraint(data, "CLK", "setup_rising", "rise_constraint"),
+        "setup_fall": constraint(data, "CLK", "setup_rising", "fall_constraint"),
+        "hold_rise": constraint(data, "CLK", "hold_rising", "rise_constraint"),
+        "hold_fall": constraint(data, "CLK", "hold_rising", "fall_constraint"),
+        "recovery": constraint(reset, "CLK", "recovery_rising", "rise_constraint"),
+        "removal": constraint(reset, "CLK", "removal_rising", "rise_constraint"),
+        "clock_high": pulse_width(clock, "rise_constraint"),
+        "clock_low": pulse_width(clock, "fall_constraint"),
+        "reset_low": pulse_width(reset, "fall_constraint"),
+    }
+
+
+def _tap(cell):
+    return {}
+
+
+MODELS = {
+    "ot_hv_inv_1": _inverter,
+    "ot_hv_dfrbp_tg_1": _flip_flop,
+    "ot_hv_tap": _tap,
+}
+
+
+# WRITING
+
+def model_text(cell, liberty_path):
+    if cell not in MODELS:
+        raise VerilogError(f"no model template, expected one of {', '.join(sorted(MODELS))}")
+    library = read_library(liberty_path)
+    values = MODELS[cell](find_cell(library, cell))
+
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                                     keep_trailing_newline=True, autoescape=False)
+    try:
+        template = environment.get_template(f"{cell}.v.j2")
+        return template.render(cell=cell, command=COMMAND, liberty=Path(liberty_path).name, **values)
+    except jinja2.TemplateError as error:
+        raise VerilogError(f"template {cell}.v.j2: {error}") from None
+
+
+def write_model(cell, liberty_path, output):
+    """Write through a temporary file, and leave no output at all on an error."""
+    output = Path(output)
+    temporary = output.with_name(f".{output.name}.{os.getpid()}")
+    try:
+        text = model_text(cell, liberty_path)
+        try:
+            output.parent.mkdir(parents=True, exist_ok=True)
+            temporary.write_text(text)
+            os.replace(temporary, output)
+        except OSError as error:
+            raise VerilogError(f"cannot write {output} ({error.strerror})") from None
+    except BaseException:
+        for path in (temporary, output):
+            if path.is_file():
+                path.unlink()
+        raise
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND, description="Write a Verilog model with a specify block "
+                                                               "from a Liberty file.")
+    parser.add_argument("cell")
+    parser.add_argument("--liberty", required=True)
+    parser.add_argument("-o", "--output", required=True)
+    args = parser.parse_args(argv)
+
+    try:
+        write_model(args.cell, args.liberty, args.output)
+    except VerilogError as error:
+        message = " ".join(str(error).split())  # parser and template errors can span lines
+        print(f"{COMMAND}: {args.cell}: {args.liberty}: {message}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,6 @@
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 3.3
+temp = 25
+[[corner

@@ -10,13 +10,14 @@ site (`ot_hv_site`), and never shares a row with sg13g2_stdcell.
 
 | Cell | Function | Views |
 |---|---|---|
-| ot_hv_inv_1 | Y = !A | schematic, netlist, layout script, LEF, functional Verilog |
-| ot_hv_tap | NWell tie to VDD, substrate tie to VSS | schematic, netlist, layout script, LEF, Verilog |
-| ot_hv_dfrbp_tg_1 | D flip-flop, rising edge, asynchronous active-low reset, Q and Q_N | two-level schematic (core with CLK and CLKB), netlist, layout script, LEF, functional Verilog, function bench |
+| ot_hv_inv_1 | Y = !A | schematic, netlist, layout script, LEF, Liberty (tt, ss), Verilog with timing |
+| ot_hv_tap | NWell tie to VDD, substrate tie to VSS | schematic, netlist, layout script, LEF, Liberty (area only), Verilog, rail bench |
+| ot_hv_dfrbp_tg_1 | D flip-flop, rising edge, asynchronous active-low reset, Q and Q_N | two-level schematic (core with CLK and CLKB), netlist, layout script, LEF, Liberty (tt, ss), Verilog with timing, function bench |
 
-The other flip-flops and cells, Liberty, Verilog timing, datasheets, the routed block and the
-study are not built yet. Each has a row in `signoff/pending`. The cell note ot_hv_dfrbp_tg_1
-in doc/ describes the flip-flop and its bench results.
+The other flip-flops and cells, datasheets, the routed block and the study are not built yet.
+Each has a row in `signoff/pending`. The cell note ot_hv_dfrbp_tg_1 in doc/ describes the
+flip-flop and its bench results, and the note on Liberty characterisation in doc/ describes how
+the Liberty files are made.
 
 ## Set-up on a fresh machine
 
@@ -49,9 +50,10 @@ signoff's lock check compares `signoff/otrank.limits.toml` with the locked copy 
 
 The project needs the command `signoff`, which judges what `make` has built: the kit's DRC,
 abutment, LVS against the xschem netlists, extraction, LEF against the layout, originality
-against the kit's cells, the extracted cells in ngspice against their Verilog at tt and ss,
-that the committed netlists and LEF files equal the rebuilt ones, and that each planted fault
-of tests/faults/ is caught.
+against the kit's cells, the extracted cells in ngspice against their Verilog and Liberty at tt
+and ss, the Liberty tables, constraints, capacitances, energies and leakage against fresh
+ngspice runs, the tie's rail bench, that the committed netlists, LEF, Liberty and Verilog
+files equal the rebuilt ones, and that each planted fault of tests/faults/ is caught.
 It is configured in `signoff/otrank.toml`, which includes the locked
 `signoff/otrank.limits.toml`.
 
@@ -68,6 +70,18 @@ and ss). It checks capture, hold through a sharp and a slow falling clock and as
 reset, prints the delays, and writes its report to runs/. It is a designer's check beside
 signoff's logic check, and CI runs only its tests.
 
+## Liberty
+
+`make lib` characterises the logic cells on the netlists that `signoff extract` writes, at the
+corners of the locked limits, into `build/lib/`. It takes a few minutes on two cores, and
+`.ci/run` prints its time. `make liberty` copies the result to `lib/` for a commit, and `make
+verilog` writes the Verilog models, whose specify blocks come from the tt file. A dry run
+prints the transients and simulated time per cell and corner:
+
+```
+python3 -m otrank.characterise ot_hv_inv_1 ot_hv_tap ot_hv_dfrbp_tg_1 --dry-run
+```
+
 ## Layout
 
 | Path | Contents |
@@ -77,8 +91,9 @@ signoff's logic check, and CI runs only its tests.
 | netlist/ | netlists written from the schematics by `make netlist` |
 | layout/ | klayout.db layout scripts and the row helpers |
 | benches/ | ngspice decks of our own benches |
-| lef/, verilog/ | library views |
-| otrank/ | Python: template reader, netlister, LEF writer, ngspice run folders, function bench, package pins |
+| lef/, lib/, verilog/ | library views |
+| otrank/ | Python: template reader, netlister, LEF and Verilog writers, ngspice run folders, C_u, characteriser, function bench, package pins |
+| otrank/templates/ | jinja2 templates of the decks, the Liberty file and the Verilog models |
 | signoff/ | signoff configuration, locked limits, pending list |
 | doc/ | design review, row template and cell notes |
 | runs/ | short reports of bench runs, named by target, UTC time and commit |
@@ -86,10 +101,11 @@ signoff's logic check, and CI runs only its tests.
 
 `make build` writes everything under `build/` and leaves the committed views alone, so
 signoff's rebuilt check can compare them. `make` (or `make views` after a build) also copies
-the rebuilt netlists and LEF files over the committed ones, for a commit after a change.
+the rebuilt netlists, LEF, Liberty and Verilog files over the committed ones, for a commit
+after a change.
 
 ## Packages
 
-Python 3.11 with klayout, and pytest for the tests, both from PyPI by `make setup` at the
-versions pinned in `pyproject.toml`. Packages join that list with the first code that imports
+Python 3.11 with klayout, jinja2 and liberty-parser, and pytest for the tests, all from PyPI by
+`make setup` at the versions pinned in `pyproject.toml`. Packages join that list with the first code that imports
 them.
