@@ -152,9 +152,11 @@ Findings on the architecture
      - Setup, hold, recovery, removal and minimum pulse width are scalars at the nominal
        slew, each found in at most 10 bisection steps, with the searches spread over the
        workers. The budget is 400 transients per flip-flop and corner.
-     - Not built yet (``todo:view:liberty_tt``, ``todo:view:liberty_ss``). Planned: a
-       characteriser dry run that counts transients, a test that fails a plan past the
-       budget, and ``make lib`` timed under ``taskset -c 0,1``.
+     - The characteriser's dry run plans 132 transients per corner for
+       ot_hv_dfrbp_tg_1, 120 of them the worst case of the ten bisections.
+       tests/test_characterise.py passes a plan of 400 and fails one of 401. ``make lib``
+       took 6 min 30 s for both corners under ``taskset -c 0,1`` at 4de7987, and
+       ``.ci/run`` prints its time.
    * - 11
      - Faults that patch a source had no cheap rebuild. signoff's copy keeps the old GDS
        unless the fault rebuilds it, and the only rebuilding target was ``make`` (about

@@ -83,6 +83,54 @@ names a bench (benches/ot_hv_tap_rails.sp) and the reason, and the bench's bindi
 is also a cell of both Liberty files, with its area, ``dont_use`` and ``dont_touch`` and no
 pins, so that OpenROAD and OpenSTA can read a block that places it.
 
+Results
+-------
+
+The figures below are read from lib/ as committed at 4de7987, where ``make lib`` wrote them.
+Delays are at the nominal slew of 50 ps and a load of 16 C_u (23.7 fF at tt, 22.8 fF at ss).
+signoff's logic, liberty, arcs and rebuilt checks pass on both files at that commit.
+
+.. list-table:: ot_hv_dfrbp_tg_1
+   :header-rows: 1
+
+   * - Figure
+     - tt, 3.3 V, 25 C
+     - ss, 3.0 V, 125 C
+   * - CLK to Q, rise / fall (ps)
+     - 442 / 436
+     - 661 / 658
+   * - CLK to Q_N, rise / fall (ps)
+     - 568 / 565
+     - 858 / 848
+   * - RESET_B to Q fall, to Q_N rise (ps)
+     - 488 / 620
+     - 755 / 954
+   * - setup, D rise / fall (ps)
+     - -19 / 12
+     - -15 / 25
+   * - hold, D rise / fall (ps)
+     - 93 / 35
+     - 130 / 48
+   * - recovery / removal of RESET_B (ps)
+     - -63 / 127
+     - -81 / 185
+   * - least pulse, CLK high / low, RESET_B low (ps)
+     - 172 / 164, 370
+     - 257 / 249, 568
+   * - pin capacitance, CLK / D / RESET_B (fF)
+     - 3.17 / 9.17 / 5.65
+     - 3.02 / 9.02 / 5.41
+   * - leakage, mean of six states (pW)
+     - 3.1
+     - 368
+
+D is the heaviest input because, with CLK low, it drives the master node through the open
+transmission gate. With CLK high it is 1.2 fF. The hold time is positive because the two clock
+inverters delay the close of the master gates.
+
+ot_hv_inv_1 gives 150 ps rising and 158 ps falling into 16 C_u at tt (217 ps and 215 ps at
+ss), with 3.96 fF on A.
+
 Budget
 ------
 

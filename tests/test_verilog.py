@@ -1,8 +1,8 @@
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from tools import run, tool
 
 ROOT = Path(__file__).resolve().parent.parent
 VERILOG = ROOT / "verilog"
@@ -10,22 +10,6 @@ CASES = Path(__file__).parent / "cases" / "verilog"
 FLIP_FLOP = VERILOG / "ot_hv_dfrbp_tg_1.v"
 TESTBENCH = CASES / "tb_dfrbp_tg_1.v"
 MODELS = ["ot_hv_dfrbp_tg_1", "ot_hv_inv_1", "ot_hv_tap"]
-TIMEOUT = 60  # s
-
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not on PATH")
-    return path
-
-
-def run(command, cwd):
-    try:
-        result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"{Path(command[0]).name} did not finish within {TIMEOUT} s")
-    return result.returncode, (result.stdout + result.stderr).strip()
 
 
 def compile_verilog(sources, work):

@@ -1,5 +1,4 @@
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -7,12 +6,12 @@ from pathlib import Path
 import pytest
 
 from otrank import verilog
+from tools import TIMEOUT, run, tool
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "liberty"
 LIBERTY = CASES / "ot_hv_case.lib"
 MODELS = ["ot_hv_dfrbp_tg_1", "ot_hv_inv_1", "ot_hv_tap"]
-TIMEOUT = 60  # s
 
 # Entry (slew i, load j) of delay table n in ot_hv_case.lib is 10 i + j + 0.011 n, so the
 # entry at slew index 1 and load index 2 reads 12 + 0.011 n. Tables are numbered in file
@@ -52,21 +51,6 @@ YOSYS_REAL_WARNING = re.compile(r"^\S+\.v:\d+: Warning: Replacing floating point
 
 
 # HELPERS
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not on PATH")
-    return path
-
-
-def run(command, cwd):
-    try:
-        result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"{Path(command[0]).name} did not finish within {TIMEOUT} s")
-    return result.returncode, (result.stdout + result.stderr).strip()
-
 
 def generate(tmp_path, cell, liberty=LIBERTY):
     output = tmp_path / f"{cell}.v"
