@@ -1110,8 +1110,10 @@ def main(argv=None):
 
         jobs = plan(cells, corners, netlists, cu)
         totals, over = budget(jobs)
-        for (cell, corner), (count, simulated) in sorted(totals.items()):
-            print(f"{cell} {corner}: {count} transients, {simulated:.0f} ns simulated")
+        for cell in cells:
+            for corner in corners:
+                count, simulated = totals.get((cell.name, corner.name), (0, 0.0))
+                print(f"{cell.name} {corner.name}: {count} transients, {simulated:.0f} ns simulated")
         if over:
             raise CharacteriseError("over the budget of " f"{BUDGET} transients: " + "; ".join(over))
         if args.dry_run:

@@ -419,3 +419,11 @@ def test_unknown_corner(tmp_path, netlists):
     code, _, err = run_main(tmp_path, [INVERTER], netlists["extracted"], "nokit", "--dry-run")
     assert code == 1
     assert err == "otrank.characterise: no corner nokit in the locked limits, only tt, ss\n"
+
+
+def test_dry_run_lists_the_tie(monkeypatch, tmp_path, netlists):
+    monkeypatch.setattr(spice, "run_deck", lambda *args, **kwargs: pytest.fail("a dry run started ngspice"))
+    code, out, err = run_main(tmp_path, [INVERTER, "ot_hv_tap"], netlists["extracted"], "tt", "--dry-run")
+    assert code == 0, err
+    assert out.splitlines() == [f"{INVERTER} tt: 6 transients, 170 ns simulated",
+                                "ot_hv_tap tt: 0 transients, 0 ns simulated"]
