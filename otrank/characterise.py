@@ -430,36 +430,42 @@ def flip_flop_reset_deck(cell, corner, netlist, slew_ns, cu_farads):
 # Pin capacitance by charge over swing at the nominal slew, and leakage in the quiet time
 # at the end of each state.
 
-def static_deck(cell, corner, netlist, cu_farads):
-    slew = SLEWS_NS[NOMINAL_SLEW]
-    period = period_ns(slew, corner)
-    load = loads_farads(cu_farads)[CONSTRAINT_LOAD]
+def static_sequence(cell):
+    """Input levels at the start, the edges, the edges over which each pin's charge is read,
+    and the states whose node voltages are read before the named edge."""
     if cell.kind == "inverter":
         levels = {"A": 0}
         steps = (("a_rise", "A", 1), ("a_fall", "A", 0), ("end", "A", 0))
         charges = {"A": ("a_rise", "a_fall")}
         states = {"a0": ("a_rise", {"A": 0}), "a1": ("a_fall", {"A": 1})}
-    else:
-        levels = {"RESET_B": 0, "CLK": 0, "D": 0}
-        steps = (
-            ("reset_rise", "RESET_B", 1), ("d_rise_clk0", "D", 1), ("d_fall_clk0", "D", 0),
-            ("clk_rise", "CLK", 1), ("d_rise_clk1", "D", 1), ("d_fall_clk1", "D", 0),
-            ("clk_fall", "CLK", 0), ("reset_fall", "RESET_B", 0), ("release", "RESET_B", 1),
-            ("d_one", "D", 1), ("capture_one", "CLK", 1), ("clk_low_one", "CLK", 0),
-            ("d_zero", "D", 0), ("capture_zero", "CLK", 1), ("clk_low_zero", "CLK", 0),
-            ("end", "CLK", 0),
-        )
-        charges = {"RESET_B": ("reset_rise", "reset_fall"), "D": ("d_rise_clk0", "d_fall_clk0"),
-                   "D@clk1": ("d_rise_clk1", "d_fall_clk1"), "CLK": ("clk_rise", "clk_fall")}
-        # each state is read in the quiet time before the named event
-        states = {
-            "reset": ("reset_rise", {"CLK": 0, "D": 0, "RESET_B": 0, "Q": 0}),
-            "q1_clk1": ("clk_low_one", {"CLK": 1, "D": 1, "RESET_B": 1, "Q": 1}),
-            "q1_clk0": ("d_zero", {"CLK": 0, "D": 1, "RESET_B": 1, "Q": 1}),
-            "q1_clk0_d0": ("capture_zero", {"CLK": 0, "D": 0, "RESET_B": 1, "Q": 1}),
-            "q0_clk1": ("clk_low_zero", {"CLK": 1, "D": 0, "RESET_B": 1, "Q": 0}),
-            "q0_clk0": ("end", {"CLK": 0, "D": 0, "RESET_B": 1, "Q": 0}),
-        }
+        return levels, steps, charges, states
+    levels = {"RESET_B": 0, "CLK": 0, "D": 0}
+    steps = (
+        ("reset_rise", "RESET_B", 1), ("d_rise_clk0", "D", 1), ("d_fall_clk0", "D", 0),
+        ("clk_rise", "CLK", 1), ("d_rise_clk1", "D", 1), ("d_fall_clk1", "D", 0),
+        ("clk_fall", "CLK", 0), ("reset_fall", "RESET_B", 0), ("release", "RESET_B", 1),
+        ("d_one", "D", 1), ("capture_one", "CLK", 1), ("clk_low_one", "CLK", 0),
+        ("d_zero", "D", 0), ("capture_zero", "CLK", 1), ("clk_low_zero", "CLK", 0),
+        ("end", "CLK", 0),
+    )
+    charges = {"RESET_B": ("reset_rise", "reset_fall"), "D": ("d_rise_clk0", "d_fall_clk0"),
+               "D@clk1": ("d_rise_clk1", "d_fall_clk1"), "CLK": ("clk_rise", "clk_fall")}
+    states = {
+        "reset": ("reset_rise", {"CLK": 0, "D": 0, "RESET_B": 0, "Q": 0}),
+        "q1_clk1": ("clk_low_one", {"CLK": 1, "D": 1, "RESET_B": 1, "Q": 1}),
+        "q1_clk0": ("d_zero", {"CLK": 0, "D": 1, "RESET_B": 1, "Q": 1}),
+        "q1_clk0_d0": ("capture_zero", {"CLK": 0, "D": 0, "RESET_B": 1, "Q": 1}),
+        "q0_clk1": ("clk_low_zero", {"CLK": 1, "D": 0, "RESET_B": 1, "Q": 0}),
+        "q0_clk0": ("end", {"CLK": 0, "D": 0, "RESET_B": 1, "Q": 0}),
+    }
+    return levels, steps, charges, states
+
+
+def static_deck(cell, corner, netlist, cu_farads):
+    slew = SLEWS_NS[NOMINAL_SLEW]
+    period = period_ns(slew, corner)
+    load = loads_farads(cu_farads)[CONSTRAINT_LOAD]
+    levels, steps, charges, states = static_sequence(cell)
     schedule = Schedule(levels, corner.vdd, slew, period, start_ns=4.0)
     events = {name: schedule.at(name, pin, level) for name, pin, level in steps}
     deck = Deck(cell, corner, netlist, f"{cell.name} capacitance and leakage at {corner.name}",
@@ -475,7 +481,7 @@ def static_deck(cell, corner, netlist, cu_farads):
             start, stop, _ = schedule.window(events[event_name])
             charge_measure(deck, f"{label}_{edge}_charge", source, start, stop)
     # the node voltages of each state seed its operating point in the leakage deck
-    inner = internal_nodes(netlist, cell.name) if Path(netlist).is_file() else ()
+    inner = internal_nodes(netlist, cell.name)
     for state, (event_name, _) in states.items():
         _, _, (_, quiet_stop) = schedule.window(events[event_name])
         for output in outputs:
@@ -889,7 +895,7 @@ def collect(cell, corner, results, cu_farads):
 
     # LEAKAGE
     values, leakage, energy, energy_spans = results["static"]
-    _, charges, states = static_deck(cell, corner, Path("unused"), cu_farads)
+    _, _, charges, states = static_sequence(cell)
     for state, (_, condition) in states.items():
         watts = need(leakage, f"{state}_leak", f"{here} leakage")
         if watts < 0:

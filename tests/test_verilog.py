@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from tools import run, tool
+from tools import run, tool, vvp
 
 ROOT = Path(__file__).resolve().parent.parent
 VERILOG = ROOT / "verilog"
@@ -21,12 +21,7 @@ def compile_verilog(sources, work):
 
 
 def simulate(sources, work):
-    """The testbench's own lines, without the $finish notice."""
-    image = compile_verilog(sources, work)
-    code, output = run([tool("vvp"), "-n", str(image)], work)
-    if code != 0:
-        pytest.fail(f"{sources[-1].name}: vvp (exit {code}): {output or 'no output'}")
-    return [line for line in output.splitlines() if "$finish called" not in line]
+    return vvp(compile_verilog(sources, work), work, sources[-1].name)
 
 
 # MODELS

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from otrank import verilog
-from tools import TIMEOUT, run, tool
+from tools import TIMEOUT, run, tool, vvp
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "liberty"
@@ -96,11 +96,7 @@ def compile_model(sources, work):
 
 
 def simulate(sources, work):
-    image = compile_model(sources, work)
-    code, output = run([tool("vvp"), "-n", str(image)], work)
-    if code != 0:
-        pytest.fail(f"{sources[-1].name}: vvp (exit {code}): {output or 'no output'}")
-    return [line for line in output.splitlines() if "$finish called" not in line]
+    return vvp(compile_model(sources, work), work, sources[-1].name)
 
 
 def assert_delays(lines, expected):

@@ -20,3 +20,11 @@ def run(command, cwd):
     except subprocess.TimeoutExpired:
         pytest.fail(f"{Path(command[0]).name} did not finish within {TIMEOUT} s")
     return result.returncode, (result.stdout + result.stderr).strip()
+
+
+def vvp(image, work, label):
+    """The testbench's own lines, without the $finish notice."""
+    code, output = run([tool("vvp"), "-n", str(image)], work)
+    if code != 0:
+        pytest.fail(f"{label}: vvp (exit {code}): {output or 'no output'}")
+    return [line for line in output.splitlines() if "$finish called" not in line]
