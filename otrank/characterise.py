@@ -5,7 +5,7 @@ import re
 import sys
 import tempfile
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -31,8 +31,15 @@ PUSHOUT = 0.10        # a constraint passes while CLK to Q stays within 10 % of 
 
 # SEARCHES
 STEPS = 10
-BUDGET = 400          # transients per flip-flop and corner
 SEARCH_WINDOW_NS = 10.0
+CLOCK_NS = 5.0        # 50 % of the clock edge under test, in a copy that starts at an operating point
+
+# SEEDED DECKS
+LEAD_NS = 1.0         # quiet time from the operating point to the first edge
+
+# BUDGET
+BUDGET = 400          # transients per flip-flop and corner
+DEVICE_NS_BUDGET = 260000  # transistors times simulated ns per flip-flop and corner, see budget()
 
 FLIP_FLOP_PORTS = ("Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS")
 INVERTER_PORTS = ("Y", "A", "VDD", "VSS")
@@ -98,6 +105,10 @@ class Wave:
     def pwl(self):
         return " ".join(f"{t:.6g}n {v:.6g}" for t, v in self.points)
 
+    def vector(self):
+        """The points in seconds, for `alter @source[pwl]` between transients of one circuit."""
+        return " ".join(f"{t * 1e-9:.6g} {v:.6g}" for t, v in self.points)
+
 
 def ramp_ns(slew_ns):
     return slew_ns * RAMP_PER_SLEW
@@ -121,7 +132,8 @@ class Cell:
     area_um2: float = 0.0
 
 
-def read_ports(netlist, cell):
+def subckt_body(netlist, cell):
+    """Ports and body of the cell's subcircuit, which must hold a device."""
     path = Path(netlist)
     if not path.is_file():
         raise CharacteriseError(f"{cell}: no extracted netlist {path}")
@@ -135,7 +147,16 @@ def read_ports(netlist, cell):
     body = text[found.end():found.end() + ends.start()]
     if not re.search(r"^[xXmM]\S*\s", body, re.MULTILINE):
         raise CharacteriseError(f"{cell}: {path} has no device in .subckt {cell}")
-    return tuple(found.group(1).split())
+    return tuple(found.group(1).split()), body
+
+
+def read_ports(netlist, cell):
+    return subckt_body(netlist, cell)[0]
+
+
+def count_devices(netlist, cell):
+    """Transistors of the cell, which set the cost of each simulated ns of a copy."""
+    return len(re.findall(r"^[xXmM]\S*\s", subckt_body(netlist, cell)[1], re.MULTILINE))
 
 
 def read_area(lef, cell):
@@ -181,9 +202,32 @@ class Deck:
     control: list = field(default_factory=list)
     nodesets: list = field(default_factory=list)
     operating_point: bool = False
+    runs: list = field(default_factory=list)   # transients of one circuit, with the sources altered
+    session: bool = False                      # the transients come from a spice.Session
 
     def source(self, node, wave):
         self.sources.append({"name": node, "node": node, "value": f"PWL({wave.pwl()})"})
+
+    def run(self, stop_ns, waves, lines):
+        """One more transient: each named source takes its wave, then the control lines run."""
+        self.runs.append({"stop_ns": stop_ns, "alters": alter_lines(waves), "lines": lines})
+
+    def tran(self, stop_ns):
+        return f"tran 1p {stop_ns:.6g}n 0 {self.max_step_ps:g}p"
+
+    @property
+    def transients(self):
+        if self.operating_point:
+            return 0
+        return len(self.runs) or 1
+
+    @property
+    def copy_ns(self):
+        """Copies times simulated ns; times the cell's transistors it is the unit of the budget."""
+        if self.operating_point:
+            return 0.0
+        stops = [run["stop_ns"] for run in self.runs] or [self.stop_ns]
+        return len(self.instances) * sum(stops)
 
     def level(self, node, volts):
         self.sources.append({"name": node, "node": node, "value": f"{volts:.6g}"})
@@ -211,8 +255,23 @@ class Deck:
             netlist=str(Path(self.netlist).resolve()), sources=self.sources, instances=self.instances,
             cell=self.cell.name, vdd=f"{self.corner.vdd:g}", step="1p", stop=f"{self.stop_ns:.6g}n",
             max_step=f"{self.max_step_ps:g}p", measures=self.measures, control=self.control,
-            nodesets=self.nodesets, operating_point=self.operating_point,
+            nodesets=self.nodesets, operating_point=self.operating_point, session=self.session,
+            runs=[{"alters": run["alters"], "tran": self.tran(run["stop_ns"]), "lines": run["lines"]}
+                  for run in self.runs],
         )
+
+
+def alter_lines(waves):
+    return [f"alter @v{source}[pwl] = [ {wave.vector()} ]" for source, wave in waves.items()]
+
+
+def seed(deck, name, state, values, inner, outputs):
+    """Nodesets that put copy NAME at the operating point of a state of the static run."""
+    where = f"seed of state {state}"
+    for output in outputs:
+        deck.nodesets.append((node(name, output), f"{need(values, f'{state}_{output.lower()}', where):.6g}"))
+    for net in inner:
+        deck.nodesets.append((f"x{name}.{net}", f"{need(values, f'{state}__{net}', where):.6g}"))
 
 
 def node(instance, port):
@@ -234,14 +293,14 @@ def slew_measure(name, target, rise, after_ns, vdd):
             f"targ v({target}) val={second:.6g} {edge}=1 td={after_ns:.6g}n")
 
 
-def charge_measure(deck, name, source, start_ns, stop_ns):
+def charge_measure(control, name, source, start_ns, stop_ns):
     """Charge through a source between two times, from its running integral. ngspice's
     `.meas integ` misreads a window whose start falls in a long time step just before a
     current spike (10.5 fC in place of 8.5 fC seen here), so it is not used."""
     total = f"charge_{source}"
-    if f"let {total} = integ(i({source}))" not in deck.control:
-        deck.control.append(f"let {total} = integ(i({source}))")
-    deck.control += [
+    if f"let {total} = integ(i({source}))" not in control:
+        control.append(f"let {total} = integ(i({source}))")
+    control += [
         f"meas tran {name}_from find {total} at={start_ns:.6g}n",
         f"meas tran {name}_to find {total} at={stop_ns:.6g}n",
         f"let {name} = {name}_to - {name}_from",
@@ -295,7 +354,7 @@ def period_ns(slew_ns, corner):
 
 def energy_measures(deck, prefix, instance, schedule, event):
     start, stop, _ = schedule.window(event)
-    charge_measure(deck, f"{prefix}_q", f"vdd_{instance}", start, stop)
+    charge_measure(deck.control, f"{prefix}_q", f"vdd_{instance}", start, stop)
     return prefix, stop - start
 
 
@@ -339,90 +398,72 @@ def inverter_table_deck(cell, corner, netlist, slew_ns, cu_farads):
     return deck, spans
 
 
-def flip_flop_clock_deck(cell, corner, netlist, slew_ns, cu_farads):
-    """CLK to Q and Q_N, each on its own load."""
-    period = period_ns(slew_ns, corner)
-    schedule = Schedule({"RESET_B": 0, "CLK": 0, "D": 0}, corner.vdd, slew_ns, period, start_ns=3.0)
-    events = {}
-    for name, pin, level in (
-        ("reset_rise", "RESET_B", 1),
-        ("d_rise_clk0", "D", 1),
-        ("clk_rise_q_rise", "CLK", 1),
-        ("d_fall_clk1", "D", 0),
-        ("d_rise_clk1", "D", 1),
-        ("clk_fall_same", "CLK", 0),
-        ("clk_rise_same", "CLK", 1),
-        ("clk_fall_q_one", "CLK", 0),
-        ("d_fall_clk0", "D", 0),
-        ("clk_rise_q_fall", "CLK", 1),
-        ("clk_fall_q_zero", "CLK", 0),
-        ("reset_fall_same", "RESET_B", 0),
-    ):
-        events[name] = schedule.at(name, pin, level)
-    deck = Deck(cell, corner, netlist, f"{cell.name} clock tables at {corner.name}, slew {slew_ns:g} ns",
-                stop_ns=schedule.time_ns, max_step_ps=1000.0)
-    for pin, wave in schedule.waves.items():
-        deck.source(pin.lower(), wave)
-    inputs = {"CLK": "clk", "D": "d", "RESET_B": "reset_b"}
+# SEEDED TABLE DECKS
+# A flip-flop table deck holds one load, on Q in one copy and on Q_N in the other. Both copies
+# start at the operating point of a side state, seeded from the static run, and see one clock
+# or reset edge per slew. The edge's source is altered between the five transients, so the
+# circuit is set up once. Copies of one load only, because every copy in a deck takes the time
+# steps of every other: ten copies with five loads cost about four times the same copies in
+# decks of two.
+
+CLOCK_SIDES = (
+    # name, Q after the clock edge, side state before it
+    ("rise", 1, "q0_clk0_d1"),
+    ("fall", 0, "q1_clk0_d0"),
+)
+
+RESET_STATES = (
+    # name, CLK, D, side state with Q = 1
+    ("clk1_d1", 1, 1, "q1_clk1"),
+    ("clk1_d0", 1, 0, "q1_clk1_d0"),
+    ("clk0_d1", 0, 1, "q1_clk0"),
+    ("clk0_d0", 0, 0, "q1_clk0_d0"),
+)
+
+
+def flip_flop_table_deck(cell, corner, netlist, kind, side, load_index, cu_farads, seeds):
+    """CLK to Q and Q_N (kind clock, side rise or fall of Q) or RESET_B to Q and Q_N (kind reset,
+    side one of RESET_STATES) at one load and every slew."""
+    vdd = corner.vdd
+    if kind == "clock":
+        ((q_after, state),) = [(q, state) for name, q, state in CLOCK_SIDES if name == side]
+        levels, pin, rising = {"RESET_B": 1, "D": q_after}, "CLK", True
+    elif kind == "reset":
+        ((clk, d, state),) = [(clk, d, state) for name, clk, d, state in RESET_STATES if name == side]
+        levels, pin, rising, q_after = {"CLK": clk, "D": d}, "RESET_B", False, 0
+    else:
+        raise CharacteriseError(f"{cell.name} {corner.name}: no table deck of kind {kind}")
+    load = loads_farads(cu_farads)[load_index]
+    deck = Deck(cell, corner, netlist, f"{cell.name} {kind} tables at {corner.name}, {side}, "
+                f"{LOADS_CU[load_index]} C_u", stop_ns=0, max_step_ps=1000.0)
+    inputs = {name: name.lower() for name in (*levels, pin)}
+    for name, level in levels.items():
+        deck.level(name.lower(), level * vdd)
+    inner = internal_nodes(netlist, cell.name)
+    for output in ("Q", "Q_N"):
+        deck.instance(output.lower(), inputs, {output: load})
+        seed(deck, output.lower(), state, seeds, inner, ("Q", "Q_N"))
+
     spans = {}
-    q_rise, q_fall = events["clk_rise_q_rise"], events["clk_rise_q_fall"]
-    for index, load in enumerate(loads_farads(cu_farads)):
+    for index, slew in enumerate(SLEWS_NS):
+        period = period_ns(slew, corner)
+        ramp = ramp_ns(slew)
+        t50 = LEAD_NS + ramp / 2
+        wave = Wave(int(not rising), vdd).edge(t50, slew)
+        if index == 0:
+            deck.source(pin.lower(), wave)
+        lines = []
         for output in ("Q", "Q_N"):
-            name = f"{output.lower()}{index}"
-            deck.instance(name, inputs, {output: load})
-            out = node(name, output)
-            rises_first = output == "Q"
-            deck.measures += [
-                delay_measure(f"{name}_first_delay", "clk", True, out, rises_first, q_rise.t50_ns - 1, corner.vdd),
-                slew_measure(f"{name}_first_slew", out, rises_first, q_rise.t50_ns - 1, corner.vdd),
-                delay_measure(f"{name}_second_delay", "clk", True, out, not rises_first, q_fall.t50_ns - 1, corner.vdd),
-                slew_measure(f"{name}_second_slew", out, not rises_first, q_fall.t50_ns - 1, corner.vdd),
+            copy = output.lower()
+            rises = (output == "Q") == bool(q_after)
+            lines += [
+                delay_measure(f"{copy}_delay_s{index}", pin.lower(), rising, node(copy, output), rises, 0, vdd)[1:],
+                slew_measure(f"{copy}_slew_s{index}", node(copy, output), rises, 0, vdd)[1:],
             ]
-            for event in (q_rise, q_fall):
-                prefix, span = energy_measures(deck, f"{name}_{event.name}", name, schedule, event)
-                spans[prefix] = span
-    return deck, spans
-
-
-RESET_STATES = (("clk1_d1", 1, 1), ("clk1_d0", 1, 0), ("clk0_d1", 0, 1), ("clk0_d0", 0, 0))
-
-
-def flip_flop_reset_deck(cell, corner, netlist, slew_ns, cu_farads):
-    """RESET_B to Q and Q_N from Q = 1, once for every level of CLK and D."""
-    period = period_ns(slew_ns, corner)
-    schedule = Schedule({"RESET_B": 0, "CLK": 0, "D": 0}, corner.vdd, slew_ns, period, start_ns=3.0)
-    schedule.at("release", "RESET_B", 1)
-    resets = {}
-    for state, clk, d in RESET_STATES:
-        schedule.at(f"{state}_d_one", "D", 1)
-        schedule.at(f"{state}_capture", "CLK", 1)
-        if not clk:
-            schedule.at(f"{state}_clk_low", "CLK", 0)
-        if not d:
-            schedule.at(f"{state}_d_zero", "D", 0)
-        resets[state] = schedule.at(f"{state}_reset", "RESET_B", 0)
-        schedule.at(f"{state}_release", "RESET_B", 1)
-        if clk:
-            schedule.at(f"{state}_clk_low", "CLK", 0)
-    deck = Deck(cell, corner, netlist, f"{cell.name} reset tables at {corner.name}, slew {slew_ns:g} ns",
-                stop_ns=schedule.time_ns, max_step_ps=1000.0)
-    for pin, wave in schedule.waves.items():
-        deck.source(pin.lower(), wave)
-    inputs = {"CLK": "clk", "D": "d", "RESET_B": "reset_b"}
-    spans = {}
-    for index, load in enumerate(loads_farads(cu_farads)):
-        for output in ("Q", "Q_N"):
-            name = f"{output.lower()}{index}"
-            deck.instance(name, inputs, {output: load})
-            out = node(name, output)
-            for state, event in resets.items():
-                deck.measures += [
-                    delay_measure(f"{name}_{state}_delay", "reset_b", False, out, output == "Q_N",
-                                  event.t50_ns - 1, corner.vdd),
-                    slew_measure(f"{name}_{state}_slew", out, output == "Q_N", event.t50_ns - 1, corner.vdd),
-                ]
-                prefix, span = energy_measures(deck, f"{name}_{state}", name, schedule, event)
-                spans[prefix] = span
+            start, stop = t50 - ramp / 2 - 0.05, t50 + period - ramp / 2 - 0.1
+            charge_measure(lines, f"{copy}_s{index}_q", f"vdd_{copy}", start, stop)
+            spans[f"{copy}_s{index}"] = stop - start
+        deck.run(LEAD_NS + period, {pin.lower(): wave}, lines)
     return deck, spans
 
 
@@ -441,17 +482,23 @@ def static_sequence(cell):
         return levels, steps, charges, states
     levels = {"RESET_B": 0, "CLK": 0, "D": 0}
     steps = (
+        ("d_rise_reset", "D", 1), ("d_fall_reset", "D", 0),
         ("reset_rise", "RESET_B", 1), ("d_rise_clk0", "D", 1), ("d_fall_clk0", "D", 0),
         ("clk_rise", "CLK", 1), ("d_rise_clk1", "D", 1), ("d_fall_clk1", "D", 0),
         ("clk_fall", "CLK", 0), ("reset_fall", "RESET_B", 0), ("release", "RESET_B", 1),
-        ("d_one", "D", 1), ("capture_one", "CLK", 1), ("clk_low_one", "CLK", 0),
-        ("d_zero", "D", 0), ("capture_zero", "CLK", 1), ("clk_low_zero", "CLK", 0),
+        ("d_one", "D", 1), ("capture_one", "CLK", 1), ("d_zero_clk1", "D", 0), ("d_one_clk1", "D", 1),
+        ("clk_low_one", "CLK", 0), ("d_zero", "D", 0), ("capture_zero", "CLK", 1), ("clk_low_zero", "CLK", 0),
         ("end", "CLK", 0),
     )
     charges = {"RESET_B": ("reset_rise", "reset_fall"), "D": ("d_rise_clk0", "d_fall_clk0"),
                "D@clk1": ("d_rise_clk1", "d_fall_clk1"), "CLK": ("clk_rise", "clk_fall")}
+    # Every state also seeds the copies of the table, energy and search decks.
     states = {
+        "reset_d1": ("d_fall_reset", {"CLK": 0, "D": 1, "RESET_B": 0, "Q": 0}),
         "reset": ("reset_rise", {"CLK": 0, "D": 0, "RESET_B": 0, "Q": 0}),
+        "q0_clk0_d1": ("d_fall_clk0", {"CLK": 0, "D": 1, "RESET_B": 1, "Q": 0}),
+        "q0_clk1_d1": ("d_fall_clk1", {"CLK": 1, "D": 1, "RESET_B": 1, "Q": 0}),
+        "q1_clk1_d0": ("d_one_clk1", {"CLK": 1, "D": 0, "RESET_B": 1, "Q": 1}),
         "q1_clk1": ("clk_low_one", {"CLK": 1, "D": 1, "RESET_B": 1, "Q": 1}),
         "q1_clk0": ("d_zero", {"CLK": 0, "D": 1, "RESET_B": 1, "Q": 1}),
         "q1_clk0_d0": ("capture_zero", {"CLK": 0, "D": 0, "RESET_B": 1, "Q": 1}),
@@ -479,7 +526,7 @@ def static_deck(cell, corner, netlist, cu_farads):
         label = pin.replace("@", "_").lower()
         for edge, event_name in (("rise", rise), ("fall", fall)):
             start, stop, _ = schedule.window(events[event_name])
-            charge_measure(deck, f"{label}_{edge}_charge", source, start, stop)
+            charge_measure(deck.control, f"{label}_{edge}_charge", source, start, stop)
     # the node voltages of each state seed its operating point in the leakage deck
     inner = internal_nodes(netlist, cell.name)
     for state, (event_name, _) in states.items():
@@ -530,10 +577,7 @@ def leakage_deck(cell, corner, netlist, states, values):
             inputs[pin] = f"{pin.lower()}_{state}"
             deck.level(inputs[pin], level * corner.vdd)
         deck.instance(name, inputs, {})
-        for output in outputs:
-            deck.nodesets.append((node(name, output), f"{values[f'{state}_{output.lower()}']:.6g}"))
-        for net in inner:
-            deck.nodesets.append((f"x{name}.{net}", f"{values[f'{state}__{net}']:.6g}"))
+        seed(deck, name, state, values, inner, outputs)
         drawn = [f"{corner.vdd:g} * i(vdd_{name})"]
         drawn += [f"{condition[pin] * corner.vdd:g} * i(v{source})" for pin, source in inputs.items()]
         deck.control.append(f"let {state}_leak = -({' + '.join(drawn)})")
@@ -545,8 +589,9 @@ def leakage_deck(cell, corner, netlist, states, values):
 
 
 # INPUT ENERGY
-# Each input pin toggles twice on a copy of its own that starts at a settled operating point,
-# seeded like the leakage deck, so that no tail of an earlier edge falls into its windows.
+# Each input pin toggles twice, once per slew, on a copy of its own that starts at a settled
+# operating point, seeded like the leakage deck, so that no tail of an earlier edge falls
+# into its windows.
 
 INPUT_TOGGLES = (
     # name, pin, side state of the static deck, first level
@@ -557,39 +602,38 @@ INPUT_TOGGLES = (
 )
 
 
-def input_energy_deck(cell, corner, netlist, states, values):
-    inner = internal_nodes(netlist, cell.name)
+def input_energy_deck(cell, corner, netlist, states, toggle, values):
+    ((pin, state, first),) = [(pin, state, first) for name, pin, state, first in INPUT_TOGGLES if name == toggle]
     outputs = [port for port in cell.ports if port in ("Q", "Q_N")]
-    deck = Deck(cell, corner, netlist, f"{cell.name} input energy at {corner.name}", stop_ns=0, max_step_ps=1000.0)
+    condition = states[state][1]
+    deck = Deck(cell, corner, netlist, f"{cell.name} {pin} energy at {corner.name}", stop_ns=0, max_step_ps=1000.0)
+    for key, level in condition.items():
+        if key not in outputs and key != pin:
+            deck.level(key.lower(), level * corner.vdd)
+    deck.instance(toggle, {key: key.lower() for key in condition if key not in outputs}, {})
+    seed(deck, toggle, state, values, internal_nodes(netlist, cell.name), outputs)
     spans = {}
     for index, slew in enumerate(SLEWS_NS):
-        period = period_ns(slew, corner)
-        for toggle, pin, state, first in INPUT_TOGGLES:
-            name = f"{toggle}{index}"
-            condition = states[state][1]
-            schedule = Schedule({key: level for key, level in condition.items() if key not in outputs},
-                                corner.vdd, slew, period, start_ns=2.0)
-            one = schedule.at("first", pin, first)
-            two = schedule.at("second", pin, 1 - first)
-            deck.stop_ns = max(deck.stop_ns, schedule.time_ns)
-            inputs = {}
-            for key, wave in schedule.waves.items():
-                inputs[key] = f"{key.lower()}_{name}"
-                deck.source(inputs[key], wave)
-            deck.instance(name, inputs, {})
-            for output in outputs:
-                deck.nodesets.append((node(name, output), f"{values[f'{state}_{output.lower()}']:.6g}"))
-            for net in inner:
-                deck.nodesets.append((f"x{name}.{net}", f"{values[f'{state}__{net}']:.6g}"))
-            for label, event in (("first", one), ("second", two)):
-                prefix, span = energy_measures(deck, f"{name}_{label}", name, schedule, event)
-                spans[prefix] = span
+        schedule = Schedule({pin: 1 - first}, corner.vdd, slew, period_ns(slew, corner),
+                            start_ns=LEAD_NS + ramp_ns(slew) / 2)
+        one = schedule.at("first", pin, first)
+        two = schedule.at("second", pin, 1 - first)
+        if index == 0:
+            deck.source(pin.lower(), schedule.waves[pin])
+        lines = []
+        for label, event in (("first", one), ("second", two)):
+            start, stop, _ = schedule.window(event)
+            charge_measure(lines, f"{toggle}{index}_{label}_q", f"vdd_{toggle}", start, stop)
+            spans[f"{toggle}{index}_{label}"] = stop - start
+        deck.run(schedule.time_ns, {pin.lower(): schedule.waves[pin]}, lines)
     return deck, spans
 
 
 # CONSTRAINT SEARCHES
-# Each step is one transient with a reference copy, whose constrained input moves long before
-# or after the clock, and a test copy at the value tried. The bracket ends are tried first.
+# One copy starts at the operating point of a side state and sees the clock edge under test
+# at CLOCK_NS. Every step of a bisection alters the input sources of that one circuit in one
+# ngspice session. For a push-out test the session first runs the reference, in which the
+# constrained input moves long before the clock or not at all.
 
 @dataclass(frozen=True)
 class Search:
@@ -612,94 +656,101 @@ SEARCHES = (
 )
 
 
-def search_deck(cell, corner, netlist, search, value_ns, cu_farads):
+@dataclass
+class Stimulus:
+    inputs: dict         # pin to Wave, or to a level held from the start
+    state: str           # side state of the static run at the start
+    expect: int          # level of Q at the end
+    criterion: str       # pushout, hold_low or final
+
+
+def search_stimulus(search, value_ns, vdd, reference=False):
+    """Inputs of the copy under test at one value of the search. The reference of a push-out
+    test moves the constrained input at the first edge time or keeps it still."""
     slew = SLEWS_NS[NOMINAL_SLEW]
-    vdd = corner.vdd
-    load = loads_farads(cu_farads)[CONSTRAINT_LOAD]
-    clock_ns = 20.0                      # the edge under test
-    stop_ns = clock_ns + max(value_ns, 0) + SEARCH_WINDOW_NS
+    early = LEAD_NS + ramp_ns(slew) / 2
     kind, _, edge = search.name.partition("_")
-    waves = {}
 
-    def copy(d, reset_b, clk):
-        return {"D": d, "RESET_B": reset_b, "CLK": clk}
+    def clock():
+        return Wave(0, vdd).edge(CLOCK_NS, slew)
 
-    if kind in ("setup", "hold"):
-        # the edge named is the one of D at the constraint: for hold, the step back
-        new = int(edge == "rise") if kind == "setup" else int(edge == "fall")
-        clk = Wave(0, vdd)
-        reset_b = Wave(0, vdd).edge(2.0, slew)
-        if new == 0:
-            clk.edge(6.0, slew).edge(10.0, slew)      # capture a one first
-        clk.edge(clock_ns, slew)
-        reference_d = Wave(1 - new, vdd).edge(12.0, slew)
-        test_d = Wave(1 - new, vdd)
-        if kind == "setup":
-            test_d.edge(clock_ns - value_ns, slew)
+    if kind == "setup":
+        new = int(edge == "rise")
+        d = Wave(1 - new, vdd).edge(early if reference else CLOCK_NS - value_ns, slew)
+        return Stimulus({"CLK": clock(), "D": d, "RESET_B": 1}, "q0_clk0" if new else "q1_clk0", new, "pushout")
+    if kind == "hold":
+        # the edge named is the one of D at the constraint: the step back after the clock
+        new = int(edge == "fall")
+        d = Wave(new, vdd)
+        if not reference:
+            d.edge(CLOCK_NS + value_ns, slew)
+        return Stimulus({"CLK": clock(), "D": d, "RESET_B": 1}, "q0_clk0_d1" if new else "q1_clk0_d0", new,
+                        "pushout")
+    if kind == "recovery":
+        reset_b = Wave(0, vdd).edge(early if reference else CLOCK_NS - value_ns, slew)
+        return Stimulus({"CLK": clock(), "D": 1, "RESET_B": reset_b}, "reset_d1", 1, "pushout")
+    if reference:
+        raise CharacteriseError(f"{search.name} has no reference")
+    if kind == "removal":
+        reset_b = Wave(0, vdd).edge(CLOCK_NS + value_ns, slew)
+        return Stimulus({"CLK": clock(), "D": 1, "RESET_B": reset_b}, "reset_d1", 0, "hold_low")
+    if search.name in ("width_clk_high", "width_clk_low"):
+        low = search.name.endswith("low")
+        clk = Wave(int(low), vdd).edge(CLOCK_NS, slew).edge(CLOCK_NS + value_ns, slew)
+        return Stimulus({"CLK": clk, "D": 1, "RESET_B": 1}, "q0_clk1_d1" if low else "q0_clk0_d1", 1, "final")
+    if search.name in ("width_reset_clk0", "width_reset_clk1"):
+        high = search.name.endswith("clk1")
+        reset_b = Wave(1, vdd).edge(CLOCK_NS, slew).edge(CLOCK_NS + value_ns, slew)
+        return Stimulus({"CLK": int(high), "D": 1, "RESET_B": reset_b}, "q1_clk1" if high else "q1_clk0", 0, "final")
+    raise CharacteriseError(f"no search named {search.name}")
+
+
+def search_stop_ns(value_ns):
+    return CLOCK_NS + max(value_ns, 0) + SEARCH_WINDOW_NS
+
+
+def search_deck(cell, corner, netlist, search, cu_farads, seeds):
+    """The circuit of a search session: one copy with Q loaded, at the side state, and a source
+    for every input pin. The sources that move are altered by search_step."""
+    stimulus = search_stimulus(search, search.high_ns, corner.vdd)
+    deck = Deck(cell, corner, netlist, f"{cell.name} {search.name} at {corner.name}", stop_ns=0,
+                max_step_ps=1000.0, session=True)
+    for pin, value in stimulus.inputs.items():
+        if isinstance(value, Wave):
+            deck.source(pin.lower(), value)
         else:
-            test_d.edge(12.0, slew).edge(clock_ns + value_ns, slew)
-        waves = {"reference": copy(reference_d, reset_b, clk), "test": copy(test_d, reset_b, clk)}
-        expect = new
-        criterion = "pushout"
-    elif kind == "recovery":
-        clk = Wave(0, vdd).edge(clock_ns, slew)
-        d = Wave(1, vdd)
-        waves = {"reference": copy(d, Wave(0, vdd).edge(5.0, slew), clk),
-                 "test": copy(d, Wave(0, vdd).edge(clock_ns - value_ns, slew), clk)}
-        expect, criterion = 1, "pushout"
-    elif kind == "removal":
-        clk = Wave(0, vdd).edge(clock_ns, slew)
-        d = Wave(1, vdd)
-        waves = {"test": copy(d, Wave(0, vdd).edge(clock_ns + value_ns, slew), clk)}
-        expect, criterion = 0, "hold_low"
-    elif search.name == "width_clk_high":
-        d = Wave(1, vdd)
-        reset_b = Wave(0, vdd).edge(2.0, slew)
-        waves = {"test": copy(d, reset_b, Wave(0, vdd).edge(clock_ns, slew).edge(clock_ns + value_ns, slew))}
-        expect, criterion = 1, "final"
-    elif search.name == "width_clk_low":
-        d = Wave(1, vdd)
-        reset_b = Wave(0, vdd).edge(2.0, slew)
-        waves = {"test": copy(d, reset_b, Wave(1, vdd).edge(clock_ns, slew).edge(clock_ns + value_ns, slew))}
-        expect, criterion = 1, "final"
-    elif kind == "width" and search.name.startswith("width_reset"):
-        clk_level = int(search.name.endswith("clk1"))
-        clk = Wave(0, vdd).edge(6.0, slew)
-        if not clk_level:
-            clk.edge(10.0, slew)
-        d = Wave(1, vdd)
-        reset_b = Wave(0, vdd).edge(2.0, slew).edge(clock_ns, slew).edge(clock_ns + value_ns, slew)
-        waves = {"test": copy(d, reset_b, clk)}
-        expect, criterion = 0, "final"
-    else:
-        raise CharacteriseError(f"{cell.name} {corner.name}: no search named {search.name}")
+            deck.level(pin.lower(), value * corner.vdd)
+    deck.instance("test", {pin: pin.lower() for pin in stimulus.inputs}, {"Q": loads_farads(cu_farads)[CONSTRAINT_LOAD]})
+    seed(deck, "test", stimulus.state, seeds, internal_nodes(netlist, cell.name), ("Q", "Q_N"))
+    return deck, stimulus
 
-    deck = Deck(cell, corner, netlist, f"{cell.name} {search.name} at {corner.name}, {value_ns:.4f} ns",
-                stop_ns=stop_ns, max_step_ps=50.0)
-    sources = {}
-    for copy_name, pins in waves.items():
-        inputs = {}
-        for pin, wave in pins.items():
-            key = id(wave)
-            if key not in sources:
-                sources[key] = f"{pin.lower()}_{copy_name}"
-                deck.source(sources[key], wave)
-            inputs[pin] = sources[key]
-        deck.instance(copy_name, inputs, {"Q": load})
-    clock_source = sources[id(waves["test"]["CLK"])]
-    test_q = node("test", "Q")
-    deck.measures.append(value_measure("q_final", test_q, stop_ns - 0.5))
-    if criterion == "pushout":
-        # the test copy is read where the reference has taken its delay plus the push-out
-        deck.control += [
-            delay_measure("reference_delay", clock_source, True, node("reference", "Q"),
-                          expect == 1, clock_ns - 1, vdd).removeprefix("."),
-            f"let check_time = {clock_ns * 1e-9:.6g} + {1 + PUSHOUT:g} * reference_delay",
-            f"meas tran q_check find v({test_q}) at=$&check_time",
-        ]
-    elif criterion == "hold_low":
-        deck.measures.append(f".meas tran q_peak max v({test_q}) from={clock_ns - 1:.6g}n to={stop_ns:.6g}n")
-    return deck, expect, criterion
+
+def moving_sources(stimulus):
+    return alter_lines({pin.lower(): wave for pin, wave in stimulus.inputs.items() if isinstance(wave, Wave)})
+
+
+def reference_step(deck, search, vdd):
+    """Commands of the reference run of a push-out test: its CLK to Q delay."""
+    stimulus = search_stimulus(search, 0.0, vdd, reference=True)
+    q = node("test", "Q")
+    return [*moving_sources(stimulus), deck.tran(search_stop_ns(0.0)),
+            delay_measure("reference_delay", "clk", True, q, stimulus.expect == 1, CLOCK_NS - 1, vdd)[1:]]
+
+
+def search_step(deck, search, value_ns, vdd, reference_delay=None):
+    """Commands of one step: the altered sources, the transient and its measures."""
+    stimulus = search_stimulus(search, value_ns, vdd)
+    if (stimulus.criterion == "pushout") != (reference_delay is not None):
+        raise CharacteriseError(f"{search.name}: a reference delay goes with a push-out test, and only there")
+    stop = search_stop_ns(value_ns)
+    q = node("test", "Q")
+    lines = [*moving_sources(stimulus), deck.tran(stop), value_measure("q_final", q, stop - 0.5)[1:]]
+    if stimulus.criterion == "pushout":
+        # the copy is read where the reference has taken its delay plus the push-out
+        lines.append(f"meas tran q_check find v({q}) at={CLOCK_NS * 1e-9 + (1 + PUSHOUT) * reference_delay:.6g}")
+    elif stimulus.criterion == "hold_low":
+        lines.append(f"meas tran q_peak max v({q}) from={CLOCK_NS - 1:.6g}n to={stop:.6g}n")
+    return lines
 
 
 def judge_search(values, expect, criterion, vdd):
@@ -748,7 +799,23 @@ class Job:
     name: str
     transients: int
     simulated_ns: float
-    action: object = None
+    device_ns: float         # transistors of every copy times simulated ns, the unit of run time
+    action: tuple = ()
+    seeded: bool = False     # runs after the static run of its cell and corner, from its states
+
+
+def blank_seeds(cell, netlist):
+    """Seed names of every state with zero values, to build a seeded deck for the plan."""
+    _, _, _, states = static_sequence(cell)
+    outputs = [port.lower() for port in cell.ports if port in ("Y", "Q", "Q_N")]
+    seeds = {f"{state}_{output}": 0.0 for state in states for output in outputs}
+    return seeds | {f"{state}__{net}": 0.0 for state in states for net in internal_nodes(netlist, cell.name)}
+
+
+def deck_job(cell, corner, name, builder, seeded, blank, devices):
+    deck, _ = builder(blank)
+    return Job(cell.name, corner.name, name, deck.transients, sum(run["stop_ns"] for run in deck.runs) or deck.stop_ns,
+               deck.copy_ns * devices, ("deck", builder), seeded)
 
 
 def plan(cells, corners, netlists, cu):
@@ -759,43 +826,51 @@ def plan(cells, corners, netlists, cu):
                 continue
             netlist = netlists[cell.name]
             cu_farads = cu[corner.name]
-            if cell.kind == "inverter":
-                builders = [("tables", lambda s, c=cell, k=corner: inverter_table_deck(c, k, netlists[c.name], s, cu[k.name]))]
-            else:
-                builders = [
-                    ("clock", lambda s, c=cell, k=corner: flip_flop_clock_deck(c, k, netlists[c.name], s, cu[k.name])),
-                    ("reset", lambda s, c=cell, k=corner: flip_flop_reset_deck(c, k, netlists[c.name], s, cu[k.name])),
-                ]
-            for kind, builder in builders:
-                for index, slew in enumerate(SLEWS_NS):
-                    deck, spans = builder(slew)
-                    jobs.append(Job(cell.name, corner.name, f"{kind}/slew{index}", 1, deck.stop_ns,
-                                    ("tables", kind, index, deck, spans)))
+            blank = blank_seeds(cell, netlist)
+            devices = count_devices(netlist, cell.name)
             deck, charges, states = static_deck(cell, corner, netlist, cu_farads)
-            transients, simulated = 1, deck.stop_ns
-            if cell.kind == "flip_flop":
-                # the input energy deck is seeded from this run; its length does not depend on it
-                seeds = {f"{state}_{output}": 0.0 for state in states for output in ("q", "q_n")}
-                seeds |= {f"{state}__{net}": 0.0 for state in states for net in internal_nodes(netlist, cell.name)}
-                transients += 1
-                simulated += input_energy_deck(cell, corner, netlist, states, seeds)[0].stop_ns
-            jobs.append(Job(cell.name, corner.name, "static", transients, simulated, ("static", deck, charges, states)))
-            if cell.kind == "flip_flop":
-                for search in SEARCHES:
-                    longest = max(search_deck(cell, corner, netlist, search, value, cu_farads)[0].stop_ns
-                                  for value in (search.low_ns, search.high_ns))
-                    jobs.append(Job(cell.name, corner.name, search.name, 2 + STEPS, (2 + STEPS) * longest,
-                                    ("search", search)))
+            jobs.append(Job(cell.name, corner.name, "static", 1, deck.stop_ns, deck.copy_ns * devices, ("static", deck)))
+            jobs.append(deck_job(cell, corner, "leakage", lambda seeds, c=cell, k=corner, n=netlist, s=states:
+                                 (leakage_deck(c, k, n, s, seeds), None), True, blank, devices))
+            if cell.kind == "inverter":
+                for index, slew in enumerate(SLEWS_NS):
+                    jobs.append(deck_job(cell, corner, f"tables/slew{index}", lambda seeds, c=cell, k=corner, n=netlist,
+                                         s=slew, u=cu_farads: inverter_table_deck(c, k, n, s, u), False, blank, devices))
+                continue
+            for toggle, *_ in INPUT_TOGGLES:
+                jobs.append(deck_job(cell, corner, f"energy/{toggle}", lambda seeds, c=cell, k=corner, n=netlist,
+                                     s=states, t=toggle: input_energy_deck(c, k, n, s, t, seeds), True, blank, devices))
+            sides = [("clock", side) for side, *_ in CLOCK_SIDES] + [("reset", side) for side, *_ in RESET_STATES]
+            for kind, side in sides:
+                for load_index in range(len(LOADS_CU)):
+                    jobs.append(deck_job(cell, corner, f"{kind}/{side}{load_index}",
+                                         lambda seeds, c=cell, k=corner, n=netlist, t=kind, s=side, j=load_index,
+                                         u=cu_farads: flip_flop_table_deck(c, k, n, t, s, j, u, seeds), True, blank, devices))
+            for search in SEARCHES:
+                runs = 2 + STEPS + (search_stimulus(search, search.high_ns, corner.vdd).criterion == "pushout")
+                longest = max(search_stop_ns(value) for value in (search.low_ns, search.high_ns))
+                jobs.append(Job(cell.name, corner.name, search.name, runs, runs * longest, runs * longest * devices,
+                                ("search", search), True))
     return jobs
 
 
-def budget(jobs, limit=BUDGET):
-    """Transients and simulated ns per cell and corner; a flip-flop past the limit fails."""
+def budget(jobs, limit=BUDGET, device_ns_limit=DEVICE_NS_BUDGET):
+    """Transients, simulated ns and device-ns per cell and corner; a cell past either limit fails.
+    Run time follows the transistors simulated times the ns they are simulated for. Seven
+    flip-flops at two corners must fit 14 minutes on two cores, 240 s of worker time for each
+    flip-flop. ot_hv_dfrbp_tg_1 took 0.50 ms of worker time per device-ns at tt and 0.41 ms at ss,
+    so the limit gives at most 130 s and 107 s."""
     totals = {}
     for job in jobs:
-        count, simulated = totals.get((job.cell, job.corner), (0, 0.0))
-        totals[(job.cell, job.corner)] = (count + job.transients, simulated + job.simulated_ns)
-    over = [f"{cell} {corner}: {count} transients" for (cell, corner), (count, _) in totals.items() if count > limit]
+        count, simulated, device_ns = totals.get((job.cell, job.corner), (0, 0.0, 0.0))
+        totals[(job.cell, job.corner)] = (count + job.transients, simulated + job.simulated_ns,
+                                          device_ns + job.device_ns)
+    over = []
+    for (cell, corner), (count, _, device_ns) in totals.items():
+        if count > limit:
+            over.append(f"{cell} {corner}: {count} transients, more than {limit}")
+        if device_ns > device_ns_limit:
+            over.append(f"{cell} {corner}: {device_ns:.0f} device-ns, more than {device_ns_limit}")
     return totals, over
 
 
@@ -809,47 +884,58 @@ class Runner:
         self.folder = Path(folder)
         self.kit = kit
 
+    def folder_of(self, job):
+        return self.folder / job.corner / job.cell / job.name.replace("/", "_")
+
     def simulate(self, job, deck, name):
         where = f"{job.cell} {job.corner} {job.name}"
-        folder = self.folder / job.corner / job.cell / job.name.replace("/", "_")
         try:
-            return spice.run_deck(folder, deck.text(self.kit), self.kit, name=name).values
+            return spice.run_deck(self.folder_of(job), deck.text(self.kit), self.kit, name=name).values
         except spice.SpiceError as error:
             raise CharacteriseError(f"{where}: {one_line(error)}") from error
 
-    def run(self, job, cu):
+    def run(self, job, cu, seeds=None):
+        """The values of a deck job with what its builder gave besides the deck, the values of the
+        static run, or a search's result and its steps."""
         kind = job.action[0]
         where = f"{job.cell} {job.corner} {job.name}"
+        if job.seeded and seeds is None:
+            raise CharacteriseError(f"{where}: no static run to seed it from")
         try:
-            if kind == "tables":
-                _, _, index, deck, spans = job.action
-                return self.simulate(job, deck, f"slew{index}"), spans
+            if kind == "deck":
+                deck, extra = job.action[1](seeds)
+                return self.simulate(job, deck, job.name.split("/")[-1]), extra
             if kind == "static":
-                _, deck, _, states = job.action
-                values = self.simulate(job, deck, "static")
-                cell, corner = self.cells[job.cell], self.corners[job.corner]
-                leakage = leakage_deck(cell, corner, self.netlists[cell.name], states, values)
-                leakage_values = self.simulate(job, leakage, "leakage")
-                if cell.kind != "flip_flop":
-                    return values, leakage_values, {}, {}
-                energy, spans = input_energy_deck(cell, corner, self.netlists[cell.name], states, values)
-                return values, leakage_values, self.simulate(job, energy, "energy"), spans
-            search = job.action[1]
-            cell, corner = self.cells[job.cell], self.corners[job.corner]
-            steps = []
-
-            def test(value):
-                deck, expect, criterion = search_deck(cell, corner, self.netlists[cell.name], search, value, cu[corner.name])
-                values = self.simulate(job, deck, f"step{len(steps):02d}")
-                passed = judge_search(values, expect, criterion, corner.vdd)
-                steps.append((value, passed))
-                return passed
-
-            return bisect(test, search.low_ns, search.high_ns), steps
+                return self.simulate(job, job.action[1], "static")
+            return self.search(job, job.action[1], cu, seeds)
         except CharacteriseError as error:
             if str(error).startswith(where):
                 raise
             raise CharacteriseError(f"{where}: {error}") from error
+
+    def search(self, job, search, cu, seeds):
+        cell, corner = self.cells[job.cell], self.corners[job.corner]
+        vdd = corner.vdd
+        deck, stimulus = search_deck(cell, corner, self.netlists[cell.name], search, cu[corner.name], seeds)
+        steps = []
+        try:
+            with spice.Session(self.folder_of(job), deck.text(self.kit), self.kit, name=search.name) as session:
+                reference = None
+                if stimulus.criterion == "pushout":
+                    reference = need(session.command(reference_step(deck, search, vdd)), "reference_delay",
+                                     "reference run")
+
+                def test(value):
+                    values = session.command(search_step(deck, search, value, vdd, reference))
+                    if reference is not None:
+                        values = values | {"reference_delay": reference}
+                    passed = judge_search(values, stimulus.expect, stimulus.criterion, vdd)
+                    steps.append((value, passed))
+                    return passed
+
+                return bisect(test, search.low_ns, search.high_ns), steps
+        except spice.SpiceError as error:
+            raise CharacteriseError(one_line(error)) from error
 
 
 def one_line(error):
@@ -894,7 +980,8 @@ def collect(cell, corner, results, cu_farads):
     outputs = [port for port in cell.ports if port in ("Y", "Q", "Q_N")]
 
     # LEAKAGE
-    values, leakage, energy, energy_spans = results["static"]
+    values = results["static"]
+    leakage, _ = results["leakage"]
     _, _, charges, states = static_sequence(cell)
     for state, (_, condition) in states.items():
         watts = need(leakage, f"{state}_leak", f"{here} leakage")
@@ -927,24 +1014,24 @@ def collect(cell, corner, results, cu_farads):
         entry["capacitance"] = (entry["rise_capacitance"] + entry["fall_capacitance"]) / 2
 
     # TABLES
-    def grid(kind, pick):
-        rows = []
-        for index in range(len(SLEWS_NS)):
-            table_values, spans = results[f"{kind}/slew{index}"]
-            rows.append([pick(table_values, spans, load_index, f"{here} {kind} slew {SLEWS_NS[index]:g} ns")
-                         for load_index in range(len(loads))])
-        return rows
-
     def event_energy(table_values, spans, prefix, load_farads, where):
         need(table_values, f"{prefix}_q", where)
         return energy_pj(table_values, prefix, spans[prefix], vdd, leak, load_farads)
 
     if cell.kind == "inverter":
+        def grid(pick):
+            rows = []
+            for index in range(len(SLEWS_NS)):
+                table_values, spans = results[f"tables/slew{index}"]
+                rows.append([pick(table_values, spans, load_index, f"{here} tables slew {SLEWS_NS[index]:g} ns")
+                             for load_index in range(len(loads))])
+            return rows
+
         def arc_table(measure):
-            return grid("tables", lambda v, s, j, w: positive_ns(v, f"l{j}_{measure}", w))
+            return grid(lambda v, s, j, w: positive_ns(v, f"l{j}_{measure}", w))
 
         def power_table(event, rises):
-            return grid("tables", lambda v, s, j, w: event_energy(v, s, f"l{j}_{event}", loads[j] if rises else 0.0, w))
+            return grid(lambda v, s, j, w: event_energy(v, s, f"l{j}_{event}", loads[j] if rises else 0.0, w))
 
         data["arcs"].append({
             "pin": "Y", "related": "A", "type": "combinational", "sense": "negative_unate",
@@ -955,54 +1042,59 @@ def collect(cell, corner, results, cu_farads):
                                "fall": power_table("a_rise", False)})
         return data
 
-    for output, prefix in (("Q", "q"), ("Q_N", "q_n")):
-        rises_first = output == "Q"
-        first, second = ("rise", "fall") if rises_first else ("fall", "rise")
+    def grid(kind, sides, pick):
+        """A table over slew and load, from the decks of each side at each load: pick gets the
+        values, spans, slew index and place of every side and keeps one value."""
+        rows = []
+        for index in range(len(SLEWS_NS)):
+            row = []
+            for load_index in range(len(loads)):
+                found = {}
+                for side in sides:
+                    job = f"{kind}/{side}{load_index}"
+                    table_values, spans = results[job]
+                    found[side] = pick(table_values, spans, index, load_index, f"{here} {job}")
+                row.append(worst(found)[1])
+            rows.append(row)
+        return rows
 
-        def arc_table(measure, prefix=prefix):
-            return grid("clock", lambda v, s, j, w: positive_ns(v, f"{prefix}{j}_{measure}", w))
+    def timing(copy, measure):
+        return lambda v, s, i, j, w: positive_ns(v, f"{copy}_{measure}_s{i}", w)
 
-        def power(event, rises, prefix=prefix):
-            return grid("clock", lambda v, s, j, w: event_energy(v, s, f"{prefix}{j}_{event}",
-                                                                 loads[j] if rises else 0.0, w))
+    def power(copy, rises):
+        return lambda v, s, i, j, w: event_energy(v, s, f"{copy}_s{i}", loads[j] if rises else 0.0, w)
 
+    resets = [state for state, *_ in RESET_STATES]
+    for output in ("Q", "Q_N"):
+        copy = output.lower()
+        # the clock deck of side rise takes Q up and Q_N down
+        edges = {"rise": "rise", "fall": "fall"} if output == "Q" else {"rise": "fall", "fall": "rise"}
         data["arcs"].append({
             "pin": output, "related": "CLK", "type": "rising_edge", "sense": "non_unate",
-            f"cell_{first}": arc_table("first_delay"), f"{first}_transition": arc_table("first_slew"),
-            f"cell_{second}": arc_table("second_delay"), f"{second}_transition": arc_table("second_slew"),
+            **{f"cell_{edge}": grid("clock", [side], timing(copy, "delay")) for edge, side in edges.items()},
+            **{f"{edge}_transition": grid("clock", [side], timing(copy, "slew")) for edge, side in edges.items()},
         })
-        data["energy"].append({
-            "pin": output, "related": "CLK",
-            first: power("clk_rise_q_rise", rises_first), second: power("clk_rise_q_fall", not rises_first),
-        })
+        data["energy"].append({"pin": output, "related": "CLK",
+                               **{edge: grid("clock", [side], power(copy, edge == "rise")) for edge, side in edges.items()}})
 
         # the slowest side state at every grid point
-        def reset_pick(table_values, spans, j, where, prefix=prefix, measure="delay"):
-            found = {state: positive_ns(table_values, f"{prefix}{j}_{state}_{measure}", where)
-                     for state, *_ in RESET_STATES}
-            return worst(found)[1]
-
-        def reset_energy(table_values, spans, j, where, prefix=prefix, output=output):
-            found = {state: event_energy(table_values, spans, f"{prefix}{j}_{state}",
-                                         loads[j] if output == "Q_N" else 0.0, where) for state, *_ in RESET_STATES}
-            return worst(found)[1]
-
         edge = "fall" if output == "Q" else "rise"
         data["arcs"].append({
             "pin": output, "related": "RESET_B", "type": "clear" if output == "Q" else "preset",
             "sense": "positive_unate" if output == "Q" else "negative_unate",
-            f"cell_{edge}": grid("reset", reset_pick),
-            f"{edge}_transition": grid("reset", lambda v, s, j, w, p=prefix: reset_pick(v, s, j, w, p, "slew")),
+            f"cell_{edge}": grid("reset", resets, timing(copy, "delay")),
+            f"{edge}_transition": grid("reset", resets, timing(copy, "slew")),
         })
-        data["energy"].append({"pin": output, "related": "RESET_B", edge: grid("reset", reset_energy)})
+        data["energy"].append({"pin": output, "related": "RESET_B", edge: grid("reset", resets, power(copy, edge == "rise"))})
 
     # INPUT PINS
     def toggles(toggle, first):
+        energy, spans = results[f"energy/{toggle}"]
         rows = {"first": [], "second": []}
         for index in range(len(SLEWS_NS)):
             for label in rows:
-                rows[label].append(event_energy(energy, energy_spans, f"{toggle}{index}_{label}", 0.0,
-                                                f"{here} input energy"))
+                rows[label].append(event_energy(energy, spans, f"{toggle}{index}_{label}", 0.0,
+                                                f"{here} energy/{toggle}"))
         rises, falls = (rows["first"], rows["second"]) if first else (rows["second"], rows["first"])
         return {"rise": rises, "fall": falls}
 
@@ -1118,23 +1210,15 @@ def main(argv=None):
         totals, over = budget(jobs)
         for cell in cells:
             for corner in corners:
-                count, simulated = totals.get((cell.name, corner.name), (0, 0.0))
-                print(f"{cell.name} {corner.name}: {count} transients, {simulated:.0f} ns simulated")
+                count, simulated, device_ns = totals.get((cell.name, corner.name), (0, 0.0, 0.0))
+                print(f"{cell.name} {corner.name}: {count} transients, {simulated:.0f} ns simulated, "
+                      f"{device_ns:.0f} device-ns")
         if over:
-            raise CharacteriseError("over the budget of " f"{BUDGET} transients: " + "; ".join(over))
+            raise CharacteriseError("over the budget: " + "; ".join(over))
         if args.dry_run:
             return 0
 
-        runner = Runner(cells, corners, netlists, args.work, kit)
-        with ThreadPoolExecutor(max_workers=args.workers) as pool:
-            futures = [(job, pool.submit(runner.run, job, cu)) for job in jobs]
-            results = {}
-            failures = []
-            for job, future in futures:
-                try:
-                    results[(job.cell, job.corner, job.name)] = future.result()
-                except CharacteriseError as error:
-                    failures.append(str(error))
+        results, failures, seconds = execute(Runner(cells, corners, netlists, args.work, kit), jobs, cu, args.workers)
         if failures:
             raise CharacteriseError("\n".join(failures))
 
@@ -1163,8 +1247,53 @@ def main(argv=None):
     table = summary(rows)
     (args.out / "summary.md").write_text(table)
     print(table, end="")
+    for (cell, corner), spent in sorted(seconds.items()):
+        print(f"{cell} {corner}: {spent:.0f} s of worker time")
     print(f"characterised {len(cells)} cells at {len(corners)} corners in {time.monotonic() - started:.0f} s")
     return 0
+
+
+def execute(runner, jobs, cu, workers):
+    """Runs every job on a pool of workers. A seeded job starts once the static run of its cell
+    and corner is in, and a failed static run fails its seeded jobs. Longer jobs go first, and
+    failures are listed in the order of the plan."""
+    results, failures, seconds = {}, {}, {}
+    order = {id(job): index for index, job in enumerate(jobs)}
+    waiting = {}
+    for job in jobs:
+        if job.seeded:
+            waiting.setdefault((job.cell, job.corner), []).append(job)
+
+    def timed(job, seeds):
+        started = time.monotonic()
+        try:
+            return runner.run(job, cu, seeds)
+        finally:
+            key = (job.cell, job.corner)
+            seconds[key] = seconds.get(key, 0.0) + time.monotonic() - started
+
+    def by_cost(batch):
+        return sorted(batch, key=lambda job: -job.device_ns)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        running = {pool.submit(timed, job, None): job for job in by_cost([job for job in jobs if not job.seeded])}
+        while running:
+            done, _ = wait(running, return_when=FIRST_COMPLETED)
+            for future in done:
+                job = running.pop(future)
+                key = (job.cell, job.corner)
+                try:
+                    results[(job.cell, job.corner, job.name)] = future.result()
+                except CharacteriseError as error:
+                    failures[order[id(job)]] = str(error)
+                    if job.action[0] == "static":
+                        for other in waiting.pop(key, []):
+                            failures[order[id(other)]] = f"{other.cell} {other.corner} {other.name}: not run, the static run failed"
+                    continue
+                if job.action[0] == "static":
+                    for other in by_cost(waiting.pop(key, [])):
+                        running[pool.submit(timed, other, results[(job.cell, job.corner, job.name)])] = other
+    return results, [failures[index] for index in sorted(failures)], seconds
 
 
 # SUMMARY

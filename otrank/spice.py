@@ -1,8 +1,11 @@
 import math
 import os
+import queue
 import re
 import shutil
 import subprocess
+import threading
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -124,7 +127,7 @@ def check_log(text, source="log"):
 
 # RUN
 
-def run_deck(folder, deck, kit=None, name="deck", ngspice="ngspice", timeout=RUN_TIMEOUT_S):
+def prepare(folder, deck, kit, name, ngspice):
     kit = kit or kit_paths()
     check_kit(kit)
 
@@ -141,7 +144,11 @@ def run_deck(folder, deck, kit=None, name="deck", ngspice="ngspice", timeout=RUN
     # A log left by an earlier run must not pass for this one's.
     log_path = folder / f"{name}.log"
     log_path.unlink(missing_ok=True)
+    return program, folder, deck_path, log_path
 
+
+def run_deck(folder, deck, kit=None, name="deck", ngspice="ngspice", timeout=RUN_TIMEOUT_S):
+    program, folder, deck_path, log_path = prepare(folder, deck, kit, name, ngspice)
     try:
         result = subprocess.run(
             [program, "-b", "-o", log_path.name, deck_path.name],
@@ -165,3 +172,97 @@ def run_deck(folder, deck, kit=None, name="deck", ngspice="ngspice", timeout=RUN
             problems.append("stderr:\n" + stderr[-2000:])
         raise SpiceError(f"{deck_path} failed:\n" + "\n".join(problems))
     return Run(folder, log, values)
+
+
+# SESSION
+# A bisection changes one source between runs. One ngspice process in pipe mode keeps the
+# circuit loaded, because setting up a copy of a flip-flop costs about 0.1 s, as much as
+# one of its transients.
+
+class Session:
+    def __init__(self, folder, deck, kit=None, name="deck", ngspice="ngspice", timeout=RUN_TIMEOUT_S):
+        program, folder, self.deck_path, self.log_path = prepare(folder, deck, kit, name, ngspice)
+        self.timeout = timeout
+        self.count = 0
+        self.log = self.log_path.open("w")
+        self.lines = queue.Queue()
+        self.process = subprocess.Popen(
+            [program, "-p", self.deck_path.name], cwd=folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT, text=True, bufsize=1,
+        )
+        threading.Thread(target=self._read, daemon=True).start()
+        try:
+            self.command([])
+        except SpiceError:
+            self.close()
+            raise
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def command(self, lines):
+        """Values that the commands print; an error in their output fails like one in a log."""
+        self.count += 1
+        marker = f"@@done {self.count}"
+        source = f"{self.log_path} command {self.count}"
+        try:
+            self.process.stdin.write("".join(f"{line}\n" for line in [*lines, f"echo {marker}"]))
+            self.process.stdin.flush()
+        except (BrokenPipeError, ValueError) as error:
+            raise SpiceError(f"{source}: ngspice ended ({self._ended()})") from error
+        found = []
+        deadline = time.monotonic() + self.timeout
+        while True:
+            try:
+                line = self.lines.get(timeout=max(deadline - time.monotonic(), 0))
+            except queue.Empty:
+                self.process.kill()
+                raise SpiceError(f"{source}: ngspice still running after {self.timeout} s, stopped") from None
+            if line is None:
+                text = "".join(found)
+                self.log.write(text)
+                ended = f"ngspice ended ({self._ended()})"
+                if text.strip():
+                    try:
+                        check_log(text, source=source)
+                    except SpiceError as error:
+                        raise SpiceError(f"{error}\n  {ended}") from None
+                raise SpiceError(f"{source}: {ended}")
+            if line.strip() == marker:
+                break
+            found.append(line)
+        text = "".join(found)
+        self.log.write(text)
+        self.log.flush()
+        return check_log(text, source=source) if text.strip() else {}
+
+    def _ended(self):
+        try:
+            code = self.process.wait(timeout=5)
+        except subprocess.TimeoutExpired:
+            self.process.kill()
+            return "killed"
+        return f"exit status {code}"
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except (BrokenPipeError, ValueError):
+                pass
+            try:
+                self.process.wait(timeout=30)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+        return False

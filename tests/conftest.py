@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from otrank import characterise
+
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED_CELLS = ("ot_hv_inv_1", "ot_hv_dfrbp_tg_1")
 
@@ -30,3 +32,12 @@ def netlists(tmp_path_factory):
     (found["unknown_model"] / "ot_hv_inv_1.spice").write_text(
         inverter.replace(" sg13_hv_pmos ", " sg13_hv_pmos_missing "))
     return found
+
+
+@pytest.fixture(scope="session")
+def flip_flop(netlists):
+    """The extracted ot_hv_dfrbp_tg_1 as the characteriser reads it, and its netlist."""
+    netlist = netlists["extracted"] / "ot_hv_dfrbp_tg_1.spice"
+    ports = characterise.read_ports(netlist, "ot_hv_dfrbp_tg_1")
+    return characterise.Cell("ot_hv_dfrbp_tg_1", characterise.cell_kind(ports), ports, 1.0), netlist
+

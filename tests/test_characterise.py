@@ -82,17 +82,35 @@ def test_bisect_refuses_a_bracket_that_does_not_hold(at, low, high, message):
 
 # BUDGET
 
-def jobs(count, cell=FLIP_FLOP, corner="tt"):
-    return [characterise.Job(cell, corner, f"step{index}", 1, 30.0) for index in range(count)]
+def jobs(count, cell=FLIP_FLOP, corner="tt", device_ns=100.0):
+    return [characterise.Job(cell, corner, f"step{index}", 1, 30.0, device_ns) for index in range(count)]
 
 
 def test_budget_limit():
     totals, over = characterise.budget(jobs(400))
     assert over == []
-    assert totals == {(FLIP_FLOP, "tt"): (400, pytest.approx(12000.0))}
+    assert totals == {(FLIP_FLOP, "tt"): (400, pytest.approx(12000.0), pytest.approx(40000.0))}
 
     _, over = characterise.budget(jobs(401))
-    assert over == [f"{FLIP_FLOP} tt: 401 transients"]
+    assert over == [f"{FLIP_FLOP} tt: 401 transients, more than 400"]
+
+
+@pytest.mark.parametrize("device_ns, passes", [
+    (characterise.DEVICE_NS_BUDGET / 10, True),
+    (characterise.DEVICE_NS_BUDGET / 10 + 0.1, False),
+])
+def test_device_ns_limit(device_ns, passes):
+    _, over = characterise.budget(jobs(10, device_ns=device_ns))
+    assert over == ([] if passes else [f"{FLIP_FLOP} tt: {10 * device_ns:.0f} device-ns, more than "
+                                       f"{characterise.DEVICE_NS_BUDGET}"])
+
+
+def test_device_ns_limit_one_unit_past():
+    limit = characterise.DEVICE_NS_BUDGET
+    _, over = characterise.budget(jobs(1, device_ns=limit))
+    assert over == []
+    _, over = characterise.budget(jobs(1, device_ns=limit + 1))
+    assert over == [f"{FLIP_FLOP} tt: {limit + 1} device-ns, more than {limit}"]
 
 
 def test_budget_counts_each_cell_and_corner_on_its_own():
@@ -100,7 +118,10 @@ def test_budget_counts_each_cell_and_corner_on_its_own():
     _, over = characterise.budget(plan)
     assert over == []
     _, over = characterise.budget(plan + jobs(1, corner="ss"))
-    assert over == [f"{FLIP_FLOP} ss: 401 transients"]
+    assert over == [f"{FLIP_FLOP} ss: 401 transients, more than 400"]
+    heavy = characterise.DEVICE_NS_BUDGET / 2
+    _, over = characterise.budget(jobs(2, device_ns=heavy) + jobs(2, corner="ss", device_ns=heavy))
+    assert over == []
 
 
 def cells(folder, *names):
@@ -121,9 +142,10 @@ def test_real_plan_is_within_the_budget(netlists):
     totals, over = characterise.budget(plan)
     assert over == []
     for corner in ("tt", "ss"):
-        count, simulated = totals[(FLIP_FLOP, corner)]
-        print(f"{FLIP_FLOP} {corner}: {count} transients, {simulated:.0f} ns")
+        count, simulated, device_ns = totals[(FLIP_FLOP, corner)]
+        print(f"{FLIP_FLOP} {corner}: {count} transients, {simulated:.0f} ns, {device_ns:.0f} device-ns")
         assert 0 < count <= characterise.BUDGET
+        assert 0 < device_ns <= characterise.DEVICE_NS_BUDGET
 
 
 # WAVES
@@ -373,7 +395,9 @@ def test_ngspice_error_is_one_line_per_run(unknown_model):
     code, _, err = unknown_model
     assert code == 1
     lines = err.splitlines()
-    assert len(lines) == 6, lines
+    # five table decks and the static run fail, and the leakage deck waits for the static run
+    assert len(lines) == 7, lines
+    assert lines.pop(1) == f"{INVERTER} tt leakage: not run, the static run failed"
     for line in lines:
         assert re.search(rf"{INVERTER} tt \S+: \S+\.sp.*unknown subckt", line), line
 
@@ -407,7 +431,7 @@ def test_dry_run(monkeypatch, tmp_path, netlists):
     lines = out.splitlines()
     found = {}
     for line in lines:
-        match = re.fullmatch(r"(\S+) (\S+): (\d+) transients, (\d+) ns simulated", line)
+        match = re.fullmatch(r"(\S+) (\S+): (\d+) transients, (\d+) ns simulated, (\d+) device-ns", line)
         assert match, line
         found[match.group(1, 2)] = int(match.group(3))
     assert len(lines) == 4
@@ -425,5 +449,5 @@ def test_dry_run_lists_the_tie(monkeypatch, tmp_path, netlists):
     monkeypatch.setattr(spice, "run_deck", lambda *args, **kwargs: pytest.fail("a dry run started ngspice"))
     code, out, err = run_main(tmp_path, [INVERTER, "ot_hv_tap"], netlists["extracted"], "tt", "--dry-run")
     assert code == 0, err
-    assert out.splitlines() == [f"{INVERTER} tt: 6 transients, 170 ns simulated",
-                                "ot_hv_tap tt: 0 transients, 0 ns simulated"]
+    assert out.splitlines() == [f"{INVERTER} tt: 6 transients, 170 ns simulated, 1419 device-ns",
+                                "ot_hv_tap tt: 0 transients, 0 ns simulated, 0 device-ns"]

@@ -141,13 +141,6 @@ def unit_f(kit, tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def flip_flop(netlists):
-    netlist = netlists["extracted"] / f"{FLIP_FLOP}.spice"
-    ports = characterise.read_ports(netlist, FLIP_FLOP)
-    return characterise.Cell(FLIP_FLOP, characterise.cell_kind(ports), ports, 1.0), netlist
-
-
-@pytest.fixture(scope="module")
 def inverter_library(tmp_path_factory, netlists):
     folder = tmp_path_factory.mktemp("inverter")
     code = characterise.main([INVERTER, "--corners", CORNER, "--extracted", str(netlists["extracted"]),
@@ -353,7 +346,7 @@ def setup_sweep(corner, kit, unit_f, offsets_ns, folder, netlist):
     return passed
 
 
-def test_setup_rise(flip_flop, corner, unit_f, kit, tmp_path):
+def test_setup_rise(flip_flop, corner, unit_f, kit, tmp_path, static_values):
     cell, netlist = flip_flop
     netlists = {FLIP_FLOP: netlist}
     units = {corner.name: unit_f}
@@ -365,7 +358,7 @@ def test_setup_rise(flip_flop, corner, unit_f, kit, tmp_path):
     # the sweep runs beside the search, which is one transient at a time
     with ThreadPoolExecutor(max_workers=1) as pool:
         sweep = pool.submit(setup_sweep, corner, kit, unit_f, offsets, tmp_path / "sweep", netlist)
-        found, _ = runner.run(job, units)
+        found, _ = runner.run(job, units, static_values)
         passed = sweep.result()
 
     first = next((index for index in range(len(passed)) if all(passed[index:])), None)
@@ -374,3 +367,76 @@ def test_setup_rise(flip_flop, corner, unit_f, kit, tmp_path):
     resolution = (search.high_ns - search.low_ns) / 2 ** characterise.STEPS
     print(f"setup_rise: search {found * 1e3:.2f} ps, sweep {offsets[first] * 1e3:.0f} ps")
     assert abs(found - offsets[first]) <= SWEEP_STEP_NS + resolution, (found, offsets[first], passed)
+
+
+# SEEDED TABLE DECKS
+
+SEQUENCE_NS = {"release": 1.0, "d_rise": 3.0, "clock": 6.0, "clock_fall": 9.0, "d_fall": 11.0, "reset": 14.0,
+               "stop": 24.0}
+
+
+@pytest.fixture(scope="module")
+def sequence_start(flip_flop, corner, kit, unit_f, tmp_path_factory):
+    """CLK to Q rise and RESET_B to Q fall into 4 C_u, from copies that reach their side states
+    through their inputs rather than from a seeded operating point."""
+    slew = characterise.SLEWS_NS[0]
+    vdd = corner.vdd
+    at = SEQUENCE_NS
+
+    def wave(start, *edges):
+        points, level = [(0.0, start * vdd)], start
+        for edge in edges:
+            points += edge_points(edge, slew, vdd, rising=not level)
+            level = 1 - level
+        return pwl(points)
+
+    waves = simulate(
+        tmp_path_factory.mktemp("sequence"), "sequence_start.sp.j2", corner, kit, flip_flop[1],
+        load=f"{characterise.LOADS_CU[1] * unit_f:g}", stop=f"{at['stop']:g}n",
+        clock_reset=wave(0, at["release"]), clock_d=wave(0, at["d_rise"]), clock_clk=wave(0, at["clock"]),
+        reset_reset=wave(0, at["release"], at["reset"]), reset_d=wave(0, at["d_rise"], at["d_fall"]),
+        reset_clk=wave(0, at["d_rise"] + 1.0, at["clock_fall"]))
+    time, half = waves["time"], HALF * vdd
+    clock = crossing(time, waves["v(clk_clock)"], half, True, 4e-9)
+    reset = crossing(time, waves["v(reset_reset)"], half, False, 12e-9)
+    return {"clock": crossing(time, waves["v(q_clock)"], half, True, clock) - clock,
+            "reset": crossing(time, waves["v(q_reset)"], half, False, reset) - reset}
+
+
+@pytest.fixture(scope="module")
+def seeded(flip_flop, corner, kit, unit_f, static_values, tmp_path_factory):
+    cell, netlist = flip_flop
+    found = {}
+    for kind, side in (("clock", "rise"), ("reset", "clk0_d0")):
+        deck, _ = characterise.flip_flop_table_deck(cell, corner, netlist, kind, side, 1, unit_f, static_values)
+        folder = tmp_path_factory.mktemp(kind)
+        found[kind] = spice.run_deck(folder, deck.text(kit), kit, name=kind).values
+    return found
+
+
+def test_seeded_start_agrees_with_a_start_through_the_inputs(seeded, sequence_start):
+    for kind in ("clock", "reset"):
+        mine = seeded[kind]["q_delay_s0"]
+        print(f"{kind} to Q into 4 C_u at 50 ps: seeded {mine * 1e12:.1f} ps, "
+              f"through the inputs {sequence_start[kind] * 1e12:.1f} ps")
+        assert agrees(mine, sequence_start[kind], DELAY / 4), (kind, mine, sequence_start[kind])
+
+
+def test_later_slews_come_from_the_altered_source(flip_flop, corner, kit, unit_f, static_values, seeded, tmp_path):
+    # The last transient alone, with its ramp written into the netlist and no alter, must give
+    # what the fifth transient after four alters gave.
+    cell, netlist = flip_flop
+    deck, _ = characterise.flip_flop_table_deck(cell, corner, netlist, "clock", "rise", 1, unit_f, static_values)
+    last = deck.runs[-1]
+    ((source, wave),) = [(line.split("[")[0].removeprefix("alter @v"), line) for line in last["alters"]]
+    slew = characterise.SLEWS_NS[-1]
+    written = characterise.Wave(0, corner.vdd).edge(characterise.LEAD_NS + characterise.ramp_ns(slew) / 2, slew)
+    assert wave == f"alter @v{source}[pwl] = [ {written.vector()} ]"
+    deck.sources = [entry for entry in deck.sources if entry["name"] != source]
+    deck.source(source, written)
+    deck.runs = [{**last, "alters": []}]
+    alone = spice.run_deck(tmp_path, deck.text(kit), kit, name="alone").values
+    for name in ("q_delay_s4", "q_slew_s4", "q_n_delay_s4"):
+        assert alone[name] == pytest.approx(seeded["clock"][name], rel=1e-6), name
+    assert seeded["clock"]["q_delay_s4"] > 1.5 * seeded["clock"]["q_delay_s0"]
+

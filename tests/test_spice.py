@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -116,6 +117,72 @@ def test_hung_run_is_stopped(tmp_path):
     stand_in.chmod(0o755)
     with pytest.raises(spice.SpiceError, match="still running"):
         spice.run_deck(tmp_path / "run", "empty\n.end\n", ngspice=str(stand_in), timeout=0.5)
+
+
+# SESSION
+
+def circuit(kit):
+    """The inverter deck without its analysis, for a session to run."""
+    lines = [line for line in inverter_deck(kit).splitlines() if not line.startswith((".tran", ".meas"))]
+    return "\n".join(lines) + "\n"
+
+
+FALL = "meas tran fall when v(out)=1.65 fall=1"
+
+
+def test_session_runs_again_after_an_alter(tmp_path):
+    kit = spice.kit_paths()
+    with spice.Session(tmp_path, circuit(kit), kit, name="inverter") as session:
+        first = session.command(["tran 5p 4n", FALL])
+        moved = session.command(["alter @vin[pulse] = [ 0 3.3 2e-9 100e-12 100e-12 2e-9 4e-9 ]", "tran 5p 4n", FALL])
+        again = session.command(["alter @vin[pulse] = [ 0 3.3 1e-9 100e-12 100e-12 2e-9 4e-9 ]", "tran 5p 4n", FALL])
+    # the input edge moves by 1 ns, so the output edge does too
+    assert moved["fall"] - first["fall"] == pytest.approx(1e-9, abs=1e-12)
+    assert again == first
+    log = (tmp_path / "inverter.log").read_text()
+    assert log.count("fall") >= 3
+    assert (tmp_path / "inverter.sp").read_text() == circuit(kit)
+
+
+def test_session_error_names_the_command(tmp_path):
+    kit = spice.kit_paths()
+    with spice.Session(tmp_path, circuit(kit), kit) as session:
+        session.command(["tran 5p 4n"])
+        with pytest.raises(spice.SpiceError, match=r"deck\.log command 3:\n.*Error: measure\s+late") as error:
+            session.command(["meas tran late when v(out)=1.65 fall=5"])
+    assert "fall" not in str(error.value).split("Error")[0]
+
+
+def test_session_fails_when_ngspice_ends(tmp_path):
+    kit = spice.kit_paths()
+    with spice.Session(tmp_path, circuit(kit), kit) as session:
+        with pytest.raises(spice.SpiceError, match="command 2: ngspice ended"):
+            session.command(["quit"])
+
+
+def test_session_fails_on_a_deck_error(tmp_path):
+    kit = spice.kit_paths()
+    deck = circuit(kit).replace("sg13_hv_nmos w=", "sg13_hv_nmosx w=")
+    with pytest.raises(spice.SpiceError, match="unknown subckt"):
+        with spice.Session(tmp_path, deck, kit) as session:
+            session.command(["tran 5p 4n", FALL])
+
+
+@pytest.mark.parametrize("script, message", [
+    ("exec sleep 30", "command 1: ngspice still running after 0.5 s, stopped"),
+    ("exit 3", "command 1: ngspice ended (exit status 3)"),
+])
+def test_session_stand_in_that_never_answers(tmp_path, script, message):
+    stand_in = tmp_path / "stand_in"
+    stand_in.write_text(f"#!/bin/sh\n{script}\n")
+    stand_in.chmod(0o755)
+    with pytest.raises(spice.SpiceError, match=re.escape(message)):
+        spice.Session(tmp_path / "run", "empty\n.end\n", ngspice=str(stand_in), timeout=0.5)
+
+
+def test_session_missing_ngspice(tmp_path):
+    with pytest.raises(spice.SpiceError, match="ngspice not found"):
+        spice.Session(tmp_path, "empty\n.end\n", ngspice=str(tmp_path / "ngspice"))
 
 
 # LOG CHECK

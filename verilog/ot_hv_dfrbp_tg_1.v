@@ -29,7 +29,7 @@ module ot_hv_dfrbp_tg_1 (Q, Q_N, CLK, D, RESET_B);
     // Reset only makes Q fall and Q_N rise, so each arc has one Liberty delay. It fills
     // both slots, and the slot that never occurs (Q rise, Q_N fall) repeats it.
     (negedge RESET_B => (Q : RESET_B)) = (0.532, 0.532);
-    (negedge RESET_B => (Q_N : RESET_B)) = (0.665, 0.665);
+    (negedge RESET_B => (Q_N : RESET_B)) = (0.666, 0.666);
 
     // TIMING CHECKS
     $setuphold(posedge CLK, posedge D, -0.019, 0.093);

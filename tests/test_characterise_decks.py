@@ -1,0 +1,410 @@
+import re
+import threading
+from pathlib import Path
+
+import pytest
+
+from otrank import characterise
+
+ROOT = Path(__file__).resolve().parent.parent
+FLIP_FLOP = "ot_hv_dfrbp_tg_1"
+VDD = 3.3
+CU = 1.5e-15
+
+
+@pytest.fixture(scope="module")
+def corner():
+    return characterise.load_corners(["tt"])[0]
+
+
+@pytest.fixture(scope="module")
+def seeds(flip_flop):
+    cell, netlist = flip_flop
+    return characterise.blank_seeds(cell, netlist)
+
+
+def states():
+    return characterise.static_sequence(characterise.Cell(FLIP_FLOP, "flip_flop"))[3]
+
+
+def crossings(wave, level):
+    """Times at which a piecewise-linear wave passes the level, in order."""
+    found = []
+    for (start, low), (end, high) in zip(wave.points, wave.points[1:]):
+        if low != high and min(low, high) <= level <= max(low, high):
+            found.append(start + (level - low) * (end - start) / (high - low))
+    return found
+
+
+def start_level(value):
+    return value.points[0][1] / VDD if isinstance(value, characterise.Wave) else value
+
+
+# SIDE STATES
+
+@pytest.mark.parametrize("side, q_after, state", characterise.CLOCK_SIDES)
+def test_clock_side_state_fits_its_inputs(side, q_after, state):
+    condition = states()[state][1]
+    assert condition == {"CLK": 0, "D": q_after, "RESET_B": 1, "Q": 1 - q_after}
+
+
+@pytest.mark.parametrize("side, clk, d, state", characterise.RESET_STATES)
+def test_reset_side_state_fits_its_inputs(side, clk, d, state):
+    condition = states()[state][1]
+    assert condition == {"CLK": clk, "D": d, "RESET_B": 1, "Q": 1}
+
+
+def test_reset_side_states_differ():
+    assert len({(clk, d) for _, clk, d, _ in characterise.RESET_STATES}) == 4
+
+
+@pytest.mark.parametrize("search", characterise.SEARCHES, ids=lambda search: search.name)
+def test_search_starts_at_its_side_state(search):
+    stimulus = characterise.search_stimulus(search, 0.3, VDD)
+    condition = states()[stimulus.state][1]
+    assert {pin: start_level(value) for pin, value in stimulus.inputs.items()} == \
+        {pin: level for pin, level in condition.items() if pin != "Q"}
+    # every search but removal asks Q to change
+    assert (condition["Q"] == stimulus.expect) == (search.name == "removal")
+
+
+@pytest.mark.parametrize("toggle, pin, state, first", characterise.INPUT_TOGGLES)
+def test_input_toggle_starts_at_its_side_state(toggle, pin, state, first):
+    assert states()[state][1][pin] == 1 - first
+
+
+# SEARCH EDGES
+
+@pytest.mark.parametrize("name, pin, sign", [
+    ("setup_rise", "D", -1), ("setup_fall", "D", -1), ("hold_rise", "D", 1), ("hold_fall", "D", 1),
+    ("recovery", "RESET_B", -1), ("removal", "RESET_B", 1),
+])
+@pytest.mark.parametrize("value", [-0.4, 0.0, 0.7])
+def test_constrained_edge_is_placed_by_the_value(name, pin, sign, value):
+    (search,) = [search for search in characterise.SEARCHES if search.name == name]
+    stimulus = characterise.search_stimulus(search, value, VDD)
+    assert crossings(stimulus.inputs[pin], VDD / 2) == pytest.approx([characterise.CLOCK_NS + sign * value])
+    assert crossings(stimulus.inputs["CLK"], VDD / 2) == pytest.approx([characterise.CLOCK_NS])
+
+
+@pytest.mark.parametrize("name, pin", [
+    ("width_clk_high", "CLK"), ("width_clk_low", "CLK"), ("width_reset_clk0", "RESET_B"),
+    ("width_reset_clk1", "RESET_B"),
+])
+@pytest.mark.parametrize("value", [0.3, 1.2])
+def test_pulse_is_as_wide_as_the_value(name, pin, value):
+    (search,) = [search for search in characterise.SEARCHES if search.name == name]
+    stimulus = characterise.search_stimulus(search, value, VDD)
+    first, second = crossings(stimulus.inputs[pin], VDD / 2)
+    assert (first, second - first) == pytest.approx((characterise.CLOCK_NS, value))
+
+
+@pytest.mark.parametrize("name, pin, moves", [
+    ("setup_rise", "D", True), ("setup_fall", "D", True), ("recovery", "RESET_B", True),
+    ("hold_rise", "D", False), ("hold_fall", "D", False),
+])
+def test_reference_moves_long_before_the_clock_or_not_at_all(name, pin, moves):
+    (search,) = [search for search in characterise.SEARCHES if search.name == name]
+    stimulus = characterise.search_stimulus(search, 0.0, VDD, reference=True)
+    early = characterise.LEAD_NS + characterise.ramp_ns(characterise.SLEWS_NS[0]) / 2
+    assert crossings(stimulus.inputs[pin], VDD / 2) == (pytest.approx([early]) if moves else [])
+    assert stimulus.criterion == "pushout"
+
+
+@pytest.mark.parametrize("name", ["removal", "width_clk_high", "width_reset_clk1"])
+def test_only_push_out_tests_have_a_reference(name):
+    (search,) = [search for search in characterise.SEARCHES if search.name == name]
+    with pytest.raises(characterise.CharacteriseError, match=f"^{name} has no reference$"):
+        characterise.search_stimulus(search, 0.0, VDD, reference=True)
+
+
+def test_unknown_search():
+    with pytest.raises(characterise.CharacteriseError, match="^no search named width_d$"):
+        characterise.search_stimulus(characterise.Search("width_d", 0.02, 4.0), 0.3, VDD)
+
+
+# SEARCH STEPS
+
+def search_named(name):
+    (search,) = [search for search in characterise.SEARCHES if search.name == name]
+    return search
+
+
+def test_push_out_step_reads_q_at_the_reference_delay_and_a_tenth(flip_flop, corner, seeds):
+    cell, netlist = flip_flop
+    search = search_named("setup_rise")
+    deck, _ = characterise.search_deck(cell, corner, netlist, search, CU, seeds)
+    lines = characterise.search_step(deck, search, 0.2, VDD, reference_delay=4e-10)
+    (check,) = [line for line in lines if line.startswith("meas tran q_check")]
+    assert float(check.split("at=")[1]) == pytest.approx(characterise.CLOCK_NS * 1e-9 + 1.1 * 4e-10)
+    stop = characterise.CLOCK_NS + 0.2 + characterise.SEARCH_WINDOW_NS
+    assert f"tran 1p {stop:.6g}n 0 1000p" in lines
+    assert any(line.startswith("alter @vd[pwl]") for line in lines)
+    assert not any(line.startswith("alter @vreset_b") for line in lines)
+
+
+@pytest.mark.parametrize("name, reference", [("setup_rise", None), ("removal", 4e-10)])
+def test_reference_delay_goes_with_push_out_only(flip_flop, corner, seeds, name, reference):
+    cell, netlist = flip_flop
+    search = search_named(name)
+    deck, _ = characterise.search_deck(cell, corner, netlist, search, CU, seeds)
+    with pytest.raises(characterise.CharacteriseError, match="reference delay goes with a push-out test"):
+        characterise.search_step(deck, search, 0.2, VDD, reference_delay=reference)
+
+
+def test_reference_step_measures_clk_to_q(flip_flop, corner, seeds):
+    cell, netlist = flip_flop
+    search = search_named("setup_fall")
+    deck, _ = characterise.search_deck(cell, corner, netlist, search, CU, seeds)
+    lines = characterise.reference_step(deck, search, VDD)
+    (measure,) = [line for line in lines if line.startswith("meas tran reference_delay")]
+    assert "trig v(clk) val=1.65 rise=1" in measure and "targ v(test_q) val=1.65 fall=1" in measure
+
+
+# TABLE DECKS
+
+@pytest.mark.parametrize("kind, side", [("clock", "rise"), ("clock", "fall"), ("reset", "clk1_d0")])
+def test_table_deck_has_one_load_on_each_output(flip_flop, corner, seeds, kind, side):
+    cell, netlist = flip_flop
+    deck, spans = characterise.flip_flop_table_deck(cell, corner, netlist, kind, side, 3, CU, seeds)
+    load = characterise.loads_farads(CU)[3]
+    assert [(instance["name"], instance["loads"]) for instance in deck.instances] == \
+        [("q", [("q_q", f"{load:.6g}")]), ("q_n", [("q_n_q_n", f"{load:.6g}")])]
+    assert len(deck.runs) == len(characterise.SLEWS_NS)
+    pin = "clk" if kind == "clock" else "reset_b"
+    for slew, run in zip(characterise.SLEWS_NS, deck.runs):
+        assert run["stop_ns"] == pytest.approx(characterise.LEAD_NS + characterise.period_ns(slew, corner))
+        (alter,) = run["alters"]
+        assert alter.startswith(f"alter @v{pin}[pwl] = [ ")
+    assert sorted(spans) == sorted(f"{copy}_s{index}" for copy in ("q", "q_n") for index in range(5))
+    assert deck.transients == 5
+    assert deck.copy_ns == pytest.approx(2 * sum(run["stop_ns"] for run in deck.runs))
+
+
+def test_table_deck_edges_sit_after_the_lead(flip_flop, corner, seeds):
+    cell, netlist = flip_flop
+    deck, _ = characterise.flip_flop_table_deck(cell, corner, netlist, "reset", "clk0_d1", 0, CU, seeds)
+    for slew, run in zip(characterise.SLEWS_NS, deck.runs):
+        values = [float(number) for number in re.findall(r"[-0-9.e]+", run["alters"][0].split("=", 1)[1])]
+        times, volts = values[0::2], values[1::2]
+        assert volts == [VDD, VDD, 0.0]
+        ramp = characterise.ramp_ns(slew)
+        assert [time * 1e9 for time in times] == pytest.approx([0.0, characterise.LEAD_NS, characterise.LEAD_NS + ramp],
+                                                              abs=1e-5)
+
+
+def test_table_deck_refuses_an_unknown_kind(flip_flop, corner, seeds):
+    cell, netlist = flip_flop
+    with pytest.raises(characterise.CharacteriseError, match="no table deck of kind removal"):
+        characterise.flip_flop_table_deck(cell, corner, netlist, "removal", "rise", 0, CU, seeds)
+
+
+def test_table_deck_needs_the_seed_of_its_state(flip_flop, corner, seeds):
+    cell, netlist = flip_flop
+    partial = {name: value for name, value in seeds.items() if not name.startswith("q1_clk1_d0_")}
+    with pytest.raises(characterise.CharacteriseError, match="seed of state q1_clk1_d0: measure q1_clk1_d0_q missing"):
+        characterise.flip_flop_table_deck(cell, corner, netlist, "reset", "clk1_d0", 0, CU, partial)
+    garbled = seeds | {"q1_clk0__x1_master": float("nan")}
+    with pytest.raises(characterise.CharacteriseError, match="q1_clk0__x1_master is not a number"):
+        characterise.flip_flop_table_deck(cell, corner, netlist, "reset", "clk0_d1", 0, CU, garbled)
+
+
+def test_runs_render_as_one_control_block(flip_flop, corner, seeds):
+    cell, netlist = flip_flop
+    deck, _ = characterise.flip_flop_table_deck(cell, corner, netlist, "clock", "fall", 0, CU, seeds)
+    text = deck.text(characterise.spice.kit_paths())
+    assert text.count(".control") == 1 and ".tran " not in text
+    assert text.count("\ntran 1p ") == 5 and text.count("\nalter @vclk[pwl]") == 5
+    assert text.index("alter @vclk") < text.index("\ntran 1p ") < text.index("meas tran q_delay_s0")
+    assert text.count(".nodeset ") == 2 * (2 + len(characterise.internal_nodes(netlist, FLIP_FLOP)))
+
+
+# EXECUTION ORDER
+
+class StandIn:
+    """A runner that records what it ran and with which seeds, and fails where it is told to."""
+
+    def __init__(self, failing=()):
+        self.failing = set(failing)
+        self.ran = []
+        self.lock = threading.Lock()
+
+    def run(self, job, cu, seeds):
+        with self.lock:
+            self.ran.append((job.cell, job.corner, job.name, seeds))
+        if (job.cell, job.corner, job.name) in self.failing:
+            raise characterise.CharacteriseError(f"{job.cell} {job.corner} {job.name}: failed here")
+        return f"{job.cell} {job.corner} {job.name} values"
+
+
+def stand_in_jobs():
+    jobs = []
+    for cell in ("first", "second"):
+        jobs.append(characterise.Job(cell, "tt", "static", 1, 1.0, 1.0, ("static",)))
+        for name, device_ns in (("small", 1.0), ("large", 9.0)):
+            jobs.append(characterise.Job(cell, "tt", name, 1, 1.0, device_ns, ("deck",), seeded=True))
+        jobs.append(characterise.Job(cell, "tt", "free", 1, 1.0, 5.0, ("deck",)))
+    return jobs
+
+
+def test_seeded_jobs_get_the_static_run_of_their_cell():
+    runner = StandIn()
+    results, failures, seconds = characterise.execute(runner, stand_in_jobs(), {}, workers=2)
+    assert failures == []
+    assert len(results) == 8 and set(seconds) == {("first", "tt"), ("second", "tt")}
+    for cell, corner, name, seeds in runner.ran:
+        if name in ("small", "large"):
+            assert seeds == f"{cell} tt static values"
+            position = runner.ran.index((cell, corner, "static", None))
+            assert runner.ran.index((cell, corner, name, seeds)) > position
+        else:
+            assert seeds is None
+
+
+def test_larger_jobs_start_first():
+    runner = StandIn()
+    characterise.execute(runner, stand_in_jobs(), {}, workers=1)
+    names = [name for cell, _, name, _ in runner.ran if cell == "first"]
+    assert names.index("large") < names.index("small")
+    assert [name for _, _, name, seeds in runner.ran if seeds is None][:2] == ["free", "free"]
+
+
+def test_failed_static_run_fails_its_seeded_jobs_only():
+    runner = StandIn(failing=[("first", "tt", "static")])
+    results, failures, _ = characterise.execute(runner, stand_in_jobs(), {}, workers=2)
+    assert failures == [
+        "first tt static: failed here",
+        "first tt small: not run, the static run failed",
+        "first tt large: not run, the static run failed",
+    ]
+    assert ("second", "tt", "large") in results and ("first", "tt", "free") in results
+    assert not any(cell == "first" and name in ("small", "large") for cell, _, name, _ in runner.ran)
+
+
+def test_failures_are_listed_in_plan_order():
+    runner = StandIn(failing=[("second", "tt", "small"), ("first", "tt", "free"), ("first", "tt", "large")])
+    _, failures, _ = characterise.execute(runner, stand_in_jobs(), {}, workers=2)
+    assert failures == ["first tt large: failed here", "first tt free: failed here", "second tt small: failed here"]
+
+
+def test_seeded_job_needs_seeds(flip_flop, corner):
+    cell, netlist = flip_flop
+    job = characterise.Job(FLIP_FLOP, "tt", "clock/rise0", 5, 1.0, 1.0, ("deck", None), seeded=True)
+    runner = characterise.Runner([cell], [corner], {FLIP_FLOP: netlist}, ROOT / "build" / "unused", None)
+    with pytest.raises(characterise.CharacteriseError, match="^ot_hv_dfrbp_tg_1 tt clock/rise0: no static run"):
+        runner.run(job, {}, None)
+
+
+# TABLES FROM THE DECKS
+
+BASE_PJ = 0.2    # supply energy of every event beyond the load's C V^2
+
+
+def delay_ns(kind, side, load_index, slew_index, copy):
+    """A value that names its deck, so that a table entry shows where it came from."""
+    sides = {"rise": 0, "fall": 1, **{state: 2 + index for index, (state, *_) in enumerate(characterise.RESET_STATES)}}
+    return 1 + slew_index + 0.1 * load_index + 0.01 * sides[side] + 0.001 * (copy == "q_n") + 0.5 * (kind == "reset")
+
+
+def synthetic_results(corner, cu):
+    vdd = corner.vdd
+    loads = characterise.loads_farads(cu)
+    cell = characterise.Cell(FLIP_FLOP, "flip_flop", characterise.FLIP_FLOP_PORTS, 1.0)
+    _, _, charges, states = characterise.static_sequence(cell)
+    static = {}
+    for pin in charges:
+        label = pin.replace("@", "_").lower()
+        static |= {f"{label}_rise_charge": -1e-15 * vdd, f"{label}_fall_charge": 1e-15 * vdd}
+    leakage = {}
+    for state, (_, condition) in states.items():
+        leakage |= {f"{state}_leak": 0.0, f"{state}_q": condition["Q"] * vdd, f"{state}_q_n": (1 - condition["Q"]) * vdd}
+    results = {"static": static, "leakage": (leakage, None)}
+    for toggle, *_ in characterise.INPUT_TOGGLES:
+        values, spans = {}, {}
+        for index in range(len(characterise.SLEWS_NS)):
+            for label in ("first", "second"):
+                values[f"{toggle}{index}_{label}_q"] = -1e-15
+                spans[f"{toggle}{index}_{label}"] = 10.0
+        results[f"energy/{toggle}"] = (values, spans)
+    sides = [("clock", side) for side, *_ in characterise.CLOCK_SIDES]
+    sides += [("reset", state) for state, *_ in characterise.RESET_STATES]
+    for kind, side in sides:
+        for load_index, load in enumerate(loads):
+            values, spans = {}, {}
+            for index in range(len(characterise.SLEWS_NS)):
+                for copy in ("q", "q_n"):
+                    delay = delay_ns(kind, side, load_index, index, copy)
+                    values[f"{copy}_delay_s{index}"] = delay * 1e-9
+                    values[f"{copy}_slew_s{index}"] = 2 * delay * 1e-9
+                    # every event draws C V^2 of its load and the same base energy
+                    values[f"{copy}_s{index}_q"] = -(load * vdd + BASE_PJ * 1e-12 / vdd)
+                    spans[f"{copy}_s{index}"] = 10.0
+            results[f"{kind}/{side}{load_index}"] = (values, spans)
+    for search in characterise.SEARCHES:
+        results[search.name] = (0.1, [])
+    return cell, results
+
+
+def arc(data, pin, related):
+    (found,) = [arc for arc in data["arcs"] if arc["pin"] == pin and arc["related"] == related]
+    return found
+
+
+def power(data, pin, related):
+    (found,) = [power for power in data["energy"] if power["pin"] == pin and power.get("related") == related]
+    return found
+
+
+def test_clock_tables_come_from_the_deck_of_their_edge(corner):
+    cell, results = synthetic_results(corner, CU)
+    data = characterise.collect(cell, corner, results, CU)
+    for pin, copy, edges in (("Q", "q", {"rise": "rise", "fall": "fall"}), ("Q_N", "q_n", {"rise": "fall", "fall": "rise"})):
+        found = arc(data, pin, "CLK")
+        for edge, side in edges.items():
+            for index in range(5):
+                for load_index in range(5):
+                    delay = delay_ns("clock", side, load_index, index, copy)
+                    assert found[f"cell_{edge}"][index][load_index] == pytest.approx(delay)
+                    assert found[f"{edge}_transition"][index][load_index] == pytest.approx(2 * delay)
+
+
+def test_reset_tables_take_the_slowest_side_state(corner):
+    cell, results = synthetic_results(corner, CU)
+    data = characterise.collect(cell, corner, results, CU)
+    slowest = characterise.RESET_STATES[-1][0]
+    for pin, copy, group in (("Q", "q", "cell_fall"), ("Q_N", "q_n", "cell_rise")):
+        found = arc(data, pin, "RESET_B")
+        assert set(found) == {"pin", "related", "type", "sense", group, group.replace("cell", "").strip("_") + "_transition"}
+        assert found[group][4][2] == pytest.approx(delay_ns("reset", slowest, 2, 4, copy))
+    # the slowest state is the first one in the other order
+    reordered = dict(results)
+    first, last = characterise.RESET_STATES[0][0], slowest
+    for load_index in range(5):
+        reordered[f"reset/{first}{load_index}"] = results[f"reset/{last}{load_index}"]
+        reordered[f"reset/{last}{load_index}"] = results[f"reset/{first}{load_index}"]
+    data = characterise.collect(cell, corner, reordered, CU)
+    assert arc(data, "Q", "RESET_B")["cell_fall"][4][2] == pytest.approx(delay_ns("reset", slowest, 2, 4, "q"))
+
+
+def test_load_energy_comes_off_where_the_loaded_output_rises(corner):
+    cell, results = synthetic_results(corner, CU)
+    data = characterise.collect(cell, corner, results, CU)
+    loads = characterise.loads_farads(CU)
+    for pin in ("Q", "Q_N"):
+        found = power(data, pin, "CLK")
+        for load_index, load in enumerate(loads):
+            assert found["rise"][0][load_index] == pytest.approx(BASE_PJ)
+            assert found["fall"][0][load_index] == pytest.approx(BASE_PJ + load * corner.vdd ** 2 * 1e12)
+    assert power(data, "Q_N", "RESET_B")["rise"][0][4] == pytest.approx(BASE_PJ)
+    assert power(data, "Q", "RESET_B")["fall"][0][4] == pytest.approx(BASE_PJ + loads[4] * corner.vdd ** 2 * 1e12)
+
+
+@pytest.mark.parametrize("job, name", [("clock/fall3", "q_n_delay_s2"), ("reset/clk1_d0", "q_slew_s0"),
+                                       ("energy/d_clk1", "d_clk11_second_q")])
+def test_missing_measure_of_a_deck_fails(corner, job, name):
+    cell, results = synthetic_results(corner, CU)
+    key = job if job in results else f"{job}0"
+    values, spans = results[key]
+    results[key] = ({entry: value for entry, value in values.items() if entry != name}, spans)
+    with pytest.raises(characterise.CharacteriseError, match=f"measure {name} missing"):
+        characterise.collect(cell, corner, results, CU)

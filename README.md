@@ -73,10 +73,11 @@ signoff's logic check, and CI runs only its tests.
 ## Liberty
 
 `make lib` characterises the logic cells on the netlists that `signoff extract` writes, at the
-corners of the locked limits, into `build/lib/`. It takes a few minutes on two cores, and
+corners of the locked limits, into `build/lib/`. It takes about 100 s on two cores, and
 `.ci/run` prints its time. `make liberty` copies the result to `lib/` for a commit, and `make
 verilog` writes the Verilog models, whose specify blocks come from the tt file. A dry run
-prints the transients and simulated time per cell and corner:
+prints the transients, the simulated time and the device-ns (transistors times simulated ns,
+which set the budget) per cell and corner:
 
 ```
 python3 -m otrank.characterise ot_hv_inv_1 ot_hv_tap ot_hv_dfrbp_tg_1 --dry-run
