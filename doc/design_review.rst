@@ -151,12 +151,14 @@ Findings on the architecture
      - medium
      - Setup, hold, recovery, removal and minimum pulse width are scalars at the nominal
        slew, each found in at most 10 bisection steps, with the searches spread over the
-       workers. The budget is 400 transients per flip-flop and corner.
-     - The characteriser's dry run plans 132 transients per corner for
-       ot_hv_dfrbp_tg_1, 120 of them the worst case of the ten bisections.
-       tests/test_characterise.py passes a plan of 400 and fails one of 401. ``make lib``
-       took 6 min 30 s for both corners under ``taskset -c 0,1`` at 4de7987, and
-       ``.ci/run`` prints its time.
+       workers. The budget is 400 transients and 260,000 device-ns (transistors times
+       simulated ns) per flip-flop and corner.
+     - The characteriser's dry run plans 296 transients per corner for
+       ot_hv_dfrbp_tg_1, 130 of them the worst case of the ten bisections, and 197,397
+       device-ns at tt and 237,717 at ss. tests/test_characterise.py passes a plan at each
+       limit and fails one a unit past it. ``make lib`` took 103 s for both corners of
+       every cell under ``taskset -c 0,1`` at cd46a6a, against 374 s for ot_hv_dfrbp_tg_1
+       at tt alone at 7635c36, and ``.ci/run`` prints its time.
    * - 11
      - Faults that patch a source had no cheap rebuild. signoff's copy keeps the old GDS
        unless the fault rebuilds it, and the only rebuilding target was ``make`` (about

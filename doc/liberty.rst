@@ -37,38 +37,53 @@ first slew of the tables. The Verilog specify delays are the table entries at 0.
 How each figure is measured
 ---------------------------
 
-Each deck holds several copies of the cell, each with its own supply source and load, so one
-PSP model load serves a whole table row.
+The static run comes first for each cell and corner. It is one copy of the cell driven
+through a fixed sequence of input edges, and it records the node voltages of ten states
+(reset with D low and high, and Q at 0 and 1 under each level of CLK and D). Every other
+flip-flop deck starts its copies at the operating point of one of these states, seeded with
+``.nodeset`` from those voltages, so a deck needs no input edges to reach its side state.
+Each deck holds the copies of one load only, because every copy in a deck takes the time steps
+of every other: ten copies with five loads in one deck took about four times as long as the
+same copies in decks of two.
 
-- CLK to Q and Q_N: one transient per slew with ten copies, Q loaded on five and Q_N on the
-  other five, the other output open. The clock captures a 1, then a 0.
-- RESET_B to Q and Q_N: one transient per slew. Reset is asserted from Q = 1 with each of the
-  four levels of CLK and D, and each table entry is the slowest of the four.
+- CLK to Q and Q_N: one deck per load and per direction of Q, with Q loaded in one copy and
+  Q_N in the other and the other output open. The copies start with D at the new value, and
+  one clock edge is simulated per slew. The clock source is altered between the five
+  transients, so the circuit is set up once (about 0.1 s per copy, as much as a transient).
+- RESET_B to Q and Q_N: the same, once for each of the four levels of CLK and D with Q = 1.
+  Each table entry is the slowest of the four.
 - Energy of an output arc: the supply energy of the event, less the static leakage over its
   span and less C_L V^2 when the loaded output rises. Q and Q_N each carry the whole energy of
   the CLK event, as signoff measures it for each output pin.
 - Energy of an input pin (CLK with D equal to Q, D with CLK low and with CLK high, RESET_B with
-  Q already 0): a copy per pin and slew toggles the pin twice, starting from an operating
-  point seeded from the capacitance run. A copy that has just seen other edges would carry
-  their tails into the window: the stack nodes between the clocked keeper devices are kicked
-  past the rails and drain through their junctions for tens of ns.
-- Pin capacitance: the charge that the input source delivers over an edge, divided by vdd,
-  on the worse side state (D is read with CLK low, where the master follows it, and high).
-- Leakage: the power of all sources at an operating point of each state, six states for the
-  flip-flop and two for the inverter, seeded from the node voltages of the same state in a
-  transient. The current just after an edge is no measure of it, for the same reason as above.
+  Q already 0): a copy per pin toggles the pin twice at each slew, starting from its seeded
+  operating point. A copy that has just seen other edges would carry their tails into the
+  window: the stack nodes between the clocked keeper devices are kicked past the rails and
+  drain through their junctions for tens of ns.
+- Pin capacitance: the charge that the input source delivers over an edge of the static run,
+  divided by vdd, on the worse side state (D is read with CLK low, where the master follows
+  it, and high).
+- Leakage: the power of all sources at the operating point of each of the ten states, seeded
+  from the static run. The current just after an edge is no measure of it, for the same reason
+  as above.
 - Charges are read from a running integral of the source current. ngspice's ``.meas integ``
   gave 10.5 fC in place of 8.5 fC for a window that opened inside a long time step just
   before a current spike.
 - Setup, hold, recovery, removal and the pulse widths: a bisection of 10 steps after a check
-  of the bracket, one transient per step. The test passes while CLK to Q stays within 10 % of
-  the value of a copy whose input moved long before, and Q ends at the expected rail. Removal
-  passes while Q stays below 10 % of vdd. The RESET_B pulse width is the longer of the values
-  with CLK low and with CLK high.
-- Every transient uses Gear integration with ``trtol=0.1``. The trapezoidal rule rang in the
-  quiet spans, and the default truncation error gave slews 17 % long into small loads. The
-  table decks allow steps of up to 1 ns in the quiet spans, which changed no delay or charge
-  by more than 0.03 % against 100 ps and saves a third of the run time.
+  of the bracket. One ngspice process in pipe mode holds one seeded copy with 4 C_u on Q, and
+  each step alters the input sources and runs one transient, with the clock edge under test
+  5 ns after the start. The test passes while CLK to Q stays within 10 % of the value of a
+  reference run, in which the constrained input moves 4 ns before the clock or not at all, and
+  Q ends at the expected rail. Removal passes while Q stays below 10 % of vdd. The RESET_B
+  pulse width is the longer of the values with CLK low and with CLK high.
+- Every transient uses Gear integration with ``trtol=0.1``, because signoff's arcs check
+  allows 5 % or 2 ps and the fastest slews need the tight truncation error. Against
+  ``trtol=0.1`` at tt, the largest change of a slew on nine seeded decks (1, 16 and 64 C_u of
+  each clock direction and of one reset state) was 10 % with ``trtol=1`` (the 44 ps slew of Q_N
+  into 1 C_u), 3 % with 0.3 and 1.5 % with 0.15, which would have saved 12 % of the time. With the
+  default truncation error the shortest reset slews of the earlier ten-copy deck came out 46 %
+  long, and with the trapezoidal rule 140 %. Steps of up to 1 ns are allowed in the quiet
+  spans.
 
 The worst of several values (the slowest reset side state, the longer pulse width, the worse
 capacitance and the summary's worst delay) is picked by one function, otrank.characterise.worst.
@@ -86,7 +101,7 @@ pins, so that OpenROAD and OpenSTA can read a block that places it.
 Results
 -------
 
-The figures below are read from lib/ as committed at 4de7987, where ``make lib`` wrote them.
+The figures below are read from lib/ as committed at cd46a6a, where ``make lib`` wrote them.
 Delays are at the nominal slew of 50 ps and a load of 16 C_u (23.7 fF at tt, 22.8 fF at ss).
 signoff's logic, liberty, arcs and rebuilt checks pass on both files at that commit.
 
@@ -103,14 +118,14 @@ signoff's logic, liberty, arcs and rebuilt checks pass on both files at that com
      - 568 / 565
      - 858 / 848
    * - RESET_B to Q fall, to Q_N rise (ps)
-     - 488 / 620
-     - 755 / 954
+     - 488 / 621
+     - 755 / 955
    * - setup, D rise / fall (ps)
      - -19 / 12
      - -15 / 25
    * - hold, D rise / fall (ps)
      - 93 / 35
-     - 130 / 48
+     - 130 / 45
    * - recovery / removal of RESET_B (ps)
      - -63 / 127
      - -81 / 185
@@ -118,11 +133,11 @@ signoff's logic, liberty, arcs and rebuilt checks pass on both files at that com
      - 172 / 164, 370
      - 257 / 249, 568
    * - pin capacitance, CLK / D / RESET_B (fF)
-     - 3.17 / 9.17 / 5.65
-     - 3.02 / 9.02 / 5.41
-   * - leakage, mean of six states (pW)
-     - 3.1
-     - 368
+     - 3.17 / 9.16 / 5.66
+     - 3.05 / 9.02 / 5.45
+   * - leakage, mean of ten states (pW)
+     - 3.3
+     - 380
 
 D is the heaviest input because, with CLK low, it drives the master node through the open
 transmission gate. With CLK high it is 1.2 fF. The hold time is positive because the two clock
@@ -134,7 +149,14 @@ ss), with 3.96 fF on A.
 Budget
 ------
 
-A dry run (``python3 -m otrank.characterise CELLS --dry-run``) prints the transients and
-simulated ns per cell and corner without running them. The plan for ot_hv_dfrbp_tg_1 is 132
-transients per corner against a budget of 400, of which 120 are the worst case of the ten
-bisections.
+A dry run (``python3 -m otrank.characterise CELLS --dry-run``) prints, per cell and corner,
+the transients, the simulated ns, and the device-ns: the transistors of every copy times the
+ns that it is simulated for, summed over the plan. Run time follows the device-ns, and a plan
+fails past 260,000 device-ns or 400 transients for one cell at one corner.
+
+``make lib`` at cd46a6a took 99 s of worker time for ot_hv_dfrbp_tg_1 at tt
+(197,397 device-ns, 0.50 ms per device-ns) and 98 s at ss (237,717 device-ns, 0.41 ms), with
+two workers on two cores. At those rates the limit allows 130 s at tt and 107 s at ss, so seven
+flip-flops at both corners fit the 14 minutes of the CI budget on two cores. The plan for
+ot_hv_dfrbp_tg_1 is 296 transients per corner, of which 130 are the worst case of the ten
+bisections and their reference runs.
