@@ -184,12 +184,12 @@ class Session:
         program, folder, self.deck_path, self.log_path = prepare(folder, deck, kit, name, ngspice)
         self.timeout = timeout
         self.count = 0
-        self.log = self.log_path.open("w")
         self.lines = queue.Queue()
         self.process = subprocess.Popen(
             [program, "-p", self.deck_path.name], cwd=folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
             stderr=subprocess.STDOUT, text=True, bufsize=1,
         )
+        self.log = self.log_path.open("w")
         threading.Thread(target=self._read, daemon=True).start()
         try:
             self.command([])
