@@ -1075,7 +1075,8 @@ def collect(cell, corner, results, cu_farads):
             **{f"{edge}_transition": grid("clock", [side], timing(copy, "slew")) for edge, side in edges.items()},
         })
         data["energy"].append({"pin": output, "related": "CLK",
-                               **{edge: grid("clock", [side], power(copy, edge == "rise")) for edge, side in edges.items()}})
+                               **{edge: grid("clock", [side], power(copy, edge == "rise"))
+                                  for edge, side in edges.items()}})
 
         # the slowest side state at every grid point
         edge = "fall" if output == "Q" else "rise"
@@ -1085,7 +1086,8 @@ def collect(cell, corner, results, cu_farads):
             f"cell_{edge}": grid("reset", resets, timing(copy, "delay")),
             f"{edge}_transition": grid("reset", resets, timing(copy, "slew")),
         })
-        data["energy"].append({"pin": output, "related": "RESET_B", edge: grid("reset", resets, power(copy, edge == "rise"))})
+        data["energy"].append({"pin": output, "related": "RESET_B",
+                               edge: grid("reset", resets, power(copy, edge == "rise"))})
 
     # INPUT PINS
     def toggles(toggle, first):
@@ -1288,7 +1290,8 @@ def execute(runner, jobs, cu, workers):
                     failures[order[id(job)]] = str(error)
                     if job.action[0] == "static":
                         for other in waiting.pop(key, []):
-                            failures[order[id(other)]] = f"{other.cell} {other.corner} {other.name}: not run, the static run failed"
+                            failures[order[id(other)]] = (f"{other.cell} {other.corner} {other.name}: "
+                                                          "not run, the static run failed")
                     continue
                 if job.action[0] == "static":
                     for other in by_cost(waiting.pop(key, [])):
