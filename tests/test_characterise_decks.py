@@ -87,6 +87,18 @@ def test_constrained_edge_is_placed_by_the_value(name, pin, sign, value):
     assert crossings(stimulus.inputs["CLK"], VDD / 2) == pytest.approx([characterise.CLOCK_NS])
 
 
+@pytest.mark.parametrize("name, edge, expect", [
+    # the edge named is the one of D at the constraint, and Q takes the value D had at the clock
+    ("setup_rise", "rise", 1), ("setup_fall", "fall", 0), ("hold_rise", "rise", 0), ("hold_fall", "fall", 1),
+])
+def test_constrained_d_edge_is_the_one_named(name, edge, expect):
+    (search,) = [search for search in characterise.SEARCHES if search.name == name]
+    stimulus = characterise.search_stimulus(search, 0.3, VDD)
+    points = stimulus.inputs["D"].points
+    assert (points[-1][1] > points[0][1]) == (edge == "rise")
+    assert stimulus.expect == expect
+
+
 @pytest.mark.parametrize("name, pin", [
     ("width_clk_high", "CLK"), ("width_clk_low", "CLK"), ("width_reset_clk0", "RESET_B"),
     ("width_reset_clk1", "RESET_B"),
@@ -179,6 +191,21 @@ def test_table_deck_has_one_load_on_each_output(flip_flop, corner, seeds, kind, 
     assert sorted(spans) == sorted(f"{copy}_s{index}" for copy in ("q", "q_n") for index in range(5))
     assert deck.transients == 5
     assert deck.copy_ns == pytest.approx(2 * sum(run["stop_ns"] for run in deck.runs))
+
+
+@pytest.mark.parametrize("kind, side, trigger, q, q_n", [
+    ("clock", "rise", "v(clk) val=1.65 rise=1", "rise", "fall"),
+    ("clock", "fall", "v(clk) val=1.65 rise=1", "fall", "rise"),
+    ("reset", "clk1_d1", "v(reset_b) val=1.65 fall=1", "fall", "rise"),
+])
+def test_table_deck_measures_the_edge_that_each_output_takes(flip_flop, corner, seeds, kind, side, trigger, q, q_n):
+    cell, netlist = flip_flop
+    deck, _ = characterise.flip_flop_table_deck(cell, corner, netlist, kind, side, 2, CU, seeds)
+    for run, index in zip(deck.runs, range(5)):
+        (delay_q,) = [line for line in run["lines"] if line.startswith(f"meas tran q_delay_s{index} ")]
+        (delay_q_n,) = [line for line in run["lines"] if line.startswith(f"meas tran q_n_delay_s{index} ")]
+        assert f"trig {trigger}" in delay_q and f"targ v(q_q) val=1.65 {q}=1" in delay_q
+        assert f"trig {trigger}" in delay_q_n and f"targ v(q_n_q_n) val=1.65 {q_n}=1" in delay_q_n
 
 
 def test_table_deck_edges_sit_after_the_lead(flip_flop, corner, seeds):
