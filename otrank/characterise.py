@@ -4,6 +4,7 @@ import os
 import re
 import sys
 import tempfile
+import threading
 import time
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
@@ -352,9 +353,9 @@ def period_ns(slew_ns, corner):
     return round(2 * ramp_ns(slew_ns) + (10.0 if corner.process == "tt" else 14.0), 3)
 
 
-def energy_measures(deck, prefix, instance, schedule, event):
+def energy_measures(control, prefix, instance, schedule, event):
     start, stop, _ = schedule.window(event)
-    charge_measure(deck.control, f"{prefix}_q", f"vdd_{instance}", start, stop)
+    charge_measure(control, f"{prefix}_q", f"vdd_{instance}", start, stop)
     return prefix, stop - start
 
 
@@ -393,7 +394,7 @@ def inverter_table_deck(cell, corner, netlist, slew_ns, cu_farads):
             slew_measure(f"{name}_rise_slew", y, True, fall_a.t50_ns - 1, corner.vdd),
         ]
         for event in (rise_a, fall_a):
-            prefix, span = energy_measures(deck, f"{name}_{event.name}", name, schedule, event)
+            prefix, span = energy_measures(deck.control, f"{name}_{event.name}", name, schedule, event)
             spans[prefix] = span
     return deck, spans
 
@@ -447,9 +448,9 @@ def flip_flop_table_deck(cell, corner, netlist, kind, side, load_index, cu_farad
     spans = {}
     for index, slew in enumerate(SLEWS_NS):
         period = period_ns(slew, corner)
-        ramp = ramp_ns(slew)
-        t50 = LEAD_NS + ramp / 2
-        wave = Wave(int(not rising), vdd).edge(t50, slew)
+        schedule = Schedule({pin: int(not rising)}, vdd, slew, period, start_ns=LEAD_NS + ramp_ns(slew) / 2)
+        event = schedule.at("edge", pin, int(rising))
+        wave = schedule.waves[pin]
         if index == 0:
             deck.source(pin.lower(), wave)
         lines = []
@@ -460,9 +461,8 @@ def flip_flop_table_deck(cell, corner, netlist, kind, side, load_index, cu_farad
                 delay_measure(f"{copy}_delay_s{index}", pin.lower(), rising, node(copy, output), rises, 0, vdd)[1:],
                 slew_measure(f"{copy}_slew_s{index}", node(copy, output), rises, 0, vdd)[1:],
             ]
-            start, stop = t50 - ramp / 2 - 0.05, t50 + period - ramp / 2 - 0.1
-            charge_measure(lines, f"{copy}_s{index}_q", f"vdd_{copy}", start, stop)
-            spans[f"{copy}_s{index}"] = stop - start
+            prefix, span = energy_measures(lines, f"{copy}_s{index}", copy, schedule, event)
+            spans[prefix] = span
         deck.run(LEAD_NS + period, {pin.lower(): wave}, lines)
     return deck, spans
 
@@ -622,9 +622,8 @@ def input_energy_deck(cell, corner, netlist, states, toggle, values):
             deck.source(pin.lower(), schedule.waves[pin])
         lines = []
         for label, event in (("first", one), ("second", two)):
-            start, stop, _ = schedule.window(event)
-            charge_measure(lines, f"{toggle}{index}_{label}_q", f"vdd_{toggle}", start, stop)
-            spans[f"{toggle}{index}_{label}"] = stop - start
+            prefix, span = energy_measures(lines, f"{toggle}{index}_{label}", toggle, schedule, event)
+            spans[prefix] = span
         deck.run(schedule.time_ns, {pin.lower(): schedule.waves[pin]}, lines)
     return deck, spans
 
@@ -1266,13 +1265,16 @@ def execute(runner, jobs, cu, workers):
         if job.seeded:
             waiting.setdefault((job.cell, job.corner), []).append(job)
 
+    lock = threading.Lock()
+
     def timed(job, seeds):
         started = time.monotonic()
         try:
             return runner.run(job, cu, seeds)
         finally:
-            key = (job.cell, job.corner)
-            seconds[key] = seconds.get(key, 0.0) + time.monotonic() - started
+            with lock:
+                key = (job.cell, job.corner)
+                seconds[key] = seconds.get(key, 0.0) + time.monotonic() - started
 
     def by_cost(batch):
         return sorted(batch, key=lambda job: -job.device_ns)
