@@ -128,7 +128,7 @@ class Corner:
 @dataclass
 class Cell:
     name: str
-    kind: str                # inverter, flip_flop or tie
+    kind: str                # inverter, flip_flop, or tap and fill with no logic
     ports: tuple = ()
     area_um2: float = 0.0
 
@@ -170,14 +170,16 @@ def read_area(lef, cell):
     return round(float(size.group(1)) * float(size.group(2)), 4)
 
 
+# Cells with no logic, known by their LEF class, are not simulated.
+PHYSICAL = {"CORE WELLTAP": "tap", "CORE SPACER": "fill"}
+
+
 def cell_kind(ports):
     names = set(ports)
     if names == set(FLIP_FLOP_PORTS):
         return "flip_flop"
     if names == set(INVERTER_PORTS):
         return "inverter"
-    if names == {"VDD", "VSS"}:
-        return "tie"
     raise CharacteriseError(f"ports {' '.join(ports)} fit no cell kind that we characterise")
 
 
@@ -821,7 +823,7 @@ def plan(cells, corners, netlists, cu):
     jobs = []
     for corner in corners:
         for cell in cells:
-            if cell.kind == "tie":
+            if cell.kind in PHYSICAL.values():
                 continue
             netlist = netlists[cell.name]
             cu_farads = cu[corner.name]
@@ -974,7 +976,7 @@ def collect(cell, corner, results, cu_farads):
     data = {"name": cell.name, "kind": cell.kind, "area": cell.area_um2, "pins": {}, "leakage": [],
             "arcs": [], "energy": []}
     here = f"{cell.name} {corner.name}"
-    if cell.kind == "tie":
+    if cell.kind in PHYSICAL.values():
         return data
     outputs = [port for port in cell.ports if port in ("Y", "Q", "Q_N")]
 
@@ -1187,8 +1189,9 @@ def main(argv=None):
             netlist = args.extracted / f"{name}.spice"
             where = f"{name} {','.join(corner.name for corner in corners)}"
             try:
-                ports = read_ports(netlist, name) if cell_needs_netlist(name, args.lef) else ("VDD", "VSS")
-                kind = cell_kind(ports)
+                physical = PHYSICAL.get(lef_class(args.lef / f"{name}.lef", name))
+                ports = ("VDD", "VSS") if physical else read_ports(netlist, name)
+                kind = physical or cell_kind(ports)
             except CharacteriseError as error:
                 raise CharacteriseError(f"{where}: {str(error).removeprefix(f'{name}: ')}") from error
             cells.append(Cell(name, kind, ports, area))
@@ -1310,7 +1313,7 @@ SUMMARY_LOAD = LOADS_CU.index(16)
 def summary_rows(corner, cells, cu_farads):
     rows = []
     for cell in cells:
-        if cell["kind"] == "tie":
+        if cell["kind"] in PHYSICAL.values():
             continue
         delays = {}
         for arc in cell["arcs"]:
@@ -1341,10 +1344,14 @@ def summary(rows):
     return "\n".join(lines) + "\n"
 
 
-def cell_needs_netlist(name, lef_folder):
-    # A tie cell has no logic and is not simulated; its LEF class says so.
-    text = (Path(lef_folder) / f"{name}.lef").read_text()
-    return not re.search(r"^\s*CLASS\s+CORE\s+WELLTAP\s*;", text, re.MULTILINE)
+def lef_class(lef, cell):
+    path = Path(lef)
+    if not path.is_file():
+        raise CharacteriseError(f"{cell}: no LEF {path}")
+    found = re.search(r"^\s*CLASS\s+([A-Z ]+?)\s*;", path.read_text(), re.MULTILINE)
+    if not found:
+        raise CharacteriseError(f"{cell}: {path} has no CLASS")
+    return " ".join(found.group(1).split())
 
 
 if __name__ == "__main__":

@@ -189,14 +189,15 @@ def _flip_flop(cell):
     }
 
 
-def _tap(cell):
+def _no_logic(cell):
     return {}
 
 
 MODELS = {
     "ot_hv_inv_1": _inverter,
     "ot_hv_dfrbp_tg_1": _flip_flop,
-    "ot_hv_tap": _tap,
+    "ot_hv_tap": _no_logic,
+    "ot_hv_fill_1": _no_logic,
 }
 
 

@@ -287,13 +287,13 @@ def test_read_area_refuses(path, message):
     (characterise.FLIP_FLOP_PORTS, "flip_flop"),
     (("D", "CLK", "RESET_B", "Q_N", "Q", "VSS", "VDD"), "flip_flop"),
     (("Y", "A", "VDD", "VSS"), "inverter"),
-    (("VDD", "VSS"), "tie"),
 ])
 def test_cell_kind(ports, kind):
     assert characterise.cell_kind(ports) == kind
 
 
 @pytest.mark.parametrize("ports", [
+    ("VDD", "VSS"),
     ("Y", "A", "B", "VDD", "VSS"),
     ("Y", "A", "VDD"),
     ("Q", "CLK", "D", "RESET_B", "VDD", "VSS"),
@@ -439,15 +439,58 @@ def test_dry_run(monkeypatch, tmp_path, netlists):
     assert found[(FLIP_FLOP, "tt")] <= characterise.BUDGET and found[(FLIP_FLOP, "ss")] <= characterise.BUDGET
 
 
+@pytest.mark.parametrize("text, message", [
+    (None, "no LEF {path}"),
+    ("MACRO ot_hv_tap\n  SIZE 1.44 BY 5.04 ;\nEND ot_hv_tap\n", "{path} has no CLASS"),
+])
+def test_lef_class_refuses(tmp_path, text, message):
+    path = tmp_path / "ot_hv_tap.lef"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(characterise.CharacteriseError, match=f"^ot_hv_tap: {re.escape(message.format(path=path))}$"):
+        characterise.lef_class(path, "ot_hv_tap")
+
+
+@pytest.mark.parametrize("line, kind", [
+    ("CLASS CORE WELLTAP ;", "tap"),
+    ("CLASS CORE SPACER ;", "fill"),
+    ("CLASS  CORE   SPACER ;", "fill"),
+    ("CLASS CORE ;", None),
+])
+def test_lef_class_picks_the_kind(tmp_path, line, kind):
+    path = tmp_path / "case.lef"
+    path.write_text(f"MACRO case\n  {line}\n  SIZE 0.48 BY 5.04 ;\nEND case\n")
+    assert characterise.PHYSICAL.get(characterise.lef_class(path, "case")) == kind
+
+
 def test_unknown_corner(tmp_path, netlists):
     code, _, err = run_main(tmp_path, [INVERTER], netlists["extracted"], "nokit", "--dry-run")
     assert code == 1
     assert err == "otrank.characterise: no corner nokit in the locked limits, only tt, ss\n"
 
 
-def test_dry_run_lists_the_tie(monkeypatch, tmp_path, netlists):
+def test_dry_run_lists_the_cells_without_logic(monkeypatch, tmp_path, netlists):
     monkeypatch.setattr(spice, "run_deck", lambda *args, **kwargs: pytest.fail("a dry run started ngspice"))
-    code, out, err = run_main(tmp_path, [INVERTER, "ot_hv_tap"], netlists["extracted"], "tt", "--dry-run")
+    code, out, err = run_main(tmp_path, [INVERTER, "ot_hv_tap", "ot_hv_fill_1"], netlists["extracted"], "tt", "--dry-run")
     assert code == 0, err
     assert out.splitlines() == [f"{INVERTER} tt: 6 transients, 170 ns simulated, 1419 device-ns",
-                                "ot_hv_tap tt: 0 transients, 0 ns simulated, 0 device-ns"]
+                                "ot_hv_tap tt: 0 transients, 0 ns simulated, 0 device-ns",
+                                "ot_hv_fill_1 tt: 0 transients, 0 ns simulated, 0 device-ns"]
+
+
+# CELLS WITHOUT LOGIC
+
+def test_liberty_of_the_tap_and_the_fill():
+    corner = characterise.Corner("tt", "tt", 3.3, 25.0)
+    cells = [{"name": "ot_hv_tap", "kind": "tap", "area": 7.2576},
+             {"name": "ot_hv_fill_1", "kind": "fill", "area": 2.4192}]
+    text = characterise.liberty(corner, cells, 1.5e-15, "python3 -m otrank.characterise")
+    groups = {cell: text[text.index(f"cell ({cell})"):] for cell in ("ot_hv_tap", "ot_hv_fill_1")}
+    groups["ot_hv_tap"] = groups["ot_hv_tap"][:groups["ot_hv_tap"].index("cell (ot_hv_fill_1)")]
+    assert 'cell_footprint : "tap";' in groups["ot_hv_tap"]
+    assert "is_filler_cell" not in groups["ot_hv_tap"]
+    assert 'cell_footprint : "fill";' in groups["ot_hv_fill_1"]
+    assert "is_filler_cell : true;" in groups["ot_hv_fill_1"]
+    for group in groups.values():
+        assert "dont_use : true;" in group and "cell_leakage_power : 0;" in group
+        assert "  pin (" not in group.replace("pg_pin (", "")

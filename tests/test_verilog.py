@@ -9,7 +9,7 @@ VERILOG = ROOT / "verilog"
 CASES = Path(__file__).parent / "cases" / "verilog"
 FLIP_FLOP = VERILOG / "ot_hv_dfrbp_tg_1.v"
 TESTBENCH = CASES / "tb_dfrbp_tg_1.v"
-MODELS = ["ot_hv_dfrbp_tg_1", "ot_hv_inv_1", "ot_hv_tap"]
+MODELS = ["ot_hv_dfrbp_tg_1", "ot_hv_inv_1", "ot_hv_tap", "ot_hv_fill_1"]
 
 
 def compile_verilog(sources, work):

@@ -11,7 +11,7 @@ from tools import TIMEOUT, run, tool, vvp
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "liberty"
 LIBERTY = CASES / "ot_hv_case.lib"
-MODELS = ["ot_hv_dfrbp_tg_1", "ot_hv_inv_1", "ot_hv_tap"]
+MODELS = ["ot_hv_dfrbp_tg_1", "ot_hv_inv_1", "ot_hv_tap", "ot_hv_fill_1"]
 
 # Entry (slew i, load j) of delay table n in ot_hv_case.lib is 10 i + j + 0.011 n, so the
 # entry at slew index 1 and load index 2 reads 12 + 0.011 n. Tables are numbered in file
@@ -42,6 +42,7 @@ DESCRIPTIONS = {
     "ot_hv_dfrbp_tg_1": "// Rising-edge D flip-flop with asynchronous active-low reset on 3.3 V thick-oxide "
                         "devices, functional model with typical-corner timing.",
     "ot_hv_tap": "// Well and substrate tie, which has no logic.",
+    "ot_hv_fill_1": "// Filler, which has no logic.",
 }
 
 TIMING_CHECK_WARNING = re.compile(r"^\S+\.v:\d+: warning: Timing checks are not supported\.$")
@@ -114,8 +115,9 @@ def test_specify_takes_entry_at_slew_1_load_2(tmp_path, cell):
     assert specify_lines(generate(tmp_path, cell).read_text()) == SPECIFY[cell]
 
 
-def test_tap_has_no_specify(tmp_path):
-    assert specify_lines(generate(tmp_path, "ot_hv_tap").read_text()) is None
+@pytest.mark.parametrize("cell", ["ot_hv_tap", "ot_hv_fill_1"])
+def test_cells_without_logic_have_no_specify(tmp_path, cell):
+    assert specify_lines(generate(tmp_path, cell).read_text()) is None
 
 
 @pytest.mark.parametrize("cell", MODELS)
@@ -186,6 +188,7 @@ def test_iverilog_compiles_with_specify(tmp_path, cell):
     ("ot_hv_dfrbp_tg_1", "select -assert-count 4 t:$specify3; select -assert-count 3 t:$specrule"),
     ("ot_hv_inv_1", "select -assert-count 1 t:$specify2"),
     ("ot_hv_tap", "select -assert-none t:$specify2 t:$specify3 t:$specrule"),
+    ("ot_hv_fill_1", "select -assert-none t:$specify2 t:$specify3 t:$specrule"),
 ])
 def test_yosys_reads_specify(tmp_path, cell, selection):
     model = generate(tmp_path, cell)
@@ -374,7 +377,7 @@ def test_unreadable_liberty_fails(capsys, tmp_path, monkeypatch):
 
 def test_unknown_cell_fails(capsys, tmp_path):
     assert_fails(capsys, tmp_path, "ot_hv_nocell", LIBERTY,
-                 "no model template, expected one of ot_hv_dfrbp_tg_1, ot_hv_inv_1, ot_hv_tap")
+                 "no model template, expected one of ot_hv_dfrbp_tg_1, ot_hv_fill_1, ot_hv_inv_1, ot_hv_tap")
 
 
 @pytest.mark.parametrize("template, message", [

@@ -17,6 +17,10 @@ library (ot_hv_case) {
     area : 1.44;
   }
 
+  cell (ot_hv_fill_1) {
+    area : 0.48;
+  }
+
   cell (ot_hv_inv_1) {
     area : 2.88;
     pin (A) {
