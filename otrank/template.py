@@ -20,7 +20,7 @@ FLOAT_KEYS = (
 )
 BAND_KEYS = ("nmos_band_um", "pmos_band_um")
 VALUE_KEYS = FLOAT_KEYS + BAND_KEYS + (
-    "site_name", "pin_tracks_um", "pin_min_tracks", "tgo", "digibnd",
+    "site_name", "pin_tracks_um", "pin_min_tracks", "tap_sites", "tap_tie_um", "tgo", "digibnd",
 )
 UNIT_INVERTER_KEYS = ("nmos_w_um", "nmos_l_um", "pmos_w_um", "pmos_l_um")
 TABLE_KEYS = ("unit_inverter", "rules", "governed_by")
@@ -60,6 +60,8 @@ class Template:
     poly_edge_um: float
     latchup_um: float
     tapcell_distance_um: float
+    tap_sites: int
+    tap_tie_um: tuple
     tgo: bool
     digibnd: bool
     unit_inverter: dict
@@ -161,9 +163,14 @@ def _parse(data, path):
     if not isinstance(data["site_name"], str) or not NAME.match(data["site_name"]):
         fail(f"site_name must be a name, got {data['site_name']!r}")
     values["site_name"] = data["site_name"]
-    if not isinstance(data["pin_min_tracks"], int) or isinstance(data["pin_min_tracks"], bool):
-        fail(f"pin_min_tracks must be a whole number, got {data['pin_min_tracks']!r}")
-    values["pin_min_tracks"] = data["pin_min_tracks"]
+    for key in ("pin_min_tracks", "tap_sites"):
+        if not isinstance(data[key], int) or isinstance(data[key], bool):
+            fail(f"{key} must be a whole number, got {data[key]!r}")
+        values[key] = data[key]
+    tie = data["tap_tie_um"]
+    if not isinstance(tie, list) or len(tie) != 2:
+        fail("tap_tie_um must be [left, right]")
+    values["tap_tie_um"] = tuple(_number(x, "tap_tie_um", path) for x in tie)
     for key in ("tgo", "digibnd"):
         if not isinstance(data[key], bool):
             fail(f"{key} must be true or false, got {data[key]!r}")
@@ -310,6 +317,10 @@ def check(template, tech_lef=None):
     require(abs(sites - round(sites)) < 1e-6, "tapcell", "tapcell distance is not a whole number of sites")
     require(t.tapcell_distance_um + TAP_RESERVE_UM <= t.latchup_um + EPSILON, "LU.b",
             "tapcell distance leaves no room for the tap within the latch-up distance")
+    left, right = t.tap_tie_um
+    require(t.tap_sites >= 1, "tap", "tap_sites must be at least 1")
+    require(on_grid(left) and on_grid(right), "grid", "tap_tie_um is off the 5 nm grid")
+    require(0 < left < right < t.tap_sites * t.site_width_um, "tap", "tap_tie_um must lie inside the tap")
 
     # MARKERS
     require(t.tgo, "TGO.e", "ThickGateOx must cover every cell")

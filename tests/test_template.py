@@ -90,6 +90,11 @@ GARBLED = [
     # pin_min_tracks
     ([("pin_min_tracks = 2", "pin_min_tracks = true")], "pin_min_tracks must be a whole number, got True"),
     ([("pin_min_tracks = 2", "pin_min_tracks = 2.0")], "pin_min_tracks must be a whole number, got 2.0"),
+    # taps
+    ([("tap_sites = 3", "tap_sites = 3.0")], "tap_sites must be a whole number, got 3.0"),
+    ([("tap_sites = 3", "tap_sites = false")], "tap_sites must be a whole number, got False"),
+    ([("tap_tie_um = [0.33, 1.11]", "tap_tie_um = [0.33]")], re.escape("tap_tie_um must be [left, right]")),
+    ([("tap_tie_um = [0.33, 1.11]", 'tap_tie_um = [0.33, "1.11"]')], "tap_tie_um must be a number, got '1.11'"),
     # markers
     ([("tgo = true", "tgo = 1")], "tgo must be true or false, got 1"),
     ([("digibnd = true", 'digibnd = "yes"')], "digibnd must be true or false, got 'yes'"),
@@ -292,6 +297,11 @@ PAST = [
     ([("tapcell_distance_um = 17.76", "tapcell_distance_um = 18.24")], "LU.b", "no room for the tap"),
     ([("latchup_um = 20.0", "latchup_um = 19.755")], "LU.b", "no room for the tap"),
     ([("tapcell_distance_um = 17.76", "tapcell_distance_um = 17.755")], "tapcell", "whole number of sites"),
+    ([("tap_sites = 3", "tap_sites = 0")], "tap", "tap_sites must be at least 1"),
+    ([("tap_tie_um = [0.33, 1.11]", "tap_tie_um = [0.333, 1.11]")], "grid", "tap_tie_um is off the 5 nm grid"),
+    ([("tap_tie_um = [0.33, 1.11]", "tap_tie_um = [0.33, 1.44]")], "tap", "tap_tie_um must lie inside the tap"),
+    ([("tap_tie_um = [0.33, 1.11]", "tap_tie_um = [1.11, 0.33]")], "tap", "tap_tie_um must lie inside the tap"),
+    ([("tap_tie_um = [0.33, 1.11]", "tap_tie_um = [0, 1.11]")], "tap", "tap_tie_um must lie inside the tap"),
     # markers
     ([("tgo = true", "tgo = false")], "TGO.e", "ThickGateOx"),
     ([("digibnd = true", "digibnd = false")], "DigiBnd", "DigiBnd must cover"),
