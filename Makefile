@@ -1,5 +1,6 @@
-CELLS := ot_hv_inv_1 ot_hv_tap ot_hv_dfrbp_tg_1
+CELLS := ot_hv_inv_1 ot_hv_tap ot_hv_fill_1 ot_hv_dfrbp_tg_1
 TAPS := ot_hv_tap
+FILLS := ot_hv_fill_1
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
@@ -10,7 +11,7 @@ TEMPLATE := tech/ot_hv_template.toml otrank/template.py
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 
 # LIBERTY AND VERILOG
-LOGIC_CELLS := $(filter-out $(TAPS),$(CELLS))
+LOGIC_CELLS := $(filter-out $(TAPS) $(FILLS),$(CELLS))
 CORNER_LIBS := ot_hv_tt_3p30V_25C.lib ot_hv_ss_3p00V_125C.lib
 TYPICAL_LIB := build/lib/ot_hv_tt_3p30V_25C.lib
 BUILD_LIBS := $(CORNER_LIBS:%=build/lib/%)
@@ -19,10 +20,10 @@ CHARACTERISER := otrank/characterise.py otrank/cu.py otrank/spice.py otrank/benc
 	otrank/templates/characterise.sp.j2 otrank/templates/liberty.lib.j2 otrank/templates/cu.sp.j2 \
 	signoff/otrank.limits.toml $(TEMPLATE)
 
-.PHONY: all build views netlist lef lib liberty verilog setup signoff test bench clean
+.PHONY: all build views netlist lef lib liberty verilog block setup signoff test bench clean
 .DELETE_ON_ERROR:
 
-all: build views
+all: build views block
 
 # Everything under build/; the committed views stay as they are, so that signoff's
 # rebuilt check compares them with what the sources give now.
@@ -72,7 +73,7 @@ build/lef/%.lef: build/gds/%.gds build/netlist/%.spice otrank/lef.py $(TEMPLATE)
 	@mkdir -p $(@D)
 	@rm -f $@
 	$(PYTHON) -m otrank.lef $* --gds build/gds/$*.gds --netlist build/netlist/$*.spice \
-		$(if $(filter $*,$(TAPS)),--class welltap) -o $@
+		$(if $(filter $*,$(TAPS)),--class welltap)$(if $(filter $*,$(FILLS)),--class spacer) -o $@
 
 # EXTRACTION AND BENCHES
 # The extracted netlist is the one that signoff simulates, written by its own extractor.
@@ -93,11 +94,38 @@ build/verilog/%.v: $(TYPICAL_LIB) otrank/verilog.py otrank/templates/verilog/%.v
 	@rm -f $@
 	$(PYTHON) -m otrank.verilog $* --liberty $(TYPICAL_LIB) -o $@
 
+# ROUTED BLOCK
+# OpenROAD places and routes the block on our rows, KLayout puts the cell GDS into its DEF, and
+# the tap check measures every row as placed.
+BLOCK := build/block
+BLOCK_SOURCES := block/ot_hv_config_bank.v block/ot_hv_config_bank.sdc block/flow.tcl
+BLOCK_CELLS := $(filter-out $(TAPS) $(FILLS),$(CELLS))
+
+$(BLOCK)/template.tcl: $(TEMPLATE) otrank/block.py
+	@mkdir -p $(@D)
+	@rm -f $@
+	$(PYTHON) -m otrank.block template -o $@
+
+$(BLOCK)/6_final.odb $(BLOCK)/6_final.def &: $(BLOCK_SOURCES) $(BLOCK)/template.tcl $(BUILD_LEFS) $(TYPICAL_LIB)
+	@rm -f $(BLOCK)/6_final.odb $(BLOCK)/6_final.def
+	BLOCK_OUT=$(BLOCK) TECH_LEF=$$($(PYTHON) -m otrank.block tech-lef) SITE_LEF=build/lef/ot_hv_site.lef \
+		CELL_LEFS="$(CELLS:%=build/lef/%.lef)" LIBERTY=$(TYPICAL_LIB) TEMPLATE_TCL=$(BLOCK)/template.tcl \
+		openroad -exit -no_splash -no_init -threads 2 block/flow.tcl > $(BLOCK)/flow.log 2>&1 \
+		|| { tail -n 30 $(BLOCK)/flow.log; rm -f $(BLOCK)/6_final.odb $(BLOCK)/6_final.def; exit 1; }
+
+$(BLOCK)/6_final.gds: $(BLOCK)/6_final.def $(GDS) block/merge.py
+	@rm -f $@
+	$(PYTHON) block/merge.py $(BLOCK)/6_final.def $@ --gds $(GDS) --lef $(BUILD_LEFS)
+
+block: $(BLOCK)/6_final.gds
+	$(PYTHON) -m otrank.taps $(BLOCK)/6_final.def
+	@cat $(BLOCK)/report.txt
+
 bench: build/extracted/ot_hv_dfrbp_tg_1.spice
 	$(PYTHON) -m otrank.bench ot_hv_dfrbp_tg_1
 
 # CHECKS
-signoff: build
+signoff: build block
 	signoff run signoff/otrank.toml
 
 test:

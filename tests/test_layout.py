@@ -292,6 +292,35 @@ def test_tap_ties(tmp_path):
     assert region(layout, top, 32, 0).is_empty()
 
 
+def test_tap_ties_at_the_template_span(tmp_path):
+    # The tap arithmetic of the block reads the ties' x span from the template.
+    path = tmp_path / "ot_hv_tap.gds"
+    assert run_script("ot_hv_tap.py", path).returncode == 0
+    layout, top = read(path)
+    left, right = (round(x * 1000) for x in TEMPLATE.tap_tie_um)
+    for tie in region(layout, top, 1, 0).each():
+        assert (tie.bbox().left, tie.bbox().right) == (left, right)
+    assert top.bbox().width() == round(TEMPLATE.tap_sites * TEMPLATE.site_width_um * 1000)
+
+
+def test_fill_holds_rows_and_no_device(tmp_path):
+    path = tmp_path / "ot_hv_fill_1.gds"
+    result = run_script("ot_hv_fill_1.py", path)
+    assert result.returncode == 0, result.stderr
+    layout, top = read(path)
+    t = TEMPLATE
+    width, height = round(t.site_width_um * 1000), round(t.row_height_um * 1000)
+    for layer in ((1, 0), (5, 0), (6, 0)):
+        assert region(layout, top, *layer).is_empty(), layer
+    assert region(layout, top, 31, 0).bbox() == db.Box(0, round(t.nwell_edge_um * 1000), width, height)
+    assert region(layout, top, 14, 0).bbox() == db.Box(0, round(t.psd_edge_um * 1000), width, height)
+    assert region(layout, top, 44, 0).bbox() == db.Box(0, 0, width, height)
+    assert region(layout, top, 16, 0).bbox() == db.Box(0, 0, width, height)
+    half = round(t.rail_width_um * 500)
+    rails = region(layout, top, 8, 0).merged()
+    assert sorted(box.bbox().bottom for box in rails.each()) == [-half, height - half]
+
+
 def test_pcell_pins_are_dropped(tmp_path):
     # ntap1 draws NWell.pin (31/2) and every device draws Metal1.pin (8/2); only the
     # ports keep pin shapes.

@@ -87,7 +87,8 @@ def test_signoff_builds_first(copy):
     last = lines.index("signoff run signoff/otrank.toml")
     for step in ("layout/ot_hv_tap.py build/gds/ot_hv_tap.gds", "-m otrank.lef ot_hv_inv_1",
                  "signoff extract signoff/otrank.toml ot_hv_dfrbp_tg_1", "-m otrank.characterise",
-                 "-m otrank.verilog ot_hv_dfrbp_tg_1"):
+                 "-m otrank.verilog ot_hv_dfrbp_tg_1", "block/flow.tcl", "block/merge.py",
+                 "-m otrank.taps build/block/6_final.def"):
         found = [number for number, line in enumerate(lines) if step in line]
         assert found and max(found) < last, step
 
