@@ -14,6 +14,7 @@ SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 LOGIC_CELLS := $(filter-out $(TAPS) $(FILLS),$(CELLS))
 CORNER_LIBS := ot_hv_tt_3p30V_25C.lib ot_hv_ss_3p00V_125C.lib
 TYPICAL_LIB := build/lib/ot_hv_tt_3p30V_25C.lib
+SLOW_LIB := build/lib/ot_hv_ss_3p00V_125C.lib
 BUILD_LIBS := $(CORNER_LIBS:%=build/lib/%)
 BUILD_VERILOG := $(CELLS:%=build/verilog/%.v)
 CHARACTERISER := otrank/characterise.py otrank/cu.py otrank/spice.py otrank/bench.py \
@@ -99,17 +100,17 @@ build/verilog/%.v: $(TYPICAL_LIB) otrank/verilog.py otrank/templates/verilog/%.v
 # the tap check measures every row as placed.
 BLOCK := build/block
 BLOCK_SOURCES := block/ot_hv_config_bank.v block/ot_hv_config_bank.sdc block/flow.tcl
-BLOCK_CELLS := $(filter-out $(TAPS) $(FILLS),$(CELLS))
 
 $(BLOCK)/template.tcl: $(TEMPLATE) otrank/block.py
 	@mkdir -p $(@D)
 	@rm -f $@
 	$(PYTHON) -m otrank.block template -o $@
 
-$(BLOCK)/6_final.odb $(BLOCK)/6_final.def &: $(BLOCK_SOURCES) $(BLOCK)/template.tcl $(BUILD_LEFS) $(TYPICAL_LIB)
+$(BLOCK)/6_final.odb $(BLOCK)/6_final.def &: $(BLOCK_SOURCES) $(BLOCK)/template.tcl $(BUILD_LEFS) $(BUILD_LIBS)
 	@rm -f $(BLOCK)/6_final.odb $(BLOCK)/6_final.def
 	BLOCK_OUT=$(BLOCK) TECH_LEF=$$($(PYTHON) -m otrank.block tech-lef) SITE_LEF=build/lef/ot_hv_site.lef \
-		CELL_LEFS="$(CELLS:%=build/lef/%.lef)" LIBERTY=$(TYPICAL_LIB) TEMPLATE_TCL=$(BLOCK)/template.tcl \
+		CELL_LEFS="$(CELLS:%=build/lef/%.lef)" LIBERTY_TT=$(TYPICAL_LIB) LIBERTY_SS=$(SLOW_LIB) \
+		TEMPLATE_TCL=$(BLOCK)/template.tcl \
 		openroad -exit -no_splash -no_init -threads 2 block/flow.tcl > $(BLOCK)/flow.log 2>&1 \
 		|| { tail -n 30 $(BLOCK)/flow.log; rm -f $(BLOCK)/6_final.odb $(BLOCK)/6_final.def; exit 1; }
 

@@ -1,7 +1,7 @@
 # OpenROAD flow of the configuration register bank on ot_hv_site rows. The Makefile gives
 # the folders and files in the environment, and build/block/template.tcl the row template.
 
-foreach name {BLOCK_OUT TECH_LEF SITE_LEF CELL_LEFS LIBERTY TEMPLATE_TCL} {
+foreach name {BLOCK_OUT TECH_LEF SITE_LEF CELL_LEFS LIBERTY_TT LIBERTY_SS TEMPLATE_TCL} {
   if {![info exists ::env($name)]} {
     puts stderr "flow.tcl: $name is not set"
     exit 1
@@ -29,7 +29,9 @@ read_lef $::env(SITE_LEF)
 foreach lef $::env(CELL_LEFS) {
   read_lef $lef
 }
-read_liberty $::env(LIBERTY)
+define_corners tt ss
+read_liberty -corner tt $::env(LIBERTY_TT)
+read_liberty -corner ss $::env(LIBERTY_SS)
 read_verilog [file join $here $design.v]
 link_design $design
 read_sdc [file join $here $design.sdc]
@@ -106,9 +108,15 @@ filler_placement ot_hv_fill_1
 check_placement -verbose
 
 # TIMING
+# There is no clock buffer in the library yet, so the clock net is routed as a signal and
+# its wire delay is propagated to every flip-flop.
 estimate_parasitics -global_routing
-report_checks -path_delay max -format full_clock_expanded
-report_checks -path_delay min -format full_clock_expanded
+set_propagated_clock [all_clocks]
+foreach corner {tt ss} {
+  puts "TIMING AT $corner"
+  report_checks -corner $corner -path_delay max -format full_clock_expanded
+  report_checks -corner $corner -path_delay min -format full_clock_expanded
+}
 report_worst_slack -max
 report_worst_slack -min
 
