@@ -105,9 +105,12 @@ Findings on the architecture
        places a tie at both ends of every row.
      - tech/ot_hv_template.toml sets latchup_um to 20 um and tapcell_distance_um to
        17.76 um (37 sites), and otrank/template.py checks the distance against LU.a and
-       LU.b when it reads the template. The block is not built yet
-       (``todo:block:routed``). Planned: a block of four or more rows over 80 um wide with
-       a cell forced to the left edge, judged by signoff's routed DRC.
+       LU.b when it reads the template. The routed block has 6 rows of 120 um, with
+       bit_0 held against the left endcap of the second row, and signoff's routed DRC
+       (default and maximal decks, so LU.a and LU.b) passes on it. ``make block`` measures
+       the largest distance to a tie in every placed row (16.89 um), and
+       tests/test_taps.py checks that arithmetic against OpenROAD's own ``tapcell``, with a
+       tapcell distance just past the limit (21.12 um gives 20.49 um).
    * - 7
      - Integrating the current through the input ports lost most of the input cost. With
        C_u = 1.48 fF at tt, the port integral of its input is +8.7 fJ rising and -7.1 fJ
@@ -187,8 +190,8 @@ Findings on the architecture
      - low
      - The block contains every row cell that [library] lists, and [routed] names files
        only.
-     - A rule for the block. [routed] is not configured yet (``todo:block:routed``), and
-       ``signoff validate`` reads it once it is.
+     - [routed] in signoff/otrank.toml names only the odb and the GDS of the block, and
+       ``signoff validate`` and ``signoff run`` read it.
    * - 14
      - The library cells have no CLKB pin, so the study's second clock buffer had
        nothing to drive.

@@ -84,9 +84,14 @@ Tap distance
 OpenROAD's ``tapcell -distance`` places taps in a checkerboard whose interior rows get a tap
 every two distances. The template keeps the latch-up distance of LU.a and LU.b apart from the
 tapcell distance, which is a whole number of sites and leaves 2 um of the latch-up reach for
-the tap and the cell beside it. There is no block flow yet. When it comes, it will give
-``tapcell`` the option ``-endcap_master ot_hv_tap``, so that every row starts and ends on a
-tie.
+the tap and the cell beside it. The block flow gives ``tapcell`` the option ``-endcap_master
+ot_hv_tap``, so that every row starts and ends on a tie.
+
+The template also gives the tap's width in sites (``tap_sites``) and the x span of its two ties
+(``tap_tie_um``), which the tap's layout script draws and the tap arithmetic reads. With a tap
+pitch of 24 tap widths (34.56 um) in the rows between the first and the last, no point of a row
+lies further than 16.89 um from a tie of its own row. The routed block note gives the
+arithmetic and the check of the placed rows.
 
 Flip-flop sketch
 ----------------

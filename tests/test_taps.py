@@ -219,3 +219,26 @@ def test_template_tcl_without_a_template(tmp_path, monkeypatch):
     monkeypatch.setattr(template.load, "__defaults__", (tmp_path / "nowhere.toml", None))
     assert block.main(["template", "-o", str(tmp_path / "out.tcl")]) == 1
     assert not (tmp_path / "out.tcl").exists()
+
+
+def test_command_passes_within_the_limit(tmp_path):
+    path = write(tmp_path, ("DO 88 BY", "DO 87 BY"), ("( 45600 5040 )", "( 45120 5040 )"))
+    result = subprocess.run(["python3", "-m", "otrank.taps", str(path)], cwd=ROOT, capture_output=True, text=True)
+    assert (result.returncode, result.stderr) == (0, "")
+    assert result.stdout == ("ROW_0: largest distance to a tie 19.77 um\n"
+                             "every row within 20.0 um of a tie (worst 19.77 um)\n")
+
+
+def test_tech_lef_of_a_missing_kit(tmp_path):
+    result = subprocess.run(["python3", "-m", "otrank.block", "tech-lef"], cwd=ROOT, capture_output=True, text=True,
+                            env=dict(os.environ, PDK_ROOT=str(tmp_path / "nokit")))
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr == (f"python3 -m otrank.block: no technology LEF {tmp_path / 'nokit'}"
+                             "/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef\n")
+
+
+def test_tech_lef_of_the_kit():
+    result = subprocess.run(["python3", "-m", "otrank.block", "tech-lef"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == f"{template.kit_tech_lef()}\n"

@@ -12,19 +12,20 @@ site (`ot_hv_site`), and never shares a row with sg13g2_stdcell.
 |---|---|---|
 | ot_hv_inv_1 | Y = !A | schematic, netlist, layout script, LEF, Liberty (tt, ss), Verilog with timing |
 | ot_hv_tap | NWell tie to VDD, substrate tie to VSS | schematic, netlist, layout script, LEF, Liberty (area only), Verilog, rail bench |
+| ot_hv_fill_1 | filler, rails, wells, implants and thick oxide only | schematic, netlist, layout script, LEF, Liberty (area only), Verilog, rail bench |
 | ot_hv_dfrbp_tg_1 | D flip-flop, rising edge, asynchronous active-low reset, Q and Q_N | two-level schematic (core with CLK and CLKB), netlist, layout script, LEF, Liberty (tt, ss), Verilog with timing, function bench |
 
-The other flip-flops and cells, datasheets, the routed block and the study are not built yet.
-Each has a row in `signoff/pending`. The cell note ot_hv_dfrbp_tg_1 in doc/ describes the
-flip-flop and its bench results, and the note on Liberty characterisation in doc/ describes how
-the Liberty files are made.
+The other flip-flops and cells, datasheets and the study are not built yet. Each has a row
+in `signoff/pending`. The cell note ot_hv_dfrbp_tg_1 in doc/ describes the flip-flop and its
+bench results, the note on Liberty characterisation in doc/ describes how the Liberty files
+are made, and the routed block note describes the block.
 
 ## Set-up on a fresh machine
 
 The machine must have the kit under `$PDK_ROOT/ihp-sg13g2`, and xschem, KLayout, ngspice,
-Magic, netgen, Icarus Verilog, Yosys and the sign-off command `signoff` on the PATH. CI
-installs patch and git from the Debian packages when they are missing. The Python packages, pinned in
-`pyproject.toml`, are installed by `make setup`.
+Magic, netgen, Icarus Verilog, Yosys, OpenROAD and the sign-off command `signoff` on the
+PATH. CI installs patch and git from the Debian packages when they are missing. The Python
+packages, pinned in `pyproject.toml`, are installed by `make setup`.
 
 Build the library and sign it off:
 
@@ -49,11 +50,12 @@ signoff's lock check compares `signoff/otrank.limits.toml` with the locked copy 
 ## Sign-off
 
 The project needs the command `signoff`, which judges what `make` has built: the kit's DRC,
-abutment, LVS against the xschem netlists, extraction, LEF against the layout, originality
-against the kit's cells, the extracted cells in ngspice against their Verilog and Liberty at tt
-and ss, the Liberty tables, constraints, capacitances, energies and leakage against fresh
-ngspice runs, the tie's rail bench, that the committed netlists, LEF, Liberty and Verilog
-files equal the rebuilt ones, and that each planted fault of tests/faults/ is caught.
+abutment, LVS against the xschem netlists, DRC and LVS of the routed block, extraction, LEF
+against the layout, originality against the kit's cells, the extracted cells in ngspice
+against their Verilog and Liberty at tt and ss, the Liberty tables, constraints,
+capacitances, energies and leakage against fresh ngspice runs, the rail benches of the tap
+and the filler, that the committed netlists, LEF, Liberty and Verilog files equal the rebuilt
+ones, and that each planted fault of tests/faults/ is caught.
 It is configured in `signoff/otrank.toml`, which includes the locked
 `signoff/otrank.limits.toml`.
 
@@ -80,8 +82,16 @@ prints the transients, the simulated time and the device-ns (transistors times s
 which set the budget) per cell and corner:
 
 ```
-python3 -m otrank.characterise ot_hv_inv_1 ot_hv_tap ot_hv_dfrbp_tg_1 --dry-run
+python3 -m otrank.characterise ot_hv_inv_1 ot_hv_tap ot_hv_fill_1 ot_hv_dfrbp_tg_1 --dry-run
 ```
+
+## Routed block
+
+`make block` places and routes `block/ot_hv_config_bank.v`, an eight-bit configuration
+register that uses every row cell, with OpenROAD on our rows, merges the cell GDS into it
+with KLayout and checks the distance from every placed row to its ties. It writes
+`build/block/6_final.odb` and `6_final.gds`, which signoff's routed check reads, and takes
+about 10 s on two cores once the Liberty files are built. `make signoff` runs it first.
 
 ## Layout
 
@@ -92,11 +102,12 @@ python3 -m otrank.characterise ot_hv_inv_1 ot_hv_tap ot_hv_dfrbp_tg_1 --dry-run
 | netlist/ | netlists written from the schematics by `make netlist` |
 | layout/ | klayout.db layout scripts and the row helpers |
 | benches/ | ngspice decks of our own benches |
+| block/ | structural netlist, SDC, OpenROAD flow and GDS merge of the routed block |
 | lef/, lib/, verilog/ | library views |
-| otrank/ | Python: template reader, netlister, LEF and Verilog writers, ngspice run folders, C_u, characteriser, function bench, package pins |
+| otrank/ | Python: template reader, netlister, LEF and Verilog writers, ngspice run folders, C_u, characteriser, function bench, tap arithmetic, block settings, package pins |
 | otrank/templates/ | jinja2 templates of the decks, the Liberty file and the Verilog models |
 | signoff/ | signoff configuration, locked limits, pending list |
-| doc/ | design review, row template and cell notes |
+| doc/ | design review, row template, routed block and cell notes |
 | runs/ | short reports of bench runs, named by target, UTC time and commit |
 | tests/ | pytest files, our own inputs in tests/cases/, planted faults in tests/faults/ |
 
