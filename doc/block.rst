@@ -3,9 +3,9 @@ Routed block
 
 The block, ``ot_hv_config_bank``, is an eight-bit 3.3 V configuration register that is loaded
 serially and cleared by an asynchronous active-low reset. Its netlist,
-``block/ot_hv_config_bank.v``, is written by hand from our cells, so the block shows that the
-library places and routes in a real flow and that every row cell passes the kit's DRC and LVS
-next to its neighbours. Each issue that draws a row cell adds that cell to this block.
+``block/ot_hv_config_bank.v``, instantiates our cells directly, without synthesis. The block
+shows that the library places and routes in a real flow and that every row cell passes the
+kit's DRC and LVS next to its neighbours. Each issue that draws a row cell adds that cell to this block.
 
 Ports
 -----
@@ -107,6 +107,9 @@ Run of ``make block`` at 5e751ae on this machine (8 cores, OpenROAD with two thr
      - 17.56 ns at tt and 17.35 ns at ss, on a 20 ns clock
    * - worst hold slack
      - 0.50 ns at tt and 0.76 ns at ss, from bit 3 to bit 4
+   * - flow time
+     - 6 s for ``make block`` in the block stage of ``.ci/run`` on two cores (``taskset -c
+       0,1``), clean clone of 6fc8d5a
 
 The timing uses the parasitics that OpenROAD estimates from the global route, with the clock
 propagated over its routed net, since the library has no clock buffer yet. It is reported in

@@ -160,14 +160,24 @@ def count_devices(netlist, cell):
     return len(re.findall(r"^[xXmM]\S*\s", subckt_body(netlist, cell)[1], re.MULTILINE))
 
 
-def read_area(lef, cell):
+def lef_statement(lef, cell, keyword, pattern):
+    """The first LEF statement KEYWORD with its values, or an error naming what is missing."""
     path = Path(lef)
     if not path.is_file():
         raise CharacteriseError(f"{cell}: no LEF {path}")
-    size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", path.read_text(), re.MULTILINE)
-    if not size:
-        raise CharacteriseError(f"{cell}: {path} has no SIZE")
-    return round(float(size.group(1)) * float(size.group(2)), 4)
+    found = re.search(rf"^\s*{keyword}\s+{pattern}\s*;", path.read_text(), re.MULTILINE)
+    if not found:
+        raise CharacteriseError(f"{cell}: {path} has no {keyword}")
+    return found.groups()
+
+
+def read_area(lef, cell):
+    width, height = lef_statement(lef, cell, "SIZE", r"([0-9.]+)\s+BY\s+([0-9.]+)")
+    return round(float(width) * float(height), 4)
+
+
+def lef_class(lef, cell):
+    return " ".join(lef_statement(lef, cell, "CLASS", r"([A-Z ]+?)")[0].split())
 
 
 # Cells with no logic, known by their LEF class, are not simulated.
@@ -1342,16 +1352,6 @@ def summary(rows):
         lines.append(f"| {row['cell']} | {row['corner']} | {row['cu_ff']:.3f} | {row['worst_delay_ns'] * 1000:.0f} | "
                      f"{row['worst_arc']} | " + " | ".join(extra) + " |")
     return "\n".join(lines) + "\n"
-
-
-def lef_class(lef, cell):
-    path = Path(lef)
-    if not path.is_file():
-        raise CharacteriseError(f"{cell}: no LEF {path}")
-    found = re.search(r"^\s*CLASS\s+([A-Z ]+?)\s*;", path.read_text(), re.MULTILINE)
-    if not found:
-        raise CharacteriseError(f"{cell}: {path} has no CLASS")
-    return " ".join(found.group(1).split())
 
 
 if __name__ == "__main__":

@@ -14,9 +14,9 @@ class TapError(ValueError):
 
 # OPENROAD TAPCELL
 # The arithmetic of OpenROAD's `tapcell -distance d -endcap_master`: an endcap at both ends of
-# every row, and taps on a pitch that is a whole number of tap widths. The first and last rows
-# get a tap every d, the rows between them one every 2 d, starting at d in unflipped rows and
-# at 2 d in flipped ones, so that neighbouring rows form a checkerboard.
+# every row, and taps on a pitch of whole tap widths up to d in the first and last rows and up
+# to 2 d in the rows between. Those start half a pitch in when unflipped and a whole pitch in
+# when flipped, so that neighbouring rows form a checkerboard.
 
 def tap_pitch(tap_width_um, distance_um, edge):
     multiple = 1 if edge else 2

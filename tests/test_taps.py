@@ -1,13 +1,13 @@
 import dataclasses
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
 from otrank import block, taps, template
+from tools import TIMEOUT, tool
 from otrank.taps import TapError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -185,15 +185,13 @@ def test_command_fails_over_the_limit(tmp_path):
 
 @pytest.mark.parametrize("sites, rows", [(250, 6), (203, 4)])
 def test_positions_match_openroad(tmp_path, sites, rows):
-    if shutil.which("openroad") is None:
-        pytest.fail("openroad is not on the PATH")
     settings = tmp_path / "template.tcl"
     settings.write_text(block.template_tcl(TEMPLATE))
     environment = dict(os.environ, TEMPLATE_TCL=str(settings), TECH_LEF=str(template.kit_tech_lef()),
                        SITE_LEF=str(ROOT / "lef" / "ot_hv_site.lef"), TAP_LEF=str(ROOT / "lef" / "ot_hv_tap.lef"),
                        SITES=str(sites), ROWS=str(rows), DEF=str(tmp_path / "taps.def"))
-    result = subprocess.run(["openroad", "-exit", "-no_splash", "-no_init", str(CASES / "tapcell.tcl")],
-                            cwd=tmp_path, env=environment, capture_output=True, text=True, timeout=120)
+    result = subprocess.run([tool("openroad"), "-exit", "-no_splash", "-no_init", str(CASES / "tapcell.tcl")],
+                            cwd=tmp_path, env=environment, capture_output=True, text=True, timeout=TIMEOUT)
     assert result.returncode == 0, result.stdout + result.stderr
     placed = taps.read_def(tmp_path / "taps.def", TEMPLATE, "ot_hv_tap")
     assert len(placed) == rows

@@ -91,7 +91,7 @@ python3 -m otrank.characterise ot_hv_inv_1 ot_hv_tap ot_hv_fill_1 ot_hv_dfrbp_tg
 register that uses every row cell, with OpenROAD on our rows, merges the cell GDS into it
 with KLayout and checks the distance from every placed row to its ties. It writes
 `build/block/6_final.odb` and `6_final.gds`, which signoff's routed check reads, and takes
-about 10 s on two cores once the Liberty files are built. `make signoff` runs it first.
+about 6 s on two cores once the Liberty files are built. `make signoff` runs it first.
 
 ## Layout
 
