@@ -116,7 +116,8 @@ $(BLOCK)/6_final.odb $(BLOCK)/6_final.def &: $(BLOCK_SOURCES) $(BLOCK)/template.
 
 $(BLOCK)/6_final.gds: $(BLOCK)/6_final.def $(GDS) block/merge.py
 	@rm -f $@
-	$(PYTHON) block/merge.py $(BLOCK)/6_final.def $@ --gds $(GDS) --lef $(BUILD_LEFS)
+	$(PYTHON) block/merge.py $(BLOCK)/6_final.def $@ --gds $(GDS) \
+		--tech-lef $$($(PYTHON) -m otrank.block tech-lef) --lef $(BUILD_LEFS)
 
 block: $(BLOCK)/6_final.gds
 	$(PYTHON) -m otrank.taps $(BLOCK)/6_final.def

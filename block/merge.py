@@ -19,6 +19,7 @@ def main():
     parser.add_argument("def_file", type=Path)
     parser.add_argument("output", type=Path)
     parser.add_argument("--gds", type=Path, nargs="+", required=True, help="GDS of every cell")
+    parser.add_argument("--tech-lef", type=Path, required=True, help="the kit's technology LEF")
     parser.add_argument("--lef", type=Path, nargs="+", required=True, help="cell and site LEFs")
     args = parser.parse_args()
 
@@ -26,8 +27,7 @@ def main():
     if not root:
         fail("PDK_ROOT is not set")
     map_file = Path(root) / MAP_FILE
-    tech_lef = Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
-    for path in [map_file, tech_lef, args.def_file, *args.gds, *args.lef]:
+    for path in [map_file, args.tech_lef, args.def_file, *args.gds, *args.lef]:
         if not path.is_file():
             fail(f"no file {path}")
 
@@ -35,7 +35,7 @@ def main():
     options = db.LoadLayoutOptions()
     lefdef = options.lefdef_config
     lefdef.map_file = str(map_file.resolve())
-    lefdef.lef_files = [str(path.resolve()) for path in [tech_lef, *args.lef]]
+    lefdef.lef_files = [str(path.resolve()) for path in [args.tech_lef, *args.lef]]
     lefdef.read_lef_with_def = False
     lefdef.macro_resolution_mode = 2
     lefdef.macro_layout_files = [str(path.resolve()) for path in args.gds]

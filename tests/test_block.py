@@ -6,6 +6,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from otrank import template
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "taps"
 LEF = ROOT / "lef"
@@ -32,7 +34,8 @@ def taps_only(tmp_path):
 def merge(tmp_path, def_file, gds, lef):
     output = tmp_path / "block.gds"
     result = subprocess.run([sys.executable, str(ROOT / "block" / "merge.py"), str(def_file), str(output),
-                             "--gds", *map(str, gds), "--lef", *map(str, lef)],
+                             "--gds", *map(str, gds), "--tech-lef", str(template.kit_tech_lef()),
+                             "--lef", *map(str, lef)],
                             capture_output=True, text=True)
     return result, output
 
@@ -65,7 +68,8 @@ def test_merge_refuses_a_missing_def(tmp_path, tap_gds):
 
 def test_merge_refuses_a_missing_kit(tmp_path, tap_gds):
     result = subprocess.run([sys.executable, str(ROOT / "block" / "merge.py"), str(taps_only(tmp_path)),
-                             str(tmp_path / "out.gds"), "--gds", str(tap_gds), "--lef", str(LEF / "ot_hv_tap.lef")],
+                             str(tmp_path / "out.gds"), "--gds", str(tap_gds),
+                             "--tech-lef", str(template.kit_tech_lef()), "--lef", str(LEF / "ot_hv_tap.lef")],
                             env=dict(os.environ, PDK_ROOT=str(tmp_path / "nokit")), capture_output=True, text=True)
     assert result.returncode == 1
     assert result.stderr.startswith(f"block/merge.py: no file {tmp_path / 'nokit'}/ihp-sg13g2/")
