@@ -21,7 +21,7 @@ CHARACTERISER := otrank/characterise.py otrank/cu.py otrank/spice.py otrank/benc
 	otrank/templates/characterise.sp.j2 otrank/templates/liberty.lib.j2 otrank/templates/cu.sp.j2 \
 	signoff/otrank.limits.toml $(TEMPLATE)
 
-.PHONY: all build views netlist lef lib liberty verilog block setup signoff test bench clean
+.PHONY: all build views netlist lef lib liberty verilog block study setup signoff test test-heavy test-rest bench clean
 .DELETE_ON_ERROR:
 
 all: build views block
@@ -123,6 +123,14 @@ block: $(BLOCK)/6_final.gds
 	$(PYTHON) -m otrank.taps $(BLOCK)/6_final.def
 	@cat $(BLOCK)/report.txt
 
+# STUDY
+# One slice with TOPOLOGY and LOAD, every one without. The report goes to RUNS/RUN_ID.
+STUDY_CELLS := ot_hv_dfrbp_tg_1
+RUNS ?= runs
+
+study: $(STUDY_CELLS:%=build/netlist/%.spice) $(STUDY_CELLS:%=build/extracted/%.spice)
+	$(PYTHON) -m otrank.study $(strip $(if $(TOPOLOGY),--topology $(TOPOLOGY)) $(if $(LOAD),--load $(LOAD)) --runs $(RUNS))
+
 bench: build/extracted/ot_hv_dfrbp_tg_1.spice
 	$(PYTHON) -m otrank.bench ot_hv_dfrbp_tg_1
 
@@ -130,8 +138,21 @@ bench: build/extracted/ot_hv_dfrbp_tg_1.spice
 signoff: build block
 	signoff run signoff/otrank.toml
 
-test:
-	$(PYTHON) -m pytest -q tests
+# TESTS
+# Two pytest processes, one per core: the files heavy with simulation beside the rest. The
+# extracted netlists that the tests read are made first, so that both never build them at once.
+TEST_HEAVY := tests/test_bench.py tests/test_characterise_figures.py
+TEST_NETLISTS := build/extracted/ot_hv_inv_1.spice build/extracted/ot_hv_dfrbp_tg_1.spice
+PYTEST := $(PYTHON) -m pytest -q -p no:cacheprovider
+
+test: $(TEST_NETLISTS)
+	$(MAKE) --no-print-directory -j2 --output-sync=target test-heavy test-rest
+
+test-heavy:
+	$(PYTEST) $(TEST_HEAVY)
+
+test-rest:
+	$(PYTEST) tests $(TEST_HEAVY:%=--ignore=%)
 
 setup:
 	packages=$$($(PYTHON) -m otrank.requirements) && $(PYTHON) -m pip install --quiet $$packages

@@ -102,6 +102,20 @@ def test_signoff_stops_on_a_failed_build(copy, stand_in_signoff):
     assert not marker.exists()
 
 
+@pytest.mark.parametrize("arguments, expected", [
+    ((), "-m otrank.study --runs runs"),
+    (("TOPOLOGY=ot_hv_dfrbp_tg_1", "LOAD=EE16", "RUNS=build/runs"),
+     "-m otrank.study --topology ot_hv_dfrbp_tg_1 --load EE16 --runs build/runs"),
+])
+def test_study_slice(copy, arguments, expected):
+    result = make(copy, "-n", "study", *arguments)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    study = [number for number, line in enumerate(lines) if expected in line]
+    extraction = [number for number, line in enumerate(lines) if "signoff extract" in line]
+    assert study and extraction and max(extraction) < study[0]
+
+
 # PINNED PACKAGES
 
 def test_packages_are_pinned():
