@@ -46,10 +46,12 @@ Findings on the architecture
      - D is swept from well before the clock to past the last offset that still captures
        after it, and the state is restored every cycle. Every bracket is checked, and a
        minimum at an end of the range is an error. Constraints may be negative.
-     - Not built yet (``todo:study:dq_search``). Planned tests use synthetic curves with
-       the minimum at a negative offset (must be found) and outside the range (must
-       fail), the dense sweep on ot_hv_dfrbp_tg_1 and ot_hv_dfrbp_hl_1, and a constraint
-       search whose value lies outside its first bracket (must fail).
+     - tests/test_study.py: synthetic curves with the minimum at a negative offset
+       (found) and outside the range (fails), a range that still captures at its latest
+       offset (fails), and the dense sweep on ot_hv_dfrbp_tg_1 at EE16, which agrees with
+       the search within one 20 ps step. tests/test_characterise.py: a constraint search
+       whose value lies outside its first bracket fails. The dense sweep on
+       ot_hv_dfrbp_hl_1 waits for that cell.
    * - 3
      - A copy of the kit's .spiceinit loads the wrong kit. PDK is sky130A on these
        machines, so the copy loads psp103.osdi from the sky130A tree, then cannot find
@@ -119,9 +121,11 @@ Findings on the architecture
      - high
      - The cell, the D driver and the clock buffers get separate supplies. A drivers-only
        reference run is subtracted, and so is C_L V^2 for every cycle in which Q rises.
-     - Not built yet (``todo:study:energy``). Planned: a stand-in cell of linear
-       capacitors must give C_clk V^2 plus half C_D V^2 per cycle within 5 %, again with
-       the two values swapped, and one real cell is compared with its Liberty energy.
+     - tests/test_study.py: a stand-in cell of linear capacitors gives C_clk V^2 plus
+       half C_D V^2 per toggling cycle within 5 %, again with the two values swapped, on
+       the core and the library form. The still cycles of the extracted
+       ot_hv_dfrbp_tg_1 agree with its Liberty energy on CLK within 5 % (225.0 fJ against
+       224.2 fJ in run study_20261220T104119Z_679f23a).
    * - 8
      - The CI budget did not close. A Monte Carlo sample as first planned (sweep,
        bisection, setup search, capture test) costs about 35 s. 100 samples plus 50 for
@@ -200,8 +204,8 @@ Findings on the architecture
        library cell together with its clock inverter. The study drives the core.
      - xschem/ot_hv_dfrbp_tg_1_core.sch has CLK and CLKB ports, and the library cell wraps
        it with its clock inverters. tests/test_netlist.py checks that the cell's instance
-       connects clk_p to CLK and clk_n to CLKB. The study bench on the core netlist is not
-       built yet (``todo:study:testbench``).
+       connects clk_p to CLK and clk_n to CLKB. The study testbench drives the core with
+       two clock buffers (run study_20261220T104119Z_679f23a).
 
 Second review
 -------------

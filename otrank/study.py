@@ -818,6 +818,7 @@ def run_slice(topology, form, load, corner, cu_farads, buffers, config, folder, 
 
 # REPORT
 
+GENERATOR = "make study (python3 -m otrank.study)"
 CSV_COLUMNS = ("topology", "form", "load", "driver", "load_ff", "dq_rise_ps", "dq_fall_ps", "setup_rise_ps",
                "setup_fall_ps", "offset_rise_ns", "offset_fall_ns", "energy_0to0_fj", "energy_0to1_fj",
                "energy_1to0_fj", "energy_1to1_fj", "energy_toggle_fj", "energy_25_fj", "clk_rise_ps", "clk_fall_ps", "clkb_rise_ps",
@@ -846,7 +847,7 @@ def row(result):
 
 
 def summary(run_id, config, capacitances, buffers, results):
-    lines = [f"# Study run {run_id}", "",
+    lines = [f"# Study run {run_id}", "", f"Written by {GENERATOR}.", "",
              f"Corner {config.corner}. Clock pins at {config.clock_transition_ps:g} ps (20 to 80 %), "
              "D-Q from D at 50 % to Q at 50 %, setup from D at 50 % to CLK at 50 % (positive when D "
              "leads). Energies per clock cycle, with the load's C_L V^2 taken off.", "",
@@ -879,7 +880,8 @@ def summary(run_id, config, capacitances, buffers, results):
 
 
 def run_configuration(config, run_id, capacitances, buffers, netlists, slices):
-    lines = [config.path.read_text().rstrip(), "", "# RUN", "[run]", f'id = "{run_id}"',
+    lines = [f"# Written by {GENERATOR}: the study configuration as read, then the run.", "",
+             config.path.read_text().rstrip(), "", "# RUN", "[run]", f'id = "{run_id}"',
              f'configuration = "{bench.shown(config.path)}"']
     lines += [f"cu_{corner}_ff = {value * 1e15:.4f}" for corner, value in capacitances.items()]
     lines.append("slices = [" + ", ".join(f'"{topology} {form} {load}"' for topology, form, load in slices) + "]")
@@ -957,7 +959,8 @@ def main(argv=None):
     report = args.runs / run_id
     report.mkdir(parents=True, exist_ok=True)
     (report / "summary.md").write_text(text)
-    (report / "results.csv").write_text("\n".join([",".join(CSV_COLUMNS), *map(row, results)]) + "\n")
+    (report / "results.csv").write_text("\n".join([f"# Written by {GENERATOR}, run {run_id}.", ",".join(CSV_COLUMNS),
+                                                    *map(row, results)]) + "\n")
     netlists = {(topology, kind): form.include for topology, found in forms.items() for kind, form in found.items()}
     (report / "config.toml").write_text(run_configuration(config, run_id, capacitances, buffers, netlists, slices))
     print(text)

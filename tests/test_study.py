@@ -5,6 +5,7 @@ import tomllib
 from pathlib import Path
 
 import pytest
+from liberty.parser import parse_liberty
 
 from otrank import spice, study
 
@@ -485,6 +486,23 @@ def test_dq_against_the_waveform(netlists, kit, typical, config, tmp_path):
     assert all(found[edge][0].captured and not found[edge][1].captured for edge in study.EDGES)
 
 
+def test_still_cycles_against_the_liberty_energy(netlists, kit, typical, config, tmp_path):
+    # Liberty at the nominal slew: CLK rise and fall internal energy plus its pin charge
+    library = parse_liberty((study.ROOT / "lib" / "ot_hv_tt_3p30V_25C.lib").read_text())
+    pin = library.get_group("cell", "ot_hv_dfrbp_tg_1").get_group("pin", "CLK")
+    (power,) = pin.get_groups("internal_power")
+    internal_pj = sum(float(str(power.get_group(name).get_array("values")[0][0])) for name in ("rise_power", "fall_power"))
+    expected = internal_pj * 1e-12 + float(pin["capacitance"]) * 1e-12 * typical.vdd ** 2
+
+    form = study.library_form(netlists["extracted"] / "ot_hv_dfrbp_tg_1.spice", "ot_hv_dfrbp_tg_1")
+    bench = study.Bench(form, typical, config.loads["EE16"], 1.484 * FEMTO, LIBRARY_BUFFERS, config)
+    commands, _ = study.energy_step(bench)
+    with spice.Session(tmp_path, bench.text(kit), kit, name="still") as session:
+        energies = study.read_energy(session.command(commands), bench, "still cycles")
+    for name in ("0to0", "1to1"):
+        assert energies[name] == pytest.approx(expected, rel=0.05), name
+
+
 def test_failed_simulation_fails_the_slice(netlists, kit, typical, config, tmp_path):
     broken = tmp_path / "ot_hv_dfrbp_tg_1.spice"
     broken.write_text((netlists["extracted"] / "ot_hv_dfrbp_tg_1.spice").read_text()
@@ -547,3 +565,32 @@ def test_command_line_refuses_unknown_names(capsys):
     assert "not in tech/ot_hv_study.toml: nokit_cell" in capsys.readouterr().err
     assert study.main(["--load", "EE8", "--forms", "flat"]) == 1
     assert "EE8, flat" in capsys.readouterr().err
+
+
+class FailingSession:
+    def command(self, lines):
+        raise spice.SpiceError("bench.log command 2:\n  line 7: tq_0 has no numeric value: tq_0 = garbled")
+
+
+def test_garbled_session_output_fails_with_a_message(paper_bench):
+    evaluate = study.Evaluator(FailingSession(), paper_bench, "tg core EE16 tt")
+    with pytest.raises(study.StudyError, match="tg core EE16 tt transient 1: .*tq_0 has no numeric value"):
+        evaluate([{"rise": 0.4, "fall": 0.4}])
+
+
+def test_command_line_reports_a_failed_slice(monkeypatch, capsys, tmp_path, config):
+    class Measured:
+        value_f = 1.5 * FEMTO
+
+    def failing_slice(topology, form, load, *rest):
+        raise study.StudyError(f"{topology} {form.kind} {load.name} tt: measure q_rise3 missing")
+
+    monkeypatch.setattr(study.cu, "measure", lambda *arguments: Measured())
+    monkeypatch.setattr(study, "size_buffers", lambda form, *rest: ({pin: study.Buffer(1.0, 2.0)
+                                                                    for pin in study.clock_pins(form)}, []))
+    monkeypatch.setattr(study, "run_slice", failing_slice)
+    code = study.main(["--load", "EE16", "--forms", "library", "--runs", str(tmp_path / "runs"),
+                       "--work", str(tmp_path / "work")])
+    assert code == 1
+    assert "otrank.study: ot_hv_dfrbp_tg_1 library EE16 tt: measure q_rise3 missing" in capsys.readouterr().err
+    assert not (tmp_path / "runs").exists()

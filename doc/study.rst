@@ -1,0 +1,269 @@
+Study
+=====
+
+The study compares the flip-flop topologies of the library at the loads that a mixed-signal
+team meets. It follows the testbench of "Load-Sensitive Flip-Flop Characterization" (section
+2, Figure 1) and the energy accounting of "Energy-Delay Space Analysis for Clocked Storage
+Elements Under Process Variations" (section 3.2). Only ot_hv_dfrbp_tg_1 exists so far, so these
+notes hold its figures and the method. The topologies are compared once the sense-amplifier
+and hybrid latch cells are drawn.
+
+Testbench
+---------
+
+``make study`` runs ``python3 -m otrank.study`` with the configuration in
+``tech/ot_hv_study.toml``. It writes one ngspice deck per slice (topology, form and load point)
+from ``otrank/templates/study.sp.j2``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Drawn as
+     - Supply
+   * - D input
+     - an ideal ramp of 150 ps into a shaping inverter that carries the D driver and three
+       more inverters of the driver's size (fan-out of four)
+     - shaping supply, not counted
+   * - D driver
+     - the unit inverter of the template (NMOS and PMOS 0.30 um) or 16 of them in parallel
+     - its own
+   * - clock buffers
+     - one inverter per clock pin (CLK and CLKB of the core, CLK of the library cell), driven
+       by ideal complementary ramps
+     - one each
+   * - reference copies
+     - a copy of the D driver and of each clock buffer with nothing on its output
+     - one each
+   * - load
+     - a capacitor of EE times C_u on Q; Q_N is left open
+     - none
+   * - RESET_B
+     - an ideal source, low for the first nanosecond
+     - none
+
+The reference copy of the D driver is one of the three extra inverters on the shaping
+inverter, so the shaping inverter sees a fan-out of four in every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load point
+     - D driver
+     - Load
+   * - EE4
+     - 1 unit inverter
+     - 4 C_u
+   * - EE16
+     - 1 unit inverter
+     - 16 C_u
+   * - EE64
+     - 1 unit inverter
+     - 64 C_u
+   * - EE4-big
+     - 16 unit inverters
+     - 64 C_u
+
+C_u is measured at tt and ss at the start of each run by charge over swing (``otrank.cu``),
+and both values are written into the run's ``config.toml``. The study runs at tt.
+
+Two forms of each flip-flop are run. The core is the schematic netlist of the cell's core
+subcircuit, driven on CLK and CLKB by two buffers. A capacitor to ground on every net carries
+the wiring estimate of that net, which is the sum of every extracted capacitor that touches the
+net in the extracted library cell. The library cell is the netlist that ``signoff extract``
+writes, with its one CLK pin and its own clock inverters.
+
+Clock buffers
+-------------
+
+Every clock pin of every cell sees a rise and a fall time of 40 ps (20 to 80 %), within 5 %.
+Each buffer's PMOS sets the rise and its NMOS sets the fall, so each is sized on its own. We
+took 40 ps because the lightest clock pin, the CLK pin of the library cell, already falls in
+46 ps behind a buffer of minimum width. A slower target could not be met there.
+
+The sizes are found per cell and form in two runs. In the first, copies of the cell, each with
+its own buffers, see one ideal clock. The copies carry buffers of 0.30 to 19.2 um with equal
+NMOS and PMOS widths. The width at which each pin's rise and fall time meets the target is
+interpolated on log width against log time. The second run scales the widths found by 0.8 to
+1.25 and interpolates again, because the PMOS found in the first run loads the fall of its own
+buffer. The widths are then put on the 5 nm grid. Every later run measures the pin
+transitions again and fails if one is off the target by more than 5 %.
+
+Minimum D-Q delay
+-----------------
+
+One transient holds a slot for each offset of D ahead of the clock edge, from 0.9 ns before it
+to 0.3 ns after it in steps of 0.1 ns, taken at the ideal sources. A slot has four clock cycles
+of 3 ns: a restore edge with D low, the test of D rising, a restore edge with D high and the
+test of D falling. A capture that is missed is made good by the next restore edge, so the
+pattern never inverts for later slots. D-Q is measured from D at 50 % to Q at 50 %, and the
+setup time at the pins from D at 50 % to CLK at 50 %. Q that moves only after the next clock
+edge counts as a missed capture.
+
+The search takes the least D-Q of each data edge and checks its bracket. The earliest offset
+must capture, the latest must miss, and the least value must lie inside the range, otherwise
+the run fails. Five bisection steps follow, each one transient with the two midpoints of each
+edge's bracket, so the offset is found to 3 ps. A slice takes seven transients (sweep, five
+steps, energy).
+
+Energy
+------
+
+The clock runs every cycle, and D is placed a quarter period ahead of each rising edge so that
+Q goes 0, 0, 1, 1, 0, 0, 1, 1, 0. The last four cycles give the four transition types, each
+read over one 8 ns period that starts 3 ns before its rising edge. The energy of a cycle is the
+cell's supply energy plus what the D driver and each clock buffer draw less their reference
+copies, less C_L V^2 in the cycle in which Q rises. The reference copies run in the same
+transient as the loaded drivers, so their draw is taken over the same time steps. The energy
+at 25 % activity is
+
+    E = 0.75 (E(0 to 0) + E(1 to 1)) / 2 + 0.25 (E(0 to 1) + E(1 to 0)) / 2
+
+and the energy with D toggling every cycle is the mean of E(0 to 1) and E(1 to 0).
+
+Tests
+-----
+
+``tests/test_study.py`` holds the tests of the method.
+
+* A stand-in cell of linear capacitors gives C_clk V^2 plus half C_D V^2 per toggling cycle
+  and C_clk V^2 per still cycle, within 5 %, with C_clk = 20 fF and C_D = 5 fF and again
+  swapped, on the core form and on the library form.
+* The search finds a synthetic minimum at a negative offset and fails on one outside the range,
+  on a range that still captures at its latest offset and on one that misses at its earliest.
+  Unequal curves are given to both data edges in both orders.
+* A dense sweep of ot_hv_dfrbp_tg_1 (library cell, EE16) in 20 ps steps agrees with the
+  search within one step in offset and within the change of D-Q over one step.
+* D-Q and setup of two slots are compared with crossings taken from the written waveforms.
+* The energy of the extracted library cell with D still is compared with its Liberty file at
+  tt: the internal energy of CLK rise and fall plus the CLK capacitance times V^2.
+* The wiring estimate is compared with a hand sum on a toy netlist.
+
+The C_u measurement has its own tests against a series-resistor step and a hand calculation
+(``tests/test_cu.py``).
+
+Results at tt
+-------------
+
+Run ``study_20261220T104119Z_679f23a`` (``make study`` at 679f23a, all load points and both
+forms, 112 s on six cores). C_u was 1.484 fF at tt and 1.422 fF at ss. The clock buffers were
+sized to NMOS 0.855 um and PMOS 2.13 um on CLK and 1.06 um and 2.68 um on CLKB of the core,
+and 0.39 um and 1.00 um on CLK of the library cell. Setup is positive when D leads the clock.
+
+.. list-table:: EE4, unit driver, 4 C_u
+   :header-rows: 1
+
+   * - Figure
+     - core
+     - library cell
+   * - D-Q, D rise / fall (ps)
+     - 482.8 / 423.8
+     - 427.3 / 406.4
+   * - optimum setup, D rise / fall (ps)
+     - 231.6 / 172.5
+     - 61.0 / 46.9
+   * - energy 0 to 0, 0 to 1 (fJ)
+     - 157.6, 461.2
+     - 224.9, 474.8
+   * - energy 1 to 0, 1 to 1 (fJ)
+     - 441.8, 157.5
+     - 460.7, 224.2
+   * - energy at 25 % activity (fJ)
+     - 231.1
+     - 285.4
+
+.. list-table:: EE16, unit driver, 16 C_u
+   :header-rows: 1
+
+   * - Figure
+     - core
+     - library cell
+   * - D-Q, D rise / fall (ps)
+     - 596.6 / 540.4
+     - 535.9 / 519.1
+   * - optimum setup, D rise / fall (ps)
+     - 231.6 / 172.7
+     - 60.9 / 46.9
+   * - energy 0 to 0, 0 to 1 (fJ)
+     - 157.6, 456.3
+     - 225.0, 470.1
+   * - energy 1 to 0, 1 to 1 (fJ)
+     - 437.6, 157.5
+     - 457.3, 224.2
+   * - energy at 25 % activity (fJ)
+     - 229.9
+     - 284.4
+
+.. list-table:: EE64, unit driver, 64 C_u
+   :header-rows: 1
+
+   * - Figure
+     - core
+     - library cell
+   * - D-Q, D rise / fall (ps)
+     - 951.9 / 889.7
+     - 888.2 / 866.2
+   * - optimum setup, D rise / fall (ps)
+     - 234.8 / 172.6
+     - 61.0 / 50.1
+   * - energy 0 to 0, 0 to 1 (fJ)
+     - 157.6, 451.9
+     - 225.0, 466.5
+   * - energy 1 to 0, 1 to 1 (fJ)
+     - 434.7, 157.5
+     - 455.1, 224.2
+   * - energy at 25 % activity (fJ)
+     - 229.0
+     - 283.6
+
+.. list-table:: EE4-big, 16x driver, 64 C_u
+   :header-rows: 1
+
+   * - Figure
+     - core
+     - library cell
+   * - D-Q, D rise / fall (ps)
+     - 864.1 / 840.1
+     - 815.9 / 825.8
+   * - optimum setup, D rise / fall (ps)
+     - 159.5 / 124.9
+     - -12.7 / 20.1
+   * - energy 0 to 0, 0 to 1 (fJ)
+     - 157.7, 437.2
+     - 225.2, 453.0
+   * - energy 1 to 0, 1 to 1 (fJ)
+     - 428.5, 157.6
+     - 450.0, 224.6
+   * - energy at 25 % activity (fJ)
+     - 226.4
+     - 281.5
+
+Observations
+------------
+
+* D-Q grows by about 110 ps from EE4 to EE16 and by about 350 ps from EE16 to EE64, in both
+  forms and for both data edges. The 16x driver takes 40 to 90 ps off at 64 C_u (EE4-big
+  against EE64), because D moves faster at the pin.
+* The library cell is 15 to 65 ps faster than the core, and its optimum setup at the pin is 105
+  to 170 ps shorter. Most of the setup difference is the delay of its own clock inverters
+  behind the pin. Those inverters also make CLKB fall before CLK rises, so for a short time
+  the PMOS of the input gate and of the slave gate are both on, while the core sees both
+  clocks at the same time from two buffers. We think that this overlap gives the shorter D-Q,
+  but we have not checked it in the waveforms.
+* A still cycle costs 158 fJ in the core and 225 fJ in the library cell, where the two clock
+  inverters switch every cycle. The library figure agrees with the committed Liberty file at
+  tt, whose internal energy on CLK (69.1 fJ rising, 120.6 fJ falling, at 50 ps) and CLK
+  capacitance (3.17 fF, 34.5 fJ) add up to 224.2 fJ.
+* Once C_L V^2 is taken off, the energy of a cycle in which Q moves changes by less than
+  6 % over the load points. The energy of a still cycle, which is mostly the clock, is 69 %
+  (core) and 79 % (library cell) of the energy at 25 % activity.
+
+What was not run
+----------------
+
+* Only tt. The clock target and the sweep range were chosen for tt and are not checked at ss.
+* No re-sizing per load point, no output buffering and no energy-delay envelope yet
+  (``todo:study:resizing``, ``todo:study:envelope`` on the pending list). The figures above are
+  for the drawn sizes of ot_hv_dfrbp_tg_1.
+* The wiring estimate lumps every coupling capacitor to ground, so a coupling between two
+  switching nets is counted once on each net and without its Miller factor.

@@ -15,8 +15,8 @@ site (`ot_hv_site`), and never shares a row with sg13g2_stdcell.
 | ot_hv_fill_1 | filler, rails, wells, implants and thick oxide only | schematic, netlist, layout script, LEF, Liberty (area only), Verilog, rail bench |
 | ot_hv_dfrbp_tg_1 | D flip-flop, rising edge, asynchronous active-low reset, Q and Q_N | two-level schematic (core with CLK and CLKB), netlist, layout script, LEF, Liberty (tt, ss), Verilog with timing, function bench |
 
-The other flip-flops and cells, datasheets and the study are not built yet. Each has a row
-in `signoff/pending`. The cell note ot_hv_dfrbp_tg_1 in doc/ describes the flip-flop and its
+The other flip-flops and cells, datasheets, the re-sizing and the topology comparison of the
+study are not built yet. Each has a row in `signoff/pending`. The cell note ot_hv_dfrbp_tg_1 in doc/ describes the flip-flop and its
 bench results, the note on Liberty characterisation in doc/ describes how the Liberty files
 are made, and the routed block note describes the block.
 
@@ -38,6 +38,10 @@ Run the tests:
 ```
 make setup && make test
 ```
+
+`make test` extracts the two cells that the tests simulate and then runs two pytest processes
+side by side, one on the files heavy with simulation (the function bench and the Liberty
+figures) and one on the rest.
 
 `make signoff` builds everything under `build/` first and then runs `signoff`, so it never
 judges a file left by an earlier build. It does not copy `build/` over the committed views,
@@ -93,22 +97,32 @@ with KLayout and checks the distance from every placed row to its ties. It write
 `build/block/6_final.odb` and `6_final.gds`, which signoff's routed check reads, and takes
 about 6 s on two cores once the Liberty files are built. `make signoff` runs it first.
 
+## Study
+
+`make study` runs the study testbench on the core and on the extracted library cell of each
+flip-flop at EE4, EE16, EE64 and EE4-big at tt, and writes its configuration, a CSV and a
+summary to `runs/RUN_ID/`, where RUN_ID names the target, the UTC time and the commit. `make
+study TOPOLOGY=ot_hv_dfrbp_tg_1 LOAD=EE16` runs one slice, and `RUNS=` moves the report. The
+whole set took 112 s on six cores, and `.ci/run` runs the EE16 slice of ot_hv_dfrbp_tg_1 as a
+smoke. The study note in doc/ gives the method and the figures.
+
 ## Layout
 
 | Path | Contents |
 |---|---|
 | tech/ot_hv_template.toml | row template: site, height, rails, pin tracks, well and implant edges, tap distance |
+| tech/ot_hv_study.toml | study configuration: clock target, sweep, energy cycle, load points, topologies |
 | xschem/ | schematics and symbols, the source of truth |
 | netlist/ | netlists written from the schematics by `make netlist` |
 | layout/ | klayout.db layout scripts and the row helpers |
 | benches/ | ngspice decks of our own benches |
 | block/ | structural netlist, SDC, OpenROAD flow and GDS merge of the routed block |
 | lef/, lib/, verilog/ | library views |
-| otrank/ | Python: template reader, netlister, LEF and Verilog writers, ngspice run folders, C_u, characteriser, function bench, tap arithmetic, block settings, package pins |
+| otrank/ | Python: template reader, netlister, LEF and Verilog writers, ngspice run folders, C_u, characteriser, function bench, study testbench, tap arithmetic, block settings, package pins |
 | otrank/templates/ | jinja2 templates of the decks, the Liberty file and the Verilog models |
 | signoff/ | signoff configuration, locked limits, pending list |
-| doc/ | design review, row template, routed block and cell notes |
-| runs/ | short reports of bench runs, named by target, UTC time and commit |
+| doc/ | design review, row template, routed block, study and cell notes |
+| runs/ | short reports of bench and study runs, named by target, UTC time and commit |
 | tests/ | pytest files, our own inputs in tests/cases/, planted faults in tests/faults/ |
 
 `make build` writes everything under `build/` and leaves the committed views alone, so
