@@ -125,7 +125,7 @@ Findings on the architecture
        half C_D V^2 per toggling cycle within 5 %, again with the two values swapped, on
        the core and the library form. The still cycles of the extracted
        ot_hv_dfrbp_tg_1 agree with its Liberty energy on CLK within 5 % (225.0 fJ against
-       224.2 fJ in run study_20261220T104119Z_679f23a).
+       224.2 fJ in run study_20261220T104500Z_7550e2f).
    * - 8
      - The CI budget did not close. A Monte Carlo sample as first planned (sweep,
        bisection, setup search, capture test) costs about 35 s. 100 samples plus 50 for
@@ -205,7 +205,7 @@ Findings on the architecture
      - xschem/ot_hv_dfrbp_tg_1_core.sch has CLK and CLKB ports, and the library cell wraps
        it with its clock inverters. tests/test_netlist.py checks that the cell's instance
        connects clk_p to CLK and clk_n to CLKB. The study testbench drives the core with
-       two clock buffers (run study_20261220T104119Z_679f23a).
+       two clock buffers (run study_20261220T104500Z_7550e2f).
 
 Second review
 -------------

@@ -87,7 +87,7 @@ the clock does, and stays there when RESET_B rises.
 L is 0.45 um for every NMOS and 0.40 um for every PMOS. The output inverters were sized on the
 schematic netlist for equal CLK to Q rise and fall at tt into 24 fF, about 16 times the
 1.48 fF unit input capacitance that the design review quotes. Our own C_u is 1.484 fF at tt
-and 1.422 fF at ss (run study_20261220T104119Z_679f23a), and the study note gives the cell's
+and 1.422 fF at ss (run study_20261220T104500Z_7550e2f), and the study note gives the cell's
 minimum D-Q delay and energy at the four load points.
 
 Layout

@@ -145,8 +145,8 @@ The C_u measurement has its own tests against a series-resistor step and a hand 
 Results at tt
 -------------
 
-Run ``study_20261220T104119Z_679f23a`` (``make study`` at 679f23a, all load points and both
-forms, 112 s on six cores). C_u was 1.484 fF at tt and 1.422 fF at ss. The clock buffers were
+Run ``study_20261220T104500Z_7550e2f`` (``make study`` at 7550e2f, all load points and both
+forms, 111 s on six cores). C_u was 1.484 fF at tt and 1.422 fF at ss. The clock buffers were
 sized to NMOS 0.855 um and PMOS 2.13 um on CLK and 1.06 um and 2.68 um on CLKB of the core,
 and 0.39 um and 1.00 um on CLK of the library cell. Setup is positive when D leads the clock.
 

@@ -124,7 +124,11 @@ def load_config(path=CONFIG):
 
     loads = {}
     for entry in table.get("load", []):
+        if not isinstance(entry, dict):
+            raise StudyError(f"{where}: a load is not a table: {entry!r}")
         name = entry.get("name")
+        if name in loads:
+            raise StudyError(f"{where}: load {name} twice")
         point = LoadPoint(str(name), _number(entry, "driver", f"{where} load {name}", int),
                           _number(entry, "load_cu", f"{where} load {name}", int))
         if point.driver < 1 or point.load_cu < 1:
@@ -132,7 +136,8 @@ def load_config(path=CONFIG):
         loads[point.name] = point
     topologies = {}
     for entry in table.get("topology", []):
-        if not isinstance(entry.get("cell"), str) or not isinstance(entry.get("core"), str):
+        if not isinstance(entry, dict) or not isinstance(entry.get("cell"), str) \
+                or not isinstance(entry.get("core"), str):
             raise StudyError(f"{where}: a topology needs a cell and a core name: {entry}")
         topologies[entry["cell"]] = entry["core"]
     if not loads or not topologies:
@@ -153,8 +158,14 @@ def load_config(path=CONFIG):
         energy_period_ns=_number(energy, "period_ns", f"{where} energy"),
         loads=loads, topologies=topologies, path=path,
     )
-    if not config.latest_ns < config.earliest_ns or config.step_ns <= 0:
-        raise StudyError(f"{where}: the sweep needs latest_ns below earliest_ns and a positive step")
+    positive = ("clock_transition_ps", "clock_tolerance", "data_transition_ps", "sweep_period_ns", "step_ns",
+                "energy_period_ns")
+    if any(getattr(config, name) <= 0 for name in positive) or config.clock_tolerance >= 1 \
+            or config.bisection_steps < 0:
+        raise StudyError(f"{where}: times, the tolerance and the step must be positive, the tolerance "
+                         "below one and the bisection steps at least zero")
+    if not config.latest_ns < config.earliest_ns:
+        raise StudyError(f"{where}: the sweep needs latest_ns below earliest_ns")
     if min(config.first_pass_um) < LEAST_WIDTH_UM:
         raise StudyError(f"{where}: clock buffer widths below {LEAST_WIDTH_UM} um")
     check_offsets(config.offsets, config.sweep_period_ns)

@@ -58,6 +58,9 @@ def test_configuration_has_the_four_load_points(config):
     ("second_pass = [0.80, 0.90", "second_pass = [0.90, 0.80", "does not rise"),
     ("driver = 16", "driver = 0", "at least one unit"),
     ("cell = \"ot_hv_dfrbp_tg_1\"\n", "", "a topology needs a cell"),
+    ("tolerance = 0.05", "tolerance = -0.05", "must be positive"),
+    ("step_ns = 0.1", "step_ns = 0.0", "must be positive"),
+    ('name = "EE64"', 'name = "EE16"', "load EE16 twice"),
 ])
 def test_garbled_configuration_fails(tmp_path, old, new, message):
     with pytest.raises(study.StudyError, match=re.escape(message)):

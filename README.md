@@ -103,7 +103,7 @@ about 6 s on two cores once the Liberty files are built. `make signoff` runs it 
 flip-flop at EE4, EE16, EE64 and EE4-big at tt, and writes its configuration, a CSV and a
 summary to `runs/RUN_ID/`, where RUN_ID names the target, the UTC time and the commit. `make
 study TOPOLOGY=ot_hv_dfrbp_tg_1 LOAD=EE16` runs one slice, and `RUNS=` moves the report. The
-whole set took 112 s on six cores, and `.ci/run` runs the EE16 slice of ot_hv_dfrbp_tg_1 as a
+whole set took 111 s on six cores (run study_20261220T104500Z_7550e2f), and `.ci/run` runs the EE16 slice of ot_hv_dfrbp_tg_1 as a
 smoke. The study note in doc/ gives the method and the figures.
 
 ## Layout
