@@ -13,7 +13,7 @@ from pathlib import Path
 import jinja2
 
 from otrank import bench, cu, spice, template
-from otrank.characterise import Wave
+from otrank.characterise import Wave, one_line
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "tech" / "ot_hv_study.toml"
@@ -324,8 +324,8 @@ def cell_nodes(form, suffix=""):
         if port not in PORT_NODES:
             raise StudyError(f"{form.subckt}: no node for port {port}")
         node = PORT_NODES[port]
-        keep = port in ("VDD", "VSS", "RESET_B") or (suffix == "" or port == "D")
-        nodes.append(node if keep else f"{node}_{suffix}")
+        shared = port in ("VDD", "VSS", "RESET_B", "D")
+        nodes.append(f"{node}_{suffix}" if suffix and not shared else node)
     return nodes
 
 
@@ -360,13 +360,13 @@ def reset_wave(vdd, transition_ps):
     return Wave(0, vdd).edge(RESET_NS, transition_ps / 1000)
 
 
-def transition_measures(pins, after_ns, vdd, prefix="pin"):
+def transition_measures(pins, after_ns, vdd):
     lines = []
     low, high = (share * vdd for share in TRANSITION)
     for pin in pins:
         node = PORT_NODES[pin]
         for edge, (first, second) in (("rise", (low, high)), ("fall", (high, low))):
-            lines.append(f"meas tran {prefix}_{node}_{edge} trig v({node}) val={first:.6g} {edge}=1 "
+            lines.append(f"meas tran pin_{node}_{edge} trig v({node}) val={first:.6g} {edge}=1 "
                          f"td={after_ns:.6g}n targ v({node}) val={second:.6g} {edge}=1 td={after_ns:.6g}n")
     return lines
 
@@ -380,13 +380,13 @@ def need(values, name, where):
     return value
 
 
-def check_transitions(values, pins, config, where, prefix="pin"):
+def check_transitions(values, pins, config, where):
     """Clock pin transitions in ps; a pin off the target by more than the tolerance fails."""
     found = {}
     target = config.clock_transition_ps
     for pin in pins:
         for edge in EDGES:
-            name = f"{prefix}_{PORT_NODES[pin]}_{edge}"
+            name = f"pin_{PORT_NODES[pin]}_{edge}"
             value = need(values, name, where) * 1e12
             if abs(value - target) > config.clock_tolerance * target:
                 raise StudyError(f"{where}: {pin} {edge} time {value:.1f} ps, target {target:g} ps "
@@ -485,12 +485,6 @@ def size_buffers(form, corner, kit, config, folder):
     return sized, passes
 
 
-def one_line(error):
-    lines = [line.strip() for line in str(error).splitlines() if line.strip()]
-    if not lines:
-        return "failed with no message"
-    details = [line for line in lines[1:] if line.startswith("line ")] or lines[1:2]
-    return f"{lines[0]} {details[0]}" if details else lines[0]
 # FIGURE 1 BENCH
 # One circuit per slice, run in one ngspice session: the D-Q sweep, the bisection steps and the
 # energy run alter the ideal sources of the same circuit. The reference copies of the D driver

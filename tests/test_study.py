@@ -1,6 +1,5 @@
 import math
 import re
-import shutil
 import tomllib
 from pathlib import Path
 
@@ -85,8 +84,8 @@ def test_offset_just_past_the_cycle(tmp_path, earliest, passes):
 
 # WIRING ESTIMATE
 
-def test_wiring_by_hand():
-    # by hand from toy_extracted.spice: every capacitor counts on each core net that it touches
+def test_wiring_against_a_hand_sum():
+    # worked out from toy_extracted.spice: every capacitor counts on each core net that it touches
     ports, _, totals = study.wiring(CASES / "toy_schematic.spice", CASES / "toy_extracted.spice", "toy", "toy_core")
     assert ports == ("Q", "CLK", "CLKB", "D", "VDD", "VSS")
     expected = {"inner": 1.7, "Q": 0.2, "CLKB": 0.4, "CLK": 1.0, "D": 0.4}
@@ -335,7 +334,7 @@ def test_sweep_step_places_each_edge(paper_bench):
 
 # ENERGY ACCOUNTING
 
-def test_cycle_energy_by_hand():
+def test_cycle_energy_against_a_hand_calculation():
     # the cell takes 10 fC, the D driver 4 fC against 1 fC unloaded, the buffer 6 fC against 2 fC
     charges = {"cell": -10e-15, "data": -4e-15, "data_reference": -1e-15, "buffer_clk": -6e-15,
                "buffer_clk_reference": -2e-15}
@@ -467,7 +466,9 @@ def test_dq_against_the_waveform(netlists, kit, typical, config, tmp_path):
     commands, _ = study.sweep_step(bench, slots)
     commands += ["set wr_singlescale", "set wr_vecnames", "wrdata waves.dat v(d) v(clk) v(q)"]
     with spice.Session(tmp_path, bench.text(kit), kit, name="waves") as session:
-        found = study.read_slots(session.command(commands), bench, slots, "test")
+        values = session.command(commands)
+    found = study.read_slots(values, bench, slots, "test")
+    transitions = study.check_transitions(values, ["CLK"], config, "test")
     header, *rows = (tmp_path / "waves.dat").read_text().splitlines()
     assert header.split() == ["time", "v(d)", "v(clk)", "v(q)"]
     columns = list(zip(*(map(float, line.split()) for line in rows)))
@@ -487,6 +488,15 @@ def test_dq_against_the_waveform(netlists, kit, typical, config, tmp_path):
             else:
                 assert not point.captured, (index, edge)
     assert all(found[edge][0].captured and not found[edge][1].captured for edge in study.EDGES)
+
+    # first clock edges at the pin, 20 to 80 %
+    low, high = 0.2 * typical.vdd, 0.8 * typical.vdd
+    after = study.FIRST_EDGE_NS - period / 4
+    rise = crossing(time, clock, high, True, after) - crossing(time, clock, low, True, after)
+    fall_after = crossing(time, clock, high, True, after)
+    fall = crossing(time, clock, low, False, fall_after) - crossing(time, clock, high, False, fall_after)
+    assert transitions["CLK_rise"] == pytest.approx(rise * 1e3, abs=1.0)
+    assert transitions["CLK_fall"] == pytest.approx(fall * 1e3, abs=1.0)
 
 
 def test_still_cycles_against_the_liberty_energy(netlists, kit, typical, config, tmp_path):
