@@ -123,7 +123,9 @@ Findings on the architecture
        reference run is subtracted, and so is C_L V^2 for every cycle in which Q rises.
      - tests/test_study.py: a stand-in cell of linear capacitors gives C_clk V^2 plus
        half C_D V^2 per toggling cycle within 5 %, again with the two values swapped, on
-       the core and the library form. The still cycles of the extracted
+       the core and the library form. The drivers-only reference is an unloaded copy of
+       the D driver and of each clock buffer in the same transient as the loaded ones,
+       with its own supply (study note). The still cycles of the extracted
        ot_hv_dfrbp_tg_1 agree with its Liberty energy on CLK within 5 % (225.0 fJ against
        224.2 fJ in run study_20261220T104500Z_7550e2f).
    * - 8

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import jinja2
 
-from otrank import bench, cu, spice, template
+from otrank import bench, characterise, cu, spice, template
 from otrank.characterise import Wave, one_line
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -372,12 +372,10 @@ def transition_measures(pins, after_ns, vdd):
 
 
 def need(values, name, where):
-    if name not in values:
-        raise StudyError(f"{where}: measure {name} missing")
-    value = values[name]
-    if not math.isfinite(value):
-        raise StudyError(f"{where}: measure {name} is not a number")
-    return value
+    try:
+        return characterise.need(values, name, where)
+    except characterise.CharacteriseError as error:
+        raise StudyError(str(error)) from None
 
 
 def check_transitions(values, pins, config, where):

@@ -16,8 +16,8 @@ site (`ot_hv_site`), and never shares a row with sg13g2_stdcell.
 | ot_hv_dfrbp_tg_1 | D flip-flop, rising edge, asynchronous active-low reset, Q and Q_N | two-level schematic (core with CLK and CLKB), netlist, layout script, LEF, Liberty (tt, ss), Verilog with timing, function bench |
 
 The other flip-flops and cells, datasheets, the re-sizing and the topology comparison of the
-study are not built yet. Each has a row in `signoff/pending`. The cell note ot_hv_dfrbp_tg_1 in doc/ describes the flip-flop and its
-bench results, the note on Liberty characterisation in doc/ describes how the Liberty files
+study are not built yet. Each has a row in `signoff/pending`. The cell note ot_hv_dfrbp_tg_1
+in doc/ describes the flip-flop and its bench results, the note on Liberty characterisation in doc/ describes how the Liberty files
 are made, and the routed block note describes the block.
 
 ## Set-up on a fresh machine
@@ -103,8 +103,9 @@ about 6 s on two cores once the Liberty files are built. `make signoff` runs it 
 flip-flop at EE4, EE16, EE64 and EE4-big at tt, and writes its configuration, a CSV and a
 summary to `runs/RUN_ID/`, where RUN_ID names the target, the UTC time and the commit. `make
 study TOPOLOGY=ot_hv_dfrbp_tg_1 LOAD=EE16` runs one slice, and `RUNS=` moves the report. The
-whole set took 111 s on six cores (run study_20261220T104500Z_7550e2f), and `.ci/run` runs the EE16 slice of ot_hv_dfrbp_tg_1 as a
-smoke. The study note in doc/ gives the method and the figures.
+whole set took 111 s on six cores (run study_20261220T104500Z_7550e2f), and `.ci/run` runs
+the EE16 slice of ot_hv_dfrbp_tg_1 as a smoke. The study note in doc/ gives the method and the
+figures.
 
 ## Layout
 
