@@ -77,8 +77,9 @@ ties of a cell's own row, the largest distance from any point of a row to a tie 
 widest gap between two ties, which for the template is (34.56 - 0.78) / 2 = 16.89 um against
 20 um in LU.a and LU.b. A tapcell distance of 20.64 um (43 sites) still holds at 19.77 um, and
 one site more gives 20.49 um. ``make block`` measures every row of the routed DEF in the same
-way and fails above the latch-up distance. tests/test_taps.py checks the pattern against
-OpenROAD's own ``tapcell`` on two empty floorplans.
+way and fails above the latch-up distance. A tap counts in a row only when it lies wholly
+inside the row, and a tap that lies in no row fails the check. tests/test_taps.py checks the
+pattern against OpenROAD's own ``tapcell`` on two empty floorplans.
 
 Results
 -------

@@ -144,6 +144,7 @@ def read_def(path, template, tap_cell):
     components = text[start.end():end]
     taps = {row.name: [] for row in rows}
     mirrored = {row.name: [] for row in rows}
+    tap_width = template.tap_sites * template.site_width_um
     for name, master, rest in COMPONENT.findall(components):
         if master != tap_cell:
             continue
@@ -151,8 +152,11 @@ def read_def(path, template, tap_cell):
         if not placement:
             raise TapError(f"{path}: tap {name} is not placed")
         x, y = int(placement.group(1)) / scale, int(placement.group(2)) / scale
+
+        # Tap wholly inside a row
         row = next((row for row in rows if abs(row.y_um - y) < EPSILON
-                    and row.x_um - EPSILON <= x <= row.x_um + row.sites * template.site_width_um + EPSILON), None)
+                    and row.x_um - EPSILON <= x
+                    and x + tap_width <= row.x_um + row.sites * template.site_width_um + EPSILON), None)
         if row is None:
             raise TapError(f"{path}: tap {name} at ({x}, {y}) lies in no row")
         taps[row.name].append(round(x - row.x_um, 6))

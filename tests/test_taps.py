@@ -166,6 +166,22 @@ def test_garbled_def_fails(tmp_path, edits, message):
         taps.check_def(write(tmp_path, *edits), TEMPLATE)
 
 
+# The row runs from 4.80 to 47.04 um and the tap is three sites (1.44 um) wide.
+@pytest.mark.parametrize("case, message", [
+    ("tap_past_row_end.def", "tap right at (47.52, 5.04) lies in no row"),
+    ("tap_over_row_end.def", "tap right at (46.08, 5.04) lies in no row"),
+    ("tap_before_row_start.def", "tap left at (4.32, 5.04) lies in no row"),
+])
+def test_tap_outside_its_row_fails(case, message):
+    with pytest.raises(TapError, match=re.escape(message)):
+        taps.check_def(CASES / case, TEMPLATE)
+
+
+def test_taps_at_both_row_ends_are_in_the_row():
+    [(row, positions, _)] = taps.read_def(CASES / "two_taps.def", TEMPLATE, "ot_hv_tap")
+    assert positions == [0.0, pytest.approx(row.sites * TEMPLATE.site_width_um - TAP_WIDTH)]
+
+
 def test_missing_def_fails(tmp_path):
     with pytest.raises(TapError, match="no DEF"):
         taps.check_def(tmp_path / "nowhere.def", TEMPLATE)
