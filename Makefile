@@ -10,6 +10,14 @@ BUILD_LEFS := $(CELLS:%=build/lef/%.lef) build/lef/ot_hv_site.lef
 TEMPLATE := tech/ot_hv_template.toml otrank/template.py
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 
+# MONTE CARLO
+# The nominal point of each topology and load, which the signoff bench and make mc start from.
+STUDY_CELLS := ot_hv_dfrbp_tg_1
+MC_LOADS := EE4 EE16 EE64 EE4-big
+MC_CI := build/mc/ot_hv_dfrbp_tg_1/EE16.toml
+MC_SOURCES := otrank/mc.py otrank/study.py otrank/cu.py otrank/spice.py otrank/templates/study.sp.j2 \
+	tech/ot_hv_study.toml $(TEMPLATE)
+
 # LIBERTY AND VERILOG
 LOGIC_CELLS := $(filter-out $(TAPS) $(FILLS),$(CELLS))
 CORNER_LIBS := ot_hv_tt_3p30V_25C.lib ot_hv_ss_3p00V_125C.lib
@@ -21,14 +29,14 @@ CHARACTERISER := otrank/characterise.py otrank/cu.py otrank/spice.py otrank/benc
 	otrank/templates/characterise.sp.j2 otrank/templates/liberty.lib.j2 otrank/templates/cu.sp.j2 \
 	signoff/otrank.limits.toml $(TEMPLATE)
 
-.PHONY: all build views netlist lef lib liberty verilog block study setup signoff test test-heavy test-rest bench clean
+.PHONY: all build views netlist lef lib liberty verilog block study mc setup signoff test test-heavy test-rest bench clean
 .DELETE_ON_ERROR:
 
 all: build views block
 
 # Everything under build/; the committed views stay as they are, so that signoff's
 # rebuilt check compares them with what the sources give now.
-build: $(BUILD_NETLISTS) $(GDS) $(BUILD_LEFS) $(BUILD_LIBS) $(BUILD_VERILOG)
+build: $(BUILD_NETLISTS) $(GDS) $(BUILD_LEFS) $(BUILD_LIBS) $(BUILD_VERILOG) $(MC_CI)
 
 # The committed views have no rule of their own: a rule would let any target that reads
 # them copy a newer build over them, and the rebuilt check would then compare a file with
@@ -125,11 +133,23 @@ block: $(BLOCK)/6_final.gds
 
 # STUDY
 # One slice with TOPOLOGY and LOAD, every one without. The report goes to RUNS/RUN_ID.
-STUDY_CELLS := ot_hv_dfrbp_tg_1
 RUNS ?= runs
 
 study: $(STUDY_CELLS:%=build/netlist/%.spice) $(STUDY_CELLS:%=build/extracted/%.spice)
 	$(PYTHON) -m otrank.study $(strip $(if $(TOPOLOGY),--topology $(TOPOLOGY)) $(if $(LOAD),--load $(LOAD)) --runs $(RUNS))
+
+# MONTE CARLO
+# The stem of a nominal point is CELL/LOAD. make mc runs the topologies of the configuration at
+# every load, or one point with TOPOLOGY and LOAD, and SAMPLES takes the first seeds of its list.
+build/mc/%.toml: $(STUDY_CELLS:%=build/extracted/%.spice) $(MC_SOURCES)
+	@rm -f $@
+	$(PYTHON) -m otrank.mc nominal $(subst /, ,$*) -o $@
+
+MC_POINTS := $(foreach cell,$(or $(TOPOLOGY),$(STUDY_CELLS)),$(patsubst %,build/mc/$(cell)/%.toml,$(or $(LOAD),$(MC_LOADS))))
+
+mc: $(MC_POINTS)
+	$(PYTHON) -m otrank.mc run $(strip $(if $(TOPOLOGY),--topology $(TOPOLOGY)) $(if $(LOAD),--load $(LOAD)) \
+		$(if $(SAMPLES),--samples $(SAMPLES)) --runs $(RUNS))
 
 bench: build/extracted/ot_hv_dfrbp_tg_1.spice
 	$(PYTHON) -m otrank.bench ot_hv_dfrbp_tg_1
@@ -142,7 +162,7 @@ signoff: build block
 # Two pytest processes, one per core: the files heavy with simulation beside the rest. The
 # extracted netlists that the tests read are made first, so that both never build them at once.
 TEST_HEAVY := tests/test_bench.py tests/test_characterise_figures.py
-TEST_NETLISTS := build/extracted/ot_hv_inv_1.spice build/extracted/ot_hv_dfrbp_tg_1.spice
+TEST_NETLISTS := build/extracted/ot_hv_inv_1.spice build/extracted/ot_hv_dfrbp_tg_1.spice $(MC_CI)
 PYTEST := $(PYTHON) -m pytest -q -p no:cacheprovider
 
 test: $(TEST_NETLISTS)

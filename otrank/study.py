@@ -330,10 +330,10 @@ def cell_nodes(form, suffix=""):
 
 
 def render(title, corner, kit, includes, sources, buffers, cells, loads, data=None, supplies=(), tran=None,
-           lines=()):
+           lines=(), models=None):
     unit = template.load().unit_inverter
     return _environment.get_template("study.sp.j2").render(
-        title=title, models=spice.corner_lib(corner.process, kit), temp=f"{corner.temp:g}",
+        title=title, models=models or spice.corner_lib(corner.process, kit), temp=f"{corner.temp:g}",
         includes=[str(Path(path).resolve()) for path in includes], vdd=f"{corner.vdd:g}",
         nmos_l_um=f"{unit['nmos_l_um']:g}", pmos_l_um=f"{unit['pmos_l_um']:g}",
         supplies=supplies, sources=sources, data=data, buffers=buffers, cells=cells, loads=loads,
@@ -497,6 +497,7 @@ class Bench:
     cu_farads: float
     buffers: dict            # clock pin to Buffer
     config: Config
+    models: str = ""         # model lines in place of the corner's section, for Monte Carlo
 
     @property
     def pins(self):
@@ -536,7 +537,7 @@ class Bench:
                    {"name": "reset_b", "pwl": reset_wave(vdd, self.config.data_transition_ps).pwl()}]
         return render(f"{self.form.subckt} at {self.load.name}, {self.corner.name}", self.corner, kit,
                       [self.form.include], sources, buffers, cells, loads, data=data,
-                      supplies=["shape", *self.supplies])
+                      supplies=["shape", *self.supplies], models=self.models)
 
     def alter(self, d_wave, clock_edges, period_ns):
         clock, complement = clock_waves(clock_edges, period_ns, self.corner.vdd, self.config.clock_transition_ps)
