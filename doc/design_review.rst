@@ -72,16 +72,26 @@ Findings on the architecture
        call. A ``set rndseed`` in .control does not repeat, and only ``.option seed``
        does.
      - medium
-     - The bench writes ``.option seed`` from SIGNOFF_SEED after the header, and the
-       fault patch writes a constant there instead. The locked rows bind the D-Q sigma to
-       a minimum above zero. The fault has its own 5-sample sigma row, and the
-       zero-variance error is raised by the ``make mc`` driver.
-     - The locked sigma rows (at least 0.01 ps) are in signoff/otrank.limits.toml. The
-       bench, the fault and the driver are not built yet (``todo:fault:mc_one_seed``,
-       ``todo:study:mc_ci``, ``todo:study:mc_full``). Planned: the fault against the
-       5-sample row, a 3-sample ``make mc`` smoke run with the patch that must raise the
-       zero-variance error, and a test that two seeds give different D-Q delays and one
-       seed gives the same delay twice.
+     - The bench writes ``.option seed`` from SIGNOFF_SEED, and the fault patch writes a
+       constant there instead. The locked rows bind the D-Q sigma to a minimum above
+       zero. The fault has its own 5-sample sigma row, and the zero-variance error is
+       raised by the ``make mc`` driver. The plan put the seed line after signoff's
+       header, but ngspice keeps the first ``.option seed`` that it reads, and the header
+       carries one of its own. A constant written after it would change nothing (in a
+       deck with two seed lines, an hv NMOS took the draw of the first line in either
+       order), so the bench writes its line ahead of the header.
+     - The locked sigma rows (at least 0.01 ps) are in signoff/otrank.limits.toml and pass
+       for ot_hv_dfrbp_tg_1. The fault tests/faults/mc_one_seed.patch makes
+       ``otrank.mc.seed_option`` return one seed. In ``signoff run`` it stops the 5-sample
+       row tg_ee16_dq_sigma_smoke, though only as an error: signoff stops a row whose
+       samples are all equal before it judges the sigma, and its faults check counts that
+       as no catch, so this entry stays on signoff/pending with a ``tool:`` reason. A
+       3-sample ``make mc`` smoke run with the same patch prints the zero-variance error,
+       and that second entry is caught. tests/test_mc.py checks that two seeds give
+       different D-Q delays and one seed the same delay twice, that a seed line ahead of a
+       header with its own seed decides the draw, and that the statistics of a point stop
+       on equal samples. tests/test_faults.py applies the patch to a copy and finds one
+       seed for all.
    * - 5
      - The planted reset-L fault was rounded away. The nmosHV PCell rounds L down to the
        5 nm grid, so 0.4546 um (+1.01 %) is drawn as 0.450 um. The GDS does not change,
@@ -138,9 +148,10 @@ Findings on the architecture
        transient around a cached nominal minimum. The setup shift is measured only by
        ``make mc``, the seed fault runs on a 5-sample row, CI prints the time of every
        stage, and the budget adds up to 48 min.
-     - Not built yet (``todo:study:mc_ci``). Planned: .ci/run under ``taskset -c 0,1``
-       with its stage times, and ``signoff sim`` of each Monte Carlo bench at 4 samples,
-       at most 5 s each.
+     - The CI bench mc_tg_ee16 runs one process and one transient of four slots per
+       sample: ``signoff sim`` at 4 samples took 15.7 s on one core (``taskset -c 3``),
+       under 4 s a sample with signoff's own set-up included. .ci/run prints the time of
+       every stage. The bench of ot_hv_dfrbp_sa_1 comes with that cell.
    * - 9
      - The sizing grid had no bound. At about 16 s a point, 4 device groups of 6 widths
        give 15,552 points per topology (9 h on 8 cores), and 6 groups give 560,000

@@ -250,11 +250,15 @@ def full_search(evaluate, config, setup_steps):
                  evaluate.transients)
 
 
+def capture_slot(nominal, margin_ns):
+    """D ahead of the nominal capture boundary by the margin, on both edges."""
+    return {edge: nominal.boundary_ns[edge] + margin_ns for edge in EDGES}
+
+
 def quick_slots(nominal, spacing_ns, margin_ns):
     """Three D-Q slots around the nominal minimum, from early to late, and the capture slot."""
     slots = [{edge: nominal.minimum_ns[edge] + shift for edge in EDGES} for shift in (spacing_ns, 0.0, -spacing_ns)]
-    slots.append({edge: nominal.boundary_ns[edge] + margin_ns for edge in EDGES})
-    return slots
+    return [*slots, capture_slot(nominal, margin_ns)]
 
 
 def quick_figures(found):
@@ -336,7 +340,7 @@ def run_full(topology, load, seed, config, mc, nominal, kit, folder):
         with spice.Session(folder, bench_.text(kit), kit, name="sample") as session:
             evaluate = study.Evaluator(session, bench_, where)
             found = full_search(evaluate, config, mc.setup_steps)
-            capture = evaluate([{edge: nominal.boundary_ns[edge] + mc.margin_ns for edge in EDGES}])
+            capture = evaluate([capture_slot(nominal, mc.margin_ns)])
     except (spice.SpiceError, StudyError) as error:
         raise MonteCarloError(f"{where}: {one_line(error)}") from error
     return Sample(seed, {edge: found.minimum[edge].dq_ns * 1e3 for edge in EDGES},

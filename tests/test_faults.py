@@ -60,13 +60,16 @@ def test_reset_length_fault_draws_one_longer_gate(tmp_path):
     assert changed[0][1] == pytest.approx(7.99, abs=0.01)
 
 
-def worst_in(copy, values):
+def printed_in(copy, script):
     environment = dict(os.environ, PYTHONPATH=str(copy))
-    script = f"from otrank.characterise import worst; print(worst({values!r}))"
     result = subprocess.run([sys.executable, "-c", script], cwd=copy, env=environment,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     return result.stdout.strip()
+
+
+def worst_in(copy, values):
+    return printed_in(copy, f"from otrank.characterise import worst; print(worst({values!r}))")
 
 
 def test_worst_delay_fault_takes_the_least(tmp_path):
@@ -75,3 +78,16 @@ def test_worst_delay_fault_takes_the_least(tmp_path):
     copy = project_copy(tmp_path / "fault")
     apply(copy, ROOT / "tests" / "faults" / "worst_delay_min.patch")
     assert worst_in(copy, values) == "('clk0', 0.5)"
+
+
+def seed_lines_in(copy, seeds):
+    return printed_in(copy, f"from otrank.mc import seed_option; print([seed_option(seed) for seed in {seeds!r}])")
+
+
+def test_one_seed_fault_writes_one_seed_for_all(tmp_path):
+    seeds = [1, 2, 50]
+    assert seed_lines_in(project_copy(tmp_path / "clean"), seeds) == \
+        "['.option seed=1', '.option seed=2', '.option seed=50']"
+    copy = project_copy(tmp_path / "fault")
+    apply(copy, ROOT / "tests" / "faults" / "mc_one_seed.patch")
+    assert seed_lines_in(copy, seeds) == "['.option seed=1', '.option seed=1', '.option seed=1']"

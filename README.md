@@ -39,7 +39,8 @@ Run the tests:
 make setup && make test
 ```
 
-`make test` extracts the two cells that the tests simulate and then runs two pytest processes
+`make test` extracts the two cells that the tests simulate, measures the nominal Monte Carlo
+point of ot_hv_dfrbp_tg_1 at EE16, and then runs two pytest processes
 side by side, one on the files heavy with simulation (the function bench and the Liberty
 figures) and one on the rest.
 
@@ -57,9 +58,9 @@ The project needs the command `signoff`, which judges what `make` has built: the
 abutment, LVS against the xschem netlists, DRC and LVS of the routed block, extraction, LEF
 against the layout, originality against the kit's cells, the extracted cells in ngspice
 against their Verilog and Liberty at tt and ss, the Liberty tables, constraints,
-capacitances, energies and leakage against fresh ngspice runs, the rail benches of the tap
-and the filler, that the committed netlists, LEF, Liberty and Verilog files equal the rebuilt
-ones, and that each planted fault of tests/faults/ is caught.
+capacitances, energies and leakage against fresh ngspice runs, the Monte Carlo rows, the
+rail benches of the tap and the filler, that the committed netlists, LEF, Liberty and Verilog
+files equal the rebuilt ones, and that each planted fault of tests/faults/ is caught.
 It is configured in `signoff/otrank.toml`, which includes the locked
 `signoff/otrank.limits.toml`.
 
@@ -107,19 +108,36 @@ whole set took 111 s on six cores (run study_20261220T104500Z_7550e2f), and `.ci
 the EE16 slice of ot_hv_dfrbp_tg_1 as a smoke. The study note in doc/ gives the method and the
 figures.
 
+## Monte Carlo
+
+Mismatch comes from the kit's hv model library (section mos_tt_mismatch of cornerMOShv.lib).
+Every Monte Carlo run first checks that the section defines the eight hv mismatch parameters
+and that the devices draw on them, and it fails and names them where they are missing. The
+bench drivers take no mismatch, so a sample varies the cell alone.
+
+signoff samples the bench mc_tg_ee16 50 times for the locked rows at EE16: one ngspice process
+and one transient per sample, D-Q at the nominal minimum and 10 ps either side, and a capture
+test with D 20 ps ahead of the nominal capture boundary. The nominal point comes from
+`python3 -m otrank.mc nominal`, which `make build` runs into `build/mc/`.
+
+`make mc` runs the full searches of every sample (minimum D-Q, capture boundary and capture
+test) for ot_hv_dfrbp_tg_1 at the four load points with seeds 1 to 200, and writes its report
+to `runs/RUN_ID/`. `make mc TOPOLOGY=ot_hv_dfrbp_tg_1 LOAD=EE16 SAMPLES=3` runs a smoke. A
+point whose samples all give the same D-Q stops the run with a zero-variance error.
+
 ## Layout
 
 | Path | Contents |
 |---|---|
 | tech/ot_hv_template.toml | row template: site, height, rails, pin tracks, well and implant edges, tap distance |
-| tech/ot_hv_study.toml | study configuration: clock target, sweep, energy cycle, load points, topologies |
+| tech/ot_hv_study.toml | study configuration: clock target, sweep, energy cycle, load points, topologies, Monte Carlo |
 | xschem/ | schematics and symbols, the source of truth |
 | netlist/ | netlists written from the schematics by `make netlist` |
 | layout/ | klayout.db layout scripts and the row helpers |
 | benches/ | ngspice decks of our own benches |
 | block/ | structural netlist, SDC, OpenROAD flow and GDS merge of the routed block |
 | lef/, lib/, verilog/ | library views |
-| otrank/ | Python: template reader, netlister, LEF and Verilog writers, ngspice run folders, C_u, characteriser, function bench, study testbench, tap arithmetic, block settings, package pins |
+| otrank/ | Python: template reader, netlister, LEF and Verilog writers, ngspice run folders, C_u, characteriser, function bench, study testbench, Monte Carlo, tap arithmetic, block settings, package pins |
 | otrank/templates/ | jinja2 templates of the decks, the Liberty file and the Verilog models |
 | signoff/ | signoff configuration, locked limits, pending list |
 | doc/ | design review, row template, routed block, study and cell notes |
