@@ -357,20 +357,23 @@ def quick(cell, nominal, kit, folder, models):
     return mc.run_quick(cell, study.corner_of("tt"), nominal, study.load_config(), mc.settings(), models, folder, kit)
 
 
-def test_two_seeds_differ_and_one_seed_repeats(cell, nominal, kit, tmp_path):
-    first, second, again = (quick(cell, nominal, kit, tmp_path / f"run_{index}",
-                                  mc.mismatch_models(seed, kit, SECTION))
-                            for index, seed in enumerate((1, 2, 1)))
-    assert first[0] != second[0]
-    assert first == again
+@pytest.fixture(scope="module")
+def seeded(cell, nominal, kit, tmp_path_factory):
+    """CI bench figures of seeds 1 and 2, each from its own run."""
+    folder = tmp_path_factory.mktemp("seeded")
+    return {seed: quick(cell, nominal, kit, folder / str(seed), mc.mismatch_models(seed, kit, SECTION))
+            for seed in (1, 2)}
 
 
-def test_seed_line_ahead_of_a_header_holds(cell, nominal, kit, tmp_path):
-    # A header that carries its own seed, as signoff's does: the seed line written ahead of it wins.
+def test_two_seeds_differ_and_one_seed_repeats(cell, nominal, kit, seeded, tmp_path):
+    assert seeded[1][0] != seeded[2][0]
+    assert quick(cell, nominal, kit, tmp_path, mc.mismatch_models(1, kit, SECTION)) == seeded[1]
+
+
+def test_seed_line_ahead_of_a_header_holds(cell, nominal, kit, seeded, tmp_path):
+    # The header carries seed 1 of its own, as signoff's does, and the line ahead of it asks for 2.
     path = header(tmp_path, f".lib {kit.models} {SECTION}")
-    direct = quick(cell, nominal, kit, tmp_path / "direct", mc.mismatch_models(5, kit, SECTION))
-    ahead = quick(cell, nominal, kit, tmp_path / "ahead", [mc.seed_option(5), f".include '{path}'"])
-    assert direct == ahead
+    assert quick(cell, nominal, kit, tmp_path, [mc.seed_option(2), f".include '{path}'"]) == seeded[2]
 
 
 def test_quick_bench_without_mismatch_gives_the_nominal_minimum(cell, nominal, kit, tmp_path):
@@ -408,14 +411,17 @@ def signoff_environment(monkeypatch, tmp_path, kit, netlist, **changes):
             monkeypatch.setenv(name, value)
 
 
-def test_sample_command_prints_the_figures(netlists, nominal, kit, tmp_path, monkeypatch, capsys):
-    signoff_environment(monkeypatch, tmp_path, kit, netlists["extracted"] / "ot_hv_dfrbp_tg_1.spice")
+def test_sample_command_prints_the_figures(netlists, nominal, kit, seeded, tmp_path, monkeypatch, capsys):
+    signoff_environment(monkeypatch, tmp_path, kit, netlists["extracted"] / "ot_hv_dfrbp_tg_1.spice",
+                        SIGNOFF_SEED="2")
     assert mc.main(["sample", "ot_hv_dfrbp_tg_1", "EE16"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert list(printed) == ["dq_rise_ps", "dq_fall_ps", "dq_ps", "capture_failures"]
-    assert float(printed["dq_ps"]) == max(float(printed["dq_rise_ps"]), float(printed["dq_fall_ps"]))
-    assert float(printed["dq_ps"]) == pytest.approx(max(nominal.dq_ps.values()), abs=30)
-    assert printed["capture_failures"] == "0"
+    dq, worse, failure = seeded[2]
+    assert float(printed["dq_rise_ps"]) == pytest.approx(dq["rise"], abs=0.001)
+    assert float(printed["dq_fall_ps"]) == pytest.approx(dq["fall"], abs=0.001)
+    assert float(printed["dq_ps"]) == pytest.approx(worse, abs=0.001) and worse == max(dq.values())
+    assert printed["capture_failures"] == str(failure) == "0"
 
 
 @pytest.mark.parametrize("changes, message", [

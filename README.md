@@ -39,10 +39,10 @@ Run the tests:
 make setup && make test
 ```
 
-`make test` extracts the two cells that the tests simulate, measures the nominal Monte Carlo
-point of ot_hv_dfrbp_tg_1 at EE16, and then runs two pytest processes
-side by side, one on the files heavy with simulation (the function bench and the Liberty
-figures) and one on the rest.
+`make test` extracts the two cells that the tests simulate and then runs two pytest processes
+side by side. One takes the files heavy with simulation (the function bench, the Liberty
+figures and the study testbench). The other first measures the nominal Monte Carlo point of
+ot_hv_dfrbp_tg_1 at EE16 and then runs the rest.
 
 `make signoff` builds everything under `build/` first and then runs `signoff`, so it never
 judges a file left by an earlier build. It does not copy `build/` over the committed views,
