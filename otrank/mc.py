@@ -67,6 +67,9 @@ def settings(path=study.CONFIG):
         raise MonteCarloError(f"{where}: no {error.args[0]}") from None
     except StudyError as error:
         raise MonteCarloError(str(error)) from None
+    if not found.topologies or not all(isinstance(name, str) for name in found.topologies) \
+            or not isinstance(table["topologies"], list):
+        raise MonteCarloError(f"{where}: topologies is not a list of cell names")
     if not found.section.endswith("_mismatch"):
         raise MonteCarloError(f"{where}: section {found.section} is not a mismatch section")
     if found.first_seed < 1 or found.samples < 2 or found.setup_steps < 1:
