@@ -1,4 +1,3 @@
-import dataclasses
 import math
 import re
 import shutil
@@ -11,6 +10,7 @@ import pytest
 from otrank import mc, spice, study
 from otrank.mc import MonteCarloError
 from otrank.study import Buffer, Point
+from tools import Synthetic, curve
 
 ROOT = Path(__file__).resolve().parent.parent
 SECTION = "mos_tt_mismatch"
@@ -251,28 +251,11 @@ def test_missing_slot_fails():
 
 # FULL SEARCH ON SYNTHETIC CURVES
 
-def curve(centre, floor, limit):
-    def dq(offset):
-        return math.inf if offset < limit else floor + (offset - centre) ** 2 / 0.4
-    return dq
-
-
-class Synthetic:
-    def __init__(self, curves):
-        self.curves = curves
-        self.transients = 0
-
-    def __call__(self, slots):
-        self.transients += 1
-        return {edge: [Point(slot[edge], slot[edge] - 0.05, self.curves[edge](slot[edge])) for slot in slots]
-                for edge in study.EDGES}
-
-
 @pytest.mark.parametrize("limits", [(0.2312, 0.1455), (0.1455, 0.2312)])
 def test_full_search_finds_the_capture_boundary(limits):
     config = study.load_config()
-    curves = {edge: curve(0.32, 0.5, limit) for edge, limit in zip(study.EDGES, limits)}
-    found = mc.full_search(Synthetic(curves), config, 6)
+    curves = {edge: curve(0.32, 0.5, late_limit=limit) for edge, limit in zip(study.EDGES, limits)}
+    found = mc.full_search(Synthetic(curves, lead=0.05), config, 6)
     for edge, limit in zip(study.EDGES, limits):
         assert found.boundary[edge].captured
         assert limit <= found.boundary[edge].offset_ns <= limit + 0.1 / 2 ** 6

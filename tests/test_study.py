@@ -7,6 +7,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from otrank import spice, study
+from tools import Synthetic, curve
 
 CASES = Path(__file__).resolve().parent / "cases" / "study"
 FEMTO = 1e-15
@@ -179,26 +180,6 @@ def test_missing_transition_fails(config):
 
 
 # MINIMUM D-Q SEARCH ON SYNTHETIC CURVES
-
-def curve(centre, floor, width=0.4, late_limit=None):
-    """A D-Q curve over the offset with its least value at CENTRE; no capture past LATE_LIMIT."""
-    def dq(offset):
-        if late_limit is not None and offset < late_limit:
-            return math.inf
-        return floor + (offset - centre) ** 2 / width
-    return dq
-
-
-class Synthetic:
-    def __init__(self, curves):
-        self.curves = curves
-        self.transients = 0
-
-    def __call__(self, slots):
-        self.transients += 1
-        return {edge: [study.Point(slot[edge], slot[edge], self.curves[edge](slot[edge])) for slot in slots]
-                for edge in study.EDGES}
-
 
 OFFSETS = tuple(round(0.9 - 0.1 * index, 3) for index in range(13))     # 0.9 to -0.3 ns
 

@@ -1,8 +1,11 @@
+import math
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+
+from otrank import study
 
 TIMEOUT = 60  # s, guards a hung tool
 
@@ -28,3 +31,28 @@ def vvp(image, work, label):
     if code != 0:
         pytest.fail(f"{label}: vvp (exit {code}): {output or 'no output'}")
     return [line for line in output.splitlines() if "$finish called" not in line]
+
+
+# SYNTHETIC D-Q CURVES
+
+def curve(centre, floor, width=0.4, late_limit=None):
+    """A D-Q curve over the offset with its least value at CENTRE; no capture past LATE_LIMIT."""
+    def dq(offset):
+        if late_limit is not None and offset < late_limit:
+            return math.inf
+        return floor + (offset - centre) ** 2 / width
+    return dq
+
+
+class Synthetic:
+    """Stands in for the sweep transients; setup at the pins is the offset less LEAD."""
+
+    def __init__(self, curves, lead=0.0):
+        self.curves = curves
+        self.lead = lead
+        self.transients = 0
+
+    def __call__(self, slots):
+        self.transients += 1
+        return {edge: [study.Point(slot[edge], slot[edge] - self.lead, self.curves[edge](slot[edge])) for slot in slots]
+                for edge in study.EDGES}
