@@ -258,10 +258,126 @@ Observations
   6 % over the load points. The energy of a still cycle, which is mostly the clock, is 69 %
   (core) and 79 % (library cell) of the energy at 25 % activity.
 
+Monte Carlo
+-----------
+
+Mismatch is drawn by the kit's own hv model library, section mos_tt_mismatch of
+cornerMOShv.lib, with the statistics of sg13g2_moshv_mismatch.lib (threshold, mobility, width
+and length of each hv NMOS and PMOS, scaled by the device area). Before any sample runs,
+``otrank.mc`` reads that section and its includes and fails, naming what is missing, unless
+all eight hv mismatch parameters are defined, above zero and drawn on by the devices. No sigma
+of our own is ever used. The shaping inverter, the D driver and the clock buffer are drawn
+with ``mm_ok=0``, so only the cell varies.
+
+Every sample runs on the extracted library cell in the Figure 1 testbench at tt, with the
+clock buffer and C_u of the nominal point, one ngspice process per sample and its seed in
+``.option seed``. That line is written ahead of any other model line, because ngspice keeps
+the first seed line that it reads and the header that signoff supplies carries one of its own.
+
+The nominal point of each load comes from ``python3 -m otrank.mc nominal`` on the mos_tt
+models: the minimum D-Q search of the study, then six bisection steps between the last
+offset that captures and the first that misses, which give the capture boundary to 1.6 ps.
+The setup time of a sample is the setup at the pins at its own capture boundary, and the
+setup shift is that value less the nominal cell's. A capture failure is a sample that misses
+D on either edge when D arrives 20 ps ahead of the nominal capture boundary. D-Q of a sample
+is the least D-Q of its worse data edge.
+
+Two benches use this.
+
+* ``make mc`` runs the full searches of every sample (sweep and bisection for the minimum
+  D-Q, the capture boundary, and the capture test) in one ngspice session of 13 transients.
+  A point whose samples all give the same D-Q stops the run with a zero-variance error.
+* signoff's bench mc_tg_ee16 (``python3 -m otrank.mc sample``) runs one transient of four
+  slots per sample: D-Q at the nominal minimum and 10 ps either side of it, and the capture
+  test. The locked rows bind its 50 samples at EE16 to no capture failure and a D-Q sigma of
+  at least 0.01 ps.
+
+Results of run ``mc_20261220T124643Z_2f19c3d`` (``make mc`` at 2f19c3d, ot_hv_dfrbp_tg_1,
+200 samples at each load point with seeds 1 to 200, 4247 s on six cores, 13 transients and
+about 32 s of one core per sample). The nominal setup is
+the setup at the pins at the nominal capture boundary, from the nominal points that the same
+``make mc`` built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load point
+     - Nominal D-Q (ps)
+     - D-Q mean (ps)
+     - D-Q sigma (ps)
+     - Sigma, D rise / fall (ps)
+     - Nominal setup, D rise / fall (ps)
+     - Setup shift, D rise (ps)
+     - Setup shift, D fall (ps)
+     - Capture failures
+   * - EE4
+     - 427.3
+     - 427.7
+     - 3.08
+     - 3.08 / 2.41
+     - 28.9 / 15.2
+     - -0.46 ± 2.49
+     - -1.64 ± 2.17
+     - 0 of 200
+   * - EE16
+     - 535.9
+     - 536.5
+     - 3.60
+     - 3.60 / 3.09
+     - 29.0 / 13.1
+     - -0.47 ± 2.53
+     - +0.54 ± 2.11
+     - 0 of 200
+   * - EE64
+     - 888.2
+     - 889.2
+     - 6.22
+     - 6.23 / 6.14
+     - 27.5 / 13.5
+     - +0.93 ± 2.51
+     - +0.11 ± 2.12
+     - 0 of 200
+   * - EE4-big
+     - 825.9
+     - 827.0
+     - 5.59
+     - 5.86 / 6.06
+     - -48.1 / -5.2
+     - +0.11 ± 1.74
+     - -0.05 ± 1.32
+     - 0 of 200
+
+D-Q is the worse data edge of each sample (D rise, except at EE4-big). The setup shifts are the
+mean and sigma over the samples.
+
+* The D-Q sigma is 0.67 to 0.72 % of the mean at every load point, so mismatch scales the
+  delay rather than adding a fixed spread. It grows from 3.1 ps at EE4 to 6.2 ps at EE64.
+* The mean lies 0.4 to 1.1 ps above the nominal D-Q at every load point.
+* The setup shift has a sigma of 1.3 to 2.5 ps. The capture boundary is found to 1.6 ps, so
+  these sigmas are coarse, and the shift means (1.64 ps at the most) are about one step.
+* No sample missed D at 20 ps ahead of the nominal boundary, which is about eight times the
+  largest shift sigma.
+
+The CI bench and the full search read the same draws, because the seeds and the device order
+are the same. In the signoff run of .ci/run at 2420e49, its 50 samples at EE16 gave a D-Q
+mean of 536.92 ps and a sigma of 3.714 ps, as they did at 97d7a2b. The full searches of seeds 1 to 50 in the run above
+gave 536.79 ps and 3.714 ps, and no sample differed by more than 0.55 ps.
+
+``tests/test_mc.py`` holds the tests: the kit's section and a copy of the model files with
+parameters removed, zeroed or unused (fails), a kit folder named nokit (fails), the header, the
+seed line and the settings, the CI figures with unequal edges and offsets in both orders, the
+full search on synthetic curves, the statistics against a hand calculation, equal samples
+(zero-variance error) and broken samples (fail). On the extracted cell, two seeds give
+different D-Q, one seed gives the same twice, a seed line ahead of a header with its own seed
+decides the draw, the CI bench without mismatch gives the nominal minimum within 0.5 ps, and
+D 5 ps either side of the nominal capture boundary captures and misses.
+
 What was not run
 ----------------
 
 * Only tt. The clock target and the sweep range were chosen for tt and are not checked at ss.
+* Monte Carlo ran on ot_hv_dfrbp_tg_1 alone, at tt and with the library cell only. The core
+  form, the other corners and the other topologies were not run.
 * No re-sizing per load point, no output buffering and no energy-delay envelope yet
   (``todo:study:resizing``, ``todo:study:envelope`` on the pending list). The figures above are
   for the drawn sizes of ot_hv_dfrbp_tg_1.

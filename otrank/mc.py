@@ -507,6 +507,8 @@ def run_command(args):
     for (topology, load), nominal in nominals.items():
         configuration += ["", "[[nominal]]", f'cell = "{topology}"', f'load = "{load}"',
                           f'path = "{bench.shown(nominal_path(topology, load))}"']
+        configuration += [f"{kind}_{edge}_{unit} = {getattr(nominal, f'{kind}_{unit}')[edge]:.6g}" for edge in EDGES
+                          for kind, unit in (("minimum", "ns"), ("dq", "ps"), ("boundary", "ns"), ("setup", "ps"))]
     (report / "config.toml").write_text("\n".join(configuration) + "\n")
     print(text)
     print(f"wrote {bench.shown(report)} in {time.monotonic() - started:.0f} s")
