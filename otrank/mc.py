@@ -433,8 +433,8 @@ def sample_command(topology, load):
     """The signoff bench: one sample at the corner and seed that signoff gives, printed as figures."""
     config, mc = study.load_config(), settings()
     header = Path(environment("SIGNOFF_HEADER"))
-    models, section = header_library(header)
-    check_mismatch(models, section)
+    library, section = header_library(header)
+    check_mismatch(library, section)
     name = environment("SIGNOFF_CORNER")
     if name != config.corner:
         raise MonteCarloError(f"the nominal point is at {config.corner}, signoff asks for {name}")

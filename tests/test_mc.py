@@ -10,7 +10,7 @@ import pytest
 from otrank import mc, spice, study
 from otrank.mc import MonteCarloError
 from otrank.study import Buffer, Point
-from tools import Synthetic, curve
+from tools import Synthetic, curve, write_config
 
 ROOT = Path(__file__).resolve().parent.parent
 SECTION = "mos_tt_mismatch"
@@ -142,14 +142,6 @@ def test_missing_header_fails(tmp_path):
 
 # CONFIGURATION
 
-def write_settings(tmp_path, old, new):
-    text = study.CONFIG.read_text()
-    assert old in text, old
-    path = tmp_path / "study.toml"
-    path.write_text(text.replace(old, new))
-    return path
-
-
 def test_settings_of_the_configuration():
     found = mc.settings()
     assert found.section == SECTION and found.seeds == tuple(range(1, 201))
@@ -170,7 +162,7 @@ def test_settings_of_the_configuration():
 ])
 def test_garbled_settings_fail(tmp_path, old, new, message):
     with pytest.raises(MonteCarloError, match=re.escape(message)):
-        mc.settings(write_settings(tmp_path, old, new))
+        mc.settings(write_config(tmp_path, old, new))
 
 
 def test_one_sample_on_the_command_line_fails(capsys):

@@ -7,7 +7,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from otrank import spice, study
-from tools import Synthetic, curve
+from tools import Synthetic, curve, write_config
 
 CASES = Path(__file__).resolve().parent / "cases" / "study"
 FEMTO = 1e-15
@@ -26,14 +26,6 @@ def kit():
 @pytest.fixture(scope="module")
 def typical():
     return study.corner_of("tt")
-
-
-def write_config(tmp_path, old, new, count=1):
-    text = study.CONFIG.read_text()
-    assert text.count(old) >= count, old
-    path = tmp_path / "study.toml"
-    path.write_text(text.replace(old, new, count))
-    return path
 
 
 # CONFIGURATION

@@ -33,6 +33,17 @@ def vvp(image, work, label):
     return [line for line in output.splitlines() if "$finish called" not in line]
 
 
+# STUDY CONFIGURATION
+
+def write_config(tmp_path, old, new, count=1):
+    """A copy of the study configuration with OLD replaced by NEW."""
+    text = study.CONFIG.read_text()
+    assert text.count(old) >= count, old
+    path = tmp_path / "study.toml"
+    path.write_text(text.replace(old, new, count))
+    return path
+
+
 # SYNTHETIC D-Q CURVES
 
 def curve(centre, floor, width=0.4, late_limit=None):
