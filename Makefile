@@ -1,4 +1,4 @@
-CELLS := ot_hv_inv_1 ot_hv_tap ot_hv_fill_1 ot_hv_dfrbp_tg_1
+CELLS := ot_hv_inv_1 ot_hv_tap ot_hv_fill_1 ot_hv_dfrbp_tg_1 ot_hv_dfrbp_sa_1
 TAPS := ot_hv_tap
 FILLS := ot_hv_fill_1
 PYTHON ?= python3
@@ -12,9 +12,10 @@ SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 
 # MONTE CARLO
 # The nominal point of each topology and load, which the signoff bench and make mc start from.
-STUDY_CELLS := ot_hv_dfrbp_tg_1
+STUDY_CELLS := ot_hv_dfrbp_tg_1 ot_hv_dfrbp_sa_1
 MC_LOADS := EE4 EE16 EE64 EE4-big
-MC_CI := build/mc/ot_hv_dfrbp_tg_1/EE16.toml
+MC_TEST := build/mc/ot_hv_dfrbp_tg_1/EE16.toml
+MC_CI := $(MC_TEST) build/mc/ot_hv_dfrbp_sa_1/EE16.toml
 MC_SOURCES := otrank/mc.py otrank/study.py otrank/cu.py otrank/spice.py otrank/templates/study.sp.j2 \
 	tech/ot_hv_study.toml $(TEMPLATE)
 
@@ -29,7 +30,7 @@ CHARACTERISER := otrank/characterise.py otrank/cu.py otrank/spice.py otrank/benc
 	otrank/templates/characterise.sp.j2 otrank/templates/liberty.lib.j2 otrank/templates/cu.sp.j2 \
 	signoff/otrank.limits.toml $(TEMPLATE)
 
-.PHONY: all build views netlist lef lib liberty verilog block study mc setup signoff test test-heavy test-rest bench clean
+.PHONY: all build views netlist lef lib liberty verilog block study mc setup signoff test test-heavy test-rest bench stopped-clock reset-bench clean
 .DELETE_ON_ERROR:
 
 all: build views block
@@ -141,7 +142,9 @@ study: $(STUDY_CELLS:%=build/netlist/%.spice) $(STUDY_CELLS:%=build/extracted/%.
 # MONTE CARLO
 # The stem of a nominal point is CELL/LOAD. make mc runs the topologies of the configuration at
 # every load, or one point with TOPOLOGY and LOAD, and SAMPLES takes the first seeds of its list.
-build/mc/%.toml: $(STUDY_CELLS:%=build/extracted/%.spice) $(MC_SOURCES)
+# Each point needs only its own cell's extraction, so the tests can make the tg point alone.
+.SECONDEXPANSION:
+build/mc/%.toml: build/extracted/$$(firstword $$(subst /, ,$$*)).spice $(MC_SOURCES)
 	@rm -f $@
 	$(PYTHON) -m otrank.mc nominal $(subst /, ,$*) -o $@
 
@@ -154,6 +157,24 @@ mc: $(MC_POINTS)
 bench: build/extracted/ot_hv_dfrbp_tg_1.spice
 	$(PYTHON) -m otrank.bench ot_hv_dfrbp_tg_1
 
+# STOPPED CLOCK
+# Every cell runs even when one fails, so that the report names all of them.
+STOPPED_CELLS := ot_hv_dfrbp_tg_1 ot_hv_dfrbp_sa_1
+
+stopped-clock: $(STOPPED_CELLS:%=build/extracted/%.spice)
+	@status=0; for cell in $(STOPPED_CELLS); do \
+		$(PYTHON) -m otrank.stopped $$cell --runs $(RUNS) || status=1; \
+	done; exit $$status
+
+# RESET BENCH
+# signoff runs the reset bench at tt and ss, and this target runs it at fs and sf against the same rows.
+RESET_CELLS := ot_hv_dfrbp_sa_1
+
+reset-bench: $(RESET_CELLS:%=build/extracted/%.spice)
+	@status=0; for cell in $(RESET_CELLS); do \
+		$(PYTHON) -m otrank.reset corners $$cell --corners fs,sf --runs $(RUNS) || status=1; \
+	done; exit $$status
+
 # CHECKS
 signoff: build block
 	signoff run signoff/otrank.toml
@@ -162,7 +183,7 @@ signoff: build block
 # Two pytest processes, one per core: the files heavy with simulation beside the rest. The
 # extracted netlists that the tests read are made first, so that both never build them at once.
 # The nominal Monte Carlo point is made beside the heavy files, ahead of the rest, which reads it.
-TEST_HEAVY := tests/test_bench.py tests/test_characterise_figures.py tests/test_study.py
+TEST_HEAVY := tests/test_bench.py tests/test_characterise_figures.py tests/test_study.py tests/test_stopped.py tests/test_reset.py
 TEST_NETLISTS := build/extracted/ot_hv_inv_1.spice build/extracted/ot_hv_dfrbp_tg_1.spice
 PYTEST := $(PYTHON) -m pytest -q -p no:cacheprovider
 
@@ -172,7 +193,7 @@ test: $(TEST_NETLISTS)
 test-heavy:
 	$(PYTEST) $(TEST_HEAVY)
 
-test-rest: $(MC_CI)
+test-rest: $(MC_TEST)
 	$(PYTEST) tests $(TEST_HEAVY:%=--ignore=%)
 
 setup:

@@ -3,7 +3,8 @@ module ot_hv_config_bank (
   input  wire       clock,
   input  wire       reset_b,
   input  wire       serial_in,
-  output wire [7:0] config_bits
+  output wire [7:0] config_bits,
+  output wire       serial_out
 );
 
   wire       serial_in_b;
@@ -31,5 +32,11 @@ module ot_hv_config_bank (
   ot_hv_dfrbp_tg_1 bit_6 (.D(data[6]), .CLK(clock), .RESET_B(reset_b), .Q(config_bits[6]), .Q_N(bit_b[6]));
   ot_hv_inv_1 link_7 (.A(bit_b[6]), .Y(data[7]));
   ot_hv_dfrbp_tg_1 bit_7 (.D(data[7]), .CLK(clock), .RESET_B(reset_b), .Q(config_bits[7]), .Q_N(bit_b[7]));
+
+  // SERIAL OUTPUT
+  // The last bit, one clock later, in the sense-amplifier flip-flop, to chain a second bank.
+  wire serial_out_b;
+  ot_hv_dfrbp_sa_1 serial_out_register (.D(config_bits[7]), .CLK(clock), .RESET_B(reset_b), .Q(serial_out),
+                                        .Q_N(serial_out_b));
 
 endmodule

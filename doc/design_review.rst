@@ -266,3 +266,73 @@ signoff/pending as well as into the rows named below.
        clock slew and at ff is not built yet (``todo:bench:tg_falling_edge``), nor are the
        other two cells (``todo:review:tg_slow_clock``, ``todo:cell:ot_hv_sdfrbp_tg_1``,
        ``todo:cell:ot_hv_edfrbp_tg_1``).
+
+Stage 2 review
+--------------
+
+Before the sense-amplifier and hybrid latch cells were drawn, the plan for them was examined
+again for faults in ordinary operation and at mode changes. The reviewer simulated stand-in
+netlists of both cells and the committed netlist of ot_hv_dfrbp_tg_1, so the figures in the
+failing cases depend on the stand-in sizes and were not reproduced here except where the
+covering run says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - A hybrid latch clocked straight from its pin races in a shift chain when the clock
+       edge is slow. Two cells in a chain, Q driving D over 2 fF, at ff (3.6 V, -40 °C):
+       with a clock slew of 1.5 or 2 ns the second cell takes the first one's new value on
+       the same edge. The window opens where the pin crosses the NMOS threshold, while
+       OpenROAD's hold report knows only one hold value at 50 ps.
+     - high
+     - Every flip-flop library cell regenerates CLK with two inverters ahead of its core.
+     - ot_hv_dfrbp_tg_1 and ot_hv_dfrbp_sa_1 have the two inverters
+       (tests/test_netlist.py checks that the core's CLK is clk_p). The two-cell chain bench
+       at the largest clock slew at ff, fs and sf and the block's hold report come with
+       ot_hv_dfrbp_hl_1 (``todo:cell:ot_hv_dfrbp_hl_1``).
+   * - 16
+     - A StrongARM stage clocked straight from its pin needs D long before the edge at slow
+       clock slews (about 0.5 ns at tt with a 2 ns slew), while the Liberty holds one setup
+       value at 50 ps, so static timing accepts D at the edge.
+     - high
+     - The same two clock inverters as in case 15.
+     - ot_hv_dfrbp_sa_1 takes its core clock from two inverters. The reset bench reset_sa
+       (rows sa_setup_rise_slow_clock and sa_setup_fall_slow_clock, at tt and ss in
+       ``signoff run`` and at fs and sf in ``make reset-bench``) clocks the extracted cell
+       with the largest slew of its Liberty tables (2 ns) and requires capture of D at the
+       Liberty setup time, for both D edges.
+   * - 17
+     - Reset bench edges placed 50 ps around the clock fall inside a cell's legal recovery
+       and removal window. ot_hv_dfrbp_tg_1 has a recovery of -63 ps at tt, so it may
+       legally capture on a release 50 ps after the edge, and such a bench either fails a
+       correct cell or passes it by a few ps.
+     - medium
+     - Releases near the clock are placed from the cell's own Liberty: removal plus 30 %
+       after the edge must leave Q at 0, and recovery plus 30 % before it must capture.
+     - The reset bench reset_sa reads recovery, removal and setup from the cell's Liberty
+       at each corner (rows sa_reset_removal and sa_reset_recovery). tests/test_reset.py
+       places the edges from a hand-written Liberty with positive and negative values and
+       checks them against the waveform. The bench of ot_hv_dfrbp_hl_1, with the pulse of
+       the least legal width inside its window, comes with that cell.
+   * - 18
+     - "No internal node drifts by more than a tenth of VDD" fails the reference cell.
+       With the clock stopped, the keeper stack nodes of ot_hv_dfrbp_tg_1 swing past the
+       rails on every D edge (master_keep_n from -0.25 to 1.73 V at tt) while Q holds
+       within 1 mV.
+     - medium
+     - The stopped-clock bench judges Q, Q_N and the storage nodes named per cell, from
+       20 ns after each D edge to the next, and leaves stack nodes out by name with the
+       reason.
+     - ``make stopped-clock`` (a CI stage) holds CLK high and then low for 10 us each at tt
+       and ss while D toggles every 1 us, on the extracted ot_hv_dfrbp_tg_1 and
+       ot_hv_dfrbp_sa_1. tech/ot_hv_benches.toml names the judged and the left-out nodes,
+       and a net of the cell in neither list fails the bench. tests/test_stopped.py checks
+       the judge and a copy of tg without its master keeper NMOS, which fails. A copy
+       without a slave keeper device is not caught (a listed miss on signoff/pending).

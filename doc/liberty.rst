@@ -160,3 +160,9 @@ two workers on two cores. At those rates the limit allows 130 s at tt and 107 s 
 flip-flops at both corners fit the 14 minutes of the CI budget on two cores. The plan for
 ot_hv_dfrbp_tg_1 is 296 transients per corner, of which 130 are the worst case of the ten
 bisections and their reference runs.
+
+ot_hv_dfrbp_sa_1 has 31 transistors against 28, and at the old period of 14 ns per table event
+at ss its plan came to 263,187 device-ns, past the limit. The period at ss is now 13 ns, which
+gives 252,027 device-ns for ot_hv_dfrbp_sa_1 and 227,637 for ot_hv_dfrbp_tg_1. The ss Liberty of
+ot_hv_dfrbp_tg_1 made with 13 ns differs from the one made with 14 ns by at most 0.26 %, in the
+D pin capacitance, and its delay, slew and constraint values by less than 0.03 %.

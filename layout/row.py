@@ -45,6 +45,7 @@ POLY_ENCLOSURE = 0.07             # Cnt.d
 METAL1_ENCLOSURE = 0.05           # M1.c1
 SIDE_METAL_UM = 0.11              # inner Metal1 from the left and right edge (half of M1.e)
 PSD_TIE_ENCLOSURE = 0.03          # pSD.c1
+PSD_TIE_SPACE = 0.03              # pSD.d1
 EPSILON = 1e-9
 
 try:
@@ -86,6 +87,7 @@ class Cell:
         self.height = TEMPLATE.row_height_um
         self.psd_band = psd_band
         self.psd_islands = []
+        self.psd_gaps = []
         self.pins = []
         self.layout = db.Layout()
         self.layout.dbu = 0.001
@@ -185,6 +187,9 @@ class Cell:
 
     def ntap(self, x, y, w, l):
         """NWell tie, lower left corner of its Activ at (x, y)."""
+        # A tie under the pSD band would turn P+, so the band leaves a gap over it.
+        if self.psd_band:
+            self.psd_gaps.append((x - PSD_TIE_SPACE, x + w + PSD_TIE_SPACE))
         return self._place("ntap1", {"w": f"{w:.3f}u", "l": f"{l:.3f}u"}, x, y)
 
     def ptap(self, x, y, w, l):
@@ -205,7 +210,11 @@ class Cell:
 
         self.box("NWell", 0, t.nwell_edge_um, self.width, self.height)
         if self.psd_band:
-            self.box("pSD", 0, t.psd_edge_um, self.width, self.height)
+            left = 0
+            for gap_left, gap_right in sorted(self.psd_gaps):
+                self.box("pSD", left, t.psd_edge_um, gap_left, self.height)
+                left = gap_right
+            self.box("pSD", left, t.psd_edge_um, self.width, self.height)
         for island in self.psd_islands:
             self.box("pSD", *island)
         if t.tgo:

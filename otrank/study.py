@@ -310,9 +310,11 @@ def corner_of(name):
 
 
 def clock_pins(form):
+    """CLK, and CLKB for a core whose topology takes both clocks (the sense-amplifier stage takes
+    CLK alone)."""
     pins = [pin for pin in ("CLK", "CLKB") if pin in form.ports]
-    if form.kind == "core" and pins != ["CLK", "CLKB"]:
-        raise StudyError(f"{form.subckt}: a core needs CLK and CLKB, it has {' '.join(form.ports)}")
+    if form.kind == "core" and pins not in (["CLK"], ["CLK", "CLKB"]):
+        raise StudyError(f"{form.subckt}: a core needs CLK, with or without CLKB, it has {' '.join(form.ports)}")
     if form.kind == "library" and pins != ["CLK"]:
         raise StudyError(f"{form.subckt}: a library cell has CLK and no CLKB, it has {' '.join(form.ports)}")
     return pins

@@ -196,6 +196,7 @@ def _no_logic(cell):
 MODELS = {
     "ot_hv_inv_1": _inverter,
     "ot_hv_dfrbp_tg_1": _flip_flop,
+    "ot_hv_dfrbp_sa_1": _flip_flop,
     "ot_hv_tap": _no_logic,
     "ot_hv_fill_1": _no_logic,
 }

@@ -60,6 +60,42 @@ def test_reset_length_fault_draws_one_longer_gate(tmp_path):
     assert changed[0][1] == pytest.approx(7.99, abs=0.01)
 
 
+def drawn_layers(copy, cell):
+    gds = copy / "build" / f"{cell}.gds"
+    environment = dict(os.environ, PYTHONPATH=str(copy))
+    result = subprocess.run([sys.executable, f"layout/{cell}.py", str(gds)], cwd=copy, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    return {(info.layer, info.datatype): db.Region(top.begin_shapes_rec(index)).merged()
+            for index, info in zip(layout.layer_indexes(), layout.layer_infos())}
+
+
+# The s_stack wire runs under the devices from MN_S (column at x = 12.565 um) to MN_D
+# (16.075 um), 0.44 to 0.60 um above the lower edge, with its contact pads at both ends.
+S_STACK_WIRE = db.Box(12435, 440, 16205, 600)
+
+
+def test_sense_node_fault_cuts_the_s_stack_wire(tmp_path):
+    clean = drawn_layers(project_copy(tmp_path / "clean"), "ot_hv_dfrbp_sa_1")
+    copy = project_copy(tmp_path / "fault")
+    apply(copy, ROOT / "tests" / "faults" / "sa_node_cut.patch")
+    faulty = drawn_layers(copy, "ot_hv_dfrbp_sa_1")
+
+    assert set(clean) == set(faulty)
+    for layer in clean:
+        if layer != (8, 0):
+            assert (clean[layer] ^ faulty[layer]).is_empty(), layer
+    metal, faulty_metal = clean[(8, 0)], faulty[(8, 0)]
+    assert (faulty_metal - metal).is_empty()
+    cut = metal - faulty_metal
+    assert not cut.is_empty()
+    assert (cut - db.Region(S_STACK_WIRE)).is_empty()
+    assert cut.bbox().width() > 3000
+
+
 def printed_in(copy, script):
     environment = dict(os.environ, PYTHONPATH=str(copy))
     result = subprocess.run([sys.executable, "-c", script], cwd=copy, env=environment,

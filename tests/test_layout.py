@@ -303,6 +303,44 @@ def test_tap_ties_at_the_template_span(tmp_path):
     assert top.bbox().width() == round(TEMPLATE.tap_sites * TEMPLATE.site_width_um * 1000)
 
 
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_nwell_ties_cut_the_psd_band(tmp_path, order):
+    # pSD.d1 keeps the band 0.03 um off each tie.
+    ties = [(0.80, 0.30), (2.10, 0.40)]
+    cell = row.Cell("tie_case", sites=8)
+    for x, w in (ties if order == "forward" else ties[::-1]):
+        cell.ntap(x, 3.78, w, 0.60)
+    cell.write(tmp_path / "ties.gds")
+    layout, top = read(tmp_path / "ties.gds")
+    active, psd = region(layout, top, 1, 0), region(layout, top, 14, 0)
+    t = cell.template
+    band = db.Region(db.Box(0, round(t.psd_edge_um * 1000), round(cell.width * 1000), round(t.row_height_um * 1000)))
+    assert (active & psd).is_empty()
+    gaps = sorted((box.bbox().left, box.bbox().right) for box in (band - psd).each())
+    assert gaps == [(770, 1130), (2070, 2530)]
+
+
+def test_sense_amplifier_ties_its_own_wells(tmp_path):
+    # The cell is wider than the latch-up reach from the taps of a row, so every device must
+    # lie within that reach of the cell's own ties.
+    path = tmp_path / "ot_hv_dfrbp_sa_1.gds"
+    result = run_script("ot_hv_dfrbp_sa_1.py", path)
+    assert result.returncode == 0, result.stderr
+    layout, top = read(path)
+    active, nwell, psd = region(layout, top, 1, 0), region(layout, top, 31, 0), region(layout, top, 14, 0)
+    assert top.bbox().width() > TEMPLATE.latchup_um * 1000
+
+    nwell_tie = (active & nwell) - psd
+    substrate_tie = (active - nwell) & psd
+    assert nwell_tie.count() == 1 and substrate_tie.count() == 1
+    reach = TEMPLATE.latchup_um * 1000
+    for devices, tie in (((active & nwell) & psd, nwell_tie), ((active - nwell) - psd, substrate_tie)):
+        tie_box = tie.bbox()
+        for device in devices.each():
+            box = device.bbox()
+            assert max(tie_box.left - box.left, box.right - tie_box.right) <= reach
+
+
 def test_fill_holds_rows_and_no_device(tmp_path):
     path = tmp_path / "ot_hv_fill_1.gds"
     result = run_script("ot_hv_fill_1.py", path)

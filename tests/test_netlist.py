@@ -313,6 +313,9 @@ MOS = ("sg13g2_pr/sg13_hv_nmos.sym", "sg13g2_pr/sg13_hv_pmos.sym")
 OWN = {path.name for path in XSCHEM.glob("*.sym")}
 FLIP_FLOP = "ot_hv_dfrbp_tg_1"
 CORE = "ot_hv_dfrbp_tg_1_core"
+STRONGARM = "ot_hv_dfrbp_sa_1"
+STRONGARM_CORE = "ot_hv_dfrbp_sa_1_core"
+PORTS = ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"]
 
 
 def schematic_view(cell):
@@ -369,6 +372,8 @@ def netlist_of(cell, tmp_path, schematic=None):
     ("ot_hv_tap", 0, []),
     (FLIP_FLOP, 4, [CORE]),
     (CORE, 24, []),
+    (STRONGARM, 4, [STRONGARM_CORE]),
+    (STRONGARM_CORE, 27, []),
 ])
 def test_netlist_matches_schematic(tmp_path, ci, cell, count, children):
     blocks = blocks_of(netlist_of(cell, tmp_path))
@@ -434,6 +439,43 @@ MN_QN      sg13_hv_nmos Q_N           slave_b  VSS           VSS 0.70
 MP_QN      sg13_hv_pmos Q_N           slave_b  VDD           VDD 1.50
 """
 
+STRONGARM_CELL_DEVICES = """
+MP_CLKN    sg13_hv_pmos clk_n         CLK      VDD           VDD 1.00
+MN_CLKN    sg13_hv_nmos clk_n         CLK      VSS           VSS 0.45
+MP_CLKP    sg13_hv_pmos clk_p         clk_n    VDD           VDD 1.50
+MN_CLKP    sg13_hv_nmos clk_p         clk_n    VSS           VSS 0.60
+"""
+
+STRONGARM_CORE_DEVICES = """
+MP_DINV      sg13_hv_pmos d_b         D        VDD         VDD 0.60
+MN_DINV      sg13_hv_nmos d_b         D        VSS         VSS 0.30
+MP_RINV      sg13_hv_pmos reset       RESET_B  VDD         VDD 0.30
+MN_RINV      sg13_hv_nmos reset       RESET_B  VSS         VSS 0.30
+MP_PRE_S     sg13_hv_pmos s_b         CLK      VDD         VDD 0.45
+MP_PRE_R     sg13_hv_pmos r_b         CLK      VDD         VDD 0.45
+MP_S         sg13_hv_pmos s_b         r_b      VDD         VDD 0.30
+MP_R         sg13_hv_pmos r_b         s_b      VDD         VDD 0.30
+MN_S         sg13_hv_nmos s_b         r_b      s_stack     VSS 0.60
+MN_R         sg13_hv_nmos r_b         s_b      r_stack     VSS 0.60
+MN_D         sg13_hv_nmos s_stack     D        tail        VSS 0.60
+MN_DB        sg13_hv_nmos r_stack     d_b      tail        VSS 0.60
+MN_SHORT     sg13_hv_nmos s_stack     VDD      r_stack     VSS 0.30
+MN_TAIL      sg13_hv_nmos tail        CLK      VSS         VSS 1.20
+MP_RESET_S   sg13_hv_pmos s_b         RESET_B  VDD         VDD 0.45
+MN_RESET_R   sg13_hv_nmos r_b         reset    reset_stack VSS 0.60
+MN_RESET_CLK sg13_hv_nmos reset_stack CLK      VSS         VSS 0.60
+MP_Q_S       sg13_hv_pmos Q           s_b      VDD         VDD 1.20
+MP_Q_QN      sg13_hv_pmos Q           Q_N      VDD         VDD 0.60
+MN_Q_QN      sg13_hv_nmos Q           Q_N      q_stack     VSS 1.20
+MN_Q_S       sg13_hv_nmos q_stack     s_b      VSS         VSS 1.20
+MP_QN_R      sg13_hv_pmos Q_N         r_b      VDD         VDD 1.20
+MP_QN_Q      sg13_hv_pmos Q_N         Q        VDD         VDD 0.60
+MP_QN_RESET  sg13_hv_pmos Q_N         RESET_B  VDD         VDD 0.60
+MN_QN_Q      sg13_hv_nmos Q_N         Q        qn_stack_q  VSS 0.90
+MN_QN_R      sg13_hv_nmos qn_stack_q  r_b      qn_stack_r  VSS 0.90
+MN_QN_RESET  sg13_hv_nmos qn_stack_r  RESET_B  VSS         VSS 0.90
+"""
+
 LENGTH = {"sg13_hv_nmos": "0.45u", "sg13_hv_pmos": "0.40u"}
 
 
@@ -449,43 +491,52 @@ def devices_written(elements):
     return {words[0]: words[1:] for words in elements if words[0][:1] == "X"}
 
 
-def test_flip_flop_netlist_holds_cell_and_core(tmp_path, ci):
-    text = netlist_of(FLIP_FLOP, tmp_path)
-    assert subckt_lines(text) in (
-        [[".subckt", FLIP_FLOP, "Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"],
-         [".subckt", CORE, "Q", "Q_N", "CLK", "CLKB", "D", "RESET_B", "VDD", "VSS"]],
-        [[".subckt", CORE, "Q", "Q_N", "CLK", "CLKB", "D", "RESET_B", "VDD", "VSS"],
-         [".subckt", FLIP_FLOP, "Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"]])
+@pytest.mark.parametrize("cell, core, core_ports, clocks", [
+    (FLIP_FLOP, CORE, ["Q", "Q_N", "CLK", "CLKB", "D", "RESET_B", "VDD", "VSS"], {"CLK": "clk_p", "CLKB": "clk_n"}),
+    (STRONGARM, STRONGARM_CORE, PORTS, {"CLK": "clk_p"}),
+])
+def test_flip_flop_netlist_holds_cell_and_core(tmp_path, ci, cell, core, core_ports, clocks):
+    text = netlist_of(cell, tmp_path)
+    cell_line = [".subckt", cell] + PORTS
+    core_line = [".subckt", core] + core_ports
+    assert subckt_lines(text) in ([cell_line, core_line], [core_line, cell_line])
 
     # core instance
-    _, elements = blocks_of(text)[FLIP_FLOP]
+    _, elements = blocks_of(text)[cell]
     calls = [words for words in elements if words[0][:1] != "X"]
-    assert len(calls) == 1 and calls[0][0] == "x1" and calls[0][-1] == CORE
-    assert len(calls[0]) == len(symbol_pins(CORE)) + 2
-    assert dict(zip(symbol_pins(CORE), calls[0][1:-1])) == {
-        "Q": "Q", "Q_N": "Q_N", "CLK": "clk_p", "CLKB": "clk_n", "D": "D", "RESET_B": "RESET_B",
-        "VDD": "VDD", "VSS": "VSS"}
+    assert len(calls) == 1 and calls[0][0] == "x1" and calls[0][-1] == core
+    assert len(calls[0]) == len(symbol_pins(core)) + 2
+    assert dict(zip(symbol_pins(core), calls[0][1:-1])) == {port: clocks.get(port, port) for port in core_ports}
 
 
-@pytest.mark.parametrize("subckt, table", [(FLIP_FLOP, CELL_DEVICES), (CORE, CORE_DEVICES)])
-def test_flip_flop_devices_match_device_list(tmp_path, ci, subckt, table):
-    _, elements = blocks_of(netlist_of(FLIP_FLOP, tmp_path))[subckt]
+@pytest.mark.parametrize("cell, subckt, table", [
+    (FLIP_FLOP, FLIP_FLOP, CELL_DEVICES),
+    (FLIP_FLOP, CORE, CORE_DEVICES),
+    (STRONGARM, STRONGARM, STRONGARM_CELL_DEVICES),
+    (STRONGARM, STRONGARM_CORE, STRONGARM_CORE_DEVICES),
+])
+def test_flip_flop_devices_match_device_list(tmp_path, ci, cell, subckt, table):
+    _, elements = blocks_of(netlist_of(cell, tmp_path))[subckt]
     assert devices_written(elements) == device_list(table)
 
 
-@pytest.mark.parametrize("old, new, device, changed", [
-    ("name=MN_Q l=0.45u w=0.70u", "name=MN_Q l=0.45u w=0.75u", "XMN_Q", (5, "w=0.75u")),
-    ("C {lab_pin.sym} -180 -80 0 0 {name=l37 lab=CLK}", "C {lab_pin.sym} -180 -80 0 0 {name=l37 lab=CLKB}",
-     "XMP_SKEEP_C", (1, "CLKB")),
+@pytest.mark.parametrize("core, table, old, new, device, changed", [
+    (CORE, CORE_DEVICES, "name=MN_Q l=0.45u w=0.70u", "name=MN_Q l=0.45u w=0.75u", "XMN_Q", (5, "w=0.75u")),
+    (CORE, CORE_DEVICES, "C {lab_pin.sym} -180 -80 0 0 {name=l37 lab=CLK}",
+     "C {lab_pin.sym} -180 -80 0 0 {name=l37 lab=CLKB}", "XMP_SKEEP_C", (1, "CLKB")),
+    (STRONGARM_CORE, STRONGARM_CORE_DEVICES, "name=MN_RESET_R l=0.45u w=0.60u", "name=MN_RESET_R l=0.45u w=0.65u",
+     "XMN_RESET_R", (5, "w=0.65u")),
+    (STRONGARM_CORE, STRONGARM_CORE_DEVICES, "C {lab_pin.sym} 0 -20 3 0 {name=l31 lab=VDD}",
+     "C {lab_pin.sym} 0 -20 3 0 {name=l31 lab=VSS}", "XMN_SHORT", (1, "VSS")),
 ])
-def test_device_list_catches_edited_core(tmp_path, ci, old, new, device, changed):
-    text = (XSCHEM / f"{CORE}.sch").read_text()
+def test_device_list_catches_edited_core(tmp_path, ci, core, table, old, new, device, changed):
+    text = (XSCHEM / f"{core}.sch").read_text()
     assert text.count(old) == 1
-    schematic = tmp_path / f"{CORE}.sch"
+    schematic = tmp_path / f"{core}.sch"
     schematic.write_text(text.replace(old, new))
 
-    written = devices_written(blocks_of(netlist_of(CORE, tmp_path, schematic))[CORE][1])
-    expected = device_list(CORE_DEVICES)
+    written = devices_written(blocks_of(netlist_of(core, tmp_path, schematic))[core][1])
+    expected = device_list(table)
     assert [name for name in expected if written[name] != expected[name]] == [device]
     index, value = changed
     assert written[device][index] == value

@@ -33,7 +33,8 @@ def typical():
 def test_configuration_has_the_four_load_points(config):
     assert {name: (load.driver, load.load_cu) for name, load in config.loads.items()} == {
         "EE4": (1, 4), "EE16": (1, 16), "EE64": (1, 64), "EE4-big": (16, 64)}
-    assert config.topologies == {"ot_hv_dfrbp_tg_1": "ot_hv_dfrbp_tg_1_core"}
+    assert config.topologies == {"ot_hv_dfrbp_tg_1": "ot_hv_dfrbp_tg_1_core",
+                                 "ot_hv_dfrbp_sa_1": "ot_hv_dfrbp_sa_1_core"}
     offsets = config.offsets
     assert offsets[0] == config.earliest_ns and offsets[-1] == config.latest_ns
     assert offsets[0] > 0 > offsets[-1]
@@ -369,10 +370,10 @@ r_q_n Q_N VSS 1meg
 """
 
 
-@pytest.mark.parametrize("form_kind", ["core", "library"])
+@pytest.mark.parametrize("form_kind", ["core", "core", "library"], ids=["two clocks", "one clock", "library"])
 @pytest.mark.parametrize("clock_ff, data_ff", [(20.0, 5.0), (5.0, 20.0)])
-def test_stand_in_of_linear_capacitors(kit, typical, config, tmp_path, form_kind, clock_ff, data_ff):
-    if form_kind == "core":
+def test_stand_in_of_linear_capacitors(kit, typical, config, tmp_path, request, form_kind, clock_ff, data_ff):
+    if "two clocks" in request.node.callspec.id:
         ports = ("Q", "Q_N", "CLK", "CLKB", "D", "RESET_B", "VDD", "VSS")
         clock = f"c_clk CLK VSS {clock_ff / 2}f\nc_clkb CLKB VSS {clock_ff / 2}f"
         buffers = {"CLK": study.Buffer(1.0, 2.5), "CLKB": study.Buffer(1.0, 2.5)}
@@ -393,6 +394,24 @@ def test_stand_in_of_linear_capacitors(kit, typical, config, tmp_path, form_kind
     assert toggling == pytest.approx((clock_ff + data_ff / 2) * FEMTO * volts_squared, rel=0.05)
     for still in ("0to0", "1to1"):
         assert energies[still] == pytest.approx(clock_ff * FEMTO * volts_squared, rel=0.05)
+
+
+@pytest.mark.parametrize("kind, ports, message", [
+    ("core", ("Q", "CLK", "CLKB", "D"), None),
+    ("core", ("Q", "CLK", "D"), None),
+    ("core", ("Q", "CLKB", "D"), "a core needs CLK, with or without CLKB"),
+    ("core", ("Q", "D"), "a core needs CLK, with or without CLKB"),
+    ("library", ("Q", "CLK", "D"), None),
+    ("library", ("Q", "CLK", "CLKB", "D"), "a library cell has CLK and no CLKB"),
+    ("library", ("Q", "D"), "a library cell has CLK and no CLKB"),
+])
+def test_clock_pins_of_each_form(kind, ports, message):
+    form = study.Form(kind, "cell", ports, Path("cell.spice"))
+    if message is None:
+        assert study.clock_pins(form) == [pin for pin in ("CLK", "CLKB") if pin in ports]
+    else:
+        with pytest.raises(study.StudyError, match=message):
+            study.clock_pins(form)
 
 
 # RUN ON THE FLIP-FLOP

@@ -14,10 +14,11 @@ site (`ot_hv_site`), and never shares a row with sg13g2_stdcell.
 | ot_hv_tap | NWell tie to VDD, substrate tie to VSS | schematic, netlist, layout script, LEF, Liberty (area only), Verilog, rail bench |
 | ot_hv_fill_1 | filler, rails, wells, implants and thick oxide only | schematic, netlist, layout script, LEF, Liberty (area only), Verilog, rail bench |
 | ot_hv_dfrbp_tg_1 | D flip-flop, rising edge, asynchronous active-low reset, Q and Q_N | two-level schematic (core with CLK and CLKB), netlist, layout script, LEF, Liberty (tt, ss), Verilog with timing, function bench |
+| ot_hv_dfrbp_sa_1 | the same function, StrongARM sense-amplifier stage and NAND latch | two-level schematic (core with CLK), netlist, layout script, LEF, Liberty (tt, ss), Verilog with timing, reset bench, stopped-clock bench |
 
 The other flip-flops and cells, datasheets, the re-sizing and the topology comparison of the
-study are not built yet. Each has a row in `signoff/pending`. The cell note ot_hv_dfrbp_tg_1
-in doc/ describes the flip-flop and its bench results, the note on Liberty characterisation in doc/ describes how the Liberty files
+study are not built yet. Each has a row in `signoff/pending`. The cell notes ot_hv_dfrbp_tg_1
+and ot_hv_dfrbp_sa_1 in doc/ describe the flip-flops and their bench results, the note on Liberty characterisation in doc/ describes how the Liberty files
 are made, and the routed block note describes the block.
 
 ## Set-up on a fresh machine
@@ -41,8 +42,8 @@ make setup && make test
 
 `make test` extracts the two cells that the tests simulate and then runs two pytest processes
 side by side. One takes the files heavy with simulation (the function bench, the Liberty
-figures and the study testbench). The other first measures the nominal Monte Carlo point of
-ot_hv_dfrbp_tg_1 at EE16 and then runs the rest.
+figures, the study testbench, the stopped-clock bench and the reset bench). The other first
+measures the nominal Monte Carlo point of ot_hv_dfrbp_tg_1 at EE16 and then runs the rest.
 
 `make signoff` builds everything under `build/` first and then runs `signoff`, so it never
 judges a file left by an earlier build. It does not copy `build/` over the committed views,
@@ -76,6 +77,58 @@ benches/ot_hv_dfrbp_tg_1_function.sp on that netlist at the corners of the locke
 and ss). It checks capture, hold through a sharp and a slow falling clock and asynchronous
 reset, prints the delays, and writes its report to runs/. It is a designer's check beside
 signoff's logic check, and CI runs only its tests.
+
+## Stopped-clock bench
+
+`make stopped-clock` runs `python3 -m otrank.stopped` on the extracted netlist of each cell in
+the Makefile's STOPPED_CELLS (ot_hv_dfrbp_tg_1 and ot_hv_dfrbp_sa_1) at the corners of the locked limits.
+After reset, two copies of the cell capture Q = 1 and Q = 0 on one rising CLK edge. CLK then
+stays high for 10 us and low for 10 us while D toggles every 1 us with 100 ps edges, and Q and
+Q_N each carry 24 fF. One transient per corner holds both copies, with a largest time step of
+5 ns.
+
+Q, Q_N and the storage nodes listed for the cell in tech/ot_hv_benches.toml are judged from
+20 ns after each input edge to the next. Each must stay within a tenth of VDD of the rail it
+holds, and Q and Q_N must hold the captured state. Every other net of the cell is left out by
+name in the same file, with its reason, and a net in neither list stops the bench, so a net
+added to a schematic or layout has to be placed first. The report goes to runs/ and names the
+worst deviation of each node in each clock level. CI runs the bench after the build, with its
+reports in build/runs, and prints its time.
+
+`--netlist` runs another netlist, for example the schematic one. ngspice names the core's nets
+x1.NAME there and x1_NAME in the extracted netlist, and the bench reads both forms.
+
+## Reset bench
+
+The sense-amplifier cell resets its sense stage as well as its output latch, and its reset
+bench (`python3 -m otrank.reset`) checks both. signoff runs it as the bench reset_sa at tt and
+ss on the extracted cell. `make reset-bench` runs it at fs and sf, which have no Liberty of
+their own and take the tt Liberty, supply and temperature (3.3 V, 25 C). Both are judged by the
+reset_sa rows of `signoff/otrank.toml`, the one place where the limits are written, and the
+make target writes its report to runs/ (CI: build/runs) and fails on a miss.
+
+One ngspice process per corner simulates seven copies of the cell for 50 ns, with 24 fF on Q
+and on Q_N and 100 ps edges (20 to 80 %).
+
+| Figure | Stimulus | Expected |
+|---|---|---|
+| reset_clk_high_deviation | D = 1 captured at 6 ns, RESET_B low from 12 to 17 ns while CLK is high until 22 ns | Q = 0 from the reset to the next rising CLK at 27 ns, then Q = 1 |
+| removal_deviation | RESET_B released after the rising CLK by the Liberty removal plus 30 % | Q = 0 until the next rising CLK |
+| recovery_deviation | RESET_B released before the rising CLK by the Liberty recovery plus 30 % | Q = 1 from that edge |
+| setup_rise_deviation, setup_fall_deviation | D moves at the Liberty setup time before a CLK edge at the largest slew of the Liberty tables | Q takes the new D |
+| reset_current_clk_low_na, reset_current_clk_high_na | Q = 1 captured, then RESET_B low from 14 ns with CLK low or high | supply current from 40 to 50 ns |
+
+The 30 % always moves the release to the safe side, so a negative recovery or removal gets 30 %
+of its size added. A deviation is the worst distance of Q or Q_N from its expected rail, as a
+share of VDD. It is read from 3 ns after each edge that should move Q to the start of the next
+such edge, and an edge that should leave Q alone opens no settling time, so a glitch on it
+counts in full. The figures of every stretch go to stretches.csv in the run folder.
+
+The current read 26 ns after the reset edge is mostly internal nodes still approaching a rail
+through subthreshold conduction, not leakage: 0.7 nA for ot_hv_dfrbp_tg_1 at tt, where a DC
+operating point gives 0.7 pA. The limit of the rows stands far above that and far below the
+precharge current of about 100 uA that flows when the R_B reset path has no clock device in
+series (design review S1).
 
 ## Liberty
 
@@ -133,6 +186,7 @@ same D-Q stops the run with a zero-variance error.
 |---|---|
 | tech/ot_hv_template.toml | row template: site, height, rails, pin tracks, well and implant edges, tap distance |
 | tech/ot_hv_study.toml | study configuration: clock target, sweep, energy cycle, load points, topologies, Monte Carlo |
+| tech/ot_hv_benches.toml | judged and left-out nodes of the stopped-clock bench, per cell |
 | xschem/ | schematics and symbols, the source of truth |
 | netlist/ | netlists written from the schematics by `make netlist` |
 | layout/ | klayout.db layout scripts and the row helpers |
