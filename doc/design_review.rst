@@ -31,11 +31,15 @@ Findings on the architecture
      - Reset also forces the sense stage to its 0 decision and keeps it there after
        release until CLK falls. The ratioed reset devices are sized with margin at ss, fs
        and sf.
-     - Not built yet (``todo:cell:ot_hv_dfrbp_sa_1``, ``todo:cell:ot_hv_dfrbp_msa_1``).
-       The cells get their own reset bench at tt, ss, fs and sf, in which RESET_B is
-       pulsed while CLK is high and with its edges just around the CLK edge, and Q must
-       stay 0 until the next rising CLK. signoff's logic check and the recovery and
-       removal arcs cover it as well.
+     - ot_hv_dfrbp_sa_1 forces its stage with MP_RESET_S and MN_RESET_R. Its reset bench
+       reset_sa runs in ``signoff run`` at tt and ss and in ``make reset-bench`` at fs and
+       sf (a CI stage): with D = 1 captured, RESET_B is pulsed and released while CLK is
+       high, and released just after and just before the edge at removal and recovery plus
+       30 %, and Q must stay 0 until the next rising CLK (rows sa_reset_clk_high,
+       sa_reset_removal and sa_reset_recovery). tests/test_reset.py runs the bench on a copy
+       without the two stage reset devices, and Q rises on release there. signoff's logic
+       check and the recovery and removal arcs cover the cell as well.
+       ot_hv_dfrbp_msa_1 is not built yet (``todo:cell:ot_hv_dfrbp_msa_1``).
    * - 2
      - The D-arrival search looked only before the clock. For ot_hv_dfrbp_hl_1 at EE16
        and tt the minimum D-Q delay lies at a negative setup time, inside a window of
@@ -151,7 +155,9 @@ Findings on the architecture
      - The CI bench mc_tg_ee16 runs one process and one transient of four slots per
        sample: ``signoff sim`` at 4 samples took 15.7 s on one core (``taskset -c 3``),
        under 4 s a sample with signoff's own set-up included. .ci/run prints the time of
-       every stage. The bench of ot_hv_dfrbp_sa_1 comes with that cell.
+       every stage. The bench mc_sa_ee16 of ot_hv_dfrbp_sa_1 takes about 7 s a sample on
+       one core, over the budget, and stands on signoff/pending
+       (``todo:budget:mc_sa_sample``).
    * - 9
      - The sizing grid had no bound. At about 16 s a point, 4 device groups of 6 widths
        give 15,552 points per topology (9 h on 8 cores), and 6 groups give 560,000
@@ -246,8 +252,12 @@ signoff/pending as well as into the rows named below.
      - An NMOS gated by CLK is placed in series with the R_B reset device. While CLK is
        low the latch reset already holds Q. The reset bench limits the static supply
        current with CLK low and with CLK high.
-     - Not built yet (``todo:review:sa_reset_current``, ``todo:cell:ot_hv_dfrbp_sa_1``,
-       ``todo:cell:ot_hv_dfrbp_msa_1``).
+     - ot_hv_dfrbp_sa_1 has MN_RESET_CLK in series with MN_RESET_R. Its reset bench limits
+       the supply current with RESET_B low to 100 nA at both CLK levels (rows
+       sa_reset_current_clk_low and sa_reset_current_clk_high, at tt, ss, fs and sf), and
+       tests/test_reset.py runs a copy without MN_RESET_CLK, which draws about 116 uA with
+       CLK low and fails the row. ot_hv_dfrbp_msa_1 is not built yet
+       (``todo:review:sa_reset_current``, ``todo:cell:ot_hv_dfrbp_msa_1``).
    * - S2
      - A slow CLK edge can race new data through the transmission-gate cells. The
        library cell makes CLKB with one inverter, so the CLK pin drives the transmission

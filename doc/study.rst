@@ -4,9 +4,9 @@ Study
 The study compares the flip-flop topologies of the library at the loads that a mixed-signal
 team meets. It follows the testbench of "Load-Sensitive Flip-Flop Characterization" (section
 2, Figure 1) and the energy accounting of "Energy-Delay Space Analysis for Clocked Storage
-Elements Under Process Variations" (section 3.2). Only ot_hv_dfrbp_tg_1 exists so far, so these
-notes hold its figures and the method. The topologies are compared once the sense-amplifier
-and hybrid latch cells are drawn.
+Elements Under Process Variations" (section 3.2). ot_hv_dfrbp_tg_1 and ot_hv_dfrbp_sa_1 are
+drawn so far, so these notes hold their figures at the drawn sizes and the method. The hybrid
+latch, the re-sizing and the ranking follow.
 
 Testbench
 ---------
@@ -257,6 +257,92 @@ Observations
 * Once C_L V^2 is taken off, the energy of a cycle in which Q moves changes by less than
   6 % over the load points. The energy of a still cycle, which is mostly the clock, is 69 %
   (core) and 79 % (library cell) of the energy at 25 % activity.
+
+ot_hv_dfrbp_sa_1
+~~~~~~~~~~~~~~~~
+
+Run ``study_20261220T160331Z_df7ce5a`` (``make study TOPOLOGY=ot_hv_dfrbp_sa_1`` at df7ce5a, all
+load points and both forms, 56 s on six cores). The core takes CLK alone, so it has one clock
+buffer, sized to NMOS 1.37 um and PMOS 3.665 um. The library cell's buffer is 0.40 um and
+1.04 um. Energies are in fJ at 25 % activity.
+
+.. list-table:: ot_hv_dfrbp_sa_1, D-Q rise / fall (ps), optimum setup rise / fall (ps) and energy
+   :header-rows: 1
+
+   * - Load point
+     - D-Q, core
+     - D-Q, library cell
+     - setup, core
+     - setup, library cell
+     - energy, core / library cell
+   * - EE4
+     - 489.9 / 516.5
+     - 458.0 / 465.9
+     - 44.9 / 5.8
+     - -68.8 / -115.3
+     - 387.7 / 443.7
+   * - EE16
+     - 607.2 / 597.4
+     - 575.3 / 546.5
+     - 44.9 / 3.2
+     - -68.8 / -112.7
+     - 388.0 / 444.2
+   * - EE64
+     - 1031.9 / 893.5
+     - 1002.1 / 842.6
+     - 44.9 / 6.1
+     - -68.8 / -115.3
+     - 390.5 / 446.9
+   * - EE4-big
+     - 975.9 / 877.5
+     - 945.4 / 825.3
+     - 17.8 / -16.9
+     - -92.4 / -115.9
+     - 389.6 / 446.2
+
+The two drawn topologies side by side, library cells, worse data edge, from the two runs above.
+These are the drawn sizes, not the re-sized optimum of each load point, so they rank nothing
+yet.
+
+.. list-table:: Library cells at the drawn sizes, tt
+   :header-rows: 1
+
+   * - Load point
+     - D-Q, ot_hv_dfrbp_tg_1 (ps)
+     - D-Q, ot_hv_dfrbp_sa_1 (ps)
+     - energy at 25 %, ot_hv_dfrbp_tg_1 (fJ)
+     - energy at 25 %, ot_hv_dfrbp_sa_1 (fJ)
+   * - EE4
+     - 427.3
+     - 465.9
+     - 285.4
+     - 443.7
+   * - EE16
+     - 535.9
+     - 575.3
+     - 284.4
+     - 444.2
+   * - EE64
+     - 888.2
+     - 1002.1
+     - 283.6
+     - 446.9
+   * - EE4-big
+     - 825.8
+     - 945.4
+     - 281.5
+     - 446.2
+
+* ot_hv_dfrbp_sa_1 is 39 to 120 ps slower than ot_hv_dfrbp_tg_1 at the drawn sizes, and the gap
+  grows with the load. Q rises through one PMOS of the Q NAND (1.20 um) where tg has a 1.50 um
+  inverter, and Q falls one gate after Q_N rises. That is the weak output stage that the paper
+  finds in this flip-flop.
+* A still cycle costs 390 to 415 fJ in the library cell (tg: 225 fJ), because the stage precharges
+  s_b and r_b and discharges one of them on every rising clock edge, whatever D does.
+* The optimum setup of the library cell is negative (D may arrive 69 to 116 ps after the pin's
+  edge), because the stage decides after the two clock inverters and the sense delay. The
+  core, clocked straight by its buffer, has its optimum between 17 ps after and 45 ps ahead of
+  the clock.
 
 Monte Carlo
 -----------

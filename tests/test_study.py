@@ -594,7 +594,8 @@ def test_command_line_reports_a_failed_slice(monkeypatch, capsys, tmp_path, conf
     monkeypatch.setattr(study, "size_buffers", lambda form, *rest: ({pin: study.Buffer(1.0, 2.0)
                                                                     for pin in study.clock_pins(form)}, []))
     monkeypatch.setattr(study, "run_slice", failing_slice)
-    code = study.main(["--load", "EE16", "--forms", "library", "--runs", str(tmp_path / "runs"),
+    code = study.main(["--topology", "ot_hv_dfrbp_tg_1", "--load", "EE16", "--forms", "library",
+                       "--runs", str(tmp_path / "runs"),
                        "--work", str(tmp_path / "work")])
     assert code == 1
     assert "otrank.study: ot_hv_dfrbp_tg_1 library EE16 tt: measure q_rise3 missing" in capsys.readouterr().err

@@ -42,8 +42,9 @@ make setup && make test
 
 `make test` extracts the two cells that the tests simulate and then runs two pytest processes
 side by side. One takes the files heavy with simulation (the function bench, the Liberty
-figures, the study testbench, the stopped-clock bench and the reset bench). The other first
-measures the nominal Monte Carlo point of ot_hv_dfrbp_tg_1 at EE16 and then runs the rest.
+figures, the study testbench and the stopped-clock bench). The other first measures the nominal
+Monte Carlo point of ot_hv_dfrbp_tg_1 at EE16 and then runs the rest, the reset bench's tests
+among them.
 
 `make signoff` builds everything under `build/` first and then runs `signoff`, so it never
 judges a file left by an earlier build. It does not copy `build/` over the committed views,
