@@ -1,6 +1,9 @@
+import atexit
 import math
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -17,6 +20,12 @@ KIT_PYTHON = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayou
 if not (KIT_PYTHON / "sg13g2_pycell_lib").is_dir():
     sys.exit(f"layout/row.py: no SG13_dev PCells under {KIT_PYTHON}")
 sys.path[:0] = [str(KIT_PYTHON), str(KIT_PYTHON / "pycell4klayout-api" / "source" / "python")]
+
+# The kit writes each PCell module, preprocessed, to one fixed name in the temporary folder,
+# runs it and deletes it. Two layout scripts started together then delete each other's copy
+# (a fault build beside another GDS build failed so in signoff), so each run gets its own folder.
+tempfile.tempdir = tempfile.mkdtemp(prefix="otrank_pcells_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
 LAYERS = {

@@ -406,3 +406,18 @@ def test_missing_output_argument(tmp_path):
                             env=dict(os.environ, PYTHONPATH=str(ROOT)), capture_output=True, text=True)
     assert result.returncode == 1
     assert result.stderr.splitlines() == ["usage: ot_hv_tap.py OUTPUT.gds"]
+
+
+# KIT PCELL TEMPORARY FILES
+
+def test_layout_scripts_started_together(tmp_path):
+    # A folder in the place of the kit's fixed file name fails any run that writes there.
+    shared = tmp_path / "tmp"
+    (shared / "via_stack_code_pre.py").mkdir(parents=True)
+    environment = dict(os.environ, PYTHONPATH=str(ROOT), TMPDIR=str(shared))
+    runs = [subprocess.Popen([sys.executable, str(ROOT / "layout" / "ot_hv_dfrbp_sa_1.py"), str(tmp_path / f"{index}.gds")],
+                             env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+            for index in range(4)]
+    outputs = [run.communicate(timeout=600)[0] for run in runs]
+    assert [run.returncode for run in runs] == [0, 0, 0, 0], outputs
+    assert [path.name for path in shared.iterdir()] == ["via_stack_code_pre.py"]
