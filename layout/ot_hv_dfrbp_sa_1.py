@@ -1,4 +1,5 @@
-from row import CONTACT, METAL1_ENCLOSURE, Cell, main
+import row
+from row import METAL_PAD, WIRE, Cell, column_x, gate_x, main
 
 SITES = 47
 
@@ -13,25 +14,13 @@ CLK_P_LINE = (4.74, 4.94)
 UNDER = 0.52
 Y1, Y2, Y3, Y4, Y5, Y6, Y7 = 1.64, 1.98, 2.32, 2.66, 3.00, 3.34, 3.68
 
-WIRE = 0.16
 POLY_RUN = 0.16
-METAL_PAD = CONTACT / 2 + METAL1_ENCLOSURE
 N_PITCH = 0.83
 ISLAND = 1.34                    # gate to gate across an Activ gap
 
 
 def snap(value):
     return round(round(value / 0.005) * 0.005, 3)
-
-
-def gate_x(device, index=0):
-    left, right = device.gates[index]
-    return round((left + right) / 2, 3)
-
-
-def column_x(device, index):
-    left, right = device.columns[index]
-    return round((left + right) / 2, 3)
 
 
 def nmos(cell, x, w, bottom):
@@ -44,28 +33,7 @@ def pmos(cell, x, w, centre=None, top=P_TOP):
     return cell.pmos(round(x - 0.54, 3), round(bottom, 3), w=w)
 
 
-class Router:
-    def __init__(self, cell):
-        self.cell = cell
-
-    def metal(self, x0, y0, x1, y1):
-        self.cell.box("Metal1", x0, y0, x1, y1)
-
-    def poly(self, x0, y0, x1, y1):
-        self.cell.box("GatPoly", x0, y0, x1, y1)
-
-    def contact(self, x, y):
-        self.cell.poly_contact(x, y, flat=True)
-
-    def level(self, y, x0, x1):
-        """Horizontal Metal1 run at a level, reaching over the pads at both ends."""
-        left, right = min(x0, x1), max(x0, x1)
-        self.metal(left - METAL_PAD, y - WIRE / 2, right + METAL_PAD, y + WIRE / 2)
-
-    def drop(self, x, y0, y1):
-        """Vertical Metal1 from a diffusion column or pad to a level."""
-        self.metal(x - WIRE / 2, min(y0, y1) - WIRE / 2, x + WIRE / 2, max(y0, y1) + WIRE / 2)
-
+class Router(row.Router):
     def up(self, device, index, y):
         """NMOS column up to a level."""
         self.drop(column_x(device, index), device.top - 0.1, y)
@@ -73,14 +41,6 @@ class Router:
     def down(self, device, index, y):
         """PMOS column down to a level."""
         self.drop(column_x(device, index), device.bottom + 0.1, y)
-
-    def to_vss(self, device, index):
-        left, right = device.columns[index]
-        self.metal(left, 0, right, device.bottom + 0.1)
-
-    def to_vdd(self, device, index):
-        left, right = device.columns[index]
-        self.metal(left, device.top - 0.1, right, self.cell.height)
 
     def shared_gate(self, nmos, pmos):
         """One poly from an N gate to the P gate above it."""

@@ -1,4 +1,5 @@
-from row import CONTACT, METAL1_ENCLOSURE, Cell, main
+import row
+from row import WIRE, Cell, column_x, gate_x, main
 
 # Both clocks run in GatPoly under the rails: clk_n along VSS, clk_p along VDD. Every
 # other gate keeps its end cap 0.18 um clear of those lines, so the N devices start at
@@ -14,19 +15,7 @@ P_TOP = 4.38
 N1, N2, MID, P2, P1 = 1.56, 1.92, 2.28, 2.64, 3.00
 LINK = 3.60                      # under the narrow P devices
 
-WIRE = 0.16
 POLY_RUN = 0.16                  # clock poly through the channel and the other band
-METAL_PAD = CONTACT / 2 + METAL1_ENCLOSURE   # half width of Metal1 on a poly contact
-
-
-def gate_x(device, index):
-    left, right = device.gates[index]
-    return round((left + right) / 2, 3)
-
-
-def column_x(device, index):
-    left, right = device.columns[index]
-    return round((left + right) / 2, 3)
 
 
 def nmos(cell, x, w, ng=1, l=0.45):
@@ -38,36 +27,7 @@ def pmos(cell, x, w, ng=1):
     return cell.pmos(round(x - 0.54, 3), round(P_TOP - w / ng, 3), w=w, ng=ng)
 
 
-class Router:
-    def __init__(self, cell):
-        self.cell = cell
-
-    def metal(self, x0, y0, x1, y1):
-        self.cell.box("Metal1", x0, y0, x1, y1)
-
-    def poly(self, x0, y0, x1, y1):
-        self.cell.box("GatPoly", x0, y0, x1, y1)
-
-    def contact(self, x, y):
-        self.cell.poly_contact(x, y, flat=True)
-
-    def level(self, y, x0, x1):
-        """Horizontal Metal1 run at a level, reaching over the pads at both ends."""
-        left, right = min(x0, x1), max(x0, x1)
-        self.metal(left - METAL_PAD, y - WIRE / 2, right + METAL_PAD, y + WIRE / 2)
-
-    def drop(self, x, y0, y1):
-        """Vertical Metal1 from a diffusion column or pad to a level."""
-        self.metal(x - WIRE / 2, min(y0, y1) - WIRE / 2, x + WIRE / 2, max(y0, y1) + WIRE / 2)
-
-    def to_vss(self, device, index):
-        left, right = device.columns[index]
-        self.metal(left, 0, right, device.bottom + 0.1)
-
-    def to_vdd(self, device, index):
-        left, right = device.columns[index]
-        self.metal(left, device.top - 0.1, right, self.cell.height)
-
+class Router(row.Router):
     def shared_gate(self, nmos, n_index, pmos, p_index):
         """One poly from an N gate to the P gate above it."""
         n_left, n_right = nmos.gates[n_index]

@@ -269,6 +269,54 @@ class Cell:
         self.layout.write(str(path), options)
 
 
+# ROUTING
+WIRE = 0.16                      # Metal1 width of a level or a drop
+METAL_PAD = CONTACT / 2 + METAL1_ENCLOSURE   # half width of Metal1 on a poly contact
+
+
+def gate_x(device, index=0):
+    left, right = device.gates[index]
+    return round((left + right) / 2, 3)
+
+
+def column_x(device, index):
+    left, right = device.columns[index]
+    return round((left + right) / 2, 3)
+
+
+class Router:
+    """Metal1 and GatPoly wiring of a cell by levels, drops and rail straps."""
+
+    def __init__(self, cell):
+        self.cell = cell
+
+    def metal(self, x0, y0, x1, y1):
+        self.cell.box("Metal1", x0, y0, x1, y1)
+
+    def poly(self, x0, y0, x1, y1):
+        self.cell.box("GatPoly", x0, y0, x1, y1)
+
+    def contact(self, x, y):
+        self.cell.poly_contact(x, y, flat=True)
+
+    def level(self, y, x0, x1):
+        """Horizontal Metal1 run at a level, reaching over the pads at both ends."""
+        left, right = min(x0, x1), max(x0, x1)
+        self.metal(left - METAL_PAD, y - WIRE / 2, right + METAL_PAD, y + WIRE / 2)
+
+    def drop(self, x, y0, y1):
+        """Vertical Metal1 from a diffusion column or pad to a level."""
+        self.metal(x - WIRE / 2, min(y0, y1) - WIRE / 2, x + WIRE / 2, max(y0, y1) + WIRE / 2)
+
+    def to_vss(self, device, index):
+        left, right = device.columns[index]
+        self.metal(left, 0, right, device.bottom + 0.1)
+
+    def to_vdd(self, device, index):
+        left, right = device.columns[index]
+        self.metal(left, device.top - 0.1, right, self.cell.height)
+
+
 def main(draw):
     """Run a cell script's draw() and write its GDS, with any error as one line."""
     script = Path(sys.argv[0]).name

@@ -25,7 +25,7 @@ def apply(copy, patch):
     assert result.returncode == 0, result.stdout + result.stderr
 
 
-def gate_lengths(copy, cell):
+def built_layout(copy, cell):
     gds = copy / "build" / f"{cell}.gds"
     environment = dict(os.environ, PYTHONPATH=str(copy))
     result = subprocess.run([sys.executable, f"layout/{cell}.py", str(gds)], cwd=copy, env=environment,
@@ -33,7 +33,11 @@ def gate_lengths(copy, cell):
     assert result.returncode == 0, result.stderr
     layout = db.Layout()
     layout.read(str(gds))
-    top = layout.top_cell()
+    return layout, layout.top_cell()
+
+
+def gate_lengths(copy, cell):
+    layout, top = built_layout(copy, cell)
     poly = db.Region(top.begin_shapes_rec(layout.layer(5, 0)))
     active = db.Region(top.begin_shapes_rec(layout.layer(1, 0)))
     gates = [polygon.bbox() for polygon in (poly & active).each_merged()]
@@ -61,14 +65,7 @@ def test_reset_length_fault_draws_one_longer_gate(tmp_path):
 
 
 def drawn_layers(copy, cell):
-    gds = copy / "build" / f"{cell}.gds"
-    environment = dict(os.environ, PYTHONPATH=str(copy))
-    result = subprocess.run([sys.executable, f"layout/{cell}.py", str(gds)], cwd=copy, env=environment,
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.top_cell()
+    layout, top = built_layout(copy, cell)
     return {(info.layer, info.datatype): db.Region(top.begin_shapes_rec(index)).merged()
             for index, info in zip(layout.layer_indexes(), layout.layer_infos())}
 
