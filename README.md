@@ -141,13 +141,13 @@ prints the transients, the simulated time and the device-ns (transistors times s
 which set the budget) per cell and corner:
 
 ```
-python3 -m otrank.characterise ot_hv_inv_1 ot_hv_tap ot_hv_fill_1 ot_hv_dfrbp_tg_1 --dry-run
+python3 -m otrank.characterise ot_hv_inv_1 ot_hv_tap ot_hv_fill_1 ot_hv_dfrbp_tg_1 ot_hv_dfrbp_sa_1 --dry-run
 ```
 
 ## Routed block
 
 `make block` places and routes `block/ot_hv_config_bank.v`, an eight-bit configuration
-register that uses every row cell, with OpenROAD on our rows, merges the cell GDS into it
+register with a sense-amplifier register on its serial output, which uses every row cell, with OpenROAD on our rows, merges the cell GDS into it
 with KLayout and checks the distance from every placed row to its ties. It writes
 `build/block/6_final.odb` and `6_final.gds`, which signoff's routed check reads, and takes
 about 6 s on two cores once the Liberty files are built. `make signoff` runs it first.
@@ -159,7 +159,8 @@ flip-flop at EE4, EE16, EE64 and EE4-big at tt, and writes its configuration, a 
 summary to `runs/RUN_ID/`, where RUN_ID names the target, the UTC time and the commit. `make
 study TOPOLOGY=ot_hv_dfrbp_tg_1 LOAD=EE16` runs one slice, and `RUNS=` moves the report. The
 whole set took 111 s on six cores (run study_20261220T104500Z_7550e2f), and `.ci/run` runs
-the EE16 slice of ot_hv_dfrbp_tg_1 as a smoke. The study note in doc/ gives the method and the
+the EE16 slice of ot_hv_dfrbp_tg_1 as a smoke. ot_hv_dfrbp_sa_1 took 56 s on six cores (run
+study_20261220T160331Z_df7ce5a). The study note in doc/ gives the method and the
 figures.
 
 ## Monte Carlo
@@ -169,7 +170,8 @@ Every Monte Carlo run first checks that the section defines the eight hv mismatc
 and that the devices draw on them, and it fails and names them where they are missing. The
 bench drivers take no mismatch, so a sample varies the cell alone.
 
-signoff samples the bench mc_tg_ee16 50 times for the locked rows at EE16: one ngspice process
+signoff samples the benches mc_tg_ee16 and mc_sa_ee16 50 times each for the locked rows at
+EE16: one ngspice process
 and one transient per sample, D-Q at the nominal minimum and 10 ps either side, and a capture
 test with D 20 ps ahead of the nominal capture boundary. The nominal point comes from
 `python3 -m otrank.mc nominal`, which `make build` runs into `build/mc/`.
