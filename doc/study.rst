@@ -449,6 +449,71 @@ are the same. In the signoff run of .ci/run at 2420e49, its 50 samples at EE16 g
 mean of 536.92 ps and a sigma of 3.714 ps, as they did at 97d7a2b. The full searches of seeds 1 to 50 in the run above
 gave 536.79 ps and 3.714 ps, and no sample differed by more than 0.55 ps.
 
+ot_hv_dfrbp_sa_1, run ``mc_20261220T161307Z_336430e`` (``make mc TOPOLOGY=ot_hv_dfrbp_sa_1`` at
+336430e, 200 samples at each load point with seeds 1 to 200, 5278 s on six cores, about 40 s of
+one core per sample). Its nominal capture boundary lies after the clock edge at the pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load point
+     - Nominal D-Q (ps)
+     - D-Q mean (ps)
+     - D-Q sigma (ps)
+     - Sigma, D rise / fall (ps)
+     - Nominal setup, D rise / fall (ps)
+     - Setup shift, D rise (ps)
+     - Setup shift, D fall (ps)
+     - Capture failures
+   * - EE4
+     - 465.9
+     - 466.8
+     - 2.98
+     - 5.39 / 3.18
+     - -121.8 / -218.1
+     - -0.77 ± 5.40
+     - -0.99 ± 4.16
+     - 0 of 200
+   * - EE16
+     - 575.3
+     - 575.7
+     - 5.86
+     - 5.86 / 3.39
+     - -121.9 / -218.1
+     - -0.89 ± 5.37
+     - -0.98 ± 4.16
+     - 0 of 200
+   * - EE64
+     - 1002.1
+     - 1002.3
+     - 8.60
+     - 8.60 / 4.63
+     - -121.8 / -218.1
+     - -1.12 ± 5.35
+     - -0.95 ± 4.14
+     - 0 of 200
+   * - EE4-big
+     - 945.4
+     - 945.6
+     - 8.32
+     - 8.32 / 4.57
+     - -138.9 / -209.4
+     - +0.52 ± 2.56
+     - -0.66 ± 3.60
+     - 0 of 200
+
+* D-Q is the D rise edge of each sample except at EE4, where D fall is the worse edge of most
+  samples, so the sigma of the worse edge (2.98 ps) lies below that of either edge alone.
+* The D-Q sigma of the D rise edge is 0.86 to 1.18 % of its mean, against 0.67 to 0.72 % for
+  ot_hv_dfrbp_tg_1. The stage decides on the difference of two sides, so its threshold and
+  mobility mismatch reach the delay directly.
+* The setup shift has a sigma of 4.1 to 5.4 ps at the unit driver, about twice that of
+  ot_hv_dfrbp_tg_1. The capture margin of 20 ps is about 3.7 times the largest, and no sample
+  missed D.
+* In the signoff runs of ``.ci/run`` at df7ce5a and fac2b67, the CI bench mc_sa_ee16 gave a D-Q
+  mean of 576.24 ps and a sigma of 5.389 ps over its 50 samples. The full searches of seeds 1 to
+  50 above gave 576.15 ps and 5.341 ps, and no sample differed by more than 0.69 ps.
+
 ``tests/test_mc.py`` holds the tests: the kit's section and a copy of the model files with
 parameters removed, zeroed or unused (fails), a kit folder named nokit (fails), the header, the
 seed line and the settings, the CI figures with unequal edges and offsets in both orders, the
@@ -462,10 +527,10 @@ What was not run
 ----------------
 
 * Only tt. The clock target and the sweep range were chosen for tt and are not checked at ss.
-* Monte Carlo ran on ot_hv_dfrbp_tg_1 alone, at tt and with the library cell only. The core
-  form, the other corners and the other topologies were not run.
+* Monte Carlo ran on ot_hv_dfrbp_tg_1 and ot_hv_dfrbp_sa_1, at tt and with the library cells
+  only. The core forms and the other corners were not run.
 * No re-sizing per load point, no output buffering and no energy-delay envelope yet
   (``todo:study:resizing``, ``todo:study:envelope`` on the pending list). The figures above are
-  for the drawn sizes of ot_hv_dfrbp_tg_1.
+  for the drawn sizes of both cells.
 * The wiring estimate lumps every coupling capacitor to ground, so a coupling between two
   switching nets is counted once on each net and without its Miller factor.

@@ -1,0 +1,348 @@
+ot_hv_dfrbp_sa_1
+================
+
+ot_hv_dfrbp_sa_1 is a rising-edge D flip-flop with asynchronous active-low reset, built as the
+StrongARM flip-flop of "Load-Sensitive Flip-Flop Characterization" (section 3, Figure 2(b)): a
+sense-amplifier stage that decides on the rising clock edge, followed by a cross-coupled NAND
+latch that holds the decision while the stage precharges. It is the study's second topology.
+Its ports and their order are those of the kit's sg13g2_dfrbp_1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - Q
+     - output
+     - stored data
+   * - Q_N
+     - output
+     - complement of Q
+   * - CLK
+     - input
+     - D is captured on the rising edge
+   * - D
+     - input
+     - data
+   * - RESET_B
+     - input
+     - asynchronous, active low, forces Q = 0 and Q_N = 1
+   * - VDD, VSS
+     - supply
+     - 3.3 V and ground on the Metal1 rails
+
+Circuit
+-------
+
+The schematic has two levels. ot_hv_dfrbp_sa_1_core takes one clock, CLK, because the stage
+needs no complement. The library cell regenerates CLK with two inverters (CLK to clk_n, clk_n to
+clk_p) and drives the core's CLK from clk_p. A stage clocked straight from the pin would sample
+where the pin crosses the NMOS threshold, so its setup time would grow with the clock slew
+(design review, finding 16).
+
+While CLK is low, MP_PRE_S and MP_PRE_R precharge s_b and r_b to VDD. When CLK rises, the tail
+MN_TAIL turns on and the input pair (MN_D on D, MN_DB on d_b, the inverse of D made inside the
+core) pulls one side down. The cross-coupled pair MN_S, MN_R, MP_S and MP_R completes the
+decision: s_b falls for D = 1 and r_b falls for D = 0. The shorting device MN_SHORT, whose gate
+is tied to VDD, joins the two stack nodes, so the low side keeps a path to the tail when D
+changes while CLK is high, and the stage stays static through the whole high phase.
+
+The output latch is Q = NAND(s_b, Q_N) and Q_N = NAND3(r_b, Q, RESET_B). A falling s_b raises Q,
+and a falling r_b raises Q_N, which then pulls Q down through the Q NAND. Q therefore falls one
+gate later than it rises, which is the known weakness of this output stage.
+
+Reset acts on the stage as well as on the latch. A reset of the latch alone would leave Q at 1
+while CLK is high and the stage holds s_b low, and Q would rise on release with no clock edge
+(design review, finding 1). While RESET_B is low:
+
+- MP_RESET_S pulls s_b high, and MN_RESET_R, driven by reset (the inverse of RESET_B), pulls r_b
+  low through MN_RESET_CLK. The stage is thus forced to its 0 decision, and its cross-coupled
+  pair holds it there after release until CLK falls.
+- The Q_N NAND forces Q_N high in both clock phases, and with s_b high the Q NAND brings Q to 0.
+- MN_RESET_CLK is gated by the core clock. While CLK is low the precharge PMOS holds r_b high,
+  and without this device it would fight MN_RESET_R for as long as reset lasts (design review,
+  case S1). With CLK low the latch alone holds Q at 0.
+
+Every internal node is held at both clock levels. With CLK low the precharge devices hold s_b
+and r_b, and with CLK high the cross-coupled pair and the shorting device hold them. The latch,
+d_b and reset are static gates. The nodes left between two series devices (s_stack, r_stack,
+tail, reset_stack and the NAND stack nodes) are named in the stopped-clock bench below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - W (um)
+     - Reason
+   * - clock inverters
+     - MN_CLKN, MP_CLKN; MN_CLKP, MP_CLKP
+     - 0.45, 1.00; 0.60, 1.50
+     - clk_p drives the precharge pair, the tail and MN_RESET_CLK
+   * - input inverters
+     - MN_DINV, MP_DINV; MN_RINV, MP_RINV
+     - 0.30, 0.60; 0.30, 0.30
+     - d_b and reset made inside the core
+   * - sense stage
+     - MN_D, MN_DB, MN_S, MN_R; MN_TAIL; MP_PRE_S, MP_PRE_R; MP_S, MP_R, MN_SHORT
+     - 0.60; 1.20; 0.45; 0.30
+     - the tail carries both sides, the cross-coupled PMOS only hold
+   * - stage reset
+     - MP_RESET_S; MN_RESET_R, MN_RESET_CLK
+     - 0.45; 0.60 each
+     - at least 1.5 and 2 times the least width that still flips the stage at ss, fs and sf
+   * - Q NAND
+     - MP_Q_S; MP_Q_QN; MN_Q_QN, MN_Q_S
+     - 1.20; 0.60; 1.20 each
+     - drives the load
+   * - Q_N NAND
+     - MP_QN_R; MP_QN_Q, MP_QN_RESET; MN_QN_Q, MN_QN_R, MN_QN_RESET
+     - 1.20; 0.60 each; 0.90 each
+     - Q_N rises fast on r_b, then pulls Q down
+
+L is 0.45 um for every NMOS and 0.40 um for every PMOS. The widths were chosen on a
+hand-written copy of the schematic netlist at tt, ss, fs and sf of cornerMOShv.lib (3.3 V and
+25 °C for fs and sf), with 24 fF on Q and Q_N. With the stage reset devices drawn at the least
+width of 0.30 um, a reset raised while CLK is high and the stage holds a 1 still brought Q to 0
+at ss, fs and sf (Q from RESET_B in 860 ps at ss, against 810 ps at the drawn widths), so the
+drawn widths keep a margin of 1.5 (PMOS) and 2 (NMOS) on the ratioed pair. Those runs are design
+notes and are not repeated in CI. The schematic's text line gives the same sizing.
+
+Layout
+------
+
+The cell is 47 sites wide (22.56 um by 5.04 um, 113.70 um\ :sup:`2`) and holds 31 transistors
+from the kit's nmosHV and pmosHV PCells, with one substrate tie and one NWell tie of its own.
+For comparison, ot_hv_dfrbp_tg_1 covers 91.93 um\ :sup:`2` in 38 sites.
+
+- From left to right: the Q and Q_N NANDs, the reset inverter with MP_RESET_S and MP_PRE_S
+  above it, one diffusion chain of MN_RESET_CLK, MN_RESET_R and MN_R, then MN_S, MN_SHORT, MN_DB
+  and MN_D, MN_TAIL, the two ties, the D inverter and the two clock inverters.
+- Devices of unequal width never share a diffusion, because the gate end cap of the narrower
+  one would come 0.04 um from the wider Activ (Gat.d). The output PMOS therefore sit offset
+  from their NMOS gates, and MN_SHORT and MN_TAIL have islands of their own.
+- The sense NMOS start at 0.78 um, which frees a Metal1 track below them. It carries s_b from
+  MN_S to the MN_R gate, and s_stack from MN_S and MN_SHORT to MN_D. That s_stack wire is the
+  one that the planted fault cuts.
+- The channel holds seven Metal1 levels between 1.64 and 3.68 um. s_b and r_b change between
+  the N and P halves through the shared gates of MN_R, MP_R and MN_S, MP_S.
+- clk_p runs in GatPoly under the VDD rail, from the clock inverter to the precharge gates,
+  and their gate polys take it down to MN_RESET_CLK and MN_TAIL. The gate of MN_SHORT reaches
+  up into a gap of the P row and is contacted to VDD there.
+
+The library's cells are tapless, and this one is not. A tapless cell wider than about 40 sites
+leaves the filler in signoff's drc row (tap, cell, filler, cell, tap) more than 20 um from a tie
+(LU.a, LU.b), and we did not find a 40-site arrangement that keeps to Metal1. The ties are
+placed between MN_TAIL and the D inverter, and the pSD band leaves a gap over the NWell tie.
+The cell stays on the pending list for this (``todo:layout:sa_tapless``).
+
+Pins are vertical Metal1 bars at site edges, each crossing two pin tracks or more:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Site edge x (um)
+     - y (um)
+   * - Q
+     - 0.48
+     - 0.44 to 3.08
+   * - Q_N
+     - 3.36
+     - 0.44 to 1.50
+   * - RESET_B
+     - 6.72
+     - 0.695 to 1.72
+   * - D
+     - 17.76
+     - 2.24 to 3.085
+   * - CLK
+     - 20.16
+     - 1.955 to 2.665
+
+Sign-off
+--------
+
+In ``.ci/run`` on a clean clone of fac2b67, ``signoff run signoff/otrank.toml`` passed drc (the
+cell alone and in the rows of the check), abutment, lvs (31 devices and 7 ports), pex (26.7 fF of
+wiring capacitance, no resistors), lef, original, logic, liberty, arcs and rebuilt for this cell,
+and routed with the cell in the block (the register serial_out_register). The locked rows
+sa_ee16_capture_failures and sa_ee16_dq_sigma and the seven rows of the reset bench passed. The
+fault sa_node_cut (tests/faults/sa_node_cut.patch) removes the s_stack wire under the sense
+devices in the layout script, and lvs catches it: the layout then has 22 nets against 20, with
+s_stack, r_stack and tail unmatched. tests/test_faults.py checks that the patched GDS loses Metal1
+in that wire's box and nowhere else.
+
+Timing
+------
+
+From the committed Liberty files (``make lib`` at df7ce5a), with a 50 ps input edge. Delays are
+into 16 C_u on the output named (23.7 fF at tt, 22.8 fF at ss). Setup and hold are positive
+when D leads or trails the clock edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ps)
+     - tt
+     - ss
+     - ot_hv_dfrbp_tg_1, tt
+   * - CLK to Q rise / fall
+     - 600 / 577
+     - 907 / 880
+     - 441 / 436
+   * - CLK to Q_N rise / fall
+     - 570 / 730
+     - 862 / 1121
+     - 568 / 565
+   * - RESET_B to Q fall, to Q_N rise
+     - 522, 446
+     - 806, 669
+     - 488, 621
+   * - setup, D rise / fall
+     - -111 / -98
+     - -173 / -146
+     - -19 / 12
+   * - hold, D rise / fall
+     - 182 / 353
+     - 284 / 523
+     - 93 / 35
+   * - recovery, removal of RESET_B
+     - -111, 141
+     - -168, 212
+     - -63, 127
+   * - least CLK high / low width
+     - 280 / 552
+     - 432 / 867
+     - 172 / 164
+
+The stage decides after the two clock inverters and its own sense delay, so D may arrive about
+0.1 ns after the pin's edge, and must then stay until the decision is made: the hold time of a
+falling D is 353 ps at tt and 523 ps at ss. In the routed block, the sense-amplifier register
+takes D from Q of a transmission-gate bit, and OpenROAD reports a hold slack of 0.12 ns at tt
+and 0.18 ns at ss on that path (ideal clock). A low clock phase shorter than about 0.55 ns at tt
+leaves the stage without a full precharge.
+
+Reset bench
+-----------
+
+The reset bench (``python3 -m otrank.reset``) runs on the netlist that ``signoff extract``
+writes, with 24 fF on Q and on Q_N. signoff runs it as the bench reset_sa at tt and ss, and
+``make reset-bench`` runs it at fs and sf (3.3 V, 25 °C, with the edges of the tt Liberty),
+judged by the same rows of signoff/otrank.toml. A deviation is the worst distance of Q or Q_N
+from its expected rail after the input edge, as a share of VDD, and the limit of every
+deviation row is 0.1.
+
+- reset_clk_high: D = 1 is captured, and RESET_B is pulsed low and released while CLK is
+  still high. Q must fall, stay 0 until the next rising CLK and then capture the 1 again.
+- removal and recovery: RESET_B is released 30 % past the Liberty removal after the edge (Q
+  stays 0) and 30 % ahead of the Liberty recovery before it (Q captures).
+- setup at the slow clock: D moves at the Liberty setup time ahead of a clock edge of 2 ns (20
+  to 80 %), the largest slew of the tables, and must be captured on both D edges.
+- reset current: the supply current with RESET_B held low, averaged from 26 to 36 ns after the
+  reset edge, at either CLK level, at most 100 nA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - fs
+     - sf
+   * - reset_clk_high (VDD)
+     - 0.0056
+     - 0.0055
+     - 0.0056
+     - 0.0057
+   * - removal (VDD)
+     - 0.0093
+     - 0.0091
+     - 0.0098
+     - 0.0089
+   * - recovery (VDD)
+     - 0.0095
+     - 0.0094
+     - 0.0084
+     - 0.0106
+   * - setup, D rise / fall (VDD)
+     - 0.0108 / 0.0095
+     - 0.0103 / 0.0094
+     - 0.0115 / 0.0084
+     - 0.0101 / 0.0106
+   * - reset current, CLK low (nA)
+     - 2.95
+     - 4.24
+     - 2.89
+     - 3.00
+   * - reset current, CLK high (nA)
+     - 0.0010
+     - 0.118
+     - 0.0008
+     - 0.0025
+
+The tt and ss columns come from the signoff run of ``.ci/run`` on a clean clone of fac2b67, and
+the fs and sf columns from run reset_ot_hv_dfrbp_sa_1_20261220T161410Z_336430e.
+The current with CLK low is mostly internal nodes still settling through subthreshold
+conduction. The case of design review row S1, a copy of the schematic netlist without
+MN_RESET_CLK, draws about 116 uA there and fails the row (tests/test_reset.py).
+
+Stopped clock
+-------------
+
+``make stopped-clock`` holds CLK high for 10 us and then low for 10 us at tt and ss, while D
+toggles every 1 us, with one copy of the cell holding Q = 1 and one Q = 0. Q, Q_N, s_b, r_b, d_b
+and reset are judged from 20 ns after each input edge to the next, and must stay within 0.1 VDD
+of their rail. In run stopped_ot_hv_dfrbp_sa_1_20261220T161358Z_336430e the worst deviation was
+10.5 mV (d_b at tt with CLK high), and s_b and r_b stayed within 2.8 mV. The nodes between two
+series devices are left out by name in tech/ot_hv_benches.toml: s_stack, r_stack, tail,
+reset_stack, q_stack, qn_stack_q and qn_stack_r.
+
+Study
+-----
+
+In the study testbench at tt (run study_20261220T160331Z_df7ce5a), the library cell at its drawn
+sizes gives these minimum D-Q delays, worse data edge, beside ot_hv_dfrbp_tg_1 (run
+study_20261220T104500Z_7550e2f). The study note gives both forms and the energies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load point
+     - ot_hv_dfrbp_sa_1 (ps)
+     - ot_hv_dfrbp_tg_1 (ps)
+   * - EE4
+     - 465.9
+     - 427.3
+   * - EE16
+     - 575.3
+     - 535.9
+   * - EE64
+     - 1002.1
+     - 888.2
+   * - EE4-big
+     - 945.4
+     - 825.8
+
+Monte Carlo
+-----------
+
+signoff's bench mc_sa_ee16 runs the CI bench of the study note (``python3 -m otrank.mc sample``)
+on the extracted library cell at EE16 and tt, with the kit's hv mismatch, around the nominal
+point that ``make build`` writes to build/mc/ot_hv_dfrbp_sa_1/EE16.toml (minimum D-Q 575.3 ps
+rising and 546.5 ps falling, capture boundary at a setup of -121.9 ps and -218.1 ps). In the
+signoff runs of ``.ci/run`` on clean clones of df7ce5a and fac2b67 its 50 samples gave a D-Q
+mean of 576.24 ps, a sigma of 5.389 ps (566.2 to 590.7 ps), and no capture failure, so the locked
+rows sa_ee16_capture_failures and sa_ee16_dq_sigma pass. ot_hv_dfrbp_tg_1 gave 536.92 ps and
+3.714 ps in the same runs.
+
+One sample takes about 7 s on one core (``signoff sim`` at 4 samples: 28.7 s on one core, with
+signoff's own set-up), of which 4.9 s is the transient. That is over the 5 s of the CI budget and
+stands on the pending list (``todo:budget:mc_sa_sample``).
+
+``make mc`` ran the full searches of 200 samples at each load point (run
+mc_20261220T161307Z_336430e). At EE16 the D-Q mean was 575.7 ps with a sigma of 5.86 ps, against
+3.60 ps for ot_hv_dfrbp_tg_1, and the setup shift had a sigma of 5.4 ps (D rise) and 4.2 ps
+(D fall). No sample at any load point missed D at 20 ps ahead of the nominal capture boundary.
+The study note gives the four load points.
