@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from datetime import datetime, timezone
 from pathlib import Path
 
-from otrank import bench, spice
+from otrank import bench, characterise, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "tech" / "ot_hv_benches.toml"
@@ -251,14 +251,11 @@ def windows():
 
 
 def pwl(start_level, edges_ns, vdd):
-    points = [(0.0, start_level)]
-    level = start_level
+    """Edges that start at the times given and take EDGE_NS from rail to rail."""
+    wave = characterise.Wave(start_level, vdd)
     for edge in edges_ns:
-        points.append((edge, level))
-        level = 1 - level
-        points.append((edge + EDGE_NS, level))
-    text = " ".join(f"{time:g}n {level * vdd:g}" for time, level in points)
-    return f"PWL({text})"
+        wave.edge(edge + EDGE_NS / 2, EDGE_NS / characterise.RAMP_PER_SLEW)
+    return f"PWL({wave.pwl()})"
 
 
 def vector(copy, node):
