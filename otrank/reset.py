@@ -49,15 +49,6 @@ class Timing:
     clock_slew_ns: float     # the largest clock slew of the delay tables, 20 to 80 %
 
 
-def _scalar(pin, related, timing_type, table):
-    arc, where = verilog._arc(pin, related, timing_type)
-    group = verilog._only(arc.get_groups(table), f"{table} in {where}")
-    values = verilog._attribute(group, "values", f"{table} of {where}")
-    if len(values) != 1 or "," in verilog._text(values[0]):
-        raise verilog.VerilogError(f"{table} of {where} is not a scalar")
-    return verilog._number(verilog._text(values[0]), f"{table} of {where}")
-
-
 def read_timing(path, cell):
     """Recovery, removal and setup of CELL, and the largest clock slew of its CLK to Q table."""
     where = f"{bench.shown(path)} {cell}"
@@ -71,10 +62,10 @@ def read_timing(path, cell):
         slews = [verilog._number(entry, f"index_1 of cell_rise in {arc_where}")
                  for item in index for entry in verilog._text(item).split(",")]
         timing = Timing(
-            recovery_ns=_scalar(reset, "CLK", "recovery_rising", "rise_constraint"),
-            removal_ns=_scalar(reset, "CLK", "removal_rising", "rise_constraint"),
-            setup_rise_ns=_scalar(data, "CLK", "setup_rising", "rise_constraint"),
-            setup_fall_ns=_scalar(data, "CLK", "setup_rising", "fall_constraint"),
+            recovery_ns=verilog.constraint_ns(reset, "CLK", "recovery_rising", "rise_constraint"),
+            removal_ns=verilog.constraint_ns(reset, "CLK", "removal_rising", "rise_constraint"),
+            setup_rise_ns=verilog.constraint_ns(data, "CLK", "setup_rising", "rise_constraint"),
+            setup_fall_ns=verilog.constraint_ns(data, "CLK", "setup_rising", "fall_constraint"),
             clock_slew_ns=max(slews),
         )
     except verilog.VerilogError as error:

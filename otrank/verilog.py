@@ -139,13 +139,18 @@ def delay(pin, related, timing_type, table_name):
     return _ns(value)
 
 
-def constraint(pin, related, timing_type, name):
+def constraint_ns(pin, related, timing_type, name):
+    """A scalar constraint in ns."""
     arc, where = _arc(pin, related, timing_type)
     table = _only(arc.get_groups(name), f"{name} in {where}")
     values = _attribute(table, "values", f"{name} of {where}")
     if len(values) != 1 or "," in _text(values[0]):
         raise VerilogError(f"{name} of {where} is not a scalar")
-    return _ns(_number(_text(values[0]), f"{name} of {where}"))
+    return _number(_text(values[0]), f"{name} of {where}")
+
+
+def constraint(pin, related, timing_type, name):
+    return _ns(constraint_ns(pin, related, timing_type, name))
 
 
 def pulse_width(pin, name):
