@@ -1,4 +1,4 @@
-CELLS := ot_hv_inv_1 ot_hv_tap ot_hv_fill_1 ot_hv_dfrbp_tg_1 ot_hv_dfrbp_sa_1
+CELLS := ot_hv_inv_1 ot_hv_tap ot_hv_fill_1 ot_hv_dfrbp_tg_1 ot_hv_dfrbp_sa_1 ot_hv_dfrbp_hl_1
 TAPS := ot_hv_tap
 FILLS := ot_hv_fill_1
 PYTHON ?= python3
@@ -12,7 +12,7 @@ SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 
 # MONTE CARLO
 # The nominal point of each topology and load, which the signoff bench and make mc start from.
-STUDY_CELLS := ot_hv_dfrbp_tg_1 ot_hv_dfrbp_sa_1
+STUDY_CELLS := ot_hv_dfrbp_tg_1 ot_hv_dfrbp_sa_1 ot_hv_dfrbp_hl_1
 MC_LOADS := EE4 EE16 EE64 EE4-big
 MC_TEST := build/mc/ot_hv_dfrbp_tg_1/EE16.toml
 MC_CI := $(MC_TEST) build/mc/ot_hv_dfrbp_sa_1/EE16.toml
@@ -30,7 +30,7 @@ CHARACTERISER := otrank/characterise.py otrank/cu.py otrank/spice.py otrank/benc
 	otrank/templates/characterise.sp.j2 otrank/templates/liberty.lib.j2 otrank/templates/cu.sp.j2 \
 	signoff/otrank.limits.toml $(TEMPLATE)
 
-.PHONY: all build views netlist lef lib liberty verilog block study mc setup signoff test test-heavy test-rest bench stopped-clock reset-bench clean
+.PHONY: all build views netlist lef lib liberty verilog block study mc setup signoff test test-heavy test-rest bench stopped-clock reset-bench hold-chain clean
 .DELETE_ON_ERROR:
 
 all: build views block
@@ -99,7 +99,9 @@ $(BUILD_LIBS) &: $(LOGIC_CELLS:%=build/extracted/%.spice) $(CELLS:%=build/lef/%.
 	$(PYTHON) -m otrank.characterise $(CELLS) --lef build/lef --out build/lib
 
 # VERILOG
-build/verilog/%.v: $(TYPICAL_LIB) otrank/verilog.py otrank/templates/verilog/%.v.j2
+VERILOG_TEMPLATES := $(wildcard otrank/templates/verilog/*.v.j2)
+
+build/verilog/%.v: $(TYPICAL_LIB) otrank/verilog.py $(VERILOG_TEMPLATES)
 	@mkdir -p $(@D)
 	@rm -f $@
 	$(PYTHON) -m otrank.verilog $* --liberty $(TYPICAL_LIB) -o $@
@@ -130,6 +132,7 @@ $(BLOCK)/6_final.gds: $(BLOCK)/6_final.def $(GDS) block/merge.py
 
 block: $(BLOCK)/6_final.gds
 	$(PYTHON) -m otrank.taps $(BLOCK)/6_final.def
+	$(PYTHON) -m otrank.block hold $(BLOCK)
 	@cat $(BLOCK)/report.txt
 
 # STUDY
@@ -159,7 +162,7 @@ bench: build/extracted/ot_hv_dfrbp_tg_1.spice
 
 # STOPPED CLOCK
 # Every cell runs even when one fails, so that the report names all of them.
-STOPPED_CELLS := ot_hv_dfrbp_tg_1 ot_hv_dfrbp_sa_1
+STOPPED_CELLS := ot_hv_dfrbp_tg_1 ot_hv_dfrbp_sa_1 ot_hv_dfrbp_hl_1
 
 stopped-clock: $(STOPPED_CELLS:%=build/extracted/%.spice)
 	@status=0; for cell in $(STOPPED_CELLS); do \
@@ -175,6 +178,17 @@ reset-bench: $(RESET_CELLS:%=build/extracted/%.spice)
 		$(PYTHON) -m otrank.reset corners $$cell --corners fs,sf --runs $(RUNS) || status=1; \
 	done; exit $$status
 
+# HOLD CHAIN
+# Two copies of each cell in a shift chain at the largest clock slew of the tables, at ff, fs and sf.
+# Every cell runs even when one fails. ot_hv_dfrbp_tg_1 waits on the pending list (its Q dips
+# when the next cell's master gate opens).
+CHAIN_CELLS := ot_hv_dfrbp_sa_1 ot_hv_dfrbp_hl_1
+
+hold-chain: $(CHAIN_CELLS:%=build/extracted/%.spice)
+	@status=0; for cell in $(CHAIN_CELLS); do \
+		$(PYTHON) -m otrank.chain $$cell --corners ff,fs,sf --runs $(RUNS) || status=1; \
+	done; exit $$status
+
 # CHECKS
 signoff: build block
 	signoff run signoff/otrank.toml
@@ -184,7 +198,7 @@ signoff: build block
 # extracted netlists that the tests read are made first, so that both never build them at once.
 # The nominal Monte Carlo point is made beside the heavy files, ahead of the rest, which reads it.
 TEST_HEAVY := tests/test_bench.py tests/test_characterise_figures.py tests/test_study.py tests/test_stopped.py
-TEST_NETLISTS := build/extracted/ot_hv_inv_1.spice build/extracted/ot_hv_dfrbp_tg_1.spice
+TEST_NETLISTS := build/extracted/ot_hv_inv_1.spice build/extracted/ot_hv_dfrbp_tg_1.spice build/extracted/ot_hv_dfrbp_hl_1.spice
 PYTEST := $(PYTHON) -m pytest -q -p no:cacheprovider
 
 test: $(TEST_NETLISTS)

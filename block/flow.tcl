@@ -120,6 +120,14 @@ foreach corner {tt ss} {
 report_worst_slack -max
 report_worst_slack -min
 
+# HOLD
+# Every endpoint's min-path slack per corner, which make block checks. The flow runs no
+# repair_timing, so it inserts no hold buffer.
+foreach corner {tt ss} {
+  report_checks -corner $corner -path_delay min -group_path_count 1000 -endpoint_path_count 1 -format end \
+    > [file join $out hold_$corner.rpt]
+}
+
 # REPORT
 set block [ord::get_db_block]
 set counts [dict create]

@@ -34,9 +34,14 @@ module ot_hv_config_bank (
   ot_hv_dfrbp_tg_1 bit_7 (.D(data[7]), .CLK(clock), .RESET_B(reset_b), .Q(config_bits[7]), .Q_N(bit_b[7]));
 
   // SERIAL OUTPUT
-  // The last bit, one clock later, in the sense-amplifier flip-flop, to chain a second bank.
-  wire serial_out_b;
-  ot_hv_dfrbp_sa_1 serial_out_register (.D(config_bits[7]), .CLK(clock), .RESET_B(reset_b), .Q(serial_out),
-                                        .Q_N(serial_out_b));
+  // The last bit, three clocks later, to chain a second bank: the sense-amplifier flip-flop and
+  // then two hybrid latches, Q straight to D, whose hold the flow's min-path report shows.
+  wire serial_sense, serial_sense_b, serial_latch, serial_latch_b, serial_out_b;
+  ot_hv_dfrbp_sa_1 serial_out_register (.D(config_bits[7]), .CLK(clock), .RESET_B(reset_b), .Q(serial_sense),
+                                        .Q_N(serial_sense_b));
+  ot_hv_dfrbp_hl_1 serial_latch_0 (.D(serial_sense), .CLK(clock), .RESET_B(reset_b), .Q(serial_latch),
+                                   .Q_N(serial_latch_b));
+  ot_hv_dfrbp_hl_1 serial_latch_1 (.D(serial_latch), .CLK(clock), .RESET_B(reset_b), .Q(serial_out),
+                                   .Q_N(serial_out_b));
 
 endmodule

@@ -118,6 +118,8 @@ def draw():
     tie_x = round(tail.right + 0.21, 3)
     cell.ptap(tie_x, N_SENSE, 0.30, 0.70)
     cell.ntap(tie_x - 0.025, P_LINE_TOP - 0.60, 0.30, 0.60)
+    gap_left, gap_right = cell.psd_gaps[-1]
+    cell.psd_islands.append((gap_left, P_LINE_TOP + 0.03, gap_right, cell.height))
     cell.box("Metal1", tie_x + 0.07, 0, tie_x + 0.23, N_SENSE + 0.50)
     cell.box("Metal1", tie_x + 0.045, P_LINE_TOP - 0.45, tie_x + 0.205, cell.height)
 

@@ -9,6 +9,7 @@ def draw():
     cell.ptap(left, low, right - left, high - low)
     low, high = TEMPLATE.pmos_band_um
     cell.ntap(left, low, right - left, high - low)
+    cell.psd_islands.append((0, high + 0.03, cell.width, cell.height))
 
     # TIES TO RAILS
     cell.box("Metal1", left + 0.14, 0, right - 0.14, TEMPLATE.nmos_band_um[1] - 0.09)

@@ -1,4 +1,5 @@
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -17,13 +18,82 @@ def template_tcl(template):
     return "\n".join(lines) + "\n"
 
 
+# HOLD
+# OpenSTA's min-path report in end format, one line per endpoint under a header per path group.
+
+HOLD_CORNERS = ("tt", "ss")
+ENDPOINT = re.compile(r"^(\S+) \((\S+)\)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+) \((MET|VIOLATED)\)$")
+GROUP = re.compile(r"^min_delay/hold group (\S+)$")
+HEADER = ("Required  Actual", "Endpoint", "----")
+
+
+class HoldError(RuntimeError):
+    pass
+
+
+def read_hold(path):
+    """{group: [(endpoint, master, slack_ns)]} of one corner's report."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise HoldError(f"{path}: cannot read ({error})") from None
+    groups, group = {}, None
+    for number, line in enumerate(lines, 1):
+        text = line.strip()
+        if not text or any(text.startswith(head) for head in HEADER):
+            continue
+        found = GROUP.match(text)
+        if found:
+            group = groups.setdefault(found.group(1), [])
+            continue
+        found = ENDPOINT.match(text)
+        if not found or group is None:
+            raise HoldError(f"{path}:{number}: cannot read the line '{text}'")
+        endpoint, master, _, _, slack, state = found.groups()
+        if (float(slack) < 0) != (state == "VIOLATED"):
+            raise HoldError(f"{path}:{number}: slack {slack} ns is marked {state}")
+        group.append((endpoint, master, float(slack)))
+    if not groups.get("clock"):
+        raise HoldError(f"{path}: no endpoint in the min-path group of the clock")
+    return groups
+
+
+def hold_summary(folder, corners=HOLD_CORNERS):
+    """Lines with the worst min-path slack of each corner and path group, and every negative one."""
+    lines, failed = [], []
+    for corner in corners:
+        for group, endpoints in read_hold(Path(folder) / f"hold_{corner}.rpt").items():
+            if not endpoints:
+                raise HoldError(f"{corner}: the min-path group {group} has no endpoint")
+            worst = min(endpoints, key=lambda endpoint: endpoint[2])
+            lines.append(f"{corner} {group} worst min-path slack {worst[2]:.2f} ns at {worst[0]} ({worst[1]}), "
+                         f"{len(endpoints)} endpoints")
+            failed += [f"{corner} {endpoint} ({master}) {slack:.2f} ns"
+                       for endpoint, master, slack in endpoints if slack < 0]
+    return lines, failed
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m otrank.block")
     commands = parser.add_subparsers(dest="command", required=True)
     written = commands.add_parser("template", help="the row template as Tcl")
     written.add_argument("-o", "--output", type=Path, required=True)
     commands.add_parser("tech-lef", help="path of the kit's technology LEF")
+    hold = commands.add_parser("hold", help="fail on a negative min-path slack of the routed block")
+    hold.add_argument("folder", type=Path)
     args = parser.parse_args(argv)
+    if args.command == "hold":
+        try:
+            lines, failed = hold_summary(args.folder)
+        except HoldError as error:
+            print(f"{parser.prog}: {error}", file=sys.stderr)
+            return 1
+        (args.folder / "hold.txt").write_text("\n".join(lines) + "\n")
+        print("\n".join(lines))
+        if failed:
+            print(f"{parser.prog}: negative hold slack: " + "; ".join(failed), file=sys.stderr)
+            return 1
+        return 0
     try:
         if args.command == "tech-lef":
             path = row_template.kit_tech_lef()

@@ -362,7 +362,7 @@ class Schedule:
 
 def period_ns(slew_ns, corner):
     # The 64 C_u load needs a few ns to settle at ss; the slowest ramp adds its own length.
-    return round(2 * ramp_ns(slew_ns) + (10.0 if corner.process == "tt" else 13.0), 3)
+    return round(2 * ramp_ns(slew_ns) + (10.0 if corner.process == "tt" else 12.0), 3)
 
 
 def energy_measures(control, prefix, instance, schedule, event):

@@ -198,12 +198,14 @@ def _no_logic(cell):
     return {}
 
 
+# Cell to its values and its template. The flip-flops of one function share a template.
 MODELS = {
-    "ot_hv_inv_1": _inverter,
-    "ot_hv_dfrbp_tg_1": _flip_flop,
-    "ot_hv_dfrbp_sa_1": _flip_flop,
-    "ot_hv_tap": _no_logic,
-    "ot_hv_fill_1": _no_logic,
+    "ot_hv_inv_1": (_inverter, "ot_hv_inv_1.v.j2"),
+    "ot_hv_dfrbp_tg_1": (_flip_flop, "ot_hv_dfrbp.v.j2"),
+    "ot_hv_dfrbp_sa_1": (_flip_flop, "ot_hv_dfrbp.v.j2"),
+    "ot_hv_dfrbp_hl_1": (_flip_flop, "ot_hv_dfrbp.v.j2"),
+    "ot_hv_tap": (_no_logic, "ot_hv_tap.v.j2"),
+    "ot_hv_fill_1": (_no_logic, "ot_hv_fill_1.v.j2"),
 }
 
 
@@ -213,15 +215,16 @@ def model_text(cell, liberty_path):
     if cell not in MODELS:
         raise VerilogError(f"no model template, expected one of {', '.join(sorted(MODELS))}")
     library = read_library(liberty_path)
-    values = MODELS[cell](find_cell(library, cell))
+    model, name = MODELS[cell]
+    values = model(find_cell(library, cell))
 
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True, autoescape=False)
     try:
-        template = environment.get_template(f"{cell}.v.j2")
+        template = environment.get_template(name)
         return template.render(cell=cell, command=COMMAND, liberty=Path(liberty_path).name, **values)
     except jinja2.TemplateError as error:
-        raise VerilogError(f"template {cell}.v.j2: {error}") from None
+        raise VerilogError(f"template {name}: {error}") from None
 
 
 def write_model(cell, liberty_path, output):

@@ -320,11 +320,12 @@ def test_nwell_ties_cut_the_psd_band(tmp_path, order):
     assert gaps == [(770, 1130), (2070, 2530)]
 
 
-def test_sense_amplifier_ties_its_own_wells(tmp_path):
+@pytest.mark.parametrize("name", ["ot_hv_dfrbp_sa_1", "ot_hv_dfrbp_hl_1"])
+def test_wide_cell_ties_its_own_wells(tmp_path, name):
     # The cell is wider than the latch-up reach from the taps of a row, so every device must
     # lie within that reach of the cell's own ties.
-    path = tmp_path / "ot_hv_dfrbp_sa_1.gds"
-    result = run_script("ot_hv_dfrbp_sa_1.py", path)
+    path = tmp_path / f"{name}.gds"
+    result = run_script(f"{name}.py", path)
     assert result.returncode == 0, result.stderr
     layout, top = read(path)
     active, nwell, psd = region(layout, top, 1, 0), region(layout, top, 31, 0), region(layout, top, 14, 0)
@@ -410,12 +411,13 @@ def test_missing_output_argument(tmp_path):
 
 # KIT PCELL TEMPORARY FILES
 
-def test_layout_scripts_started_together(tmp_path):
+@pytest.mark.parametrize("name", ["ot_hv_dfrbp_sa_1", "ot_hv_dfrbp_hl_1"])
+def test_layout_scripts_started_together(tmp_path, name):
     # A folder in the place of the kit's fixed file name fails any run that writes there.
     shared = tmp_path / "tmp"
     (shared / "via_stack_code_pre.py").mkdir(parents=True)
     environment = dict(os.environ, PYTHONPATH=str(ROOT), TMPDIR=str(shared))
-    runs = [subprocess.Popen([sys.executable, str(ROOT / "layout" / "ot_hv_dfrbp_sa_1.py"), str(tmp_path / f"{index}.gds")],
+    runs = [subprocess.Popen([sys.executable, str(ROOT / "layout" / f"{name}.py"), str(tmp_path / f"{index}.gds")],
                              env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
             for index in range(4)]
     outputs = [run.communicate(timeout=600)[0] for run in runs]

@@ -157,8 +157,8 @@ def test_settings_of_the_configuration():
     ("spacing_ps = 10.0", "spacing_ps = 0.0", "the spacing must be positive"),
     ("capture_margin_ps = 20.0", "capture_margin_ps = -1.0", "the margin at least zero"),
     ("setup_steps = 6\n", "", "no setup_steps"),
-    ('topologies = ["ot_hv_dfrbp_tg_1", "ot_hv_dfrbp_sa_1"]', 'topologies = "ot_hv_dfrbp_tg_1"', "topologies is not a list of cell names"),
-    ('topologies = ["ot_hv_dfrbp_tg_1", "ot_hv_dfrbp_sa_1"]', "topologies = []", "topologies is not a list of cell names"),
+    ('topologies = ["ot_hv_dfrbp_tg_1", "ot_hv_dfrbp_sa_1", "ot_hv_dfrbp_hl_1"]', 'topologies = "ot_hv_dfrbp_tg_1"', "topologies is not a list of cell names"),
+    ('topologies = ["ot_hv_dfrbp_tg_1", "ot_hv_dfrbp_sa_1", "ot_hv_dfrbp_hl_1"]', "topologies = []", "topologies is not a list of cell names"),
 ])
 def test_garbled_settings_fail(tmp_path, old, new, message):
     with pytest.raises(MonteCarloError, match=re.escape(message)):

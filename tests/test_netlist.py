@@ -315,6 +315,8 @@ FLIP_FLOP = "ot_hv_dfrbp_tg_1"
 CORE = "ot_hv_dfrbp_tg_1_core"
 STRONGARM = "ot_hv_dfrbp_sa_1"
 STRONGARM_CORE = "ot_hv_dfrbp_sa_1_core"
+HYBRID = "ot_hv_dfrbp_hl_1"
+HYBRID_CORE = "ot_hv_dfrbp_hl_1_core"
 PORTS = ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"]
 
 
@@ -374,6 +376,8 @@ def netlist_of(cell, tmp_path, schematic=None):
     (CORE, 24, []),
     (STRONGARM, 4, [STRONGARM_CORE]),
     (STRONGARM_CORE, 27, []),
+    (HYBRID, 4, [HYBRID_CORE]),
+    (HYBRID_CORE, 29, []),
 ])
 def test_netlist_matches_schematic(tmp_path, ci, cell, count, children):
     blocks = blocks_of(netlist_of(cell, tmp_path))
@@ -476,6 +480,45 @@ MN_QN_R      sg13_hv_nmos qn_stack_q  r_b      qn_stack_r  VSS 0.90
 MN_QN_RESET  sg13_hv_nmos qn_stack_r  RESET_B  VSS         VSS 0.90
 """
 
+HYBRID_CELL_DEVICES = """
+MP_CLKN    sg13_hv_pmos clk_n         CLK      VDD           VDD 1.00
+MN_CLKN    sg13_hv_nmos clk_n         CLK      VSS           VSS 0.45
+MP_CLKP    sg13_hv_pmos clk_p         clk_n    VDD           VDD 1.50
+MN_CLKP    sg13_hv_nmos clk_p         clk_n    VSS           VSS 0.60
+"""
+
+HYBRID_CORE_DEVICES = """
+MP_RINV   sg13_hv_pmos reset         RESET_B  VDD           VDD 0.30
+MN_RINV   sg13_hv_nmos reset         RESET_B  VSS           VSS 0.30
+MP_W1     sg13_hv_pmos window_1      CLK      VDD           VDD 0.60
+MN_W1     sg13_hv_nmos window_1      CLK      VSS           VSS 0.30
+MP_W2     sg13_hv_pmos window_2      window_1 VDD           VDD 0.60
+MN_W2     sg13_hv_nmos window_2      window_1 VSS           VSS 0.30
+MP_WC     sg13_hv_pmos window_stack  window_2 VDD           VDD 1.20
+MP_WR     sg13_hv_pmos clk_d         reset    window_stack  VDD 1.20
+MN_WC     sg13_hv_nmos clk_d         window_2 VSS           VSS 0.45
+MN_WR     sg13_hv_nmos clk_d         reset    VSS           VSS 0.30
+MP_XC     sg13_hv_pmos x             CLK      VDD           VDD 0.60
+MP_XW     sg13_hv_pmos x             clk_d    VDD           VDD 0.60
+MP_XD     sg13_hv_pmos x             D        VDD           VDD 0.60
+MN_XD     sg13_hv_nmos x             D        x_stack_1     VSS 1.20
+MN_XC     sg13_hv_nmos x_stack_1     CLK      x_stack_2     VSS 1.20
+MN_XW     sg13_hv_nmos x_stack_2     clk_d    VSS           VSS 1.20
+MP_L      sg13_hv_pmos latch         x        VDD           VDD 1.50
+MN_LX     sg13_hv_nmos latch         x        latch_stack_1 VSS 1.20
+MN_LC     sg13_hv_nmos latch_stack_1 CLK      latch_stack_2 VSS 1.20
+MN_LW     sg13_hv_nmos latch_stack_2 clk_d    VSS           VSS 1.20
+MN_RESET  sg13_hv_nmos latch         reset    VSS           VSS 0.60
+MP_LB     sg13_hv_pmos latch_b       latch    VDD           VDD 0.90
+MN_LB     sg13_hv_nmos latch_b       latch    VSS           VSS 0.45
+MP_KEEP   sg13_hv_pmos latch         latch_b  VDD           VDD 0.30
+MN_KEEP   sg13_hv_nmos latch         latch_b  VSS           VSS 0.30
+MP_Q      sg13_hv_pmos Q             latch_b  VDD           VDD 1.50
+MN_Q      sg13_hv_nmos Q             latch_b  VSS           VSS 0.70
+MP_QN     sg13_hv_pmos Q_N           latch    VDD           VDD 1.50
+MN_QN     sg13_hv_nmos Q_N           latch    VSS           VSS 0.70
+"""
+
 LENGTH = {"sg13_hv_nmos": "0.45u", "sg13_hv_pmos": "0.40u"}
 
 
@@ -494,6 +537,7 @@ def devices_written(elements):
 @pytest.mark.parametrize("cell, core, core_ports, clocks", [
     (FLIP_FLOP, CORE, ["Q", "Q_N", "CLK", "CLKB", "D", "RESET_B", "VDD", "VSS"], {"CLK": "clk_p", "CLKB": "clk_n"}),
     (STRONGARM, STRONGARM_CORE, PORTS, {"CLK": "clk_p"}),
+    (HYBRID, HYBRID_CORE, PORTS, {"CLK": "clk_p"}),
 ])
 def test_flip_flop_netlist_holds_cell_and_core(tmp_path, ci, cell, core, core_ports, clocks):
     text = netlist_of(cell, tmp_path)
@@ -514,6 +558,8 @@ def test_flip_flop_netlist_holds_cell_and_core(tmp_path, ci, cell, core, core_po
     (FLIP_FLOP, CORE, CORE_DEVICES),
     (STRONGARM, STRONGARM, STRONGARM_CELL_DEVICES),
     (STRONGARM, STRONGARM_CORE, STRONGARM_CORE_DEVICES),
+    (HYBRID, HYBRID, HYBRID_CELL_DEVICES),
+    (HYBRID, HYBRID_CORE, HYBRID_CORE_DEVICES),
 ])
 def test_flip_flop_devices_match_device_list(tmp_path, ci, cell, subckt, table):
     _, elements = blocks_of(netlist_of(cell, tmp_path))[subckt]
@@ -528,6 +574,10 @@ def test_flip_flop_devices_match_device_list(tmp_path, ci, cell, subckt, table):
      "XMN_RESET_R", (5, "w=0.65u")),
     (STRONGARM_CORE, STRONGARM_CORE_DEVICES, "C {lab_pin.sym} 0 -20 3 0 {name=l31 lab=VDD}",
      "C {lab_pin.sym} 0 -20 3 0 {name=l31 lab=VSS}", "XMN_SHORT", (1, "VSS")),
+    (HYBRID_CORE, HYBRID_CORE_DEVICES, "name=MN_KEEP l=0.45u w=0.30u", "name=MN_KEEP l=0.45u w=0.35u",
+     "XMN_KEEP", (5, "w=0.35u")),
+    (HYBRID_CORE, HYBRID_CORE_DEVICES, "C {lab_pin.sym} 1060 -120 0 0 {name=l62 lab=reset}",
+     "C {lab_pin.sym} 1060 -120 0 0 {name=l62 lab=RESET_B}", "XMN_RESET", (1, "RESET_B")),
 ])
 def test_device_list_catches_edited_core(tmp_path, ci, core, table, old, new, device, changed):
     text = (XSCHEM / f"{core}.sch").read_text()

@@ -34,7 +34,8 @@ def test_configuration_has_the_four_load_points(config):
     assert {name: (load.driver, load.load_cu) for name, load in config.loads.items()} == {
         "EE4": (1, 4), "EE16": (1, 16), "EE64": (1, 64), "EE4-big": (16, 64)}
     assert config.topologies == {"ot_hv_dfrbp_tg_1": "ot_hv_dfrbp_tg_1_core",
-                                 "ot_hv_dfrbp_sa_1": "ot_hv_dfrbp_sa_1_core"}
+                                 "ot_hv_dfrbp_sa_1": "ot_hv_dfrbp_sa_1_core",
+                                 "ot_hv_dfrbp_hl_1": "ot_hv_dfrbp_hl_1_core"}
     offsets = config.offsets
     assert offsets[0] == config.earliest_ns and offsets[-1] == config.latest_ns
     assert offsets[0] > 0 > offsets[-1]
@@ -418,16 +419,24 @@ def test_clock_pins_of_each_form(kind, ports, message):
 
 LIBRARY_BUFFERS = {"CLK": study.Buffer(0.39, 1.0)}      # sized by otrank.study for the extracted cell
 DENSE_STEP_NS = 0.02
-DENSE_OFFSETS = tuple(round(0.5 - DENSE_STEP_NS * index, 3) for index in range(16))     # 0.5 to 0.2 ns
 
 
-def test_dense_sweep_agrees_with_the_search(netlists, kit, typical, config, tmp_path):
-    form = study.library_form(netlists["extracted"] / "ot_hv_dfrbp_tg_1.spice", "ot_hv_dfrbp_tg_1")
-    bench = study.Bench(form, typical, config.loads["EE16"], 1.484 * FEMTO, LIBRARY_BUFFERS, config)
+def dense_offsets(earliest_ns):
+    return tuple(round(earliest_ns - DENSE_STEP_NS * index, 3) for index in range(16))
+
+
+# The hybrid latch has its least D-Q with D after the clock edge, at a negative offset.
+@pytest.mark.parametrize("cell, buffers, offsets", [
+    ("ot_hv_dfrbp_tg_1", LIBRARY_BUFFERS, dense_offsets(0.5)),                          # 0.5 to 0.2 ns
+    ("ot_hv_dfrbp_hl_1", {"CLK": study.Buffer(0.39, 1.02)}, dense_offsets(-0.02)),      # -0.02 to -0.32 ns
+])
+def test_dense_sweep_agrees_with_the_search(netlists, kit, typical, config, tmp_path, cell, buffers, offsets):
+    form = study.library_form(netlists["extracted"] / f"{cell}.spice", cell)
+    bench = study.Bench(form, typical, config.loads["EE16"], 1.484 * FEMTO, buffers, config)
     with spice.Session(tmp_path, bench.text(kit), kit, name="dense") as session:
         evaluate = study.Evaluator(session, bench, "dense test")
         minima = study.search(evaluate, config.offsets, config.bisection_steps)
-        dense = evaluate([{edge: offset for edge in study.EDGES} for offset in DENSE_OFFSETS])
+        dense = evaluate([{edge: offset for edge in study.EDGES} for offset in offsets])
 
     for edge in study.EDGES:
         points = dense[edge]

@@ -377,7 +377,8 @@ def test_unreadable_liberty_fails(capsys, tmp_path, monkeypatch):
 
 def test_unknown_cell_fails(capsys, tmp_path):
     assert_fails(capsys, tmp_path, "ot_hv_nocell", LIBERTY,
-                 "no model template, expected one of ot_hv_dfrbp_sa_1, ot_hv_dfrbp_tg_1, ot_hv_fill_1, ot_hv_inv_1, ot_hv_tap")
+                 "no model template, expected one of ot_hv_dfrbp_hl_1, ot_hv_dfrbp_sa_1, ot_hv_dfrbp_tg_1, ot_hv_fill_1, "
+                 "ot_hv_inv_1, ot_hv_tap")
 
 
 @pytest.mark.parametrize("template, message", [
