@@ -9,7 +9,7 @@ VERILOG = ROOT / "verilog"
 CASES = Path(__file__).parent / "cases" / "verilog"
 FLIP_FLOP = VERILOG / "ot_hv_dfrbp_tg_1.v"
 TESTBENCH = CASES / "tb_dfrbp_tg_1.v"
-MODELS = ["ot_hv_dfrbp_tg_1", "ot_hv_dfrbp_sa_1", "ot_hv_inv_1", "ot_hv_tap", "ot_hv_fill_1"]
+MODELS = ["ot_hv_dfrbp_tg_1", "ot_hv_dfrbp_sa_1", "ot_hv_dfrbp_hl_1", "ot_hv_inv_1", "ot_hv_tap", "ot_hv_fill_1"]
 
 
 def compile_verilog(sources, work):
@@ -42,10 +42,11 @@ def test_flip_flop_testbench_passes(tmp_path):
     assert simulate([FLIP_FLOP, TESTBENCH], tmp_path) == ["PASS"]
 
 
-def test_sense_amplifier_model_passes_the_same_testbench(tmp_path):
-    testbench = tmp_path / "tb_dfrbp_sa_1.v"
-    testbench.write_text(TESTBENCH.read_text().replace("ot_hv_dfrbp_tg_1 dut", "ot_hv_dfrbp_sa_1 dut"))
-    assert simulate([VERILOG / "ot_hv_dfrbp_sa_1.v", testbench], tmp_path) == ["PASS"]
+@pytest.mark.parametrize("model", ["ot_hv_dfrbp_sa_1", "ot_hv_dfrbp_hl_1"])
+def test_other_flip_flops_pass_the_same_testbench(tmp_path, model):
+    testbench = tmp_path / f"tb_{model}.v"
+    testbench.write_text(TESTBENCH.read_text().replace("ot_hv_dfrbp_tg_1 dut", f"{model} dut"))
+    assert simulate([VERILOG / f"{model}.v", testbench], tmp_path) == ["PASS"]
 
 
 # TESTBENCH AGAINST WRONG MODELS
