@@ -171,7 +171,7 @@ stopped-clock: $(STOPPED_CELLS:%=build/extracted/%.spice)
 
 # RESET BENCH
 # signoff runs the reset bench at tt and ss, and this target runs it at fs and sf against the same rows.
-RESET_CELLS := ot_hv_dfrbp_sa_1
+RESET_CELLS := ot_hv_dfrbp_sa_1 ot_hv_dfrbp_hl_1
 
 reset-bench: $(RESET_CELLS:%=build/extracted/%.spice)
 	@status=0; for cell in $(RESET_CELLS); do \

@@ -38,6 +38,29 @@ class ResetError(RuntimeError):
     pass
 
 
+# CELLS
+# The cases of each cell's bench, in the order that it prints them. The supply current in reset
+# is the sense-amplifier cell's own, because it guards the R_B reset path of design review S1.
+# The hybrid latch keeps the setup at the slow clock: its window opens from clk_p of the same two
+# clock inverters, so a slow pin edge moves the capture against the pin's 50 % point as it moves
+# the sense stage's decision, and a negative setup is what that would break.
+
+WINDOW = "window_pulse_deviation"
+CELLS = {
+    "ot_hv_dfrbp_sa_1": ("reset_clk_high_deviation", "removal_deviation", "recovery_deviation",
+                         "setup_rise_deviation", "setup_fall_deviation", "reset_current_clk_low_na",
+                         "reset_current_clk_high_na"),
+    "ot_hv_dfrbp_hl_1": ("reset_clk_high_deviation", "removal_deviation", "recovery_deviation", WINDOW,
+                         "setup_rise_deviation", "setup_fall_deviation"),
+}
+
+
+def figures_of(cell):
+    if cell not in CELLS:
+        raise ResetError(f"no reset bench for {cell}, only for {', '.join(CELLS)}")
+    return CELLS[cell]
+
+
 # LIBERTY
 
 @dataclasses.dataclass(frozen=True)
@@ -47,10 +70,12 @@ class Timing:
     setup_rise_ns: float
     setup_fall_ns: float
     clock_slew_ns: float     # the largest clock slew of the delay tables, 20 to 80 %
+    reset_pulse_ns: float | None = None    # min_pulse_width of RESET_B, for the window case
 
 
-def read_timing(path, cell):
-    """Recovery, removal and setup of CELL, and the largest clock slew of its CLK to Q table."""
+def read_timing(path, cell, window=False):
+    """Recovery, removal and setup of CELL, and the largest clock slew of its CLK to Q table. With
+    WINDOW also the least width of a RESET_B pulse."""
     where = f"{bench.shown(path)} {cell}"
     try:
         found = verilog.find_cell(verilog.read_library(path), cell)
@@ -68,10 +93,15 @@ def read_timing(path, cell):
             setup_fall_ns=verilog.constraint_ns(data, "CLK", "setup_rising", "fall_constraint"),
             clock_slew_ns=max(slews),
         )
+        if window:
+            timing = dataclasses.replace(
+                timing, reset_pulse_ns=verilog.constraint_ns(reset, "RESET_B", "min_pulse_width", "fall_constraint"))
     except verilog.VerilogError as error:
         raise ResetError(f"{where}: {error}") from None
     if not timing.clock_slew_ns > 0:
         raise ResetError(f"{where}: the largest clock slew of the CLK to Q table is {timing.clock_slew_ns} ns")
+    if window and not timing.reset_pulse_ns > 0:
+        raise ResetError(f"{where}: the least RESET_B pulse is {timing.reset_pulse_ns} ns")
     return timing
 
 
@@ -120,13 +150,24 @@ def recovery_release_ns(timing):
     return CLOCK_NS - release_offset_ns(timing.recovery_ns)
 
 
+def window_pulse_ns(timing):
+    """50 % of both edges of the least RESET_B pulse in the window. It starts halfway between the
+    clock edge and the latest D rise that the edge still captures, so inside the window at the
+    corner of the Liberty, and the reset inverter brings it into the core while the window is
+    open."""
+    if timing.reset_pulse_ns is None:
+        raise ResetError("the window case needs the least RESET_B pulse")
+    start = CLOCK_NS - timing.setup_rise_ns / 2
+    return start, start + timing.reset_pulse_ns
+
+
 # CASES
 
 @dataclasses.dataclass(frozen=True)
 class Stretch:
     start_ns: float          # 50 % of the input edge that sets the expected level
     ramp_ns: float           # full ramp of that edge
-    q: int                   # Q_N expected at the other rail
+    q: int | None            # Q_N expected at the other rail; None takes either rail
 
 
 @dataclasses.dataclass(frozen=True)
@@ -202,6 +243,20 @@ def _level_cases(timing, vdd):
     return cases
 
 
+def _window_case(timing, vdd):
+    """Capture of D = 1 with the least RESET_B pulse starting inside the window. Q may end at
+    either rail, with Q_N the other, and the next rising clock must capture the 1."""
+    fast = ramp_ns(EDGE_NS)
+    start, stop = window_pulse_ns(timing)
+    if not CLOCK_NS < start < stop < CLOCK_NS + SETTLE_NS / 2:
+        raise ResetError(f"the window pulse from {start:.3f} to {stop:.3f} ns lies outside the bench")
+    return Case(WINDOW, {
+        "CLK": _wave(0, vdd, [(CLOCK_NS, EDGE_NS), (15.0, EDGE_NS), (25.0, EDGE_NS)]),
+        "D": _wave(1, vdd, []),
+        "RESET_B": _wave(0, vdd, [(2.0, EDGE_NS), (start, EDGE_NS), (stop, EDGE_NS)]),
+    }, (Stretch(0.0, 0.0, 0), Stretch(CLOCK_NS, fast, None), Stretch(25.0, fast, 1)))
+
+
 def _current_cases(vdd):
     """Q at 1 first, so that reset meets the state of the first review finding."""
     return [
@@ -218,13 +273,18 @@ def _current_cases(vdd):
     ]
 
 
-def cases(timing, vdd):
-    """Every case, or the supply current cases alone without a timing."""
-    return (_level_cases(timing, vdd) if timing is not None else []) + _current_cases(vdd)
-
-
-FIGURES = ("reset_clk_high_deviation", "removal_deviation", "recovery_deviation", "setup_rise_deviation",
-           "setup_fall_deviation", "reset_current_clk_low_na", "reset_current_clk_high_na")
+def cases(timing, vdd, figures):
+    """The cases of FIGURES in their order, or those of the supply current alone without a timing."""
+    found = _current_cases(vdd)
+    if timing is not None:
+        found += _level_cases(timing, vdd)
+        if WINDOW in figures:
+            found.append(_window_case(timing, vdd))
+    named = {case.name: case for case in found}
+    unknown = [name for name in figures if name not in named and timing is not None]
+    if unknown:
+        raise ResetError(f"no case {', '.join(unknown)}")
+    return [named[name] for name in figures if name in named]
 
 
 # DECK
@@ -273,8 +333,10 @@ def _value(values, name, where):
 
 def figures(values, cases_, vdd, where="bench"):
     """The figure of every case, and a row (case, stretch, start, stop, expected Q, Q and Q_N
-    deviations) of each judged stretch. A rail deviation is the worst of Q and Q_N over every
-    stretch of its case, as a share of VDD."""
+    deviations, either rail) of each judged stretch. A rail deviation is the worst of Q and Q_N
+    over every stretch of its case, as a share of VDD. A stretch that takes either rail is judged
+    against the pair of rails nearer to Q and Q_N, so a level between the rails or Q equal to Q_N
+    is about half of VDD or all of it from either pair."""
     if not vdd > 0:
         raise ResetError(f"{where}: supply {vdd} V")
     found, rows = {}, []
@@ -284,21 +346,24 @@ def figures(values, cases_, vdd, where="bench"):
             continue
         worst = 0.0
         for index, (start, stop, q) in enumerate(case.windows()):
-            deviation = {}
-            for port, level in (("Q", q), ("Q_N", 1 - q)):
-                target = level * vdd
-                extremes = [_value(values, _measure(case, index, port, kind), where) for kind in ("max", "min")]
-                deviation[port] = max(abs(value - target) for value in extremes) / vdd
-            rows.append((case.name, index, start, stop, q, deviation["Q"], deviation["Q_N"]))
-            worst = max(worst, deviation["Q"], deviation["Q_N"])
+            extremes = {port: [_value(values, _measure(case, index, port, kind), where) for kind in ("max", "min")]
+                        for port in ("Q", "Q_N")}
+            judged = []
+            for rail in ((0, 1) if q is None else (q,)):
+                deviation = {port: max(abs(value - level * vdd) for value in extremes[port]) / vdd
+                             for port, level in (("Q", rail), ("Q_N", 1 - rail))}
+                judged.append((max(deviation.values()), rail, deviation))
+            share, rail, deviation = min(judged, key=lambda entry: entry[:2])
+            rows.append((case.name, index, start, stop, rail, deviation["Q"], deviation["Q_N"], q is None))
+            worst = max(worst, share)
         found[case.name] = worst
     return found, rows
 
 
 def run(cell, corner, header, netlist, vdd, timing, folder, kit, names=None, extra=()):
-    """Figures and stretch rows of one corner, from one ngspice process, of every case or of those
-    named."""
-    chosen = [case for case in cases(timing, vdd) if names is None or case.name in names]
+    """Figures and stretch rows of one corner, from one ngspice process, of every case of the cell
+    or of those named."""
+    chosen = [case for case in cases(timing, vdd, figures_of(cell)) if names is None or case.name in names]
     unknown = set(names or ()) - {case.name for case in chosen}
     if unknown:
         raise ResetError(f"no case {', '.join(sorted(unknown))}")
@@ -314,9 +379,10 @@ def run(cell, corner, header, netlist, vdd, timing, folder, kit, names=None, ext
 
 
 def stretch_table(rows):
-    lines = ["case,stretch,from_ns,to_ns,q_expected,q_deviation,q_n_deviation"]
-    lines += [f"{name},{index},{start:.4f},{stop:.4f},{q},{q_dev:.5f},{qn_dev:.5f}"
-              for name, index, start, stop, q, q_dev, qn_dev in rows]
+    """q_expected of a stretch that takes either rail is the rail found nearer."""
+    lines = ["case,stretch,from_ns,to_ns,q_expected,q_deviation,q_n_deviation,either_rail"]
+    lines += [f"{name},{index},{start:.4f},{stop:.4f},{q},{q_dev:.5f},{qn_dev:.5f},{int(either)}"
+              for name, index, start, stop, q, q_dev, qn_dev, either in rows]
     return "\n".join(lines) + "\n"
 
 
@@ -343,7 +409,8 @@ def bench_name(cell, config=CONFIG):
 
 
 def limits(cell, config=CONFIG):
-    """The reset bench of CELL and its rows, one for each figure."""
+    """The reset bench of CELL and its rows, one for each figure, in the order printed."""
+    printed = figures_of(cell)
     name = bench_name(cell, config)
     rows = {}
     for entry in _read_toml(config).get("spec", []):
@@ -358,19 +425,18 @@ def limits(cell, config=CONFIG):
         if short in rows:
             raise ResetError(f"{bench.shown(config)}: two rows judge {figure}")
         rows[short] = Row(str(entry.get("name")), figure, low, high, str(entry.get("unit", "")))
-    missing = [figure for figure in FIGURES if figure not in rows]
-    extra = [figure for figure in rows if figure not in FIGURES]
+    missing = [figure for figure in printed if figure not in rows]
+    extra = [figure for figure in rows if figure not in printed]
     if missing or extra:
         raise ResetError(f"{bench.shown(config)}: bench {name} has no row for {', '.join(missing) or 'none'}; "
                          f"rows for figures it does not print: {', '.join(extra) or 'none'}")
-    return name, rows
+    return name, {figure: rows[figure] for figure in printed}
 
 
 def verdicts(found, rows):
-    """(row, value, met) for each row, in the order of FIGURES."""
+    """(row, value, met) for each row, in the order of ROWS."""
     result = []
-    for figure in FIGURES:
-        row = rows[figure]
+    for figure, row in rows.items():
         if figure not in found:
             raise ResetError(f"no figure {figure} for row {row.name}")
         value = found[figure]
@@ -391,6 +457,7 @@ def environment(name):
 
 def sample_command(cell, config=CONFIG):
     """The signoff bench at the corner that signoff gives, on the netlist and header that it gives."""
+    figures = figures_of(cell)
     header, netlist = Path(environment("SIGNOFF_HEADER")), Path(environment("SIGNOFF_NETLIST"))
     for label, path in (("header", header), ("netlist", netlist)):
         if not path.is_file():
@@ -401,10 +468,10 @@ def sample_command(cell, config=CONFIG):
         vdd = float(environment("SIGNOFF_VDD"))
     except ValueError:
         raise ResetError(f"SIGNOFF_VDD {os.environ['SIGNOFF_VDD']!r} is not a number") from None
-    timing = read_timing(liberty_of(corner, cell, config), cell)
+    timing = read_timing(liberty_of(corner, cell, config), cell, WINDOW in figures)
     found, rows, _ = run(cell, corner, header, netlist, vdd, timing, folder / "reset", spice.kit_paths())
     (folder / "stretches.csv").write_text(stretch_table(rows))
-    for name in FIGURES:
+    for name in figures:
         print(f"{name} = {found[name]:.6g}")
 
 
@@ -444,7 +511,8 @@ def write_header(corner, kit, folder):
 def run_corner(cell, corner, netlist, liberty, folder, kit):
     started = time.monotonic()
     header = write_header(corner, kit, folder)
-    found, rows, _ = run(cell, corner.name, header, netlist, corner.vdd, read_timing(liberty, cell), folder, kit)
+    timing = read_timing(liberty, cell, WINDOW in figures_of(cell))
+    found, rows, _ = run(cell, corner.name, header, netlist, corner.vdd, timing, folder, kit)
     (folder / "stretches.csv").write_text(stretch_table(rows))
     return found, rows, time.monotonic() - started
 
@@ -461,8 +529,8 @@ def summary(cell, netlist, corners_, liberties, results, judged):
                      f"{liberties[corner.name]}{note} | {results[corner.name][2]:.1f} |")
     lines += ["", "| row | figure | limit | unit | " + " | ".join(corner.name for corner in corners_) + " |",
               "|---|---|---|---|" + "---|" * len(corners_)]
-    for index, figure in enumerate(FIGURES):
-        row = judged[corners_[0].name][index][0]
+    for index, (row, _, _) in enumerate(judged[corners_[0].name]):
+        figure = row.figure.partition(".")[2]
         limit = " and ".join(part for part in (f"at least {row.low:g}" if row.low is not None else "",
                                                 f"at most {row.high:g}" if row.high is not None else "") if part)
         cells = []

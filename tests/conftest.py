@@ -7,7 +7,7 @@ import pytest
 from otrank import characterise
 
 ROOT = Path(__file__).resolve().parent.parent
-EXTRACTED_CELLS = ("ot_hv_inv_1", "ot_hv_dfrbp_tg_1")
+EXTRACTED_CELLS = ("ot_hv_inv_1", "ot_hv_dfrbp_tg_1", "ot_hv_dfrbp_hl_1")
 
 
 @pytest.fixture(scope="session")

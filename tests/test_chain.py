@@ -458,13 +458,21 @@ def read_rows(path):
         return {(row["edge"], row["q"]): row for row in csv.DictReader(handle)}
 
 
-def test_core_clocked_from_its_pin_races_at_ff(tmp_path, capsys):
-    # The core of the hybrid latch without the two clock inverters, as design review finding 15 found it.
-    # Its second copy lands on the wrong rail, so the coarser step of the margin search is enough here,
-    # and only the two ends of a bracket up to no shift are tried.
+def coarse_config(tmp_path):
+    """The coarser step of the margin search, and only the two ends of a bracket up to no shift."""
     config = config_copy(tmp_path, "margin_high_ns = 1.0", "margin_high_ns = 0.0")
     text = config.read_text().replace("margin_steps = 7", "margin_steps = 0")
     config.write_text(text.replace("max_step_ps = 20", "max_step_ps = 50"))
+    return config
+
+
+# Listed miss (signoff/pending, miss:hold_chain:core_race). The stand-in of design review finding 15
+# raced with its core clocked from the pin. The drawn core, with its 1.20 um latch stack, keeps its
+# old value at ff with 27 to 39 ps to spare, so this case no longer shows a race.
+@pytest.mark.xfail(strict=True, reason="the drawn core does not race at ff; signoff/pending miss:hold_chain:core_race")
+def test_core_clocked_from_its_pin_races_at_ff(tmp_path, capsys):
+    # The core of the hybrid latch without the two clock inverters, as design review finding 15 found it.
+    config = coarse_config(tmp_path)
     runs = tmp_path / "runs"
     assert chain.main([f"{HL}_core", "--netlist", str(HL_SCHEMATIC), "--corners", "ff", "--config", str(config),
                        "--runs", str(runs)]) == 1
@@ -477,6 +485,26 @@ def test_core_clocked_from_its_pin_races_at_ff(tmp_path, capsys):
     margins = {row["edge"]: row for row in csv.DictReader((report / "margins.csv").open())}
     assert (margins["fall"]["keep_ns"], margins["fall"]["take_ns"]) == ("-0.5", "0")
     assert (margins["rise"]["keep_ns"], margins["rise"]["take_ns"]) == ("0", "")
+
+
+def test_slow_window_races_at_ff(tmp_path, capsys):
+    # Deliberate test bug on a copy of the schematic netlist: the NOR device that closes the window
+    # drawn long and narrow, so the second copy's window is still open when the first copy's Q moves.
+    old = "XMN_WC clk_d window_2 VSS VSS sg13_hv_nmos w=0.45u l=0.45u"
+    text = HL_SCHEMATIC.read_text()
+    assert text.count(old) == 1
+    netlist = tmp_path / f"{HL}.spice"
+    netlist.write_text(text.replace(old, "XMN_WC clk_d window_2 VSS VSS sg13_hv_nmos w=0.30u l=3.00u"))
+    runs = tmp_path / "runs"
+    assert chain.main([HL, "--netlist", str(netlist), "--corners", "ff", "--config", str(coarse_config(tmp_path)),
+                       "--runs", str(runs)]) == 1
+    error = capsys.readouterr().err
+    assert "rise: Q2 keeps 0 at ff" in error and "fall: Q2 keeps 1 at ff" in error
+    (report,) = runs.iterdir()
+    rows = read_rows(report / "results.csv")
+    for edge in ("rise", "fall"):
+        assert float(rows[(edge, "q2")]["deviation_v"]) > 3.0
+        assert rows[(edge, "q2")]["passed"] == "0" and rows[(edge, "q1")]["passed"] == "1"
 
 
 def test_library_cell_holds_at_ff(tmp_path, capsys):

@@ -9,11 +9,24 @@ from otrank import reset, spice
 ROOT = Path(__file__).resolve().parent.parent
 SA = "ot_hv_dfrbp_sa_1"
 TG = "ot_hv_dfrbp_tg_1"
+HL = "ot_hv_dfrbp_hl_1"
 SA_SCHEMATIC = ROOT / "netlist" / f"{SA}.spice"
+HL_SCHEMATIC = ROOT / "netlist" / f"{HL}.spice"
 TG_EXTRACTED = ROOT / "build" / "extracted" / f"{TG}.spice"
 TT_LIBERTY = ROOT / "lib" / "ot_hv_tt_3p30V_25C.lib"
 HAND_LIBERTY = Path(__file__).resolve().parent / "cases" / "reset" / "hand.lib"
 VDD = 3.3
+FIGURES = reset.CELLS[SA]
+HL_FIGURES = reset.CELLS[HL]
+
+
+@pytest.fixture(autouse=True, scope="module")
+def tg_as_sense_amplifier():
+    """ot_hv_dfrbp_tg_1 has a Liberty and an extracted netlist, so it stands in for the
+    sense-amplifier cell with that cell's cases."""
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setitem(reset.CELLS, TG, FIGURES)
+        yield
 
 
 def timing(**changes):
@@ -22,18 +35,27 @@ def timing(**changes):
     return reset.Timing(**values)
 
 
-def case(name, timing_=None):
-    return next(found for found in reset.cases(timing_ or timing(), VDD) if found.name == name)
+def hl_timing(**changes):
+    """The hand netlist of ot_hv_dfrbp_hl_1 at tt, from a characterisation of a flat copy of it."""
+    values = {"recovery_ns": 0.047, "removal_ns": -0.030, "setup_rise_ns": -0.182, "setup_fall_ns": -0.168,
+              "clock_slew_ns": 2.0, "reset_pulse_ns": 0.265} | changes
+    return reset.Timing(**values)
 
 
-def clean_values(cases):
-    """Measures of every case with Q and Q_N on their rails and 2 nA from the supply."""
+def case(name, timing_=None, figures=FIGURES):
+    return next(found for found in reset.cases(timing_ or timing(), VDD, figures) if found.name == name)
+
+
+def clean_values(cases, either=1):
+    """Measures of every case with Q and Q_N on their rails and 2 nA from the supply. A stretch
+    that takes either rail gets Q at EITHER."""
     values = {}
     for found in cases:
         if found.current:
             values[f"{found.name}_average"] = -2e-9
             continue
         for index, (_, _, q) in enumerate(found.windows()):
+            q = either if q is None else q
             for port, level in (("q", q), ("q_n", 1 - q)):
                 for kind in ("max", "min"):
                     values[f"{found.name}_{index}_{port}_{kind}"] = level * VDD
@@ -102,7 +124,7 @@ def test_setup_edges_and_the_slow_clock():
 @pytest.mark.parametrize("changes", [{"removal_ns": 12.0}, {"recovery_ns": 7.0}, {"setup_rise_ns": 9.0}])
 def test_edges_outside_the_bench_fail(changes):
     with pytest.raises(reset.ResetError, match="outside the bench"):
-        reset.cases(timing(**changes), VDD)
+        reset.cases(timing(**changes), VDD, FIGURES)
 
 
 def test_windows_open_a_settling_time_only_where_q_moves():
@@ -112,6 +134,61 @@ def test_windows_open_a_settling_time_only_where_q_moves():
     assert windows == [pytest.approx(window) for window in expected]
     # the release at 17 ns and the clock fall at 22 ns lie inside the third window
     assert case("removal_deviation").windows() == [pytest.approx((3.0, 25 - half, 0)), pytest.approx((28.0, 50.0, 1))]
+
+
+# WINDOW PULSE OF THE HYBRID LATCH
+# The least RESET_B pulse starts at half the setup of a rising D after the clock edge.
+
+def falling_and_rising(wave):
+    """50 % times of the RESET_B pulse after the release at 2 ns."""
+    points = wave.points[3:]
+    assert [level for _, level in points] == [VDD, 0, 0, VDD]
+    return (points[0][0] + points[1][0]) / 2, (points[2][0] + points[3][0]) / 2
+
+
+@pytest.mark.parametrize("setup, pulse, start, stop", [(-0.2, 0.3, 6.1, 6.4), (-0.5, 0.25, 6.25, 6.5)])
+def test_window_pulse_follows_the_setup(setup, pulse, start, stop):
+    found = hl_timing(setup_rise_ns=setup, reset_pulse_ns=pulse)
+    assert reset.window_pulse_ns(found) == pytest.approx((start, stop), abs=1e-9)
+    assert falling_and_rising(case(reset.WINDOW, found, HL_FIGURES).inputs["RESET_B"]) == \
+        pytest.approx((start, stop), abs=1e-9)
+
+
+def test_window_stretch_takes_either_rail_from_the_clock_edge():
+    half = 0.1 / 0.6 / 2
+    windows = case(reset.WINDOW, hl_timing(), HL_FIGURES).windows()
+    assert windows == [pytest.approx((3.0, 6 - half, 0)), (pytest.approx(9.0), pytest.approx(25 - half), None),
+                       pytest.approx((28.0, 50.0, 1))]
+
+
+@pytest.mark.parametrize("setup, pulse, inside", [
+    (-0.0002, 0.3, True),        # starts 0.1 ps after the clock edge
+    (0.0002, 0.3, False),        # starts 0.1 ps ahead of it
+    (-0.2, 1.3999, True),        # released 0.1 ps ahead of the half settling time
+    (-0.2, 1.4001, False),
+])
+def test_window_pulse_outside_the_bench_fails(setup, pulse, inside):
+    found = hl_timing(setup_rise_ns=setup, reset_pulse_ns=pulse)
+    if inside:
+        assert case(reset.WINDOW, found, HL_FIGURES)
+    else:
+        with pytest.raises(reset.ResetError, match="window pulse from .* lies outside the bench"):
+            reset.cases(found, VDD, HL_FIGURES)
+
+
+def test_window_case_without_the_pulse_width_fails():
+    with pytest.raises(reset.ResetError, match="needs the least RESET_B pulse"):
+        reset.cases(hl_timing(reset_pulse_ns=None), VDD, HL_FIGURES)
+    assert [found.name for found in reset.cases(timing(), VDD, FIGURES)] == list(FIGURES)
+
+
+def test_cases_of_each_cell():
+    assert [found.name for found in reset.cases(hl_timing(), VDD, HL_FIGURES)] == list(HL_FIGURES)
+    assert not any(found.current for found in reset.cases(hl_timing(), VDD, HL_FIGURES))
+    with pytest.raises(reset.ResetError, match="no case removal_share"):
+        reset.cases(timing(), VDD, ("removal_share",))
+    with pytest.raises(reset.ResetError, match="no reset bench for ot_hv_dfrbp_nokit_1"):
+        reset.figures_of("ot_hv_dfrbp_nokit_1")
 
 
 # LIBERTY
@@ -199,13 +276,62 @@ def test_liberty_of_an_unknown_corner_or_a_missing_file_fails(tmp_path):
         reset.liberty_of("tt", "ot_hv_dfrbp_nokit_1")
 
 
+PULSE = """    pin (RESET_B) {
+      direction : input;
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (scalar) {
+          values ("0.265");
+        }
+      }"""
+
+
+def pulse_copy(tmp_path, old=None, new=None):
+    """hand.lib with a least RESET_B pulse on ot_hv_dfrbp_case_1, changed from OLD to NEW."""
+    text = HAND_LIBERTY.read_text().replace("    pin (RESET_B) {\n      direction : input;", PULSE, 1)
+    if old is not None:
+        assert old in text, old
+        text = text.replace(old, new, 1)
+    path = tmp_path / "pulse.lib"
+    path.write_text(text)
+    return path
+
+
+def test_pulse_width_of_a_hand_liberty(tmp_path):
+    path = pulse_copy(tmp_path)
+    assert reset.read_timing(path, "ot_hv_dfrbp_case_1", window=True) == \
+        reset.Timing(0.2, -0.1, 0.15, -0.05, 1.5, 0.265)
+    assert reset.read_timing(path, "ot_hv_dfrbp_case_1").reset_pulse_ns is None
+
+
+def test_missing_pulse_width_fails(tmp_path):
+    with pytest.raises(reset.ResetError, match="no min_pulse_width arc from RESET_B on pin RESET_B"):
+        reset.read_timing(HAND_LIBERTY, "ot_hv_dfrbp_case_1", window=True)
+    assert reset.read_timing(HAND_LIBERTY, "ot_hv_dfrbp_case_1").reset_pulse_ns is None
+    path = pulse_copy(tmp_path, "fall_constraint (scalar) {\n          values (\"0.265\");\n        }", "")
+    with pytest.raises(reset.ResetError, match="no fall_constraint in min_pulse_width arc"):
+        reset.read_timing(path, "ot_hv_dfrbp_case_1", window=True)
+
+
+@pytest.mark.parametrize("value, message", [
+    ("0", "least RESET_B pulse is 0.0 ns"),
+    ("-0.1", "least RESET_B pulse is -0.1 ns"),
+    ("0.265ns", "is not a number"),
+])
+def test_garbled_pulse_width_fails(tmp_path, value, message):
+    path = pulse_copy(tmp_path, 'values ("0.265");', f'values ("{value}");')
+    with pytest.raises(reset.ResetError, match=message):
+        reset.read_timing(path, "ot_hv_dfrbp_case_1", window=True)
+
+
 # JUDGE
 
 def test_clean_values_give_zero_deviation_and_the_current():
-    cases = reset.cases(timing(), VDD)
+    cases = reset.cases(timing(), VDD, FIGURES)
     found, rows = reset.figures(clean_values(cases), cases, VDD)
-    assert list(found) == list(reset.FIGURES)
-    assert all(found[name] == 0 for name in reset.FIGURES if name.endswith("deviation"))
+    assert list(found) == list(FIGURES)
+    assert all(found[name] == 0 for name in FIGURES if name.endswith("deviation"))
     assert found["reset_current_clk_low_na"] == pytest.approx(2.0)
     assert len(rows) == sum(len(found.windows()) for found in cases if not found.current)
 
@@ -219,7 +345,7 @@ def test_clean_values_give_zero_deviation_and_the_current():
     ("q", 0, "min", -1),        # below ground
 ])
 def test_deviation_against_the_signoff_row(share, met, port, q_level, kind, sign):
-    cases = reset.cases(timing(), VDD)
+    cases = reset.cases(timing(), VDD, FIGURES)
     values = clean_values(cases)
     target = next(found for found in cases if found.name == "reset_clk_high_deviation")
     index = next(index for index, window in enumerate(target.windows()) if window[2] == q_level)
@@ -235,7 +361,7 @@ def test_deviation_against_the_signoff_row(share, met, port, q_level, kind, sign
 
 @pytest.mark.parametrize("q_share, qn_share", [(0.05, 0.02), (0.02, 0.05)])
 def test_worst_of_q_and_q_n_is_the_figure(q_share, qn_share):
-    cases = reset.cases(timing(), VDD)
+    cases = reset.cases(timing(), VDD, FIGURES)
     values = clean_values(cases)
     values["removal_deviation_0_q_max"] = q_share * VDD          # Q at 0 in the first stretch
     values["removal_deviation_1_q_n_max"] = qn_share * VDD       # Q_N at 0 in the second
@@ -248,7 +374,7 @@ def test_worst_of_q_and_q_n_is_the_figure(q_share, qn_share):
 
 @pytest.mark.parametrize("first, second", [(0.03, 0.07), (0.07, 0.03)])
 def test_worst_stretch_is_the_figure(first, second):
-    cases = reset.cases(timing(), VDD)
+    cases = reset.cases(timing(), VDD, FIGURES)
     values = clean_values(cases)
     values["reset_clk_high_deviation_2_q_max"] = first * VDD
     values["reset_clk_high_deviation_3_q_min"] = VDD - second * VDD
@@ -257,7 +383,7 @@ def test_worst_stretch_is_the_figure(first, second):
 
 @pytest.mark.parametrize("value", [None, float("nan")])
 def test_missing_or_empty_measure_fails(value):
-    cases = reset.cases(timing(), VDD)
+    cases = reset.cases(timing(), VDD, FIGURES)
     values = clean_values(cases)
     if value is None:
         del values["setup_fall_deviation_1_q_n_min"]
@@ -267,13 +393,78 @@ def test_missing_or_empty_measure_fails(value):
         reset.figures(values, cases, VDD)
 
 
+# Either rail, with Q_N the other: the window stretch of the hybrid latch is stretch 1.
+
+def window_figure(q=None, q_n=None, either=1):
+    """The window figure and its stretch row with Q and Q_N of the either-rail stretch at the
+    (max, min) given."""
+    cases = reset.cases(hl_timing(), VDD, HL_FIGURES)
+    values = clean_values(cases, either)
+    for port, extremes in (("q", q), ("q_n", q_n)):
+        if extremes is not None:
+            values[f"{reset.WINDOW}_1_{port}_max"], values[f"{reset.WINDOW}_1_{port}_min"] = extremes
+    found, rows = reset.figures(values, cases, VDD)
+    (row,) = [row for row in rows if row[0] == reset.WINDOW and row[1] == 1]
+    return found[reset.WINDOW], row
+
+
+@pytest.mark.parametrize("rail", [0, 1])
+def test_either_rail_with_its_complement_passes(rail):
+    figure, row = window_figure(either=rail)
+    assert figure == 0 and row[4] == rail and row[7] is True
+
+
+@pytest.mark.parametrize("share, met", [(0.0999, True), (0.1001, False)])
+@pytest.mark.parametrize("rail, port", [(0, "q"), (0, "q_n"), (1, "q"), (1, "q_n")])
+def test_either_rail_against_the_signoff_row(share, met, rail, port):
+    level = rail if port == "q" else 1 - rail
+    off = (level + (share if level == 0 else -share)) * VDD
+    figure, row = window_figure(**{port: (max(off, level * VDD), min(off, level * VDD))}, either=rail)
+    assert figure == pytest.approx(share) and row[4] == rail
+    _, rows = reset.limits(HL)
+    found = {name: 0.0 for name in HL_FIGURES} | {reset.WINDOW: figure}
+    verdict = {row.figure: passed for row, _, passed in reset.verdicts(found, rows)}
+    assert verdict[f"reset_hl.{reset.WINDOW}"] is met
+
+
+@pytest.mark.parametrize("q, q_n, least", [
+    ((VDD / 2, VDD / 2), (0, 0), 0.5),                 # Q between the rails
+    ((VDD, VDD / 2), (VDD / 2, VDD / 2), 0.5),         # Q_N between the rails
+    ((VDD, VDD), (VDD, VDD), 1.0),                     # Q equal to Q_N, high
+    ((0, 0), (0, 0), 1.0),                             # Q equal to Q_N, low
+    ((VDD, 0), (VDD, 0), 1.0),                         # both outputs change rail inside the stretch
+])
+def test_level_between_the_rails_or_no_complement_fails(q, q_n, least):
+    figure, _ = window_figure(q, q_n)
+    assert figure == pytest.approx(least)
+    _, rows = reset.limits(HL)
+    assert figure > rows[reset.WINDOW].high
+
+
+@pytest.mark.parametrize("q, q_n, rail", [
+    ((VDD, 0.97 * VDD), (0.05 * VDD, 0), 1),           # nearer VDD
+    ((0.03 * VDD, 0), (VDD, 0.95 * VDD), 0),           # nearer VSS
+])
+def test_nearer_rail_is_taken(q, q_n, rail):
+    figure, row = window_figure(q, q_n, either=1 - rail)
+    assert figure == pytest.approx(0.05) and row[4] == rail
+    assert (row[5], row[6]) == (pytest.approx(0.03), pytest.approx(0.05))
+
+
+def test_either_rail_rows_in_the_stretch_table():
+    _, row = window_figure(either=0)
+    table = reset.stretch_table([row]).splitlines()
+    assert table[0].endswith(",q_expected,q_deviation,q_n_deviation,either_rail")
+    assert table[1] == f"{reset.WINDOW},1,9.0000,24.9167,0,0.00000,0.00000,1"
+
+
 # LIMITS
 
 def test_rows_of_the_configuration():
     name, rows = reset.limits(SA)
     table = tomllib.loads(reset.CONFIG.read_text())
     written = {row["figure"]: row for row in table["spec"] if row["figure"].startswith(f"{name}.")}
-    assert name == "reset_sa" and set(rows) == set(reset.FIGURES)
+    assert name == "reset_sa" and set(rows) == set(FIGURES)
     for figure, row in rows.items():
         assert (row.low, row.high) == (None, written[row.figure]["max"])
         assert written[row.figure]["cell"] == SA
@@ -283,7 +474,7 @@ def test_rows_of_the_configuration():
 def test_current_against_its_row(share, met):
     _, rows = reset.limits(SA)
     limit = rows["reset_current_clk_low_na"].high
-    found = {name: 0.0 for name in reset.FIGURES} | {"reset_current_clk_low_na": share * limit}
+    found = {name: 0.0 for name in FIGURES} | {"reset_current_clk_low_na": share * limit}
     verdict = {row.figure: passed for row, _, passed in reset.verdicts(found, rows)}
     assert verdict["reset_sa.reset_current_clk_low_na"] is met
 
@@ -317,6 +508,32 @@ def test_missing_bench_fails(tmp_path):
 def test_missing_configuration_fails(tmp_path):
     with pytest.raises(reset.ResetError, match="cannot read"):
         reset.limits(SA, tmp_path / "nokit.toml")
+
+
+def test_rows_of_the_hybrid_latch():
+    name, rows = reset.limits(HL)
+    table = tomllib.loads(reset.CONFIG.read_text())
+    written = {row["figure"]: row for row in table["spec"] if row["figure"].startswith(f"{name}.")}
+    assert name == "reset_hl" and list(rows) == list(HL_FIGURES)
+    assert not any(figure.startswith("reset_current") for figure in rows)
+    for row in rows.values():
+        assert (row.low, row.high, row.unit) == (None, 0.1, "VDD")
+        assert written[row.figure]["cell"] == HL and row.name.startswith("hl_")
+
+
+def test_hybrid_latch_without_its_window_row_fails(tmp_path):
+    broken = config_copy(tmp_path, 'figure = "reset_hl.window_pulse_deviation"',
+                         'figure = "mc_tg_ee16.window_pulse_deviation"')
+    with pytest.raises(reset.ResetError, match="has no row for window_pulse_deviation"):
+        reset.limits(HL, broken)
+
+
+def test_cell_without_a_bench_fails(monkeypatch, tmp_path, capsys):
+    with pytest.raises(reset.ResetError, match="no reset bench for ot_hv_dfrbp_nokit_1"):
+        reset.limits("ot_hv_dfrbp_nokit_1")
+    signoff_environment(monkeypatch, tmp_path, tmp_path / "header.spice", HL_SCHEMATIC)
+    assert reset.main(["sample", "ot_hv_dfrbp_nokit_1"]) == 1
+    assert "no reset bench for ot_hv_dfrbp_nokit_1" in capsys.readouterr().err
 
 
 # CORNERS
@@ -387,8 +604,9 @@ def test_netlist_without_the_cell_fails(monkeypatch, tmp_path, kit, capsys):
 
 
 # SIMULATION
-# The static current runs on the hand-written netlist of ot_hv_dfrbp_sa_1; every case that needs a
-# Liberty runs on the extracted ot_hv_dfrbp_tg_1.
+# The static current runs on the hand-written netlist of ot_hv_dfrbp_sa_1, and the cases new to
+# the hybrid latch on its hand-written netlist; every other case that needs a Liberty runs on the
+# extracted ot_hv_dfrbp_tg_1.
 
 def currents(netlist, kit, folder, extra=()):
     found, _, result = reset.run(SA, "tt", hand_header(folder, kit), netlist, VDD, None, folder / "run", kit,
@@ -426,7 +644,7 @@ def test_reset_path_without_its_clock_device_fails(kit, tmp_path):
                              [f".meas tran r_b_volts find v({node}) at=45n"])
     _, rows = reset.limits(SA)
     verdict = {row.figure: passed for row, _, passed in reset.verdicts(found | {
-        name: 0.0 for name in reset.FIGURES if name not in found}, rows)}
+        name: 0.0 for name in FIGURES if name not in found}, rows)}
     assert verdict["reset_sa.reset_current_clk_low_na"] is False
     assert verdict["reset_sa.reset_current_clk_high_na"] is True
     assert 50e3 < found["reset_current_clk_low_na"] < 200e3
@@ -454,6 +672,23 @@ def test_reset_of_the_output_latch_alone_fails(kit, tmp_path):
     found, _, _ = reset.run(SA, "tt", hand_header(tmp_path, kit), path, VDD, timing(), tmp_path / "run", kit,
                             names={"reset_clk_high_deviation"})
     assert found["reset_clk_high_deviation"] > 0.9
+
+
+def test_hybrid_latch_window_pulse(kit, tmp_path):
+    """The least RESET_B pulse reaches the schematic netlist where the timing places it, and Q
+    settles at a rail with Q_N the other."""
+    half = VDD / 2
+    extra = [f".meas tran window_clock when v({reset.WINDOW}_clk)={half} rise=1",
+             f".meas tran window_start when v({reset.WINDOW}_reset_b)={half} fall=1",
+             f".meas tran window_stop when v({reset.WINDOW}_reset_b)={half} rise=2"]
+    names = {reset.WINDOW}
+    found, rows, result = reset.run(HL, "tt", hand_header(tmp_path, kit), HL_SCHEMATIC, VDD, hl_timing(),
+                                    tmp_path / "run", kit, names=names, extra=extra)
+    assert set(found) == names and found[reset.WINDOW] < 0.1, found
+    assert [row[7] for row in rows if row[0] == reset.WINDOW] == [False, True, False]
+    values = result.values
+    assert (values["window_start"] - values["window_clock"]) * 1e12 == pytest.approx(91, abs=1)
+    assert (values["window_stop"] - values["window_start"]) * 1e12 == pytest.approx(265, abs=1)
 
 
 @pytest.fixture(scope="module")
@@ -514,7 +749,7 @@ def test_signoff_form_prints_the_figures(tg_tt, kit, monkeypatch, tmp_path, caps
     signoff_environment(monkeypatch, tmp_path, hand_header(tmp_path, kit), TG_EXTRACTED)
     assert reset.main(["sample", TG]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert list(printed) == list(reset.FIGURES)
+    assert list(printed) == list(FIGURES)
     found, _, _ = tg_tt
     for name, value in found.items():
         assert float(printed[name]) == pytest.approx(value, rel=1e-5, abs=1e-9)
@@ -536,4 +771,4 @@ def test_own_corner_run_misses_a_tightened_row(tmp_path, capsys):
     report = next((tmp_path / "runs").iterdir())
     assert 'note = "no Liberty of its own: tt edges, supply and temperature"' in (report / "config.toml").read_text()
     results = (report / "results.csv").read_text().splitlines()
-    assert sum(line.endswith(",0") for line in results[1:]) == 1 and len(results) == 1 + len(reset.FIGURES)
+    assert sum(line.endswith(",0") for line in results[1:]) == 1 and len(results) == 1 + len(FIGURES)

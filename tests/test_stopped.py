@@ -8,8 +8,10 @@ from otrank import spice, stopped
 ROOT = Path(__file__).resolve().parent.parent
 TG = "ot_hv_dfrbp_tg_1"
 SA = "ot_hv_dfrbp_sa_1"
+HL = "ot_hv_dfrbp_hl_1"
 TG_SCHEMATIC = ROOT / "netlist" / f"{TG}.spice"
 SA_SCHEMATIC = ROOT / "netlist" / f"{SA}.spice"
+HL_SCHEMATIC = ROOT / "netlist" / f"{HL}.spice"
 VDD = 3.3
 LIMIT = 0.33                # a tenth of 3.3 V
 
@@ -208,6 +210,10 @@ def test_project_configuration():
     _, judged_names, left_out = stopped.read_config(SA)
     assert judged_names == ["Q", "Q_N", "s_b", "r_b", "d_b", "reset"]
     assert len(left_out) == 9
+    _, judged_names, left_out = stopped.read_config(HL)
+    assert judged_names == ["Q", "Q_N", "x", "latch", "latch_b", "clk_d", "window_1", "window_2", "reset"]
+    assert sorted(left_out) == ["clk_n", "clk_p", "latch_stack_1", "latch_stack_2", "window_stack", "x_stack_1",
+                                "x_stack_2"]
 
 
 GOOD = """[stopped_clock.cell]
@@ -262,6 +268,8 @@ def test_nodes_of_the_schematic_netlists():
     assert nodes["master"] == "x1.master" and nodes["Q_N"] == "q_n"
     nodes = stopped.place_nodes(SA_SCHEMATIC, SA, *stopped.read_config(SA))
     assert nodes == {"Q": "q", "Q_N": "q_n", "s_b": "x1.s_b", "r_b": "x1.r_b", "d_b": "x1.d_b", "reset": "x1.reset"}
+    nodes = stopped.place_nodes(HL_SCHEMATIC, HL, *stopped.read_config(HL))
+    assert nodes["x"] == "x1.x" and nodes["clk_d"] == "x1.clk_d" and len(nodes) == 9
 
 
 def test_judged_node_missing_from_the_netlist_fails():

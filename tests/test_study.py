@@ -425,12 +425,14 @@ def dense_offsets(earliest_ns):
     return tuple(round(earliest_ns - DENSE_STEP_NS * index, 3) for index in range(16))
 
 
-# The hybrid latch has its least D-Q with D after the clock edge, at a negative offset.
-@pytest.mark.parametrize("cell, buffers, offsets", [
-    ("ot_hv_dfrbp_tg_1", LIBRARY_BUFFERS, dense_offsets(0.5)),                          # 0.5 to 0.2 ns
-    ("ot_hv_dfrbp_hl_1", {"CLK": study.Buffer(0.39, 1.02)}, dense_offsets(-0.02)),      # -0.02 to -0.32 ns
+# The hybrid latch has its least D-Q with D after the clock edge at its pins, a negative setup.
+# At the ideal sources D still leads a little, because the D drivers are slower than the clock
+# buffer (study run study_20261220T192211Z_f300faf: 9 and 31 ps).
+@pytest.mark.parametrize("cell, buffers, offsets, late", [
+    ("ot_hv_dfrbp_tg_1", LIBRARY_BUFFERS, dense_offsets(0.5), False),                         # 0.5 to 0.2 ns
+    ("ot_hv_dfrbp_hl_1", {"CLK": study.Buffer(0.395, 1.02)}, dense_offsets(0.17), True),      # 0.17 to -0.13 ns
 ])
-def test_dense_sweep_agrees_with_the_search(netlists, kit, typical, config, tmp_path, cell, buffers, offsets):
+def test_dense_sweep_agrees_with_the_search(netlists, kit, typical, config, tmp_path, cell, buffers, offsets, late):
     form = study.library_form(netlists["extracted"] / f"{cell}.spice", cell)
     bench = study.Bench(form, typical, config.loads["EE16"], 1.484 * FEMTO, buffers, config)
     with spice.Session(tmp_path, bench.text(kit), kit, name="dense") as session:
@@ -447,6 +449,7 @@ def test_dense_sweep_agrees_with_the_search(netlists, kit, typical, config, tmp_
         change = max(abs(points[index].dq_ns - points[best].dq_ns) for index in (best - 1, best + 1)
                      if points[index].captured)
         assert abs(found.dq_ns - points[best].dq_ns) <= change, edge
+        assert (found.setup_ns < 0) == late, edge
 
 
 def crossing(time, wave, level, rising, after):
