@@ -4,9 +4,9 @@ Study
 The study compares the flip-flop topologies of the library at the loads that a mixed-signal
 team meets. It follows the testbench of "Load-Sensitive Flip-Flop Characterization" (section
 2, Figure 1) and the energy accounting of "Energy-Delay Space Analysis for Clocked Storage
-Elements Under Process Variations" (section 3.2). ot_hv_dfrbp_tg_1 and ot_hv_dfrbp_sa_1 are
-drawn so far, so these notes hold their figures at the drawn sizes and the method. The hybrid
-latch, the re-sizing and the ranking follow.
+Elements Under Process Variations" (section 3.2). ot_hv_dfrbp_tg_1, ot_hv_dfrbp_sa_1 and
+ot_hv_dfrbp_hl_1 are drawn, and these notes hold their figures at the drawn sizes and the
+method. The re-sizing and the ranking follow.
 
 Testbench
 ---------
@@ -343,6 +343,117 @@ yet.
   edge), because the stage decides after the two clock inverters and the sense delay. The
   core, clocked straight by its buffer, has its optimum between 17 ps after and 45 ps ahead of
   the clock.
+
+ot_hv_dfrbp_hl_1
+~~~~~~~~~~~~~~~~
+
+Run ``study_20261220T192211Z_f300faf`` (``make study TOPOLOGY=ot_hv_dfrbp_hl_1`` at f300faf, all
+load points and both forms, 160 s on two cores). The core takes CLK alone, and its buffer is NMOS
+1.74 um and PMOS 4.765 um. The library cell's buffer is 0.395 um and 1.02 um. Energies are in fJ
+at 25 % activity.
+
+.. list-table:: ot_hv_dfrbp_hl_1, D-Q rise / fall (ps), optimum setup rise / fall (ps) and energy
+   :header-rows: 1
+
+   * - Load point
+     - D-Q, core
+     - D-Q, library cell
+     - setup, core
+     - setup, library cell
+     - energy, core / library cell
+   * - EE4
+     - 502.4 / 335.9
+     - 432.2 / 307.4
+     - -36.0 / -43.2
+     - -160.8 / -166.4
+     - 602.9 / 616.2
+   * - EE16
+     - 591.3 / 426.7
+     - 519.3 / 396.1
+     - -32.2 / -43.4
+     - -160.8 / -166.4
+     - 602.6 / 615.9
+   * - EE64
+     - 924.0 / 754.8
+     - 851.4 / 722.8
+     - -36.0 / -43.2
+     - -160.8 / -163.7
+     - 602.3 / 615.3
+   * - EE4-big
+     - 884.0 / 752.2
+     - 825.1 / 719.0
+     - -42.9 / -42.6
+     - -178.7 / -166.2
+     - 601.4 / 615.4
+
+* The least D-Q lies at a negative setup in both forms: D arrives after the clock edge at the
+  pins, inside the window, and Q follows D through the X stage and the latch stage. The dense
+  sweep of tests/test_study.py on the extracted library cell at EE16 agrees with the search
+  within one 20 ps step and finds the setup of both data edges negative.
+* At the ideal sources the least point still has D a little ahead (9 ps rising and 31 ps
+  falling at EE16), because the shaping inverter and the D driver are slower than the clock
+  buffer and the cell's own clock inverters together.
+* D rising is 100 to 190 ps slower than D falling. Q rises after x falls through the three-high
+  NMOS stack and latch rises through MP_L, two stages that the falling data edge passes through
+  a PMOS and the latch stack with the clock devices already on.
+* A still cycle costs about 480 fJ (0 to 0) and 630 fJ (1 to 1) in the library cell, against
+  225 fJ for ot_hv_dfrbp_tg_1: the window chain, the X stage and the clock inputs of both stacks
+  switch on every edge, and with D high x discharges and precharges every cycle.
+
+Three topologies
+~~~~~~~~~~~~~~~~
+
+The three drawn topologies side by side, library cells at tt, worse data edge, from runs
+study_20261220T104500Z_7550e2f (tg), study_20261220T160331Z_df7ce5a (sa) and
+study_20261220T192211Z_f300faf (hl). These are the drawn sizes, not the re-sized optimum of
+each load point, so they rank nothing yet, and no test asserts an order.
+
+.. list-table:: Library cells at the drawn sizes, tt, D-Q (ps) and energy at 25 % activity (fJ)
+   :header-rows: 1
+
+   * - Load point
+     - D-Q, tg
+     - D-Q, sa
+     - D-Q, hl
+     - energy, tg
+     - energy, sa
+     - energy, hl
+   * - EE4
+     - 427.3
+     - 465.9
+     - 432.2
+     - 285.4
+     - 443.7
+     - 616.2
+   * - EE16
+     - 535.9
+     - 575.3
+     - 519.3
+     - 284.4
+     - 444.2
+     - 615.9
+   * - EE64
+     - 888.2
+     - 1002.1
+     - 851.4
+     - 283.6
+     - 446.9
+     - 615.3
+   * - EE4-big
+     - 825.8
+     - 945.4
+     - 825.1
+     - 281.5
+     - 446.2
+     - 615.4
+
+* The hybrid latch is the fastest of the three at EE16 and EE64 (16 and 37 ps ahead of the
+  transmission-gate cell) and costs about 2.2 times its energy per cycle. At EE4 the
+  transmission-gate cell leads by 5 ps, and at EE4-big the two are within 1 ps. The paper finds
+  the hybrid latch fastest at its heaviest load and expensive in energy, and the drawn cells
+  agree in direction.
+* The sense-amplifier cell is the slowest at every load and sits between the other two in
+  energy.
 
 Monte Carlo
 -----------
