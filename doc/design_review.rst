@@ -53,9 +53,10 @@ Findings on the architecture
      - tests/test_study.py: synthetic curves with the minimum at a negative offset
        (found) and outside the range (fails), a range that still captures at its latest
        offset (fails), and the dense sweep on ot_hv_dfrbp_tg_1 at EE16, which agrees with
-       the search within one 20 ps step. tests/test_characterise.py: a constraint search
-       whose value lies outside its first bracket fails. The dense sweep on
-       ot_hv_dfrbp_hl_1 waits for that cell.
+       the search within one 20 ps step, and the same on the extracted ot_hv_dfrbp_hl_1 at
+       EE16, whose least D-Q lies at a negative setup (about -160 ps at the pins, run
+       study_20261220T192211Z_f300faf). tests/test_characterise.py: a constraint search
+       whose value lies outside its first bracket fails.
    * - 3
      - A copy of the kit's .spiceinit loads the wrong kit. PDK is sky130A on these
        machines, so the copy loads psp103.osdi from the sky130A tree, then cannot find
@@ -303,10 +304,19 @@ covering run says so.
        OpenROAD's hold report knows only one hold value at 50 ps.
      - high
      - Every flip-flop library cell regenerates CLK with two inverters ahead of its core.
-     - ot_hv_dfrbp_tg_1 and ot_hv_dfrbp_sa_1 have the two inverters
-       (tests/test_netlist.py checks that the core's CLK is clk_p). The two-cell chain bench
-       at the largest clock slew at ff, fs and sf and the block's hold report come with
-       ot_hv_dfrbp_hl_1 (``todo:cell:ot_hv_dfrbp_hl_1``).
+     - All three flip-flops have the two inverters (tests/test_netlist.py checks that the
+       core's CLK is clk_p). The hold chain bench (``python3 -m otrank.chain``, ``make
+       hold-chain``, a CI stage) clocks two extracted cells, Q driving D over 2 fF, with the
+       largest clock slew of the Liberty tables (2 ns) at ff (3.6 V, -40 °C), fs and sf, and
+       fails when the second cell takes the first one's new value on the same edge. It runs on
+       ot_hv_dfrbp_sa_1 and ot_hv_dfrbp_hl_1. A copy of the hl schematic netlist whose window
+       closes late races and is caught (tests/test_chain.py). The drawn hl core clocked
+       straight from its pin no longer races at ff (27 to 39 ps to spare), a listed miss.
+       ot_hv_dfrbp_tg_1 does not race, but the bench fails it on a dip of the first cell's Q
+       and waits on the pending list (``todo:review:tg_chain_kickback``). The routed block
+       holds two ot_hv_dfrbp_hl_1 with Q wired to D, and ``make block`` fails on a negative
+       slack in OpenROAD's min-path report at tt or ss (``python3 -m otrank.block hold``). The
+       flow runs no timing repair and inserts no hold buffer.
    * - 16
      - A StrongARM stage clocked straight from its pin needs D long before the edge at slow
        clock slews (about 0.5 ns at tt with a 2 ns slew), while the Liberty holds one setup
@@ -329,8 +339,10 @@ covering run says so.
      - The reset bench reset_sa reads recovery, removal and setup from the cell's Liberty
        at each corner (rows sa_reset_removal and sa_reset_recovery). tests/test_reset.py
        places the edges from a hand-written Liberty with positive and negative values and
-       checks them against the waveform. The bench of ot_hv_dfrbp_hl_1, with the pulse of
-       the least legal width inside its window, comes with that cell.
+       checks them against the waveform. The bench reset_hl does the same for
+       ot_hv_dfrbp_hl_1 (rows hl_reset_removal and hl_reset_recovery) and adds a RESET_B pulse
+       of the least legal width (the Liberty min_pulse_width) inside the window, after which Q
+       may take either rail with Q_N its complement (row hl_reset_window_pulse).
    * - 18
      - "No internal node drifts by more than a tenth of VDD" fails the reference cell.
        With the clock stopped, the keeper stack nodes of ot_hv_dfrbp_tg_1 swing past the
@@ -341,8 +353,8 @@ covering run says so.
        20 ns after each D edge to the next, and leaves stack nodes out by name with the
        reason.
      - ``make stopped-clock`` (a CI stage) holds CLK high and then low for 10 us each at tt
-       and ss while D toggles every 1 us, on the extracted ot_hv_dfrbp_tg_1 and
-       ot_hv_dfrbp_sa_1. tech/ot_hv_benches.toml names the judged and the left-out nodes,
+       and ss while D toggles every 1 us, on the extracted ot_hv_dfrbp_tg_1,
+       ot_hv_dfrbp_sa_1 and ot_hv_dfrbp_hl_1. tech/ot_hv_benches.toml names the judged and the left-out nodes,
        and a net of the cell in neither list fails the bench. tests/test_stopped.py checks
        the judge and a copy of tg without its master keeper NMOS, which fails. A copy
        without a slave keeper device is not caught (a listed miss on signoff/pending).

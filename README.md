@@ -14,11 +14,12 @@ site (`ot_hv_site`), and never shares a row with sg13g2_stdcell.
 | ot_hv_tap | NWell tie to VDD, substrate tie to VSS | schematic, netlist, layout script, LEF, Liberty (area only), Verilog, rail bench |
 | ot_hv_fill_1 | filler, rails, wells, implants and thick oxide only | schematic, netlist, layout script, LEF, Liberty (area only), Verilog, rail bench |
 | ot_hv_dfrbp_tg_1 | D flip-flop, rising edge, asynchronous active-low reset, Q and Q_N | two-level schematic (core with CLK and CLKB), netlist, layout script, LEF, Liberty (tt, ss), Verilog with timing, function bench |
-| ot_hv_dfrbp_sa_1 | the same function, StrongARM sense-amplifier stage and NAND latch | two-level schematic (core with CLK), netlist, layout script, LEF, Liberty (tt, ss), Verilog with timing, reset bench, stopped-clock bench |
+| ot_hv_dfrbp_sa_1 | the same function, StrongARM sense-amplifier stage and NAND latch | two-level schematic (core with CLK), netlist, layout script, LEF, Liberty (tt, ss), Verilog with timing, reset bench, stopped-clock bench, hold chain bench |
+| ot_hv_dfrbp_hl_1 | the same function, hybrid latch with its own window | two-level schematic (core with CLK), netlist, layout script, LEF, Liberty (tt, ss), Verilog with timing, reset bench, stopped-clock bench, hold chain bench |
 
-The other flip-flops and cells, datasheets, the re-sizing and the topology comparison of the
-study are not built yet. Each has a row in `signoff/pending`. The cell notes ot_hv_dfrbp_tg_1
-and ot_hv_dfrbp_sa_1 in doc/ describe the flip-flops and their bench results, the note on Liberty characterisation in doc/ describes how the Liberty files
+The other flip-flops and cells, datasheets, the re-sizing and the ranking of the study are not
+built yet. Each has a row in `signoff/pending`. The cell notes ot_hv_dfrbp_tg_1,
+ot_hv_dfrbp_sa_1 and ot_hv_dfrbp_hl_1 in doc/ describe the flip-flops and their bench results, the note on Liberty characterisation in doc/ describes how the Liberty files
 are made, and the routed block note describes the block.
 
 ## Set-up on a fresh machine
@@ -40,7 +41,7 @@ Run the tests:
 make setup && make test
 ```
 
-`make test` extracts the two cells that the tests simulate and then runs two pytest processes
+`make test` extracts the three cells that the tests simulate and then runs two pytest processes
 side by side. One takes the files heavy with simulation (the function bench, the Liberty
 figures, the study testbench and the stopped-clock bench). The other first measures the nominal
 Monte Carlo point of ot_hv_dfrbp_tg_1 at EE16 and then runs the rest, the reset bench's tests
@@ -82,7 +83,7 @@ signoff's logic check, and CI runs only its tests.
 ## Stopped-clock bench
 
 `make stopped-clock` runs `python3 -m otrank.stopped` on the extracted netlist of each cell in
-the Makefile's STOPPED_CELLS (ot_hv_dfrbp_tg_1 and ot_hv_dfrbp_sa_1) at the corners of the locked limits.
+the Makefile's STOPPED_CELLS (the three flip-flops) at the corners of the locked limits.
 After reset, two copies of the cell capture Q = 1 and Q = 0 on one rising CLK edge. CLK then
 stays high for 10 us and low for 10 us while D toggles every 1 us with 100 ps edges, and Q and
 Q_N each carry 24 fF. One transient per corner holds both copies, with a largest time step of
@@ -101,15 +102,17 @@ x1.NAME there and x1_NAME in the extracted netlist, and the bench reads both for
 
 ## Reset bench
 
-The sense-amplifier cell resets its sense stage as well as its output latch, and its reset
-bench (`python3 -m otrank.reset`) checks both. signoff runs it as the bench reset_sa at tt and
-ss on the extracted cell. `make reset-bench` runs it at fs and sf, which have no Liberty of
+The sense-amplifier cell resets its sense stage as well as its output latch, and the hybrid
+latch closes its window while it resets its latch node. The reset bench (`python3 -m
+otrank.reset`) checks both cells. signoff runs it as the benches reset_sa and reset_hl at tt and
+ss on the extracted cells. `make reset-bench` runs it at fs and sf, which have no Liberty of
 their own and take the tt Liberty, supply and temperature (3.3 V, 25 C). Both are judged by the
-reset_sa rows of `signoff/otrank.toml`, the one place where the limits are written, and the
-make target writes its report to runs/ (CI: build/runs) and fails on a miss.
+rows of `signoff/otrank.toml`, the one place where the limits are written, and the make target
+writes its report to runs/ (CI: build/runs) and fails on a miss.
 
-One ngspice process per corner simulates seven copies of the cell for 50 ns, with 24 fF on Q
-and on Q_N and 100 ps edges (20 to 80 %).
+One ngspice process per corner simulates one copy of the cell per case for 50 ns, with 24 fF on
+Q and on Q_N and 100 ps edges (20 to 80 %). The sense-amplifier cell has every case of the
+table but the window pulse, and the hybrid latch every case but the two currents.
 
 | Figure | Stimulus | Expected |
 |---|---|---|
@@ -118,6 +121,7 @@ and on Q_N and 100 ps edges (20 to 80 %).
 | recovery_deviation | RESET_B released before the rising CLK by the Liberty recovery plus 30 % | Q = 1 from that edge |
 | setup_rise_deviation, setup_fall_deviation | D moves at the Liberty setup time before a CLK edge at the largest slew of the Liberty tables | Q takes the new D |
 | reset_current_clk_low_na, reset_current_clk_high_na | Q = 1 captured, then RESET_B low from 14 ns with CLK low or high | supply current from 40 to 50 ns |
+| window_pulse_deviation | D = 1, a RESET_B pulse of the Liberty min_pulse_width starting half the (negative) Liberty setup after the rising CLK, inside the window | Q at either rail with Q_N at the other until the next rising CLK, then Q = 1 |
 
 The 30 % always moves the release to the safe side, so a negative recovery or removal gets 30 %
 of its size added. A deviation is the worst distance of Q or Q_N from its expected rail, as a
@@ -131,6 +135,20 @@ operating point gives 0.7 pA. The limit of the rows stands far above that and fa
 precharge current of about 100 uA that flows when the R_B reset path has no clock device in
 series (design review S1).
 
+## Hold chain bench
+
+`make hold-chain` runs `python3 -m otrank.chain` on the extracted netlist of each cell in the
+Makefile's CHAIN_CELLS (ot_hv_dfrbp_sa_1 and ot_hv_dfrbp_hl_1) at ff (3.6 V, -40 C), fs and sf
+(3.3 V, 25 C), one ngspice process per corner. Two copies of the cell share CLK, whose slew is
+the largest of the CLK to Q tables in the tt Liberty (2 ns, 20 to 80 %), and Q of the first
+drives D of the second over 2 fF. D of the first copy rises ahead of one edge and falls ahead of
+a later one. A Q that the edge moves is judged from 5 ns after the edge, and a Q that must keep
+its level from the start of the clock ramp, to the next ramp, against a tenth of VDD. A third
+copy, driven by the first copy's own Q edge moved earlier, gives the margin: the largest shift
+at which it still keeps its old value, bisected 7 times between -500 and 1000 ps. The numbers are
+in the [hold_chain] section of tech/ot_hv_benches.toml, and the report goes to runs/ (CI:
+build/runs). ot_hv_dfrbp_tg_1 is not in the list while its pending row stands.
+
 ## Liberty
 
 `make lib` characterises the logic cells on the netlists that `signoff extract` writes, at the
@@ -141,14 +159,17 @@ prints the transients, the simulated time and the device-ns (transistors times s
 which set the budget) per cell and corner:
 
 ```
-python3 -m otrank.characterise ot_hv_inv_1 ot_hv_tap ot_hv_fill_1 ot_hv_dfrbp_tg_1 ot_hv_dfrbp_sa_1 --dry-run
+python3 -m otrank.characterise ot_hv_inv_1 ot_hv_tap ot_hv_fill_1 ot_hv_dfrbp_tg_1 ot_hv_dfrbp_sa_1 ot_hv_dfrbp_hl_1 --dry-run
 ```
 
 ## Routed block
 
 `make block` places and routes `block/ot_hv_config_bank.v`, an eight-bit configuration
-register with a sense-amplifier register on its serial output, which uses every row cell, with OpenROAD on our rows, merges the cell GDS into it
-with KLayout and checks the distance from every placed row to its ties. It writes
+register whose serial output passes a sense-amplifier register and two hybrid latches, which
+uses every row cell, with OpenROAD on our rows, merges the cell GDS into it with KLayout and
+checks the distance from every placed row to its ties. It then fails on a negative slack in
+OpenROAD's min-path reports at tt and ss (`python3 -m otrank.block hold`), which it keeps in
+`build/block/hold_tt.rpt` and `hold_ss.rpt` with a summary in `hold.txt`. It writes
 `build/block/6_final.odb` and `6_final.gds`, which signoff's routed check reads, and takes
 about 6 s on two cores once the Liberty files are built. `make signoff` runs it first.
 
@@ -160,7 +181,8 @@ summary to `runs/RUN_ID/`, where RUN_ID names the target, the UTC time and the c
 study TOPOLOGY=ot_hv_dfrbp_tg_1 LOAD=EE16` runs one slice, and `RUNS=` moves the report. The
 whole set took 111 s on six cores (run study_20261220T104500Z_7550e2f), and `.ci/run` runs
 the EE16 slice of ot_hv_dfrbp_tg_1 as a smoke. ot_hv_dfrbp_sa_1 took 56 s on six cores (run
-study_20261220T160331Z_df7ce5a). The study note in doc/ gives the method and the
+study_20261220T160331Z_df7ce5a), and ot_hv_dfrbp_hl_1 160 s on two (run
+study_20261220T192211Z_f300faf). The study note in doc/ gives the method and the
 figures.
 
 ## Monte Carlo
@@ -191,7 +213,7 @@ same D-Q stops the run with a zero-variance error.
 |---|---|
 | tech/ot_hv_template.toml | row template: site, height, rails, pin tracks, well and implant edges, tap distance |
 | tech/ot_hv_study.toml | study configuration: clock target, sweep, energy cycle, load points, topologies, Monte Carlo |
-| tech/ot_hv_benches.toml | judged and left-out nodes of the stopped-clock bench, per cell |
+| tech/ot_hv_benches.toml | judged and left-out nodes of the stopped-clock bench per cell, and the hold chain bench |
 | xschem/ | schematics and symbols, the source of truth |
 | netlist/ | netlists written from the schematics by `make netlist` |
 | layout/ | klayout.db layout scripts and the row helpers |
