@@ -28,6 +28,10 @@ Ports
    * - config_bits[7:0]
      - output
      - Q of each bit
+   * - serial_out
+     - output
+     - bit 7 three clocks later, through ot_hv_dfrbp_sa_1 and two ot_hv_dfrbp_hl_1, to chain a
+       second bank
    * - VDD, VSS
      - supply
      - Metal4 straps, pins to the die edge
@@ -84,7 +88,7 @@ pattern against OpenROAD's own ``tapcell`` on two empty floorplans.
 Results
 -------
 
-Run of ``make block`` at 5e751ae on this machine (8 cores, OpenROAD with two threads).
+Run of ``make block`` on the tree of 000d624, on this machine (OpenROAD with two threads).
 
 .. list-table::
    :header-rows: 1
@@ -96,23 +100,28 @@ Run of ``make block`` at 5e751ae on this machine (8 cores, OpenROAD with two thr
    * - core
      - 120.00 um by 30.24 um, 6 rows of 250 sites
    * - cells
-     - 8 ot_hv_dfrbp_tg_1, 9 ot_hv_inv_1, 36 ot_hv_tap (12 endcaps and 24 taps), 1052
-       ot_hv_fill_1
+     - 8 ot_hv_dfrbp_tg_1, 1 ot_hv_dfrbp_sa_1, 2 ot_hv_dfrbp_hl_1, 9 ot_hv_inv_1, 36 ot_hv_tap
+       (12 endcaps and 24 taps), 911 ot_hv_fill_1
    * - utilisation
-     - 22.7 % by the logic cells (822.5 um2), 29.9 % with the taps
+     - 32.1 % by the logic cells (1163.6 um2), 39.3 % with the taps
    * - routing
-     - 1159 um of global route, 148 vias, no violation after detailed routing
+     - 1670 um of global route, 175 vias, no violation after detailed routing
    * - largest distance to a tie
      - 16.89 um in the four middle rows, 8.25 um in the first and last
    * - worst setup slack
-     - 17.56 ns at tt and 17.35 ns at ss, on a 20 ns clock
+     - 17.38 ns at tt and 17.06 ns at ss, on a 20 ns clock
    * - worst hold slack
-     - 0.50 ns at tt and 0.76 ns at ss, from bit 3 to bit 4
-   * - flow time
-     - 6 s for ``make block`` in the block stage of ``.ci/run`` on two cores (``taskset -c
-       0,1``), clean clone of 6fc8d5a
+     - 0.12 ns at tt (into serial_out_register and serial_latch_1) and 0.16 ns at ss (into
+       serial_latch_1)
 
 The timing uses the parasitics that OpenROAD estimates from the global route, with the clock
-propagated over its routed net, since the library has no clock buffer yet. It is reported in
-``build/block/flow.log`` and does not gate the flow. signoff's routed check judges DRC (default
-and maximal decks) and LVS of the merged GDS. Antennas and density are not checked.
+propagated over its routed net, since the library has no clock buffer yet. The flow writes the
+min-path report of every endpoint at tt and ss to ``build/block/hold_tt.rpt`` and
+``hold_ss.rpt``, and ``python3 -m otrank.block hold`` fails ``make block`` on a negative slack
+in any path group, on a missing report or on a line that it cannot read. The flow runs no
+``repair_timing``, so it inserts no hold buffer, and the cell counts above hold no buffer. The
+serial output passes the sense-amplifier register and then two hybrid latches with Q wired
+straight to D, the shift chain of design review finding 15, and those endpoints hold with
+0.12 ns (serial_latch_1 at tt) to 0.24 ns (serial_latch_0 at ss). The setup paths are reported
+in ``build/block/flow.log`` and do not gate the flow. signoff's routed check judges DRC
+(default and maximal decks) and LVS of the merged GDS. Antennas and density are not checked.

@@ -166,3 +166,12 @@ at ss its plan came to 263,187 device-ns, past the limit. The period at ss is no
 gives 252,027 device-ns for ot_hv_dfrbp_sa_1 and 227,637 for ot_hv_dfrbp_tg_1. The ss Liberty of
 ot_hv_dfrbp_tg_1 made with 13 ns differs from the one made with 14 ns by at most 0.26 %, in the
 D pin capacitance, and its delay, slew and constraint values by less than 0.03 %.
+
+ot_hv_dfrbp_hl_1 has 33 transistors, and at 13 ns its plan at ss came to 279,717 device-ns with
+the latch stack drawn as six fingers and 268,287 with it as three devices. The period at
+ss is now 12 ns, which gives 256,407 device-ns for ot_hv_dfrbp_hl_1, 240,867 for
+ot_hv_dfrbp_sa_1 and 217,557 for ot_hv_dfrbp_tg_1 (``make lib`` at f300faf). Against the files
+made with 13 ns, the ss delays, slews and constraints of ot_hv_dfrbp_tg_1 moved by less than
+0.004 % and those of ot_hv_dfrbp_sa_1 by less than 0.26 % (a pin capacitance). Internal power
+values moved by up to 1.0 % (tg) and 1.5 % (sa), because each event's energy is integrated over
+a shorter period. The longest delay in the ss tables is 2.5 ns, well inside 12 ns.

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from otrank import chain, spice
+from otrank import chain, spice, verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 HL = "ot_hv_dfrbp_hl_1"
@@ -517,3 +517,39 @@ def test_library_cell_holds_at_ff(tmp_path, capsys):
     assert len(rows) == 8 and all(row["passed"] == "1" for row in rows.values())
     assert rows[("fall", "q2")]["crossing_ps"] == "" and float(rows[("fall", "q1")]["crossing_ps"]) > 0
     assert "| fall: Q2 keeps 1 |" in capsys.readouterr().out
+
+
+# SECOND SIMULATION
+# The crossings of the extracted cell at tt against the characteriser's own CLK to Q tables at the
+# largest clock slew, interpolated in load: Q of the first copy carries 2 fF and the D pin of the
+# second, Q of the second 2 fF alone. Rise and fall differ by about 15 %, so 5 % tells them apart.
+
+def liberty_delay_ps(edge, load_pf):
+    found = verilog.find_cell(verilog.read_library(TT_LIBERTY), HL)
+    arc, where = verilog._arc(verilog._pin(found, "Q"), "CLK", "rising_edge")
+    table = verilog._only(arc.get_groups(f"cell_{edge}"), where)
+    slews, loads = ([float(value) for item in table[index] for value in verilog._text(item).split(",")]
+                    for index in ("index_1", "index_2"))
+    values = [float(value) for item in table["values"] for value in verilog._text(item).split(",")]
+    row = values[len(loads) * slews.index(max(slews)):][:len(loads)]
+    upper = next(index for index, load in enumerate(loads) if load >= load_pf)
+    share = (load_pf - loads[upper - 1]) / (loads[upper] - loads[upper - 1])
+    return 1000 * (row[upper - 1] + share * (row[upper] - row[upper - 1]))
+
+
+def test_crossings_match_the_liberty_at_tt(tmp_path, netlists):
+    config = config_copy(tmp_path, "[hold_chain.corner.ff]",
+                         '[hold_chain.corner.tt]\nprocess = "tt"\nvdd = 3.3\ntemp = 25\n\n[hold_chain.corner.ff]')
+    runs = tmp_path / "runs"
+    assert chain.main([HL, "--netlist", str(netlists["extracted"] / f"{HL}.spice"), "--corners", "tt",
+                       "--no-margin", "--config", str(config), "--runs", str(runs)]) == 0
+    (report,) = runs.iterdir()
+    rows = read_rows(report / "results.csv")
+    pin_pf = float(verilog._attribute(verilog._pin(verilog.find_cell(verilog.read_library(TT_LIBERTY), HL), "D"),
+                                      "capacitance", "D"))
+    for (edge, copy), liberty_edge, load_pf in ((("rise", "q1"), "rise", 0.002 + pin_pf),
+                                                 (("fall", "q1"), "fall", 0.002 + pin_pf),
+                                                 (("rise_next", "q2"), "rise", 0.002),
+                                                 (("fall_next", "q2"), "fall", 0.002)):
+        expected = liberty_delay_ps(liberty_edge, load_pf)
+        assert float(rows[(edge, copy)]["crossing_ps"]) == pytest.approx(expected, rel=0.05), (edge, copy)
