@@ -10,7 +10,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from otrank import bench, spice, verilog
-from otrank.characterise import CharacteriseError, Wave, ramp_ns, read_ports
+from otrank.characterise import CharacteriseError, Corner, Wave, ramp_ns, read_ports
 from otrank.mc import MonteCarloError, section_text
 from otrank.stopped import StoppedError, read_waves, samples
 
@@ -48,14 +48,6 @@ class ChainError(RuntimeError):
 
 
 # CONFIGURATION
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
 
 @dataclass(frozen=True)
 class Setup:
