@@ -197,7 +197,7 @@ signoff: build block
 # Two pytest processes, one per core: the files heavy with simulation beside the rest. The
 # extracted netlists that the tests read are made first, so that both never build them at once.
 # The nominal Monte Carlo point is made beside the heavy files, ahead of the rest, which reads it.
-TEST_HEAVY := tests/test_bench.py tests/test_characterise_figures.py tests/test_study.py tests/test_stopped.py
+TEST_HEAVY := tests/test_bench.py tests/test_characterise_figures.py tests/test_study.py
 TEST_NETLISTS := build/extracted/ot_hv_inv_1.spice build/extracted/ot_hv_dfrbp_tg_1.spice build/extracted/ot_hv_dfrbp_hl_1.spice
 PYTEST := $(PYTHON) -m pytest -q -p no:cacheprovider
 

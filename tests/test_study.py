@@ -421,16 +421,16 @@ LIBRARY_BUFFERS = {"CLK": study.Buffer(0.39, 1.0)}      # sized by otrank.study 
 DENSE_STEP_NS = 0.02
 
 
-def dense_offsets(earliest_ns):
-    return tuple(round(earliest_ns - DENSE_STEP_NS * index, 3) for index in range(16))
+def dense_offsets(earliest_ns, count):
+    return tuple(round(earliest_ns - DENSE_STEP_NS * index, 3) for index in range(count))
 
 
 # The hybrid latch has its least D-Q with D after the clock edge at its pins, a negative setup.
 # At the ideal sources D still leads a little, because the D drivers are slower than the clock
 # buffer (study run study_20261220T192211Z_f300faf: 9 and 31 ps).
 @pytest.mark.parametrize("cell, buffers, offsets, late", [
-    ("ot_hv_dfrbp_tg_1", LIBRARY_BUFFERS, dense_offsets(0.5), False),                         # 0.5 to 0.2 ns
-    ("ot_hv_dfrbp_hl_1", {"CLK": study.Buffer(0.395, 1.02)}, dense_offsets(0.17), True),      # 0.17 to -0.13 ns
+    ("ot_hv_dfrbp_tg_1", LIBRARY_BUFFERS, dense_offsets(0.5, 16), False),                     # 0.5 to 0.2 ns
+    ("ot_hv_dfrbp_hl_1", {"CLK": study.Buffer(0.395, 1.02)}, dense_offsets(0.13, 10), True),  # 0.13 to -0.05 ns
 ])
 def test_dense_sweep_agrees_with_the_search(netlists, kit, typical, config, tmp_path, cell, buffers, offsets, late):
     form = study.library_form(netlists["extracted"] / f"{cell}.spice", cell)

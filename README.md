@@ -42,10 +42,10 @@ make setup && make test
 ```
 
 `make test` extracts the three cells that the tests simulate and then runs two pytest processes
-side by side. One takes the files heavy with simulation (the function bench, the Liberty
-figures, the study testbench and the stopped-clock bench). The other first measures the nominal
-Monte Carlo point of ot_hv_dfrbp_tg_1 at EE16 and then runs the rest, the reset bench's tests
-among them.
+side by side. One takes the files heaviest with simulation (the function bench, the Liberty
+figures and the study testbench). The other first measures the nominal Monte Carlo point of
+ot_hv_dfrbp_tg_1 at EE16 and then runs the rest, the tests of the stopped-clock, reset and hold
+chain benches among them.
 
 `make signoff` builds everything under `build/` first and then runs `signoff`, so it never
 judges a file left by an earlier build. It does not copy `build/` over the committed views,
