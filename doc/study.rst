@@ -625,6 +625,71 @@ one core per sample). Its nominal capture boundary lies after the clock edge at 
   mean of 576.24 ps and a sigma of 5.389 ps over its 50 samples. The full searches of seeds 1 to
   50 above gave 576.15 ps and 5.341 ps, and no sample differed by more than 0.69 ps.
 
+ot_hv_dfrbp_hl_1, run ``mc_20261220T192606Z_f300faf`` (``make mc TOPOLOGY=ot_hv_dfrbp_hl_1`` at
+f300faf, 200 samples at each load point with seeds 1 to 200, 6217 s on six cores, about 47 s of
+one core per sample). Its nominal capture boundary lies about 210 ps after the clock edge at
+the pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load point
+     - Nominal D-Q (ps)
+     - D-Q mean (ps)
+     - D-Q sigma (ps)
+     - Sigma, D rise / fall (ps)
+     - Nominal setup, D rise / fall (ps)
+     - Setup shift, D rise (ps)
+     - Setup shift, D fall (ps)
+     - Capture failures
+   * - EE4
+     - 432.2
+     - 432.3
+     - 4.78
+     - 4.78 / 2.44
+     - -211.7 / -209.9
+     - +1.16 ± 4.32
+     - +0.13 ± 1.70
+     - 0 of 200
+   * - EE16
+     - 519.3
+     - 519.3
+     - 5.09
+     - 5.09 / 2.92
+     - -211.7 / -209.9
+     - +1.19 ± 4.32
+     - +0.09 ± 1.75
+     - 0 of 200
+   * - EE64
+     - 851.4
+     - 851.2
+     - 6.93
+     - 6.93 / 5.91
+     - -211.7 / -209.9
+     - +1.15 ± 4.32
+     - +0.12 ± 1.74
+     - 0 of 200
+   * - EE4-big
+     - 825.1
+     - 825.0
+     - 6.51
+     - 6.51 / 5.89
+     - -236.7 / -208.4
+     - -0.16 ± 3.94
+     - +0.54 ± 1.74
+     - 0 of 200
+
+* D rise is the worse edge of every sample at every load point, so the D-Q sigma is that of the
+  rising edge: 1.1 % of the mean at EE4 and 0.8 % at EE64 and EE4-big, between
+  ot_hv_dfrbp_tg_1 (0.67 to 0.72 %) and ot_hv_dfrbp_sa_1 (0.86 to 1.18 %). Q rises through x
+  falling in the three-high stack and MP_L pulling latch up, and both are decided by single
+  devices whose threshold mismatch reaches the delay directly.
+* The setup shift of a rising D has a sigma of 3.9 to 4.3 ps and a mean of about +1.2 ps, a
+  little less than one step of the capture boundary search. That of a falling D is 1.7 ps. The
+  capture margin of 20 ps is about 4.6 times the larger sigma, and no sample missed D.
+* The hybrid latch has no CI bench of its own in signoff (the locked rows cover
+  ot_hv_dfrbp_tg_1 and ot_hv_dfrbp_sa_1), so these figures come only from ``make mc``.
+
 ``tests/test_mc.py`` holds the tests: the kit's section and a copy of the model files with
 parameters removed, zeroed or unused (fails), a kit folder named nokit (fails), the header, the
 seed line and the settings, the CI figures with unequal edges and offsets in both orders, the
@@ -638,8 +703,8 @@ What was not run
 ----------------
 
 * Only tt. The clock target and the sweep range were chosen for tt and are not checked at ss.
-* Monte Carlo ran on ot_hv_dfrbp_tg_1 and ot_hv_dfrbp_sa_1, at tt and with the library cells
-  only. The core forms and the other corners were not run.
+* Monte Carlo ran on ot_hv_dfrbp_tg_1, ot_hv_dfrbp_sa_1 and ot_hv_dfrbp_hl_1, at tt and with the
+  library cells only. The core forms and the other corners were not run.
 * No re-sizing per load point, no output buffering and no energy-delay envelope yet
   (``todo:study:resizing``, ``todo:study:envelope`` on the pending list). The figures above are
   for the drawn sizes of both cells.

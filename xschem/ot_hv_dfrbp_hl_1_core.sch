@@ -9,7 +9,7 @@ The window is open while CLK and clk_d are both high, 231 ps at tt and 346 ps at
 24 fF on Q and Q_N). It must outlast the fall of x and the rise of latch at ss with margin, and its length sets the hold time.
 While RESET_B is low the NOR holds clk_d low, so the window stays shut, latch cannot be written and MN_RESET 0.60 um pulls latch low against the weak keeper only.
 x stage: PMOS 0.60 um, NMOS stack 1.20 um with D at the top, so a D that arrives inside the open window discharges x through a stack that is already on.
-Latch stage: MP_L 1.50 um, NMOS stack 1.20 um, the widest NMOS that one finger of the row's NMOS band holds. MP_KEEP and MN_KEEP are 0.30 um, so MP_L and the latch stack overpower the keeper at fs and sf.
+Latch stage: MP_L 1.50 um, NMOS stack 1.20 um, one finger each in the 1.26 um NMOS band of the row. MP_KEEP and MN_KEEP are 0.30 um, so MP_L and the latch stack overpower the keeper at fs and sf.
 latch_b inverter 0.90/0.45 um, Q and Q_N inverters 1.50/0.70 um.} -900 460 0 0 0.25 0.25 {}
 N -740 220 -720 220 {lab=RESET_B}
 N -740 220 -740 280 {lab=RESET_B}

@@ -199,10 +199,11 @@ test with D 20 ps ahead of the nominal capture boundary. The nominal point comes
 `python3 -m otrank.mc nominal`, which `make build` runs into `build/mc/`.
 
 `make mc` runs the full searches of every sample (minimum D-Q, capture boundary and capture
-test) for ot_hv_dfrbp_tg_1 and ot_hv_dfrbp_sa_1 at the four load points with seeds 1 to 200,
+test) for the three flip-flops at the four load points with seeds 1 to 200,
 and writes its report to `runs/RUN_ID/`. ot_hv_dfrbp_tg_1 took 4247 s on six cores (run
 mc_20261220T124643Z_2f19c3d), about 32 s of one core per sample, and ot_hv_dfrbp_sa_1 5278 s
-(run mc_20261220T161307Z_336430e, `make mc TOPOLOGY=ot_hv_dfrbp_sa_1`), about 40 s a sample.
+(run mc_20261220T161307Z_336430e, `make mc TOPOLOGY=ot_hv_dfrbp_sa_1`), about 40 s a sample,
+and ot_hv_dfrbp_hl_1 6217 s (run mc_20261220T192606Z_f300faf), about 47 s a sample.
 The study note in doc/ gives their figures. `make mc
 TOPOLOGY=ot_hv_dfrbp_tg_1 LOAD=EE16 SAMPLES=3` runs a smoke. A point whose samples all give the
 same D-Q stops the run with a zero-variance error.
