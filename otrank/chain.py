@@ -155,11 +155,7 @@ def clock_slew_ns(paths):
                 continue
             where = f"{bench.shown(path)} {verilog._text(cell.args[0])}"
             try:
-                arc, arc_where = verilog._arc(verilog._pin(cell, "Q"), "CLK", "rising_edge")
-                table = verilog._only(arc.get_groups("cell_rise"), f"cell_rise in {arc_where}")
-                index = verilog._attribute(table, "index_1", f"cell_rise of {arc_where}")
-                slews += [verilog._number(entry, f"index_1 of cell_rise in {arc_where}")
-                          for item in index for entry in verilog._text(item).split(",")]
+                slews += verilog.clock_slews_ns(cell)
             except verilog.VerilogError as error:
                 raise ChainError(f"{where}: {error}") from None
             cells += 1

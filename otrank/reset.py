@@ -80,12 +80,7 @@ def read_timing(path, cell, window=False):
     try:
         found = verilog.find_cell(verilog.read_library(path), cell)
         reset, data = verilog._pin(found, "RESET_B"), verilog._pin(found, "D")
-        q = verilog._pin(found, "Q")
-        arc, arc_where = verilog._arc(q, "CLK", "rising_edge")
-        table = verilog._only(arc.get_groups("cell_rise"), f"cell_rise in {arc_where}")
-        index = verilog._attribute(table, "index_1", f"cell_rise of {arc_where}")
-        slews = [verilog._number(entry, f"index_1 of cell_rise in {arc_where}")
-                 for item in index for entry in verilog._text(item).split(",")]
+        slews = verilog.clock_slews_ns(found)
         timing = Timing(
             recovery_ns=verilog.constraint_ns(reset, "CLK", "recovery_rising", "rise_constraint"),
             removal_ns=verilog.constraint_ns(reset, "CLK", "removal_rising", "rise_constraint"),

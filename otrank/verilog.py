@@ -149,6 +149,14 @@ def constraint_ns(pin, related, timing_type, name):
     return _number(_text(values[0]), f"{name} of {where}")
 
 
+def clock_slews_ns(cell):
+    """The input slews (index_1) of the cell's CLK to Q cell_rise table, in ns."""
+    arc, where = _arc(_pin(cell, "Q"), "CLK", "rising_edge")
+    table = _only(arc.get_groups("cell_rise"), f"cell_rise in {where}")
+    index = _attribute(table, "index_1", f"cell_rise of {where}")
+    return [_number(entry, f"index_1 of cell_rise in {where}") for item in index for entry in _text(item).split(",")]
+
+
 def constraint(pin, related, timing_type, name):
     return _ns(constraint_ns(pin, related, timing_type, name))
 
