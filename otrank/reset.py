@@ -394,19 +394,20 @@ class Row:
     unit: str
 
 
-def bench_name(cell, config=CONFIG):
+def bench_name(cell, config=CONFIG, command=COMMAND):
     table = _read_toml(config)
     names = [entry.get("name") for entry in table.get("bench", [])
-             if entry.get("cell") == cell and f"{COMMAND} sample {cell}" in str(entry.get("command", ""))]
+             if entry.get("cell") == cell and f"{command} sample {cell}" in str(entry.get("command", ""))]
     if len(names) != 1:
-        raise ResetError(f"{bench.shown(config)}: {len(names)} benches run `{COMMAND} sample {cell}`, expected one")
+        raise ResetError(f"{bench.shown(config)}: {len(names)} benches run `{command} sample {cell}`, expected one")
     return names[0]
 
 
-def limits(cell, config=CONFIG):
-    """The reset bench of CELL and its rows, one for each figure, in the order printed."""
-    printed = figures_of(cell)
-    name = bench_name(cell, config)
+def limits(cell, config=CONFIG, command=COMMAND, printed=None):
+    """The bench of CELL that COMMAND runs (the reset bench unless named) and its rows, one for each
+    figure, in the order printed."""
+    printed = figures_of(cell) if printed is None else printed
+    name = bench_name(cell, config, command)
     rows = {}
     for entry in _read_toml(config).get("spec", []):
         figure = str(entry.get("figure", ""))

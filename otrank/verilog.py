@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import os
 import re
 import sys
@@ -157,14 +158,112 @@ def clock_slews_ns(cell):
     return [_number(entry, f"index_1 of cell_rise in {where}") for item in index for entry in _text(item).split(",")]
 
 
-def constraint(pin, related, timing_type, name):
-    return _ns(constraint_ns(pin, related, timing_type, name))
+# CONSTRAINT TABLES
+# A constraint is a scalar or a table over the clock's transition (related_pin_transition) and,
+# where given, the constrained pin's own. Values between index points are interpolated linearly
+# as STA does; a point outside the index is refused, never extrapolated.
+
+TRANSITIONS = ("related_pin_transition", "constrained_pin_transition")
+
+
+@dataclasses.dataclass(frozen=True)
+class ConstraintTable:
+    where: str
+    variables: tuple     # template variables in index order, none for a scalar
+    indices: tuple       # index points in ns, one tuple per variable
+    values: object       # a number, a tuple, or a tuple of rows along index_1
+
+    def at(self, **transitions):
+        """The value at the given transitions in ns, keyed by variable name."""
+        unknown = sorted(set(transitions) - set(TRANSITIONS))
+        if unknown:
+            raise VerilogError(f"{self.where}: no variable {', '.join(unknown)}")
+        missing = [variable for variable in self.variables if variable not in transitions]
+        if missing:
+            raise VerilogError(f"{self.where}: no value given for {', '.join(missing)}")
+        return _interpolate(self.values, [(index, transitions[variable], variable)
+                                          for variable, index in zip(self.variables, self.indices)], self.where)
+
+    @property
+    def entries(self):
+        if not self.variables:
+            return [self.values]
+        if len(self.variables) == 1:
+            return list(self.values)
+        return [value for row in self.values for value in row]
+
+
+def _interpolate(values, axes, where):
+    if not axes:
+        return values
+    (index, point, variable), rest = axes[0], axes[1:]
+    if not index[0] <= point <= index[-1]:
+        raise VerilogError(f"{where}: {variable} {point:g} ns lies outside {index[0]:g} to {index[-1]:g} ns")
+    upper = next(position for position, entry in enumerate(index) if entry >= point)
+    if index[upper] == point:
+        return _interpolate(values[upper], rest, where)
+    lower = upper - 1
+    share = (point - index[lower]) / (index[upper] - index[lower])
+    low, high = _interpolate(values[lower], rest, where), _interpolate(values[upper], rest, where)
+    return low + share * (high - low)
+
+
+def _entries(text, where):
+    return [_number(entry, where) for entry in _text(text).split(",")]
+
+
+def constraint_table(library, pin, related, timing_type, name):
+    arc, where = _arc(pin, related, timing_type)
+    table = _only(arc.get_groups(name), f"{name} in {where}")
+    where = f"{name} of {where}"
+    rows = _attribute(table, "values", where)
+    template = _text(table.args[0]) if table.args else ""
+    if template == "scalar":
+        if len(rows) != 1 or "," in _text(rows[0]):
+            raise VerilogError(f"{where} is not a scalar")
+        return ConstraintTable(where, (), (), _number(_text(rows[0]), where))
+
+    found = _named(library, "lu_table_template", template, f"template {template!r} of {where}")
+    variables, indices = [], []
+    for number in (1, 2, 3):
+        variable = found.get_attributes(f"variable_{number}")
+        if not variable:
+            break
+        variable = _text(variable[0])
+        if variable not in TRANSITIONS:
+            raise VerilogError(f"{where}: template {template} has variable {variable}")
+        own = table if table.get_attributes(f"index_{number}") else found
+        items = _attribute(own, f"index_{number}", where if own is table else f"template {template}")
+        entries = [entry for item in items for entry in _entries(item, f"{where} index_{number}")]
+        if entries != sorted(set(entries)):
+            raise VerilogError(f"{where} index_{number} does not rise")
+        variables.append(variable)
+        indices.append(tuple(entries))
+    if not variables or len(variables) > 2:
+        raise VerilogError(f"{where}: template {template} has {len(variables)} variables")
+
+    grid = [_entries(row, f"{where} values row {number}") for number, row in enumerate(rows, start=1)]
+    if len(variables) == 1:
+        if len(grid) != 1 or len(grid[0]) != len(indices[0]):
+            raise VerilogError(f"{where} has {sum(map(len, grid))} values, expected {len(indices[0])}")
+        return ConstraintTable(where, tuple(variables), tuple(indices), tuple(grid[0]))
+    if len(grid) != len(indices[0]) or any(len(row) != len(indices[1]) for row in grid):
+        raise VerilogError(f"{where} values are not {len(indices[0])} rows of {len(indices[1])}")
+    return ConstraintTable(where, tuple(variables), tuple(indices), tuple(tuple(row) for row in grid))
+
+
+def constraint(library, cell, pin, related, timing_type, name):
+    """A constraint in ns at the input slew of the specify delays, for every transition that its
+    table is indexed by."""
+    slew = clock_slews_ns(cell)[SLEW_INDEX]
+    table = constraint_table(library, pin, related, timing_type, name)
+    return _ns(table.at(**{variable: slew for variable in table.variables}))
 
 
 def pulse_width(pin, name):
     """A scalar of the pin's min_pulse_width arc: rise_constraint for a high pulse, fall_constraint
     for a low one."""
-    width = constraint(pin, pin.args[0], "min_pulse_width", name)
+    width = _ns(constraint_ns(pin, pin.args[0], "min_pulse_width", name))
     if width.startswith("-"):
         raise VerilogError(f"{name} of the min_pulse_width arc on pin {pin.args[0]} is negative ({width})")
     return width
@@ -172,7 +271,7 @@ def pulse_width(pin, name):
 
 # CELLS
 
-def _inverter(cell):
+def _inverter(library, cell):
     output = _pin(cell, "Y")
     return {
         "rise": delay(output, "A", "combinational", "cell_rise"),
@@ -180,9 +279,13 @@ def _inverter(cell):
     }
 
 
-def _flip_flop(cell):
+def _flip_flop(library, cell):
     q, q_n = _pin(cell, "Q"), _pin(cell, "Q_N")
     clock, data, reset = _pin(cell, "CLK"), _pin(cell, "D"), _pin(cell, "RESET_B")
+
+    def constraint_of(pin, related, timing_type, name):
+        return constraint(library, cell, pin, related, timing_type, name)
+
     return {
         "clock_q_rise": delay(q, "CLK", "rising_edge", "cell_rise"),
         "clock_q_fall": delay(q, "CLK", "rising_edge", "cell_fall"),
@@ -190,19 +293,19 @@ def _flip_flop(cell):
         "clock_q_n_fall": delay(q_n, "CLK", "rising_edge", "cell_fall"),
         "clear": delay(q, "RESET_B", "clear", "cell_fall"),
         "preset": delay(q_n, "RESET_B", "preset", "cell_rise"),
-        "setup_rise": constraint(data, "CLK", "setup_rising", "rise_constraint"),
-        "setup_fall": constraint(data, "CLK", "setup_rising", "fall_constraint"),
-        "hold_rise": constraint(data, "CLK", "hold_rising", "rise_constraint"),
-        "hold_fall": constraint(data, "CLK", "hold_rising", "fall_constraint"),
-        "recovery": constraint(reset, "CLK", "recovery_rising", "rise_constraint"),
-        "removal": constraint(reset, "CLK", "removal_rising", "rise_constraint"),
+        "setup_rise": constraint_of(data, "CLK", "setup_rising", "rise_constraint"),
+        "setup_fall": constraint_of(data, "CLK", "setup_rising", "fall_constraint"),
+        "hold_rise": constraint_of(data, "CLK", "hold_rising", "rise_constraint"),
+        "hold_fall": constraint_of(data, "CLK", "hold_rising", "fall_constraint"),
+        "recovery": constraint_of(reset, "CLK", "recovery_rising", "rise_constraint"),
+        "removal": constraint_of(reset, "CLK", "removal_rising", "rise_constraint"),
         "clock_high": pulse_width(clock, "rise_constraint"),
         "clock_low": pulse_width(clock, "fall_constraint"),
         "reset_low": pulse_width(reset, "fall_constraint"),
     }
 
 
-def _no_logic(cell):
+def _no_logic(library, cell):
     return {}
 
 
@@ -224,7 +327,7 @@ def model_text(cell, liberty_path):
         raise VerilogError(f"no model template, expected one of {', '.join(sorted(MODELS))}")
     library = read_library(liberty_path)
     model, name = MODELS[cell]
-    values = model(find_cell(library, cell))
+    values = model(library, find_cell(library, cell))
 
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True, autoescape=False)

@@ -1,0 +1,385 @@
+import argparse
+import dataclasses
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from datetime import datetime, timezone
+from pathlib import Path
+
+from otrank import bench, reset, spice, verilog
+from otrank.characterise import CONSTRAINT_LOAD, PUSHOUT, SETTLED, CharacteriseError, Wave, ramp_ns, read_ports, worst
+from otrank.chain import crossing
+from otrank.stopped import StoppedError, read_waves
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "otrank.toml"
+COMMAND = "python3 -m otrank.constraint"
+PORTS = ("Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS")
+WAVES = "constraint.txt"
+
+# STIMULUS
+EDGE_NS = 0.1            # 20 to 80 %, reset and the first clock
+RELEASE_NS = 1.0
+CAPTURE_NS = 3.0         # first rising clock, which stores the old level
+CAPTURE_FALL_NS = 7.0
+DATA_NS = 9.0            # D takes the new level here where the constraint does not place it
+CLOCK_NS = 14.0          # 50 % of the rising clock under test
+STOP_NS = 26.0
+MAX_STEP_PS = 50
+
+# D moves this much past the Liberty value on the safe side: 5 % of its size, and never less than
+# twice the hold search's resolution of 2.4 ps. At the value itself a boundary that is a cliff (the
+# hybrid latch keeps or loses the old D outright) falls on either side with the time steps of the deck.
+MARGIN = 0.05
+MARGIN_FLOOR_NS = 0.005
+
+# CASES
+# The hold of both D edges at slow clock edges, and setup and hold of both D edges at slow D
+# edges under the nominal clock edge. The nominal edge of the tables is the other slew of each case.
+NOMINAL_SLEW_NS = 0.05
+CLOCK_SLEWS_NS = (0.5, 2.0)
+DATA_SLEWS_NS = (0.5, 2.0)
+GROUPS = {
+    "hold_pushout": [("hold", edge, clock, NOMINAL_SLEW_NS) for clock in CLOCK_SLEWS_NS for edge in ("rise", "fall")],
+    "data_slew_pushout": [(kind, edge, NOMINAL_SLEW_NS, data) for data in DATA_SLEWS_NS
+                          for kind in ("setup", "hold") for edge in ("rise", "fall")],
+}
+FIGURES = tuple(GROUPS)
+
+
+class ConstraintError(RuntimeError):
+    pass
+
+
+# LIBERTY
+
+@dataclasses.dataclass(frozen=True)
+class Timing:
+    tables: dict             # (setup or hold, rise or fall) to its verilog.ConstraintTable
+    load_f: float            # the load of the constraint searches, on Q and on Q_N
+
+
+def read_timing(path, cell):
+    """Setup and hold of both D edges of CELL and the load that its constraints were found with."""
+    where = f"{bench.shown(path)} {cell}"
+    try:
+        library = verilog.read_library(path)
+        found = verilog.find_cell(library, cell)
+        data = verilog._pin(found, "D")
+        tables = {(kind, edge): verilog.constraint_table(library, data, "CLK", f"{kind}_rising", f"{edge}_constraint")
+                  for kind in ("setup", "hold") for edge in ("rise", "fall")}
+        arc, arc_where = verilog._arc(verilog._pin(found, "Q"), "CLK", "rising_edge")
+        table = verilog._only(arc.get_groups("cell_rise"), f"cell_rise in {arc_where}")
+        loads = [entry for item in verilog._attribute(table, "index_2", f"cell_rise of {arc_where}")
+                 for entry in verilog._entries(item, f"index_2 of cell_rise in {arc_where}")]
+    except verilog.VerilogError as error:
+        raise ConstraintError(f"{where}: {error}") from None
+    if len(loads) <= CONSTRAINT_LOAD or not loads[CONSTRAINT_LOAD] > 0:
+        raise ConstraintError(f"{where}: the CLK to Q table has no load {CONSTRAINT_LOAD + 1} on its load axis")
+    return Timing(tables, loads[CONSTRAINT_LOAD] * 1e-12)
+
+
+# CASES
+
+@dataclasses.dataclass(frozen=True)
+class Case:
+    kind: str                # setup or hold
+    edge: str                # the edge of D at the constraint
+    clock_slew_ns: float
+    data_slew_ns: float
+    value_ns: float          # from the Liberty at these slews
+
+    @property
+    def offset_ns(self):
+        """The constrained D edge from the clock: before it for setup, after it for hold."""
+        return self.value_ns + max(MARGIN * abs(self.value_ns), MARGIN_FLOOR_NS)
+
+    @property
+    def name(self):
+        return f"{self.kind}_{self.edge}_c{self.clock_slew_ns:g}_d{self.data_slew_ns:g}".replace(".", "p")
+
+    @property
+    def new(self):
+        """Level that the clock under test must store: D's after a setup edge, before a hold edge."""
+        return int(self.edge == "rise") if self.kind == "setup" else int(self.edge == "fall")
+
+    def inputs(self, vdd, reference=False):
+        """CLK, D and RESET_B of the copy under test or of its reference, in which D takes the new
+        level early and stays."""
+        old = 1 - self.new
+        clock = Wave(0, vdd).edge(CAPTURE_NS, EDGE_NS).edge(CAPTURE_FALL_NS, EDGE_NS).edge(CLOCK_NS, self.clock_slew_ns)
+        data = Wave(old, vdd)
+        if self.kind == "setup" and not reference:
+            data.edge(CLOCK_NS - self.offset_ns, self.data_slew_ns)
+        else:
+            data.edge(DATA_NS, self.data_slew_ns)
+            if self.kind == "hold" and not reference:
+                data.edge(CLOCK_NS + self.offset_ns, self.data_slew_ns)
+        return {"CLK": clock, "D": data, "RESET_B": Wave(0, vdd).edge(RELEASE_NS, EDGE_NS)}
+
+
+def cases(timing, group):
+    if group not in GROUPS:
+        raise ConstraintError(f"no group {group}, only {', '.join(GROUPS)}")
+    found = []
+    for kind, edge, clock, data in GROUPS[group]:
+        table = timing.tables[(kind, edge)]
+        try:
+            value = table.at(**{variable: {"related_pin_transition": clock, "constrained_pin_transition": data}[variable]
+                                for variable in table.variables})
+        except verilog.VerilogError as error:
+            raise ConstraintError(str(error)) from None
+        case = Case(kind, edge, clock, data, value)
+        before = CAPTURE_FALL_NS + ramp_ns(EDGE_NS) / 2 if kind == "setup" else DATA_NS + ramp_ns(data) / 2
+        earliest = before + ramp_ns(data) / 2
+        latest = STOP_NS - 6.0 - ramp_ns(data) / 2
+        edge_at = CLOCK_NS - case.offset_ns if kind == "setup" else CLOCK_NS + case.offset_ns
+        if not earliest < edge_at < latest:
+            raise ConstraintError(f"{case.name}: the Liberty value {value:.3f} ns puts D at {edge_at:.3f} ns, "
+                                  "outside the bench")
+        found.append(case)
+    return found
+
+
+# DECK
+
+def node(case, role, port):
+    return f"{case.name}_{role}_{port.lower()}"
+
+
+def deck(cell, title, header, netlist, cases_, vdd, load_f):
+    ports = read_ports(netlist, cell)
+    if sorted(ports) != sorted(PORTS):
+        raise ConstraintError(f"{cell}: ports {' '.join(ports)}, expected {' '.join(PORTS)}")
+    lines = [f"* {title}", f".include '{Path(header).resolve()}'", f".include '{Path(netlist).resolve()}'", ""]
+    vectors = []
+    for case in cases_:
+        for role in ("test", "reference"):
+            nodes = {port: node(case, role, port) for port in PORTS if port not in ("VDD", "VSS")}
+            nodes |= {"VDD": f"vdd_{case.name}_{role}", "VSS": "0"}
+            lines += [f"* {case.name.upper()} {role.upper()}", f"v{nodes['VDD']} {nodes['VDD']} 0 {vdd:g}"]
+            lines += [f"v{nodes[pin]} {nodes[pin]} 0 PWL({wave.pwl()})" for pin, wave in case.inputs(vdd, role == "reference").items()]
+            lines += [f"x{case.name}_{role} {' '.join(nodes[port] for port in ports)} {cell}",
+                      f"c{nodes['Q']} {nodes['Q']} 0 {load_f:g}", f"c{nodes['Q_N']} {nodes['Q_N']} 0 {load_f:g}", ""]
+            vectors.append(f"v({nodes['Q']})")
+    lines += [".option method=gear trtol=0.1", f".tran 1p {STOP_NS:g}n 0 {MAX_STEP_PS}p", "", ".control", "run",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=7", f"wrdata {WAVES} " + " ".join(vectors),
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# JUDGE
+
+@dataclasses.dataclass(frozen=True)
+class Result:
+    case: Case
+    reference_ns: float      # CLK at 50 % to Q at 50 %, D still
+    settled_ns: float        # CLK at 50 % to the last time Q passes 50 % toward the new level
+    final: float             # distance of Q from the new rail at the end, a share of VDD
+
+    @property
+    def pushout(self):
+        return self.settled_ns / self.reference_ns - 1
+
+
+def settle_time(times, volts, new, vdd, start_ns):
+    """The last time after START at which Q passes 50 % toward NEW, or the end of the run when Q
+    ends more than a tenth of VDD from that rail."""
+    if abs(volts[-1] - new * vdd) > SETTLED * vdd:
+        return times[-1]
+    found, after = None, start_ns
+    while True:
+        time = crossing(times, volts, vdd / 2, bool(new), after, times[-1])
+        if time is None:
+            break
+        found, after = time, time + 1e-6
+    return found
+
+
+def judge(waves, cases_, vdd, where="bench"):
+    results = []
+    for case in cases_:
+        start = CLOCK_NS - ramp_ns(case.clock_slew_ns) / 2
+        vectors = {role: waves.get(f"v({node(case, role, 'Q')})") for role in ("test", "reference")}
+        missing = [role for role, vector in vectors.items() if vector is None]
+        if missing:
+            raise ConstraintError(f"{where}: no wave of Q in the {' or '.join(missing)} copy of {case.name}")
+        times, volts = vectors["reference"]
+        if times[-1] < STOP_NS - 1e-3:
+            raise ConstraintError(f"{where}: waves end at {times[-1]:g} ns, the bench runs to {STOP_NS:g} ns")
+        if abs(volts[-1] - case.new * vdd) > SETTLED * vdd:
+            raise ConstraintError(f"{where}: the reference copy of {case.name} ends at {volts[-1]:.3f} V")
+        reference = crossing(times, volts, vdd / 2, bool(case.new), start, times[-1])
+        if reference is None or not reference > CLOCK_NS:
+            raise ConstraintError(f"{where}: Q of the reference copy of {case.name} does not move after the clock")
+        test_times, test_volts = vectors["test"]
+        settled = settle_time(test_times, test_volts, case.new, vdd, start)
+        if settled is None:
+            settled = test_times[-1]
+        results.append(Result(case, reference - CLOCK_NS, max(settled - CLOCK_NS, 0.0),
+                              abs(test_volts[-1] - case.new * vdd) / vdd))
+    return results
+
+
+def figures(results):
+    """The worst push-out of each group, with the case that gives it."""
+    found = {}
+    for group in GROUPS:
+        mine = {result.case.name: result.pushout for result in results
+                if (result.case.kind, result.case.edge, result.case.clock_slew_ns, result.case.data_slew_ns)
+                in GROUPS[group]}
+        if mine:
+            found[group] = worst(mine)
+    return found
+
+
+def run(cell, corner, header, netlist, vdd, timing, folder, kit, groups=FIGURES):
+    chosen = [case for group in groups for case in cases(timing, group)]
+    try:
+        text = deck(cell, f"{cell} constraint bench at {corner}", header, netlist, chosen, vdd, timing.load_f)
+        spice.run_deck(folder, text, kit, name=f"constraint_{corner}")
+        waves = read_waves(Path(folder) / WAVES, [f"v({node(case, role, 'Q')})" for case in chosen
+                                                  for role in ("test", "reference")])
+    except CharacteriseError as error:
+        raise ConstraintError(str(error)) from None
+    except StoppedError as error:
+        raise ConstraintError(f"{cell} {corner}: {error}") from None
+    except spice.SpiceError as error:
+        raise ConstraintError(f"{cell} {corner}: {error}") from None
+    results = judge(waves, chosen, vdd, f"{cell} {corner}")
+    return figures(results), results
+
+
+def case_table(results):
+    lines = ["case,liberty_ns,offset_ns,reference_ps,settled_ps,pushout,final_share"]
+    lines += [f"{result.case.name},{result.case.value_ns:.4f},{result.case.offset_ns:.4f},{result.reference_ns * 1e3:.2f},"
+              f"{result.settled_ns * 1e3:.2f},{result.pushout:.4f},{result.final:.4f}" for result in results]
+    return "\n".join(lines) + "\n"
+
+
+# COMMANDS
+
+def sample_command(cell, config=CONFIG):
+    """The signoff bench at the corner that signoff gives, on the netlist and header that it gives."""
+    try:
+        header, netlist = Path(reset.environment("SIGNOFF_HEADER")), Path(reset.environment("SIGNOFF_NETLIST"))
+        folder = Path(reset.environment("SIGNOFF_DIR"))
+        corner = reset.environment("SIGNOFF_CORNER")
+        vdd_text = reset.environment("SIGNOFF_VDD")
+        liberty = reset.liberty_of(corner, cell, config)
+    except reset.ResetError as error:
+        raise ConstraintError(str(error)) from None
+    for label, path in (("header", header), ("netlist", netlist)):
+        if not path.is_file():
+            raise ConstraintError(f"no {label} {path}")
+    try:
+        vdd = float(vdd_text)
+    except ValueError:
+        raise ConstraintError(f"SIGNOFF_VDD {vdd_text!r} is not a number") from None
+    found, results = run(cell, corner, header, netlist, vdd, read_timing(liberty, cell), folder / "constraint",
+                         spice.kit_paths())
+    (folder / "cases.csv").write_text(case_table(results))
+    for name in FIGURES:
+        print(f"{name} = {found[name][1]:.6g}")
+
+
+def run_corner(cell, corner, netlist, liberty, folder, kit):
+    started = time.monotonic()
+    try:
+        header = reset.write_header(corner, kit, folder)
+    except reset.ResetError as error:
+        raise ConstraintError(str(error)) from None
+    found, results = run(cell, corner.name, header, netlist, corner.vdd, read_timing(liberty, cell), folder, kit)
+    (folder / "cases.csv").write_text(case_table(results))
+    return found, results, time.monotonic() - started
+
+
+def summary(cell, netlist, corners_, liberties, outcomes, judged):
+    lines = [f"# {cell} constraint bench", "",
+             f"Netlist: {netlist}. The load of the Liberty's constraint searches on Q and on Q_N, D and the clock "
+             f"under test at the slews of each case, other edges {EDGE_NS * 1e3:g} ps (20 to 80 %). A push-out is "
+             "CLK to Q at the Liberty value against CLK to Q with D still, less 1, and a Q that ends off its rail "
+             "counts to the end of the run.", "",
+             "| corner | supply (V) | temperature (C) | Liberty | seconds |", "|---|---|---|---|---|"]
+    for corner in corners_:
+        lines.append(f"| {corner.name} | {corner.vdd:g} | {corner.temp:g} | {liberties[corner.name]} | "
+                     f"{outcomes[corner.name][2]:.1f} |")
+    lines += ["", "| row | figure | limit | " + " | ".join(corner.name for corner in corners_) + " |",
+              "|---|---|---|" + "---|" * len(corners_)]
+    for index, (row, _, _) in enumerate(judged[corners_[0].name]):
+        cells = [f"{value:.4g}{'' if met else ' MISS'}" for _, value, met in [judged[c.name][index] for c in corners_]]
+        lines.append(f"| {row.name} | {row.figure.partition('.')[2]} | at most {row.high:g} | " + " | ".join(cells) + " |")
+    lines += ["", "| corner | case | Liberty (ps) | CLK to Q, D still (ps) | CLK to Q (ps) | push-out |",
+              "|---|---|---|---|---|---|"]
+    for corner in corners_:
+        for result in outcomes[corner.name][1]:
+            lines.append(f"| {corner.name} | {result.case.name} | {result.case.value_ns * 1e3:.0f} | "
+                         f"{result.reference_ns * 1e3:.0f} | {result.settled_ns * 1e3:.0f} | {result.pushout:.3f} |")
+    return "\n".join(lines) + "\n"
+
+
+def corners_command(args):
+    cell, config = args.cell, args.config
+    try:
+        _, rows = reset.limits(cell, config, command=COMMAND, printed=FIGURES)
+        corners_ = [reset.own_corner(name) for name in args.corners.split(",")]
+        liberties = {corner.name: reset.liberty_of(corner.name, cell, config) for corner in corners_}
+    except reset.ResetError as error:
+        raise ConstraintError(str(error)) from None
+    netlist = Path(args.netlist or ROOT / "build" / "extracted" / f"{cell}.spice")
+    if not netlist.is_file():
+        raise ConstraintError(f"no netlist {bench.shown(netlist)}")
+    kit = spice.kit_paths()
+    spice.check_kit(kit)
+
+    run_id = f"constraint_{cell}_{datetime.now(timezone.utc).strftime('%Y%m%dT%H%M%SZ')}_{bench.commit()}"
+    work = ROOT / "build" / "constraint" / run_id
+    with ThreadPoolExecutor(max_workers=max(args.workers, 1)) as pool:
+        futures = {corner.name: pool.submit(run_corner, cell, corner, netlist, liberties[corner.name],
+                                            work / corner.name, kit) for corner in corners_}
+        outcomes = {name: future.result() for name, future in futures.items()}
+    judged = {name: reset.verdicts({figure: value for figure, (_, value) in found.items()}, rows)
+              for name, (found, _, _) in outcomes.items()}
+
+    shown = {name: bench.shown(path) for name, path in liberties.items()}
+    text = summary(cell, bench.shown(netlist), corners_, shown, outcomes, judged)
+    print(text, end="")
+    report = args.runs / run_id
+    report.mkdir(parents=True, exist_ok=True)
+    (report / "summary.md").write_text(f"Run {run_id}.\n\n" + text)
+    (report / "results.csv").write_text("corner,row,figure,value,met\n" + "".join(
+        f"{name},{row.name},{row.figure},{value:.6g},{int(met)}\n"
+        for name, rows_ in judged.items() for row, value, met in rows_))
+    missed = [f"{row.name} at {name} ({value:.4g})" for name, rows_ in judged.items() for row, value, met in rows_
+              if not met]
+    if missed:
+        raise ConstraintError(f"{cell}: missed {', '.join(missed)}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND)
+    commands = parser.add_subparsers(dest="command", required=True)
+    sample = commands.add_parser("sample", help="one corner for signoff, from its SIGNOFF_ variables")
+    sample.add_argument("cell")
+    sample.add_argument("--config", type=Path, default=CONFIG, help="the configuration whose corners name the Liberty")
+    own = commands.add_parser("corners", help="corners of our own choice, judged by the rows of the configuration")
+    own.add_argument("cell")
+    own.add_argument("--corners", default="tt,ss")
+    own.add_argument("--config", type=Path, default=CONFIG)
+    own.add_argument("--netlist", help="default: build/extracted/CELL.spice from signoff extract")
+    own.add_argument("--runs", type=Path, default=ROOT / "runs", help="folder for the run report")
+    own.add_argument("--workers", type=int, default=2)
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "sample":
+            sample_command(args.cell, args.config)
+        else:
+            corners_command(args)
+    except (ConstraintError, CharacteriseError, spice.KitError, spice.SpiceError, bench.BenchError) as error:
+        print(f"{COMMAND}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
