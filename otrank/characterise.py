@@ -32,7 +32,7 @@ PUSHOUT = 0.10        # a constraint passes while CLK to Q stays within 10 % of 
 
 # SEARCHES
 STEPS = 10
-SEARCH_WINDOW_NS = 10.0
+SEARCH_WINDOW_NS = 4.0   # simulated past the clock edge or a later constrained edge
 CLOCK_NS = 5.0        # 50 % of the clock edge under test, in a copy that starts at an operating point
 
 # SEEDED DECKS
@@ -651,13 +651,30 @@ class Search:
     name: str            # setup_rise, hold_fall, recovery, removal, width_clk_high, ...
     low_ns: float        # this end must fail
     high_ns: float       # this end must pass
+    clock_slew: int = NOMINAL_SLEW   # index in SLEWS_NS of the clock edge under test
 
+    @property
+    def job(self):
+        return f"{self.name}/slew{self.clock_slew}" if self.name in HOLD_TABLES else self.name
+
+    @property
+    def clock_ns(self):
+        """50 % of the clock edge under test. A hold search needs room before it only for its
+        clock ramp and for a D edge at the low end, so its clock comes right after the lead."""
+        if self.name in HOLD_TABLES:
+            return round(LEAD_NS + max(ramp_ns(SLEWS_NS[self.clock_slew]) / 2,
+                                       ramp_ns(SLEWS_NS[NOMINAL_SLEW]) / 2 - self.low_ns), 6)
+        return CLOCK_NS
+
+
+# Hold grows with the clock slew, because the cell's own clock inverters switch later on a slow pin
+# edge, so hold is a table over every clock slew of the delay tables. Setup moves the other way.
+HOLD_TABLES = ("hold_rise", "hold_fall")
 
 SEARCHES = (
     Search("setup_rise", -1.5, 3.0),
     Search("setup_fall", -1.5, 3.0),
-    Search("hold_rise", -1.5, 2.0),
-    Search("hold_fall", -1.5, 2.0),
+    *(Search(name, -0.5, 2.0, index) for name in HOLD_TABLES for index in range(len(SLEWS_NS))),
     Search("recovery", -1.5, 3.0),
     Search("removal", -1.5, 2.0),
     Search("width_clk_high", 0.02, 4.0),
@@ -680,44 +697,45 @@ def search_stimulus(search, value_ns, vdd, reference=False):
     test moves the constrained input at the first edge time or keeps it still."""
     slew = SLEWS_NS[NOMINAL_SLEW]
     early = LEAD_NS + ramp_ns(slew) / 2
+    clock_at = search.clock_ns
     kind, _, edge = search.name.partition("_")
 
     def clock():
-        return Wave(0, vdd).edge(CLOCK_NS, slew)
+        return Wave(0, vdd).edge(clock_at, SLEWS_NS[search.clock_slew])
 
     if kind == "setup":
         new = int(edge == "rise")
-        d = Wave(1 - new, vdd).edge(early if reference else CLOCK_NS - value_ns, slew)
+        d = Wave(1 - new, vdd).edge(early if reference else clock_at - value_ns, slew)
         return Stimulus({"CLK": clock(), "D": d, "RESET_B": 1}, "q0_clk0" if new else "q1_clk0", new, "pushout")
     if kind == "hold":
         # the edge named is the one of D at the constraint: the step back after the clock
         new = int(edge == "fall")
         d = Wave(new, vdd)
         if not reference:
-            d.edge(CLOCK_NS + value_ns, slew)
+            d.edge(clock_at + value_ns, slew)
         return Stimulus({"CLK": clock(), "D": d, "RESET_B": 1}, "q0_clk0_d1" if new else "q1_clk0_d0", new,
                         "pushout")
     if kind == "recovery":
-        reset_b = Wave(0, vdd).edge(early if reference else CLOCK_NS - value_ns, slew)
+        reset_b = Wave(0, vdd).edge(early if reference else clock_at - value_ns, slew)
         return Stimulus({"CLK": clock(), "D": 1, "RESET_B": reset_b}, "reset_d1", 1, "pushout")
     if reference:
         raise CharacteriseError(f"{search.name} has no reference")
     if kind == "removal":
-        reset_b = Wave(0, vdd).edge(CLOCK_NS + value_ns, slew)
+        reset_b = Wave(0, vdd).edge(clock_at + value_ns, slew)
         return Stimulus({"CLK": clock(), "D": 1, "RESET_B": reset_b}, "reset_d1", 0, "hold_low")
     if search.name in ("width_clk_high", "width_clk_low"):
         low = search.name.endswith("low")
-        clk = Wave(int(low), vdd).edge(CLOCK_NS, slew).edge(CLOCK_NS + value_ns, slew)
+        clk = Wave(int(low), vdd).edge(clock_at, slew).edge(clock_at + value_ns, slew)
         return Stimulus({"CLK": clk, "D": 1, "RESET_B": 1}, "q0_clk1_d1" if low else "q0_clk0_d1", 1, "final")
     if search.name in ("width_reset_clk0", "width_reset_clk1"):
         high = search.name.endswith("clk1")
-        reset_b = Wave(1, vdd).edge(CLOCK_NS, slew).edge(CLOCK_NS + value_ns, slew)
+        reset_b = Wave(1, vdd).edge(clock_at, slew).edge(clock_at + value_ns, slew)
         return Stimulus({"CLK": int(high), "D": 1, "RESET_B": reset_b}, "q1_clk1" if high else "q1_clk0", 0, "final")
     raise CharacteriseError(f"no search named {search.name}")
 
 
-def search_stop_ns(value_ns):
-    return CLOCK_NS + max(value_ns, 0) + SEARCH_WINDOW_NS
+def search_stop_ns(search, value_ns):
+    return search.clock_ns + max(value_ns, 0) + SEARCH_WINDOW_NS
 
 
 def search_deck(cell, corner, netlist, search, cu_farads, seeds):
@@ -744,8 +762,8 @@ def reference_step(deck, search, vdd):
     """Commands of the reference run of a push-out test: its CLK to Q delay."""
     stimulus = search_stimulus(search, 0.0, vdd, reference=True)
     q = node("test", "Q")
-    return [*moving_sources(stimulus), deck.tran(search_stop_ns(0.0)),
-            delay_measure("reference_delay", "clk", True, q, stimulus.expect == 1, CLOCK_NS - 1, vdd)[1:]]
+    return [*moving_sources(stimulus), deck.tran(search_stop_ns(search, 0.0)),
+            delay_measure("reference_delay", "clk", True, q, stimulus.expect == 1, search.clock_ns - 1, vdd)[1:]]
 
 
 def search_step(deck, search, value_ns, vdd, reference_delay=None):
@@ -753,14 +771,14 @@ def search_step(deck, search, value_ns, vdd, reference_delay=None):
     stimulus = search_stimulus(search, value_ns, vdd)
     if (stimulus.criterion == "pushout") != (reference_delay is not None):
         raise CharacteriseError(f"{search.name}: a reference delay goes with a push-out test, and only there")
-    stop = search_stop_ns(value_ns)
+    stop = search_stop_ns(search, value_ns)
     q = node("test", "Q")
     lines = [*moving_sources(stimulus), deck.tran(stop), value_measure("q_final", q, stop - 0.5)[1:]]
     if stimulus.criterion == "pushout":
         # the copy is read where the reference has taken its delay plus the push-out
-        lines.append(f"meas tran q_check find v({q}) at={CLOCK_NS * 1e-9 + (1 + PUSHOUT) * reference_delay:.6g}")
+        lines.append(f"meas tran q_check find v({q}) at={search.clock_ns * 1e-9 + (1 + PUSHOUT) * reference_delay:.6g}")
     elif stimulus.criterion == "hold_low":
-        lines.append(f"meas tran q_peak max v({q}) from={CLOCK_NS - 1:.6g}n to={stop:.6g}n")
+        lines.append(f"meas tran q_peak max v({q}) from={search.clock_ns - 1:.6g}n to={stop:.6g}n")
     return lines
 
 
@@ -859,8 +877,8 @@ def plan(cells, corners, netlists, cu):
                                          u=cu_farads: flip_flop_table_deck(c, k, n, t, s, j, u, seeds), True, blank, devices))
             for search in SEARCHES:
                 runs = 2 + STEPS + (search_stimulus(search, search.high_ns, corner.vdd).criterion == "pushout")
-                longest = max(search_stop_ns(value) for value in (search.low_ns, search.high_ns))
-                jobs.append(Job(cell.name, corner.name, search.name, runs, runs * longest, runs * longest * devices,
+                longest = max(search_stop_ns(search, value) for value in (search.low_ns, search.high_ns))
+                jobs.append(Job(cell.name, corner.name, search.job, runs, runs * longest, runs * longest * devices,
                                 ("search", search), True))
     return jobs
 
@@ -1120,10 +1138,10 @@ def collect(cell, corner, results, cu_farads):
     ]
 
     # CONSTRAINTS
-    constraint = {search.name: results[search.name][0] for search in SEARCHES}
+    constraint = {search.job: results[search.job][0] for search in SEARCHES}
     data["constraints"] = {
         "setup_rise": constraint["setup_rise"], "setup_fall": constraint["setup_fall"],
-        "hold_rise": constraint["hold_rise"], "hold_fall": constraint["hold_fall"],
+        **{name: [constraint[f"{name}/slew{index}"] for index in range(len(SLEWS_NS))] for name in HOLD_TABLES},
         "recovery": constraint["recovery"], "removal": constraint["removal"],
         "clk_high": constraint["width_clk_high"], "clk_low": constraint["width_clk_low"],
         "reset_low": worst({"clk0": constraint["width_reset_clk0"], "clk1": constraint["width_reset_clk1"]})[1],
@@ -1337,7 +1355,8 @@ def summary_rows(corner, cells, cu_farads):
         if "constraints" in cell:
             constraints = cell["constraints"]
             row["setup_ns"] = worst({"rise": constraints["setup_rise"], "fall": constraints["setup_fall"]})[1]
-            row["hold_ns"] = worst({"rise": constraints["hold_rise"], "fall": constraints["hold_fall"]})[1]
+            for label, index in (("hold_ns", NOMINAL_SLEW), ("hold_slow_clock_ns", len(SLEWS_NS) - 1)):
+                row[label] = worst({"rise": constraints["hold_rise"][index], "fall": constraints["hold_fall"][index]})[1]
             clock = {name: value for name, value in delays.items() if name.startswith("CLK to Q ")}
             row["clk_to_q_ns"] = worst(clock)[1]
         rows.append(row)
@@ -1346,9 +1365,11 @@ def summary_rows(corner, cells, cu_farads):
 
 def summary(rows):
     lines = [f"| cell | corner | C_u (fF) | worst delay at {LOADS_CU[SUMMARY_LOAD]} C_u (ps) | arc | "
-             "CLK to Q (ps) | setup (ps) | hold (ps) |", "|---|---|---|---|---|---|---|---|"]
+             f"CLK to Q (ps) | setup (ps) | hold (ps) | hold at a {SLEWS_NS[-1]:g} ns clock (ps) |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
-        extra = [f"{row[key] * 1000:.0f}" if key in row else "" for key in ("clk_to_q_ns", "setup_ns", "hold_ns")]
+        extra = [f"{row[key] * 1000:.0f}" if key in row else ""
+                 for key in ("clk_to_q_ns", "setup_ns", "hold_ns", "hold_slow_clock_ns")]
         lines.append(f"| {row['cell']} | {row['corner']} | {row['cu_ff']:.3f} | {row['worst_delay_ns'] * 1000:.0f} | "
                      f"{row['worst_arc']} | " + " | ".join(extra) + " |")
     return "\n".join(lines) + "\n"

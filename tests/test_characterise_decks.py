@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from otrank import characterise
+from otrank import characterise, verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 FLIP_FLOP = "ot_hv_dfrbp_tg_1"
@@ -58,7 +58,7 @@ def test_reset_side_states_differ():
     assert len({(clk, d) for _, clk, d, _ in characterise.RESET_STATES}) == 4
 
 
-@pytest.mark.parametrize("search", characterise.SEARCHES, ids=lambda search: search.name)
+@pytest.mark.parametrize("search", characterise.SEARCHES, ids=lambda search: search.job)
 def test_search_starts_at_its_side_state(search):
     stimulus = characterise.search_stimulus(search, 0.3, VDD)
     condition = states()[stimulus.state][1]
@@ -81,10 +81,35 @@ def test_input_toggle_starts_at_its_side_state(toggle, pin, state, first):
 ])
 @pytest.mark.parametrize("value", [-0.4, 0.0, 0.7])
 def test_constrained_edge_is_placed_by_the_value(name, pin, sign, value):
-    (search,) = [search for search in characterise.SEARCHES if search.name == name]
+    search = search_named(name)
     stimulus = characterise.search_stimulus(search, value, VDD)
-    assert crossings(stimulus.inputs[pin], VDD / 2) == pytest.approx([characterise.CLOCK_NS + sign * value])
-    assert crossings(stimulus.inputs["CLK"], VDD / 2) == pytest.approx([characterise.CLOCK_NS])
+    assert crossings(stimulus.inputs[pin], VDD / 2) == pytest.approx([search.clock_ns + sign * value])
+    assert crossings(stimulus.inputs["CLK"], VDD / 2) == pytest.approx([search.clock_ns])
+
+
+def test_hold_is_searched_at_every_clock_slew_of_the_tables():
+    found = {(search.name, search.clock_slew) for search in characterise.SEARCHES if search.name.startswith("hold")}
+    assert found == {(name, index) for name in ("hold_rise", "hold_fall") for index in range(len(characterise.SLEWS_NS))}
+    assert all(search.clock_slew == characterise.NOMINAL_SLEW for search in characterise.SEARCHES
+               if not search.name.startswith("hold"))
+
+
+@pytest.mark.parametrize("index", range(5))
+@pytest.mark.parametrize("name", ["hold_rise", "hold_fall"])
+def test_hold_clock_edge_has_the_slew_of_its_table_point(name, index):
+    (search,) = [search for search in characterise.SEARCHES if search.job == f"{name}/slew{index}"]
+    slew = characterise.SLEWS_NS[index]
+    for value in (search.low_ns, search.high_ns):
+        stimulus = characterise.search_stimulus(search, value, VDD)
+        clock, data = stimulus.inputs["CLK"], stimulus.inputs["D"]
+        assert abs(crossings(clock, 0.8 * VDD)[0] - crossings(clock, 0.2 * VDD)[0]) == pytest.approx(slew)
+        assert abs(crossings(data, 0.8 * VDD)[0] - crossings(data, 0.2 * VDD)[0]) == pytest.approx(0.05)
+        # both edges start after the quiet lead from the operating point
+        assert min(clock.points[1][0], data.points[1][0]) >= characterise.LEAD_NS - 1e-6
+    ramp = characterise.ramp_ns(slew)
+    assert search.clock_ns == pytest.approx(characterise.LEAD_NS + max(ramp / 2, characterise.ramp_ns(0.05) / 2 + 0.5))
+    assert characterise.search_stop_ns(search, 0.3) == pytest.approx(search.clock_ns + 0.3 + characterise.SEARCH_WINDOW_NS)
+    assert search.job == f"{name}/slew{index}"
 
 
 @pytest.mark.parametrize("name, edge, expect", [
@@ -92,7 +117,7 @@ def test_constrained_edge_is_placed_by_the_value(name, pin, sign, value):
     ("setup_rise", "rise", 1), ("setup_fall", "fall", 0), ("hold_rise", "rise", 0), ("hold_fall", "fall", 1),
 ])
 def test_constrained_d_edge_is_the_one_named(name, edge, expect):
-    (search,) = [search for search in characterise.SEARCHES if search.name == name]
+    search = search_named(name)
     stimulus = characterise.search_stimulus(search, 0.3, VDD)
     points = stimulus.inputs["D"].points
     assert (points[-1][1] > points[0][1]) == (edge == "rise")
@@ -105,7 +130,7 @@ def test_constrained_d_edge_is_the_one_named(name, edge, expect):
 ])
 @pytest.mark.parametrize("value", [0.3, 1.2])
 def test_pulse_is_as_wide_as_the_value(name, pin, value):
-    (search,) = [search for search in characterise.SEARCHES if search.name == name]
+    search = search_named(name)
     stimulus = characterise.search_stimulus(search, value, VDD)
     first, second = crossings(stimulus.inputs[pin], VDD / 2)
     assert (first, second - first) == pytest.approx((characterise.CLOCK_NS, value))
@@ -116,7 +141,7 @@ def test_pulse_is_as_wide_as_the_value(name, pin, value):
     ("hold_rise", "D", False), ("hold_fall", "D", False),
 ])
 def test_reference_moves_long_before_the_clock_or_not_at_all(name, pin, moves):
-    (search,) = [search for search in characterise.SEARCHES if search.name == name]
+    search = search_named(name)
     stimulus = characterise.search_stimulus(search, 0.0, VDD, reference=True)
     early = characterise.LEAD_NS + characterise.ramp_ns(characterise.SLEWS_NS[0]) / 2
     assert crossings(stimulus.inputs[pin], VDD / 2) == (pytest.approx([early]) if moves else [])
@@ -125,7 +150,7 @@ def test_reference_moves_long_before_the_clock_or_not_at_all(name, pin, moves):
 
 @pytest.mark.parametrize("name", ["removal", "width_clk_high", "width_reset_clk1"])
 def test_only_push_out_tests_have_a_reference(name):
-    (search,) = [search for search in characterise.SEARCHES if search.name == name]
+    search = search_named(name)
     with pytest.raises(characterise.CharacteriseError, match=f"^{name} has no reference$"):
         characterise.search_stimulus(search, 0.0, VDD, reference=True)
 
@@ -138,7 +163,9 @@ def test_unknown_search():
 # SEARCH STEPS
 
 def search_named(name):
-    (search,) = [search for search in characterise.SEARCHES if search.name == name]
+    """The search of NAME at the nominal slew."""
+    (search,) = [search for search in characterise.SEARCHES
+                 if search.name == name and search.clock_slew == characterise.NOMINAL_SLEW]
     return search
 
 
@@ -368,7 +395,7 @@ def synthetic_results(corner, cu):
                     spans[f"{copy}_s{index}"] = 10.0
             results[f"{kind}/{side}{load_index}"] = (values, spans)
     for search in characterise.SEARCHES:
-        results[search.name] = (0.1, [])
+        results[search.job] = (0.1 + 0.01 * search.clock_slew, [])
     return cell, results
 
 
@@ -435,3 +462,28 @@ def test_missing_measure_of_a_deck_fails(corner, job, name):
     results[key] = ({entry: value for entry, value in values.items() if entry != name}, spans)
     with pytest.raises(characterise.CharacteriseError, match=f"measure {name} missing"):
         characterise.collect(cell, corner, results, CU)
+
+
+def test_hold_tables_follow_the_clock_slews(corner):
+    cell, results = synthetic_results(corner, CU)
+    constraints = characterise.collect(cell, corner, results, CU)["constraints"]
+    for name in ("hold_rise", "hold_fall"):
+        assert constraints[name] == pytest.approx([0.1 + 0.01 * index for index in range(5)])
+    assert constraints["setup_rise"] == pytest.approx(0.1)
+
+
+def test_hold_tables_read_back_from_the_liberty(corner, tmp_path):
+    cell, results = synthetic_results(corner, CU)
+    data = characterise.collect(cell, corner, results, CU)
+    data["constraints"]["hold_fall"] = [0.3, 0.2, 0.25, 0.4, 0.5]
+    path = tmp_path / "synthetic.lib"
+    path.write_text(characterise.liberty(corner, [data], CU, "a test"))
+    library = verilog.read_library(path)
+    pin = verilog._pin(verilog.find_cell(library, cell.name), "D")
+    rise = verilog.constraint_table(library, pin, "CLK", "hold_rising", "rise_constraint")
+    fall = verilog.constraint_table(library, pin, "CLK", "hold_rising", "fall_constraint")
+    assert rise.variables == ("related_pin_transition",) and rise.indices == (characterise.SLEWS_NS,)
+    assert rise.values == pytest.approx((0.1, 0.11, 0.12, 0.13, 0.14))
+    assert fall.at(related_pin_transition=0.35) == pytest.approx(0.225)
+    setup = verilog.constraint_table(library, pin, "CLK", "setup_rising", "rise_constraint")
+    assert setup.variables == () and setup.values == pytest.approx(0.1)
