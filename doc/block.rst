@@ -111,8 +111,9 @@ Run of ``make block`` on the tree of 000d624, on this machine (OpenROAD with two
    * - worst setup slack
      - 17.38 ns at tt and 17.06 ns at ss, on a 20 ns clock
    * - worst hold slack
-     - 0.12 ns at tt (into serial_out_register and serial_latch_1) and 0.16 ns at ss (into
-       serial_latch_1)
+     - 0.09 ns at tt (into serial_out_register and serial_latch_1) and 0.11 ns at ss (into
+       serial_latch_1), with hold read from the Liberty's clock-slew tables (``make block`` on
+       the tree of 9be1405)
 
 The timing uses the parasitics that OpenROAD estimates from the global route, with the clock
 propagated over its routed net, since the library has no clock buffer yet. The flow writes the
@@ -122,6 +123,6 @@ in any path group, on a missing report or on a line that it cannot read. The flo
 ``repair_timing``, so it inserts no hold buffer, and the cell counts above hold no buffer. The
 serial output passes the sense-amplifier register and then two hybrid latches with Q wired
 straight to D, the shift chain of design review finding 15, and those endpoints hold with
-0.12 ns (serial_latch_1 at tt) to 0.24 ns (serial_latch_0 at ss). The setup paths are reported
+0.09 ns (serial_latch_1 at tt) to 0.20 ns (serial_latch_0 at ss). The setup paths are reported
 in ``build/block/flow.log`` and do not gate the flow. signoff's routed check judges DRC
 (default and maximal decks) and LVS of the merged GDS. Antennas and density are not checked.

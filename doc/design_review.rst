@@ -176,13 +176,14 @@ Findings on the architecture
        searches per corner, which take about 14 min on 2 cores as scalars and about 2.4 h
        as 4 by 4 tables.
      - medium
-     - Setup, hold, recovery, removal and minimum pulse width are scalars at the nominal
-       slew, each found in at most 10 bisection steps, with the searches spread over the
-       workers. The budget is 400 transients and 260,000 device-ns (transistors times
-       simulated ns) per flip-flop and corner.
-     - The characteriser's dry run plans 296 transients per corner for
-       ot_hv_dfrbp_tg_1, 130 of them the worst case of the ten bisections, and 197,397
-       device-ns at tt and 237,717 at ss. tests/test_characterise.py passes a plan at each
+     - Setup, recovery, removal and minimum pulse width are scalars at the nominal slew,
+       and hold is a table over the five clock slews (finding B1), each value found in at
+       most 10 bisection steps, with the searches spread over the workers. The budget is
+       400 transients and 260,000 device-ns (transistors times simulated ns) per flip-flop
+       and corner.
+     - The characteriser's dry run plans 400 transients per corner for each flip-flop, 229
+       of them the worst case of the eighteen bisections, and 255,788 device-ns for
+       ot_hv_dfrbp_hl_1 at ss, the largest. tests/test_characterise.py passes a plan at each
        limit and fails one a unit past it. ``make lib`` took 103 s for both corners of
        every cell under ``taskset -c 0,1`` at cd46a6a, against 374 s for ot_hv_dfrbp_tg_1
        at tt alone at 7635c36, and ``.ci/run`` prints its time.
@@ -358,3 +359,22 @@ covering run says so.
        and a net of the cell in neither list fails the bench. tests/test_stopped.py checks
        the judge and a copy of tg without its master keeper NMOS, which fails. A copy
        without a slave keeper device is not caught (a listed miss on signoff/pending).
+
+Found in the built library
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Liberty hold came from a 50 ps clock edge, and after 0.5 and 2 ns edges every
+       flip-flop took D moving back there.
+     - high
+     - Hold tables over the clock slew.
+     - Constraint bench rows ``*_hold_slow_clock``.

@@ -29,10 +29,16 @@ C_u is the input capacitance of the unit hv inverter of the row template (both d
 and a fan-out of one. It is 1.484 fF at tt and 1.422 fF at ss, so each library's load axis
 ends at its own 64 C_u (95.0 fF and 91.0 fF). The file header states the C_u it used.
 
-The first slew, 50 ps, is the nominal slew. Constraints, pulse widths and pin capacitances are
-scalar values at that slew, because signoff's arcs check simulates a scalar constraint at the
-first slew of the tables. The Verilog specify delays are the table entries at 0.2 ns and
-16 C_u, about what ot_hv_inv_1 itself gives into 16 C_u.
+The first slew, 50 ps, is the nominal slew. Setup, recovery, removal, pulse widths and pin
+capacitances are scalar values at that slew. Hold is a table over the clock's slew
+(``related_pin_transition``, template ``hold_5``) at the five slews of the delay tables, because
+the cell's own clock inverters switch later on a slow pin edge and close the first stage later:
+the hold of ot_hv_dfrbp_tg_1 for a rising D is 93 ps with a 50 ps clock edge and 281 ps with a
+2 ns one at tt. Setup moves the safe way with the clock slew. Every constraint is taken with
+50 ps edges on D and RESET_B, and setup and hold are optimistic for slower D edges (see below). The
+Verilog specify delays are the table entries at 0.2 ns and 16 C_u, about what ot_hv_inv_1
+itself gives into 16 C_u, and the hold of ``$setuphold`` is the table's value at the same
+0.2 ns.
 
 How each figure is measured
 ---------------------------
@@ -72,7 +78,10 @@ same copies in decks of two.
 - Setup, hold, recovery, removal and the pulse widths: a bisection of 10 steps after a check
   of the bracket. One ngspice process in pipe mode holds one seeded copy with 4 C_u on Q, and
   each step alters the input sources and runs one transient, with the clock edge under test
-  5 ns after the start. The test passes while CLK to Q stays within 10 % of the value of a
+  5 ns after the start. A hold search has its own session for each clock slew, with the clock
+  edge as soon after the 1 ns lead as its ramp and a D edge at the bracket's low end
+  (-0.5 ns) allow. Each transient ends 4 ns after the clock edge or the constrained edge,
+  whichever is later. The test passes while CLK to Q stays within 10 % of the value of a
   reference run, in which the constrained input moves 4 ns before the clock or not at all, and
   Q ends at the expected rail. Removal passes while Q stays below 10 % of vdd. The RESET_B
   pulse width is the longer of the values with CLK low and with CLK high.
@@ -101,9 +110,11 @@ pins, so that OpenROAD and OpenSTA can read a block that places it.
 Results
 -------
 
-The figures below are read from lib/ as committed at cd46a6a, where ``make lib`` wrote them.
-Delays are at the nominal slew of 50 ps and a load of 16 C_u (23.7 fF at tt, 22.8 fF at ss).
-signoff's logic, liberty, arcs and rebuilt checks pass on both files at that commit.
+The figures below are read from lib/ as committed at cd46a6a, where ``make lib`` wrote them,
+but for hold, which ``make lib`` wrote at 9be1405. Delays are at the nominal slew of 50 ps and a
+load of 16 C_u (23.7 fF at tt, 22.8 fF at ss). signoff's logic, liberty and rebuilt checks pass
+on both files at both commits, and its arcs check at cd46a6a. At 9be1405 the arcs check holds one
+open item, described under constraints at slow edges below.
 
 .. list-table:: ot_hv_dfrbp_tg_1
    :header-rows: 1
@@ -125,7 +136,10 @@ signoff's logic, liberty, arcs and rebuilt checks pass on both files at that com
      - -15 / 25
    * - hold, D rise / fall (ps)
      - 93 / 35
-     - 130 / 45
+     - 130 / 44
+   * - hold at a 2 ns clock edge, D rise / fall (ps)
+     - 281 / 169
+     - 416 / 262
    * - recovery / removal of RESET_B (ps)
      - -63 / 127
      - -81 / 185
@@ -141,10 +155,32 @@ signoff's logic, liberty, arcs and rebuilt checks pass on both files at that com
 
 D is the heaviest input because, with CLK low, it drives the master node through the open
 transmission gate. With CLK high it is 1.2 fF. The hold time is positive because the two clock
-inverters delay the close of the master gates.
+inverters delay the close of the master gates, and it grows three to five times from a 50 ps to
+a 2 ns clock edge because those inverters switch later on a slow pin edge.
 
 ot_hv_inv_1 gives 150 ps rising and 158 ps falling into 16 C_u at tt (217 ps and 215 ps at
 ss), with 3.96 fF on A.
+
+Constraints at slow edges
+-------------------------
+
+The constraint bench (``python3 -m otrank.constraint``, the signoff benches constraint_tg,
+constraint_sa and constraint_hl) sets D 5 % past each Liberty value on the safe side and judges
+CLK to Q by the rule above, with 4 C_u on Q and on Q_N. With hold read from its table, every
+flip-flop meets the rule after clock edges of 0.5 ns and 2 ns at tt and ss (rows
+``*_hold_slow_clock``). With the earlier scalar hold from a 50 ps clock edge, ot_hv_dfrbp_tg_1
+and ot_hv_dfrbp_hl_1 took the D that moved back on every case, and ot_hv_dfrbp_sa_1 on a rising
+D.
+
+Setup and hold are still taken with a 50 ps D edge. With D edges of 0.5 ns and 2 ns they are
+optimistic: at the Liberty setup each flip-flop misses the new D on some cases. At the Liberty
+hold ot_hv_dfrbp_hl_1 loses the captured D with a 2 ns D edge, and the other two push CLK to Q
+out by up to 64 % (rows ``*_constraint_slow_data``). signoff's arcs check finds the same. It
+judges a table at its middle point, a 500 ps clock edge, and gives D the same 500 ps edge, where
+ot_hv_dfrbp_hl_1 still loses a falling D at 436 ps against the table's 415.5 ps at tt. A D slew
+axis on setup and hold does not fit the budget below, and the three rows and the arcs item are
+listed on the pending list. Until that axis is in, a block whose D edges are much slower than
+50 ps needs its own margin on setup and hold.
 
 Budget
 ------
@@ -175,3 +211,18 @@ made with 13 ns, the ss delays, slews and constraints of ot_hv_dfrbp_tg_1 moved 
 0.004 % and those of ot_hv_dfrbp_sa_1 by less than 0.26 % (a pin capacitance). Internal power
 values moved by up to 1.0 % (tg) and 1.5 % (sa), because each event's energy is integrated over
 a shorter period. The longest delay in the ss tables is 2.5 ns, well inside 12 ns.
+
+The hold tables add eight searches per flip-flop and corner. To keep them within the limits,
+every search transient ends 4 ns after its last edge in place of 10 ns, and a hold search starts
+its clock right after the lead. The plans (``make lib`` at 9be1405) are 400 transients for each
+flip-flop and corner, and 196,872 and 217,032 device-ns for ot_hv_dfrbp_tg_1 at tt and ss,
+217,966 and 240,286 for ot_hv_dfrbp_sa_1, and 232,028 and 255,788 for ot_hv_dfrbp_hl_1. Setup,
+recovery, removal, the pulse widths and every table other than hold came out the same as before
+at both corners.
+
+``make lib`` at 9be1405 took 422 s for both corners of every cell under ``taskset -c 0,1``,
+against 269 s at e00e678 with a scalar hold. ot_hv_dfrbp_tg_1 took 134 s of worker time at tt
+(0.68 ms per device-ns) and 109 s at ss, ot_hv_dfrbp_sa_1 159 s and 135 s, and ot_hv_dfrbp_hl_1
+152 s and 147 s. A hold search after a slow clock edge takes more time per device-ns than the
+searches that the limit was set on, so the limit no longer keeps seven flip-flops within the
+14 minutes of the CI budget (about 16 minutes at these rates). The pending list holds that row.

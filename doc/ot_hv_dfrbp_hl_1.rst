@@ -178,9 +178,11 @@ planted fault targets this cell yet.
 Timing
 ------
 
-From the committed Liberty files (``make lib`` at f300faf), with a 50 ps input edge. Delays are
-into 16 C_u on the output named (23.7 fF at tt, 22.8 fF at ss). Setup and hold are positive
-when D leads or trails the clock edge.
+From the committed Liberty files, with a 50 ps input edge: hold from ``make lib`` at 9be1405,
+the rest unchanged since ``make lib`` at f300faf. Delays are into 16 C_u on the output named
+(23.7 fF at tt, 22.8 fF at ss). Setup and hold are positive when D leads or trails the clock
+edge. Hold is a table over the clock slew, and the second hold row is its value at a 2 ns clock
+edge.
 
 .. list-table::
    :header-rows: 1
@@ -211,10 +213,15 @@ when D leads or trails the clock edge.
      - -19 / 12
      - -111 / -98
    * - hold, D rise / fall
-     - 298 / 349
-     - 448 / 551
+     - 296 / 347
+     - 447 / 552
      - 93 / 35
-     - 182 / 353
+     - 184 / 352
+   * - hold at a 2 ns clock edge, D rise / fall
+     - 438 / 484
+     - 679 / 779
+     - 281 / 169
+     - 306 / 472
    * - recovery, removal of RESET_B
      - 100, -78
      - 174, -143
@@ -234,8 +241,9 @@ when D leads or trails the clock edge.
 D may arrive up to about 180 ps after the pin's edge at tt and 270 ps at ss, and must stay
 until the window has closed, so the hold time is long. The cell's own shortest CLK to Q, from
 the same tables (Q falling at a 50 ps clock edge into one C_u), is 421 ps at tt and 644 ps at
-ss, against a longest hold of 349 ps and 551 ps. A chain of two cells with no wire delay between
-them therefore holds by 72 ps at tt and 93 ps at ss in the Liberty's own terms.
+ss, against a longest hold of 347 ps and 552 ps. A chain of two cells with no wire delay between
+them therefore holds by 74 ps at tt and 92 ps at ss in the Liberty's own terms, and by 76 ps and
+97 ps with a 2 ns clock edge on both, where CLK to Q grows with the hold.
 
 Hold
 ----
@@ -271,9 +279,10 @@ the bench catching a copy whose window closes late.
 
 In the routed block, serial_latch_0 and serial_latch_1 form such a chain, Q wired to D. The flow
 runs no timing repair and inserts no hold buffer, and ``make block`` checks every min path in
-OpenROAD's reports at tt and ss. In the block stage of ``.ci/run`` on a clean clone of 5db3284,
-serial_latch_1/D (the hybrid latch to hybrid latch path) held with 0.12 ns at tt and 0.16 ns at
-ss, and serial_latch_0/D (from the sense-amplifier register) with 0.17 ns and 0.24 ns.
+OpenROAD's reports at tt and ss. With hold read from the Liberty's clock-slew tables (``make
+block`` on the tree of 9be1405), serial_latch_1/D (the hybrid latch to hybrid latch path) holds
+with 0.09 ns at tt and 0.11 ns at ss, and serial_latch_0/D (from the sense-amplifier register)
+with 0.14 ns and 0.20 ns.
 
 Reset bench
 -----------

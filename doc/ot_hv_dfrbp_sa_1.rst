@@ -177,9 +177,10 @@ in that wire's box and nowhere else.
 Timing
 ------
 
-From the committed Liberty files (``make lib`` at df7ce5a), with a 50 ps input edge. Delays are
-into 16 C_u on the output named (23.7 fF at tt, 22.8 fF at ss). Setup and hold are positive
-when D leads or trails the clock edge.
+From the committed Liberty files, with a 50 ps input edge: hold from ``make lib`` at 9be1405,
+the rest from ``make lib`` at df7ce5a. Delays are into 16 C_u on the output named (23.7 fF at
+tt, 22.8 fF at ss). Setup and hold are positive when D leads or trails the clock edge. Hold is a
+table over the clock slew, and the second hold row is its value at a 2 ns clock edge.
 
 .. list-table::
    :header-rows: 1
@@ -205,9 +206,13 @@ when D leads or trails the clock edge.
      - -173 / -146
      - -19 / 12
    * - hold, D rise / fall
-     - 182 / 353
-     - 284 / 523
+     - 184 / 352
+     - 281 / 523
      - 93 / 35
+   * - hold at a 2 ns clock edge, D rise / fall
+     - 306 / 472
+     - 491 / 726
+     - 281 / 169
    * - recovery, removal of RESET_B
      - -111, 141
      - -168, 212
@@ -219,9 +224,10 @@ when D leads or trails the clock edge.
 
 The stage decides after the two clock inverters and its own sense delay, so D may arrive about
 0.1 ns after the pin's edge, and must then stay until the decision is made: the hold time of a
-falling D is 353 ps at tt and 523 ps at ss. In the routed block, the sense-amplifier register
-takes D from Q of a transmission-gate bit, and OpenROAD reports a hold slack of 0.12 ns at tt
-and 0.18 ns at ss on that path (ideal clock). A low clock phase shorter than about 0.55 ns at tt
+falling D is 352 ps at tt and 523 ps at ss with a 50 ps clock edge, and 472 ps and 726 ps with
+a 2 ns one. In the routed block, the sense-amplifier register
+takes D from Q of a transmission-gate bit, and OpenROAD reports a hold slack of 0.09 ns at tt
+and 0.14 ns at ss on that path (``make block`` on the tree of 9be1405). A low clock phase shorter than about 0.55 ns at tt
 leaves the stage without a full precharge.
 
 Reset bench

@@ -7,7 +7,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from otrank import bench, reset, spice, verilog
-from otrank.characterise import CONSTRAINT_LOAD, PUSHOUT, SETTLED, CharacteriseError, Wave, ramp_ns, read_ports, worst
+from otrank.characterise import CONSTRAINT_LOAD, SETTLED, CharacteriseError, Wave, ramp_ns, read_ports, worst
 from otrank.chain import crossing
 from otrank.stopped import StoppedError, read_waves
 
@@ -34,8 +34,8 @@ MARGIN = 0.05
 MARGIN_FLOOR_NS = 0.005
 
 # CASES
-# The hold of both D edges at slow clock edges, and setup and hold of both D edges at slow D
-# edges under the nominal clock edge. The nominal edge of the tables is the other slew of each case.
+# The hold of both D edges after slow clock edges, and setup and hold of both D edges with slow D
+# edges. The other edge of each case has the nominal slew of the tables.
 NOMINAL_SLEW_NS = 0.05
 CLOCK_SLEWS_NS = (0.5, 2.0)
 DATA_SLEWS_NS = (0.5, 2.0)
@@ -342,16 +342,9 @@ def corners_command(args):
               for name, (found, _, _) in outcomes.items()}
 
     shown = {name: bench.shown(path) for name, path in liberties.items()}
-    text = summary(cell, bench.shown(netlist), corners_, shown, outcomes, judged)
-    print(text, end="")
-    report = args.runs / run_id
-    report.mkdir(parents=True, exist_ok=True)
-    (report / "summary.md").write_text(f"Run {run_id}.\n\n" + text)
-    (report / "results.csv").write_text("corner,row,figure,value,met\n" + "".join(
-        f"{name},{row.name},{row.figure},{value:.6g},{int(met)}\n"
-        for name, rows_ in judged.items() for row, value, met in rows_))
-    missed = [f"{row.name} at {name} ({value:.4g})" for name, rows_ in judged.items() for row, value, met in rows_
-              if not met]
+    reset.write_report(args.runs / run_id, summary(cell, bench.shown(netlist), corners_, shown, outcomes, judged),
+                       judged)
+    missed = reset.missed_rows(judged)
     if missed:
         raise ConstraintError(f"{cell}: missed {', '.join(missed)}")
 

@@ -570,18 +570,27 @@ def corners_command(args):
 
     shown = {name: bench.shown(path) for name, path in liberties.items()}
     text = summary(cell, bench.shown(netlist), corners_, shown, results, judged)
-    print(text, end="")
-    report = args.runs / run_id
-    report.mkdir(parents=True, exist_ok=True)
-    (report / "summary.md").write_text(f"Run {run_id}.\n\n" + text)
+    report = write_report(args.runs / run_id, text, judged)
     (report / "config.toml").write_text(configuration(cell, bench.shown(netlist), config, corners_, shown))
+    missed = missed_rows(judged)
+    if missed:
+        raise ResetError(f"{cell}: missed {', '.join(missed)}")
+
+
+def write_report(report, text, judged):
+    """The summary, printed and in the run folder, and the verdict of every row at every corner."""
+    print(text, end="")
+    report.mkdir(parents=True, exist_ok=True)
+    (report / "summary.md").write_text(f"Run {report.name}.\n\n" + text)
     (report / "results.csv").write_text("corner,row,figure,value,met\n" + "".join(
         f"{name},{row.name},{row.figure},{value:.6g},{int(met)}\n"
         for name, rows_ in judged.items() for row, value, met in rows_))
-    missed = [f"{row.name} at {name} ({value:.4g} {row.unit})"
-              for name, rows_ in judged.items() for row, value, met in rows_ if not met]
-    if missed:
-        raise ResetError(f"{cell}: missed {', '.join(missed)}")
+    return report
+
+
+def missed_rows(judged):
+    return [f"{row.name} at {name} ({value:.4g} {row.unit})"
+            for name, rows_ in judged.items() for row, value, met in rows_ if not met]
 
 
 def main(argv=None):

@@ -142,12 +142,7 @@ def delay(pin, related, timing_type, table_name):
 
 def constraint_ns(pin, related, timing_type, name):
     """A scalar constraint in ns."""
-    arc, where = _arc(pin, related, timing_type)
-    table = _only(arc.get_groups(name), f"{name} in {where}")
-    values = _attribute(table, "values", f"{name} of {where}")
-    if len(values) != 1 or "," in _text(values[0]):
-        raise VerilogError(f"{name} of {where} is not a scalar")
-    return _number(_text(values[0]), f"{name} of {where}")
+    return constraint_table(None, pin, related, timing_type, name).values
 
 
 def clock_slews_ns(cell):
@@ -213,12 +208,13 @@ def _entries(text, where):
 
 
 def constraint_table(library, pin, related, timing_type, name):
+    """The constraint NAME of an arc; without a LIBRARY to look its template up in, only a scalar."""
     arc, where = _arc(pin, related, timing_type)
     table = _only(arc.get_groups(name), f"{name} in {where}")
     where = f"{name} of {where}"
     rows = _attribute(table, "values", where)
     template = _text(table.args[0]) if table.args else ""
-    if template == "scalar":
+    if template == "scalar" or library is None:
         if len(rows) != 1 or "," in _text(rows[0]):
             raise VerilogError(f"{where} is not a scalar")
         return ConstraintTable(where, (), (), _number(_text(rows[0]), where))

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from otrank import characterise, verilog
+from tools import crossings
 
 ROOT = Path(__file__).resolve().parent.parent
 FLIP_FLOP = "ot_hv_dfrbp_tg_1"
@@ -25,15 +26,6 @@ def seeds(flip_flop):
 
 def states():
     return characterise.static_sequence(characterise.Cell(FLIP_FLOP, "flip_flop"))[3]
-
-
-def crossings(wave, level):
-    """Times at which a piecewise-linear wave passes the level, in order."""
-    found = []
-    for (start, low), (end, high) in zip(wave.points, wave.points[1:]):
-        if low != high and min(low, high) <= level <= max(low, high):
-            found.append(start + (level - low) * (end - start) / (high - low))
-    return found
 
 
 def start_level(value):

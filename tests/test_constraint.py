@@ -3,6 +3,7 @@ from pathlib import Path
 import pytest
 
 from otrank import characterise, constraint, reset, spice, verilog
+from tools import crossings
 
 ROOT = Path(__file__).resolve().parent.parent
 TG = "ot_hv_dfrbp_tg_1"
@@ -29,14 +30,6 @@ TG_TT = {("setup", "rise"): -0.0190430, ("setup", "fall"): 0.0117188,
 
 def timing(values=None, load_f=4 * 1.484e-15):
     return constraint.Timing({key: table(value) for key, value in (values or TG_TT).items()}, load_f)
-
-
-def crossings(wave, level):
-    found = []
-    for (start, low), (end, high) in zip(wave.points, wave.points[1:]):
-        if low != high and min(low, high) <= level <= max(low, high):
-            found.append(start + (level - low) * (end - start) / (high - low))
-    return found
 
 
 # CASES

@@ -402,3 +402,38 @@ def test_unwritable_output_fails(capsys, tmp_path):
     assert verilog.main([TAP, "--liberty", str(LIBERTY), "-o", str(output)]) == 1
     assert capsys.readouterr().err == (f"python3 -m otrank.verilog: {TAP}: {LIBERTY}: "
                                        f"cannot write {output} (File exists)\n")
+
+
+# CONSTRAINT TABLES
+# A hold table over the clock slew gives $setuphold its value at the slew of the specify delays,
+# index_1 entry 1 of the CLK to Q table (0.1 ns in the case Liberty).
+
+HOLD_TEMPLATE = ("  lu_table_template (hold_5) {\n    variable_1 : related_pin_transition;\n"
+                 '    index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");\n  }\n')
+
+
+def hold_table_liberty(tmp_path, values, index='"0.05, 0.1, 0.2, 0.4, 0.8"'):
+    text = LIBERTY.read_text()
+    text = text.replace("  lu_table_template (delay_5x5) {", HOLD_TEMPLATE + "  lu_table_template (delay_5x5) {", 1)
+    old = 'rise_constraint (scalar) {\n          values ("-0.143");'
+    assert text.count(old) == 1
+    text = text.replace(old, f'rise_constraint (hold_5) {{\n          index_1 ({index});\n          values ("{values}");')
+    path = tmp_path / "hold_table.lib"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("values, hold", [("0.1, 0.15, 0.2, 0.3, 0.5", "0.150"), ("0.5, 0.3, 0.2, 0.15, 0.1", "0.300")])
+def test_hold_table_is_read_at_the_specify_slew(tmp_path, values, hold):
+    output = generate(tmp_path, FLIP_FLOP, hold_table_liberty(tmp_path, values))
+    assert f"$setuphold(posedge CLK, posedge D, 0.312, {hold});" in specify_lines(output.read_text())
+
+
+@pytest.mark.parametrize("values, index, message", [
+    ("0.1, 0.15, 0.2, 0.3", None, "has 4 values, expected 5"),
+    ("0.1, 0.15, 0.2, 0.3, O.5", None, "'O.5' is not a number"),
+    ("0.1, 0.15, 0.2, 0.3, 0.5", '"0.2, 0.3, 0.4, 0.6, 0.8"', "related_pin_transition 0.1 ns lies outside 0.2 to 0.8 ns"),
+])
+def test_broken_hold_table_fails(capsys, tmp_path, values, index, message):
+    liberty = hold_table_liberty(tmp_path, values, *([index] if index else []))
+    assert_fails(capsys, tmp_path, FLIP_FLOP, liberty, f"rise_constraint of hold_rising arc from CLK on pin D.*{message}")

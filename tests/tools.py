@@ -67,3 +67,12 @@ class Synthetic:
         self.transients += 1
         return {edge: [study.Point(slot[edge], slot[edge] - self.lead, self.curves[edge](slot[edge])) for slot in slots]
                 for edge in study.EDGES}
+
+
+def crossings(wave, level):
+    """Times at which a piecewise-linear wave passes the level, in order."""
+    found = []
+    for (start, low), (end, high) in zip(wave.points, wave.points[1:]):
+        if low != high and min(low, high) <= level <= max(low, high):
+            found.append(start + (level - low) * (end - start) / (high - low))
+    return found

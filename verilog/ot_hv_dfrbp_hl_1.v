@@ -32,8 +32,8 @@ module ot_hv_dfrbp_hl_1 (Q, Q_N, CLK, D, RESET_B);
     (negedge RESET_B => (Q_N : RESET_B)) = (0.586, 0.586);
 
     // TIMING CHECKS
-    $setuphold(posedge CLK, posedge D, -0.190, 0.298);
-    $setuphold(posedge CLK, negedge D, -0.177, 0.349);
+    $setuphold(posedge CLK, posedge D, -0.190, 0.330);
+    $setuphold(posedge CLK, negedge D, -0.177, 0.381);
     $recrem(posedge RESET_B, posedge CLK, 0.100, -0.078);
 
     // Yosys rejects $width, so the pulse-width checks are hidden from it.

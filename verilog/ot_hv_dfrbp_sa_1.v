@@ -32,8 +32,8 @@ module ot_hv_dfrbp_sa_1 (Q, Q_N, CLK, D, RESET_B);
     (negedge RESET_B => (Q_N : RESET_B)) = (0.495, 0.495);
 
     // TIMING CHECKS
-    $setuphold(posedge CLK, posedge D, -0.111, 0.182);
-    $setuphold(posedge CLK, negedge D, -0.098, 0.353);
+    $setuphold(posedge CLK, posedge D, -0.111, 0.213);
+    $setuphold(posedge CLK, negedge D, -0.098, 0.384);
     $recrem(posedge RESET_B, posedge CLK, -0.111, 0.141);
 
     // Yosys rejects $width, so the pulse-width checks are hidden from it.

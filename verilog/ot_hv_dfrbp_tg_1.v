@@ -32,8 +32,8 @@ module ot_hv_dfrbp_tg_1 (Q, Q_N, CLK, D, RESET_B);
     (negedge RESET_B => (Q_N : RESET_B)) = (0.666, 0.666);
 
     // TIMING CHECKS
-    $setuphold(posedge CLK, posedge D, -0.019, 0.093);
-    $setuphold(posedge CLK, negedge D, 0.012, 0.035);
+    $setuphold(posedge CLK, posedge D, -0.019, 0.130);
+    $setuphold(posedge CLK, negedge D, 0.012, 0.064);
     $recrem(posedge RESET_B, posedge CLK, -0.063, 0.127);
 
     // Yosys rejects $width, so the pulse-width checks are hidden from it.

@@ -177,11 +177,12 @@ build/runs). ot_hv_dfrbp_tg_1 is not in the list while its pending row stands.
 ## Liberty
 
 `make lib` characterises the logic cells on the netlists that `signoff extract` writes, at the
-corners of the locked limits, into `build/lib/`. It takes about 100 s on two cores, and
-`.ci/run` prints its time. `make liberty` copies the result to `lib/` for a commit, and `make
-verilog` writes the Verilog models, whose specify blocks come from the tt file. A dry run
-prints the transients, the simulated time and the device-ns (transistors times simulated ns,
-which set the budget) per cell and corner:
+corners of the locked limits, into `build/lib/`. It took 422 s on two cores at 9be1405, and
+`.ci/run` prints its time. Hold is a table over the clock slew, and the other constraints are
+scalars at the nominal slew, as the note on Liberty characterisation in doc/ describes. `make
+liberty` copies the result to `lib/` for a commit, and `make verilog` writes the Verilog models,
+whose specify blocks come from the tt file. A dry run prints the transients, the simulated time
+and the device-ns (transistors times simulated ns, which set the budget) per cell and corner:
 
 ```
 python3 -m otrank.characterise ot_hv_inv_1 ot_hv_tap ot_hv_fill_1 ot_hv_dfrbp_tg_1 ot_hv_dfrbp_sa_1 ot_hv_dfrbp_hl_1 --dry-run
