@@ -154,9 +154,9 @@ def clock_slews_ns(cell):
 
 
 # CONSTRAINT TABLES
-# A constraint is a scalar or a table over the clock's transition (related_pin_transition) and,
-# where given, the constrained pin's own. Values between index points are interpolated linearly
-# as STA does; a point outside the index is refused, never extrapolated.
+# A constraint is a scalar or a table over one transition, the clock's (related_pin_transition) or
+# the constrained pin's own. Values between index points are interpolated linearly as STA does; a
+# point outside the index is refused, never extrapolated.
 
 TRANSITIONS = ("related_pin_transition", "constrained_pin_transition")
 
@@ -166,7 +166,7 @@ class ConstraintTable:
     where: str
     variables: tuple     # template variables in index order, none for a scalar
     indices: tuple       # index points in ns, one tuple per variable
-    values: object       # a number, a tuple, or a tuple of rows along index_1
+    values: object       # a number, or a tuple along the index
 
     def at(self, **transitions):
         """The value at the given transitions in ns, keyed by variable name."""
@@ -178,14 +178,6 @@ class ConstraintTable:
             raise VerilogError(f"{self.where}: no value given for {', '.join(missing)}")
         return _interpolate(self.values, [(index, transitions[variable], variable)
                                           for variable, index in zip(self.variables, self.indices)], self.where)
-
-    @property
-    def entries(self):
-        if not self.variables:
-            return [self.values]
-        if len(self.variables) == 1:
-            return list(self.values)
-        return [value for row in self.values for value in row]
 
 
 def _interpolate(values, axes, where):
@@ -220,32 +212,20 @@ def constraint_table(library, pin, related, timing_type, name):
         return ConstraintTable(where, (), (), _number(_text(rows[0]), where))
 
     found = _named(library, "lu_table_template", template, f"template {template!r} of {where}")
-    variables, indices = [], []
-    for number in (1, 2, 3):
-        variable = found.get_attributes(f"variable_{number}")
-        if not variable:
-            break
-        variable = _text(variable[0])
-        if variable not in TRANSITIONS:
-            raise VerilogError(f"{where}: template {template} has variable {variable}")
-        own = table if table.get_attributes(f"index_{number}") else found
-        items = _attribute(own, f"index_{number}", where if own is table else f"template {template}")
-        entries = [entry for item in items for entry in _entries(item, f"{where} index_{number}")]
-        if entries != sorted(set(entries)):
-            raise VerilogError(f"{where} index_{number} does not rise")
-        variables.append(variable)
-        indices.append(tuple(entries))
-    if not variables or len(variables) > 2:
-        raise VerilogError(f"{where}: template {template} has {len(variables)} variables")
-
+    if found.get_attributes("variable_2"):
+        raise VerilogError(f"{where}: template {template} has more than one variable")
+    variable = _text(_attribute(found, "variable_1", f"template {template}"))
+    if variable not in TRANSITIONS:
+        raise VerilogError(f"{where}: template {template} has variable {variable}")
+    own = table if table.get_attributes("index_1") else found
+    items = _attribute(own, "index_1", where if own is table else f"template {template}")
+    index = tuple(entry for item in items for entry in _entries(item, f"{where} index_1"))
+    if list(index) != sorted(set(index)):
+        raise VerilogError(f"{where} index_1 does not rise")
     grid = [_entries(row, f"{where} values row {number}") for number, row in enumerate(rows, start=1)]
-    if len(variables) == 1:
-        if len(grid) != 1 or len(grid[0]) != len(indices[0]):
-            raise VerilogError(f"{where} has {sum(map(len, grid))} values, expected {len(indices[0])}")
-        return ConstraintTable(where, tuple(variables), tuple(indices), tuple(grid[0]))
-    if len(grid) != len(indices[0]) or any(len(row) != len(indices[1]) for row in grid):
-        raise VerilogError(f"{where} values are not {len(indices[0])} rows of {len(indices[1])}")
-    return ConstraintTable(where, tuple(variables), tuple(indices), tuple(tuple(row) for row in grid))
+    if len(grid) != 1 or len(grid[0]) != len(index):
+        raise VerilogError(f"{where} has {sum(map(len, grid))} values, expected {len(index)}")
+    return ConstraintTable(where, (variable,), (index,), tuple(grid[0]))
 
 
 def constraint(library, cell, pin, related, timing_type, name):
