@@ -176,8 +176,8 @@ Setup and hold are still taken with a 50 ps D edge. With D edges of 0.5 ns and 2
 optimistic: at the Liberty setup each flip-flop misses the new D on some cases. At the Liberty
 hold ot_hv_dfrbp_hl_1 loses the captured D with a 2 ns D edge, and the other two push CLK to Q
 out by up to 64 % (rows ``*_constraint_slow_data``). signoff's arcs check finds the same. It
-judges a table at its middle point, a 500 ps clock edge, and gives D the same 500 ps edge, where
-ot_hv_dfrbp_hl_1 still loses a falling D at 436 ps against the table's 415.5 ps at tt. A D slew
+judged the hold table of ot_hv_dfrbp_hl_1 at a 500 ps clock edge and gave D a 500 ps edge as
+well, where the cell still loses a falling D at 436 ps against the table's 415.5 ps at tt. A D slew
 axis on setup and hold does not fit the budget below, and the three rows and the arcs item are
 listed on the pending list. Until that axis is in, a block whose D edges are much slower than
 50 ps needs its own margin on setup and hold.
