@@ -113,8 +113,9 @@ Results
 The figures below are read from lib/ as committed at cd46a6a, where ``make lib`` wrote them,
 but for hold, which ``make lib`` wrote at 9be1405. Delays are at the nominal slew of 50 ps and a
 load of 16 C_u (23.7 fF at tt, 22.8 fF at ss). signoff's logic, liberty and rebuilt checks pass
-on both files at both commits, and its arcs check at cd46a6a. At 9be1405 the arcs check holds one
-open item, described under constraints at slow edges below.
+on both files at cd46a6a and in ``.ci/run`` on a clean clone of f2cdb5a, which commits the hold
+tables, and its arcs check passes at cd46a6a. At f2cdb5a the arcs check holds one open item,
+described under constraints at slow edges below.
 
 .. list-table:: ot_hv_dfrbp_tg_1
    :header-rows: 1
