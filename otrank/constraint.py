@@ -125,8 +125,7 @@ def cases(timing, group):
     for kind, edge, clock, data in GROUPS[group]:
         table = timing.tables[(kind, edge)]
         try:
-            value = table.at(**{variable: {"related_pin_transition": clock, "constrained_pin_transition": data}[variable]
-                                for variable in table.variables})
+            value = table.at(related_pin_transition=clock, constrained_pin_transition=data)
         except verilog.VerilogError as error:
             raise ConstraintError(str(error)) from None
         case = Case(kind, edge, clock, data, value)
@@ -184,14 +183,11 @@ class Result:
 
 def settle_time(times, volts, new, vdd, start_ns):
     """The last time after START at which Q passes 50 % toward NEW, or the end of the run when Q
-    ends more than a tenth of VDD from that rail."""
+    never does or ends more than a tenth of VDD from that rail."""
     if abs(volts[-1] - new * vdd) > SETTLED * vdd:
         return times[-1]
-    found, after = None, start_ns
-    while True:
-        time = crossing(times, volts, vdd / 2, bool(new), after, times[-1])
-        if time is None:
-            break
+    found, after = times[-1], start_ns
+    while (time := crossing(times, volts, vdd / 2, bool(new), after, times[-1])) is not None:
         found, after = time, time + 1e-6
     return found
 
@@ -214,8 +210,6 @@ def judge(waves, cases_, vdd, where="bench"):
             raise ConstraintError(f"{where}: Q of the reference copy of {case.name} does not move after the clock")
         test_times, test_volts = vectors["test"]
         settled = settle_time(test_times, test_volts, case.new, vdd, start)
-        if settled is None:
-            settled = test_times[-1]
         results.append(Result(case, reference - CLOCK_NS, max(settled - CLOCK_NS, 0.0),
                               abs(test_volts[-1] - case.new * vdd) / vdd))
     return results
@@ -262,23 +256,12 @@ def case_table(results):
 def sample_command(cell, config=CONFIG):
     """The signoff bench at the corner that signoff gives, on the netlist and header that it gives."""
     try:
-        header, netlist = Path(reset.environment("SIGNOFF_HEADER")), Path(reset.environment("SIGNOFF_NETLIST"))
-        folder = Path(reset.environment("SIGNOFF_DIR"))
-        corner = reset.environment("SIGNOFF_CORNER")
-        vdd_text = reset.environment("SIGNOFF_VDD")
-        liberty = reset.liberty_of(corner, cell, config)
+        given = reset.signoff_run(cell, config)
     except reset.ResetError as error:
         raise ConstraintError(str(error)) from None
-    for label, path in (("header", header), ("netlist", netlist)):
-        if not path.is_file():
-            raise ConstraintError(f"no {label} {path}")
-    try:
-        vdd = float(vdd_text)
-    except ValueError:
-        raise ConstraintError(f"SIGNOFF_VDD {vdd_text!r} is not a number") from None
-    found, results = run(cell, corner, header, netlist, vdd, read_timing(liberty, cell), folder / "constraint",
-                         spice.kit_paths())
-    (folder / "cases.csv").write_text(case_table(results))
+    found, results = run(cell, given.corner, given.header, given.netlist, given.vdd, read_timing(given.liberty, cell),
+                         given.folder / "constraint", spice.kit_paths())
+    (given.folder / "cases.csv").write_text(case_table(results))
     for name in FIGURES:
         print(f"{name} = {found[name][1]:.6g}")
 

@@ -451,9 +451,19 @@ def environment(name):
     return value
 
 
-def sample_command(cell, config=CONFIG):
-    """The signoff bench at the corner that signoff gives, on the netlist and header that it gives."""
-    figures = figures_of(cell)
+@dataclasses.dataclass(frozen=True)
+class SignoffRun:
+    header: Path
+    netlist: Path
+    folder: Path
+    corner: str
+    vdd: float
+    liberty: Path
+
+
+def signoff_run(cell, config=CONFIG):
+    """The header, netlist, folder and corner that signoff gives a bench command, and the Liberty of
+    that corner that holds CELL."""
     header, netlist = Path(environment("SIGNOFF_HEADER")), Path(environment("SIGNOFF_NETLIST"))
     for label, path in (("header", header), ("netlist", netlist)):
         if not path.is_file():
@@ -464,8 +474,17 @@ def sample_command(cell, config=CONFIG):
         vdd = float(environment("SIGNOFF_VDD"))
     except ValueError:
         raise ResetError(f"SIGNOFF_VDD {os.environ['SIGNOFF_VDD']!r} is not a number") from None
-    timing = read_timing(liberty_of(corner, cell, config), cell, WINDOW in figures)
-    found, rows, _ = run(cell, corner, header, netlist, vdd, timing, folder / "reset", spice.kit_paths())
+    return SignoffRun(header, netlist, folder, corner, vdd, liberty_of(corner, cell, config))
+
+
+def sample_command(cell, config=CONFIG):
+    """The signoff bench at the corner that signoff gives, on the netlist and header that it gives."""
+    figures = figures_of(cell)
+    given = signoff_run(cell, config)
+    folder = given.folder
+    timing = read_timing(given.liberty, cell, WINDOW in figures)
+    found, rows, _ = run(cell, given.corner, given.header, given.netlist, given.vdd, timing, folder / "reset",
+                         spice.kit_paths())
     (folder / "stretches.csv").write_text(stretch_table(rows))
     for name in figures:
         print(f"{name} = {found[name]:.6g}")

@@ -150,7 +150,7 @@ def clock_slews_ns(cell):
     arc, where = _arc(_pin(cell, "Q"), "CLK", "rising_edge")
     table = _only(arc.get_groups("cell_rise"), f"cell_rise in {where}")
     index = _attribute(table, "index_1", f"cell_rise of {where}")
-    return [_number(entry, f"index_1 of cell_rise in {where}") for item in index for entry in _text(item).split(",")]
+    return [entry for item in index for entry in _entries(item, f"index_1 of cell_rise in {where}")]
 
 
 # CONSTRAINT TABLES
@@ -164,35 +164,29 @@ TRANSITIONS = ("related_pin_transition", "constrained_pin_transition")
 @dataclasses.dataclass(frozen=True)
 class ConstraintTable:
     where: str
-    variables: tuple     # template variables in index order, none for a scalar
-    indices: tuple       # index points in ns, one tuple per variable
-    values: object       # a number, or a tuple along the index
+    variable: str | None     # the template's variable, none for a scalar
+    index: tuple             # index points in ns
+    values: object           # a number, or a tuple along the index
 
     def at(self, **transitions):
-        """The value at the given transitions in ns, keyed by variable name."""
+        """The value at the transitions given in ns, keyed by variable name. A transition that the
+        table is not indexed by has no effect, as in STA."""
         unknown = sorted(set(transitions) - set(TRANSITIONS))
         if unknown:
             raise VerilogError(f"{self.where}: no variable {', '.join(unknown)}")
-        missing = [variable for variable in self.variables if variable not in transitions]
-        if missing:
-            raise VerilogError(f"{self.where}: no value given for {', '.join(missing)}")
-        return _interpolate(self.values, [(index, transitions[variable], variable)
-                                          for variable, index in zip(self.variables, self.indices)], self.where)
-
-
-def _interpolate(values, axes, where):
-    if not axes:
-        return values
-    (index, point, variable), rest = axes[0], axes[1:]
-    if not index[0] <= point <= index[-1]:
-        raise VerilogError(f"{where}: {variable} {point:g} ns lies outside {index[0]:g} to {index[-1]:g} ns")
-    upper = next(position for position, entry in enumerate(index) if entry >= point)
-    if index[upper] == point:
-        return _interpolate(values[upper], rest, where)
-    lower = upper - 1
-    share = (point - index[lower]) / (index[upper] - index[lower])
-    low, high = _interpolate(values[lower], rest, where), _interpolate(values[upper], rest, where)
-    return low + share * (high - low)
+        if self.variable is None:
+            return self.values
+        if self.variable not in transitions:
+            raise VerilogError(f"{self.where}: no value given for {self.variable}")
+        point, index = transitions[self.variable], self.index
+        if not index[0] <= point <= index[-1]:
+            raise VerilogError(f"{self.where}: {self.variable} {point:g} ns lies outside {index[0]:g} to "
+                               f"{index[-1]:g} ns")
+        upper = next(position for position, entry in enumerate(index) if entry >= point)
+        if index[upper] == point:
+            return self.values[upper]
+        share = (point - index[upper - 1]) / (index[upper] - index[upper - 1])
+        return self.values[upper - 1] + share * (self.values[upper] - self.values[upper - 1])
 
 
 def _entries(text, where):
@@ -209,7 +203,7 @@ def constraint_table(library, pin, related, timing_type, name):
     if template == "scalar" or library is None:
         if len(rows) != 1 or "," in _text(rows[0]):
             raise VerilogError(f"{where} is not a scalar")
-        return ConstraintTable(where, (), (), _number(_text(rows[0]), where))
+        return ConstraintTable(where, None, (), _number(_text(rows[0]), where))
 
     found = _named(library, "lu_table_template", template, f"template {template!r} of {where}")
     if found.get_attributes("variable_2"):
@@ -225,7 +219,7 @@ def constraint_table(library, pin, related, timing_type, name):
     grid = [_entries(row, f"{where} values row {number}") for number, row in enumerate(rows, start=1)]
     if len(grid) != 1 or len(grid[0]) != len(index):
         raise VerilogError(f"{where} has {sum(map(len, grid))} values, expected {len(index)}")
-    return ConstraintTable(where, (variable,), (index,), tuple(grid[0]))
+    return ConstraintTable(where, variable, index, tuple(grid[0]))
 
 
 def constraint(library, cell, pin, related, timing_type, name):
@@ -233,7 +227,7 @@ def constraint(library, cell, pin, related, timing_type, name):
     table is indexed by."""
     slew = clock_slews_ns(cell)[SLEW_INDEX]
     table = constraint_table(library, pin, related, timing_type, name)
-    return _ns(table.at(**{variable: slew for variable in table.variables}))
+    return _ns(table.at(related_pin_transition=slew, constrained_pin_transition=slew))
 
 
 def pulse_width(pin, name):

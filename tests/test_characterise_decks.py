@@ -474,8 +474,8 @@ def test_hold_tables_read_back_from_the_liberty(corner, tmp_path):
     pin = verilog._pin(verilog.find_cell(library, cell.name), "D")
     rise = verilog.constraint_table(library, pin, "CLK", "hold_rising", "rise_constraint")
     fall = verilog.constraint_table(library, pin, "CLK", "hold_rising", "fall_constraint")
-    assert rise.variables == ("related_pin_transition",) and rise.indices == (characterise.SLEWS_NS,)
+    assert rise.variable == "related_pin_transition" and rise.index == characterise.SLEWS_NS
     assert rise.values == pytest.approx((0.1, 0.11, 0.12, 0.13, 0.14))
     assert fall.at(related_pin_transition=0.35) == pytest.approx(0.225)
     setup = verilog.constraint_table(library, pin, "CLK", "setup_rising", "rise_constraint")
-    assert setup.variables == () and setup.values == pytest.approx(0.1)
+    assert setup.variable is None and setup.values == pytest.approx(0.1)

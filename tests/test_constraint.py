@@ -12,13 +12,12 @@ CASES = Path(__file__).parent / "cases" / "constraint"
 VDD = 3.3
 CLOCK = constraint.CLOCK_NS
 SLEWS = (0.05, 0.2, 0.5, 1.0, 2.0)
-RELATED = ("related_pin_transition",)
 
 
 def table(values):
     if isinstance(values, (int, float)):
-        return verilog.ConstraintTable("hand", (), (), values)
-    return verilog.ConstraintTable("hand", RELATED, (SLEWS,), tuple(values))
+        return verilog.ConstraintTable("hand", None, (), values)
+    return verilog.ConstraintTable("hand", "related_pin_transition", SLEWS, tuple(values))
 
 
 # Setup and hold of the extracted ot_hv_dfrbp_tg_1 at tt, hold over the clock slews of the tables,
@@ -153,8 +152,7 @@ def wave(points):
 ])
 def test_settle_time(points, new, settled):
     times, volts = wave(points)
-    found = constraint.settle_time(times, volts, new, VDD, 13.0)
-    assert (found if found is not None else times[-1]) == pytest.approx(settled)
+    assert constraint.settle_time(times, volts, new, VDD, 13.0) == pytest.approx(settled)
 
 
 def clean_waves(cases, delays_ns):
