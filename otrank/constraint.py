@@ -35,7 +35,9 @@ MARGIN_FLOOR_NS = 0.005
 
 # CASES
 # The hold of both D edges after slow clock edges, and setup and hold of both D edges with slow D
-# edges. The other edge of each case has the nominal slew of the tables.
+# edges. The other edge of each case has the nominal slew of the tables. Then the least CLK high and
+# low widths for both D levels, and the recovery of a D = 1 capture, from a reset in which CLK stays
+# low and from one in which CLK has risen and fallen, at the nominal slew.
 NOMINAL_SLEW_NS = 0.05
 CLOCK_SLEWS_NS = (0.5, 2.0)
 DATA_SLEWS_NS = (0.5, 2.0)
@@ -43,8 +45,16 @@ GROUPS = {
     "hold_pushout": [("hold", edge, clock, NOMINAL_SLEW_NS) for clock in CLOCK_SLEWS_NS for edge in ("rise", "fall")],
     "data_slew_pushout": [(kind, edge, NOMINAL_SLEW_NS, data) for data in DATA_SLEWS_NS
                           for kind in ("setup", "hold") for edge in ("rise", "fall")],
+    "width_pushout": [(kind, edge, NOMINAL_SLEW_NS, NOMINAL_SLEW_NS) for kind in ("width_high", "width_low")
+                      for edge in ("rise", "fall")],
+    "recovery_pushout": [(kind, "rise", NOMINAL_SLEW_NS, NOMINAL_SLEW_NS) for kind in ("recovery", "recovery_clocked")],
 }
 FIGURES = tuple(GROUPS)
+
+# the Liberty constraint that each kind of case is placed by
+LIBERTY_KIND = {"setup": "setup", "hold": "hold", "width_high": "width_high", "width_low": "width_low",
+                "recovery": "recovery", "recovery_clocked": "recovery"}
+REFERENCE_NS = 4.0       # the long pulse of a width reference, and the early release of a recovery reference
 
 
 class ConstraintError(RuntimeError):
@@ -55,19 +65,25 @@ class ConstraintError(RuntimeError):
 
 @dataclasses.dataclass(frozen=True)
 class Timing:
-    tables: dict             # (setup or hold, rise or fall) to its verilog.ConstraintTable
+    tables: dict             # (setup or hold, rise or fall) or (width_high, width_low or recovery, None)
     load_f: float            # the load of the constraint searches, on Q and on Q_N
 
 
 def read_timing(path, cell):
-    """Setup and hold of both D edges of CELL and the load that its constraints were found with."""
+    """Setup and hold of both D edges of CELL, its least CLK widths, its recovery and the load that
+    its constraints were found with."""
     where = f"{bench.shown(path)} {cell}"
     try:
         library = verilog.read_library(path)
         found = verilog.find_cell(library, cell)
-        data = verilog._pin(found, "D")
+        data, clock, reset_b = (verilog._pin(found, pin) for pin in ("D", "CLK", "RESET_B"))
         tables = {(kind, edge): verilog.constraint_table(library, data, "CLK", f"{kind}_rising", f"{edge}_constraint")
                   for kind in ("setup", "hold") for edge in ("rise", "fall")}
+        tables |= {(kind, None): verilog.constraint_table(library, clock, "CLK", "min_pulse_width",
+                                                          f"{edge}_constraint")
+                   for kind, edge in (("width_high", "rise"), ("width_low", "fall"))}
+        tables[("recovery", None)] = verilog.constraint_table(library, reset_b, "CLK", "recovery_rising",
+                                                              "rise_constraint")
         arc, arc_where = verilog._arc(verilog._pin(found, "Q"), "CLK", "rising_edge")
         table = verilog._only(arc.get_groups("cell_rise"), f"cell_rise in {arc_where}")
         loads = [entry for item in verilog._attribute(table, "index_2", f"cell_rise of {arc_where}")
@@ -83,15 +99,16 @@ def read_timing(path, cell):
 
 @dataclasses.dataclass(frozen=True)
 class Case:
-    kind: str                # setup or hold
-    edge: str                # the edge of D at the constraint
+    kind: str                # setup, hold, width_high, width_low, recovery or recovery_clocked
+    edge: str                # the edge of D at a setup or hold, the edge of Q for the others
     clock_slew_ns: float
     data_slew_ns: float
     value_ns: float          # from the Liberty at these slews
 
     @property
     def offset_ns(self):
-        """The constrained D edge from the clock: before it for setup, after it for hold."""
+        """The constrained edge from the clock: D before it for setup, after it for hold, the pulse
+        width, and RESET_B before it for recovery."""
         return self.value_ns + max(MARGIN * abs(self.value_ns), MARGIN_FLOOR_NS)
 
     @property
@@ -100,22 +117,63 @@ class Case:
 
     @property
     def new(self):
-        """Level that the clock under test must store: D's after a setup edge, before a hold edge."""
-        return int(self.edge == "rise") if self.kind == "setup" else int(self.edge == "fall")
+        """Level that the clock under test must store: D's after a setup edge, before a hold edge,
+        D's during a width, and 1 after a recovery."""
+        return int(self.edge == "fall") if self.kind == "hold" else int(self.edge == "rise")
+
+    @property
+    def moved_ns(self):
+        """50 % of the edge that the constraint places."""
+        after = self.kind in ("hold", "width_high")
+        return CLOCK_NS + self.offset_ns if after else CLOCK_NS - self.offset_ns
+
+    @property
+    def room_ns(self):
+        """The earliest and latest 50 % time that the bench allows for the placed edge."""
+        ramp = ramp_ns(self.data_slew_ns) / 2
+        latest = STOP_NS - 6.0 - ramp
+        if self.kind == "setup":
+            return CAPTURE_FALL_NS + ramp_ns(EDGE_NS) / 2 + ramp, latest
+        if self.kind == "hold":
+            return DATA_NS + 2 * ramp, latest
+        if self.kind == "width_high":
+            return CLOCK_NS + ramp_ns(self.clock_slew_ns) / 2 + ramp, latest
+        if self.kind == "width_low":
+            return DATA_NS + ramp_ns(EDGE_NS) / 2 + ramp, CLOCK_NS - ramp_ns(self.clock_slew_ns) / 2 - ramp
+        return CAPTURE_FALL_NS + ramp_ns(EDGE_NS) / 2 + ramp, latest
 
     def inputs(self, vdd, reference=False):
-        """CLK, D and RESET_B of the copy under test or of its reference, in which D takes the new
-        level early and stays."""
+        """CLK, D and RESET_B of the copy under test or of its reference: for setup and hold D takes
+        the new level early and stays, a width reference has a pulse of REFERENCE_NS, and a
+        recovery reference releases RESET_B REFERENCE_NS ahead of the clock."""
         old = 1 - self.new
-        clock = Wave(0, vdd).edge(CAPTURE_NS, EDGE_NS).edge(CAPTURE_FALL_NS, EDGE_NS).edge(CLOCK_NS, self.clock_slew_ns)
-        data = Wave(old, vdd)
-        if self.kind == "setup" and not reference:
-            data.edge(CLOCK_NS - self.offset_ns, self.data_slew_ns)
-        else:
-            data.edge(DATA_NS, self.data_slew_ns)
-            if self.kind == "hold" and not reference:
-                data.edge(CLOCK_NS + self.offset_ns, self.data_slew_ns)
-        return {"CLK": clock, "D": data, "RESET_B": Wave(0, vdd).edge(RELEASE_NS, EDGE_NS)}
+        last = self.clock_slew_ns
+        release = Wave(0, vdd).edge(RELEASE_NS, EDGE_NS)
+        if self.kind in ("setup", "hold"):
+            clock = Wave(0, vdd).edge(CAPTURE_NS, EDGE_NS).edge(CAPTURE_FALL_NS, EDGE_NS).edge(CLOCK_NS, last)
+            data = Wave(old, vdd)
+            if self.kind == "setup" and not reference:
+                data.edge(CLOCK_NS - self.offset_ns, self.data_slew_ns)
+            else:
+                data.edge(DATA_NS, self.data_slew_ns)
+                if self.kind == "hold" and not reference:
+                    data.edge(CLOCK_NS + self.offset_ns, self.data_slew_ns)
+            return {"CLK": clock, "D": data, "RESET_B": release}
+        data = Wave(old, vdd).edge(DATA_NS, EDGE_NS)
+        if self.kind == "width_high":
+            fall = CLOCK_NS + (REFERENCE_NS if reference else self.offset_ns)
+            clock = Wave(0, vdd).edge(CAPTURE_NS, EDGE_NS).edge(CAPTURE_FALL_NS, EDGE_NS).edge(CLOCK_NS, last)
+            return {"CLK": clock.edge(fall, self.data_slew_ns), "D": data, "RESET_B": release}
+        if self.kind == "width_low":
+            fall = CLOCK_NS - (REFERENCE_NS if reference else self.offset_ns)
+            clock = Wave(0, vdd).edge(CAPTURE_NS, EDGE_NS).edge(fall, self.data_slew_ns).edge(CLOCK_NS, last)
+            return {"CLK": clock, "D": data, "RESET_B": release}
+        # recovery: D = 1 all through, RESET_B low from the start
+        clock = Wave(0, vdd)
+        if self.kind == "recovery_clocked":
+            clock.edge(CAPTURE_NS, EDGE_NS).edge(CAPTURE_FALL_NS, EDGE_NS)
+        reset_b = Wave(0, vdd).edge(CLOCK_NS - (REFERENCE_NS if reference else self.offset_ns), self.data_slew_ns)
+        return {"CLK": clock.edge(CLOCK_NS, last), "D": self.new, "RESET_B": reset_b}
 
 
 def cases(timing, group):
@@ -123,19 +181,18 @@ def cases(timing, group):
         raise ConstraintError(f"no group {group}, only {', '.join(GROUPS)}")
     found = []
     for kind, edge, clock, data in GROUPS[group]:
-        table = timing.tables[(kind, edge)]
+        key = (kind, edge) if kind in ("setup", "hold") else (LIBERTY_KIND[kind], None)
+        if key not in timing.tables:
+            raise ConstraintError(f"no Liberty value for {kind} {edge}")
         try:
-            value = table.at(related_pin_transition=clock, constrained_pin_transition=data)
+            value = timing.tables[key].at(related_pin_transition=clock, constrained_pin_transition=data)
         except verilog.VerilogError as error:
             raise ConstraintError(str(error)) from None
         case = Case(kind, edge, clock, data, value)
-        before = CAPTURE_FALL_NS + ramp_ns(EDGE_NS) / 2 if kind == "setup" else DATA_NS + ramp_ns(data) / 2
-        earliest = before + ramp_ns(data) / 2
-        latest = STOP_NS - 6.0 - ramp_ns(data) / 2
-        edge_at = CLOCK_NS - case.offset_ns if kind == "setup" else CLOCK_NS + case.offset_ns
-        if not earliest < edge_at < latest:
-            raise ConstraintError(f"{case.name}: the Liberty value {value:.3f} ns puts D at {edge_at:.3f} ns, "
-                                  "outside the bench")
+        earliest, latest = case.room_ns
+        if not earliest < case.moved_ns < latest:
+            raise ConstraintError(f"{case.name}: the Liberty value {value:.3f} ns puts its edge at "
+                                  f"{case.moved_ns:.3f} ns, outside the bench")
         found.append(case)
     return found
 
@@ -157,7 +214,9 @@ def deck(cell, title, header, netlist, cases_, vdd, load_f):
             nodes = {port: node(case, role, port) for port in PORTS if port not in ("VDD", "VSS")}
             nodes |= {"VDD": f"vdd_{case.name}_{role}", "VSS": "0"}
             lines += [f"* {case.name.upper()} {role.upper()}", f"v{nodes['VDD']} {nodes['VDD']} 0 {vdd:g}"]
-            lines += [f"v{nodes[pin]} {nodes[pin]} 0 PWL({wave.pwl()})" for pin, wave in case.inputs(vdd, role == "reference").items()]
+            lines += [f"v{nodes[pin]} {nodes[pin]} 0 " + (f"PWL({wave.pwl()})" if isinstance(wave, Wave)
+                                                           else f"{wave * vdd:g}")
+                      for pin, wave in case.inputs(vdd, role == "reference").items()]
             lines += [f"x{case.name}_{role} {' '.join(nodes[port] for port in ports)} {cell}",
                       f"c{nodes['Q']} {nodes['Q']} 0 {load_f:g}", f"c{nodes['Q_N']} {nodes['Q_N']} 0 {load_f:g}", ""]
             vectors.append(f"v({nodes['Q']})")
@@ -172,7 +231,7 @@ def deck(cell, title, header, netlist, cases_, vdd, load_f):
 @dataclasses.dataclass(frozen=True)
 class Result:
     case: Case
-    reference_ns: float      # CLK at 50 % to Q at 50 %, D still
+    reference_ns: float      # CLK at 50 % to Q at 50 % in the reference copy
     settled_ns: float        # CLK at 50 % to the last time Q passes 50 % toward the new level
     final: float             # distance of Q from the new rail at the end, a share of VDD
 
@@ -281,8 +340,10 @@ def summary(cell, netlist, corners_, liberties, outcomes, judged):
     lines = [f"# {cell} constraint bench", "",
              f"Netlist: {netlist}. The load of the Liberty's constraint searches on Q and on Q_N, D and the clock "
              f"under test at the slews of each case, other edges {EDGE_NS * 1e3:g} ps (20 to 80 %). A push-out is "
-             "CLK to Q at the Liberty value against CLK to Q with D still, less 1, and a Q that ends off its rail "
-             "counts to the end of the run.", "",
+             "CLK to Q at the Liberty value against CLK to Q of a reference, less 1, and a Q that ends off its rail "
+             f"counts to the end of the run. A setup or hold reference keeps D still, a width reference has a "
+             f"pulse of {REFERENCE_NS:g} ns and a recovery reference releases RESET_B {REFERENCE_NS:g} ns ahead of "
+             "the clock.", "",
              "| corner | supply (V) | temperature (C) | Liberty | seconds |", "|---|---|---|---|---|"]
     for corner in corners_:
         lines.append(f"| {corner.name} | {corner.vdd:g} | {corner.temp:g} | {liberties[corner.name]} | "
@@ -292,7 +353,7 @@ def summary(cell, netlist, corners_, liberties, outcomes, judged):
     for index, (row, _, _) in enumerate(judged[corners_[0].name]):
         cells = [f"{value:.4g}{'' if met else ' MISS'}" for _, value, met in [judged[c.name][index] for c in corners_]]
         lines.append(f"| {row.name} | {row.figure.partition('.')[2]} | at most {row.high:g} | " + " | ".join(cells) + " |")
-    lines += ["", "| corner | case | Liberty (ps) | CLK to Q, D still (ps) | CLK to Q (ps) | push-out |",
+    lines += ["", "| corner | case | Liberty (ps) | reference CLK to Q (ps) | CLK to Q (ps) | push-out |",
               "|---|---|---|---|---|---|"]
     for corner in corners_:
         for result in outcomes[corner.name][1]:

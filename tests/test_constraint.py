@@ -24,7 +24,8 @@ def table(values):
 # from make lib with the clock-slew hold tables.
 TG_TT = {("setup", "rise"): -0.0190430, ("setup", "fall"): 0.0117188,
          ("hold", "rise"): (0.0932617, 0.129883, 0.178711, 0.227539, 0.28125),
-         ("hold", "fall"): (0.034668, 0.0639648, 0.0981445, 0.132324, 0.168945)}
+         ("hold", "fall"): (0.034668, 0.0639648, 0.0981445, 0.132324, 0.168945),
+         ("width_high", None): 0.172, ("width_low", None): 0.3, ("recovery", None): 0.2}
 
 
 def timing(values=None, load_f=4 * 1.484e-15):
@@ -84,6 +85,63 @@ def test_value_outside_the_bench_fails(key, value):
             constraint.cases(timing(values), group)
 
 
+def test_width_and_recovery_cases():
+    widths = constraint.cases(timing(), "width_pushout")
+    assert sorted((case.kind, case.edge, case.value_ns) for case in widths) == [
+        ("width_high", "fall", 0.172), ("width_high", "rise", 0.172), ("width_low", "fall", 0.3),
+        ("width_low", "rise", 0.3)]
+    recovery = constraint.cases(timing(), "recovery_pushout")
+    assert sorted((case.kind, case.new, case.value_ns) for case in recovery) == [
+        ("recovery", 1, 0.2), ("recovery_clocked", 1, 0.2)]
+
+
+# Hand edges: the pulse under test 5 % longer than the Liberty width, the reference 4 ns long.
+@pytest.mark.parametrize("kind, edge, test_edges, reference_edges", [
+    ("width_high", "rise", [3.0, 7.0, CLOCK, CLOCK + 0.21], [3.0, 7.0, CLOCK, CLOCK + 4.0]),
+    ("width_high", "fall", [3.0, 7.0, CLOCK, CLOCK + 0.21], [3.0, 7.0, CLOCK, CLOCK + 4.0]),
+    ("width_low", "rise", [3.0, CLOCK - 0.21, CLOCK], [3.0, CLOCK - 4.0, CLOCK]),
+    ("width_low", "fall", [3.0, CLOCK - 0.21, CLOCK], [3.0, CLOCK - 4.0, CLOCK]),
+])
+def test_clock_of_a_width_case(kind, edge, test_edges, reference_edges):
+    case = constraint.Case(kind, edge, 0.05, 0.05, 0.2)
+    assert case.new == int(edge == "rise")
+    test, reference = case.inputs(VDD), case.inputs(VDD, reference=True)
+    assert crossings(test["CLK"], VDD / 2) == pytest.approx(test_edges)
+    assert crossings(reference["CLK"], VDD / 2) == pytest.approx(reference_edges)
+    # D holds the old level at the first clock and the new one from DATA_NS
+    assert crossings(test["D"], VDD / 2) == pytest.approx([constraint.DATA_NS])
+    assert test["D"].points[-1][1] == case.new * VDD
+    assert crossings(test["RESET_B"], VDD / 2) == pytest.approx([constraint.RELEASE_NS])
+
+
+# Hand edges: a recovery of -0.1 ns releases RESET_B 95 ps after the clock; the reference 4 ns ahead.
+@pytest.mark.parametrize("kind, clock_edges", [
+    ("recovery", [CLOCK]), ("recovery_clocked", [3.0, 7.0, CLOCK])])
+def test_reset_and_clock_of_a_recovery_case(kind, clock_edges):
+    case = constraint.Case(kind, "rise", 0.05, 0.05, -0.1)
+    test, reference = case.inputs(VDD), case.inputs(VDD, reference=True)
+    assert crossings(test["CLK"], VDD / 2) == pytest.approx(clock_edges)
+    assert crossings(reference["CLK"], VDD / 2) == pytest.approx(clock_edges)
+    assert crossings(test["RESET_B"], VDD / 2) == pytest.approx([CLOCK + 0.095])
+    assert crossings(reference["RESET_B"], VDD / 2) == pytest.approx([CLOCK - 4.0])
+    assert test["D"] == 1 and case.new == 1
+
+
+@pytest.mark.parametrize("key, value", [(("width_high", None), 7.0), (("width_low", None), 4.95),
+                                        (("recovery", None), 7.0), (("recovery", None), -7.0)])
+def test_width_or_recovery_outside_the_bench_fails(key, value):
+    values = dict(TG_TT) | {key: value}
+    with pytest.raises(constraint.ConstraintError, match="outside the bench"):
+        for group in constraint.GROUPS:
+            constraint.cases(timing(values), group)
+
+
+def test_missing_liberty_value_fails():
+    values = {key: value for key, value in TG_TT.items() if key != ("recovery", None)}
+    with pytest.raises(constraint.ConstraintError, match="no Liberty value for recovery rise"):
+        constraint.cases(timing(values), "recovery_pushout")
+
+
 def test_unknown_group_fails():
     with pytest.raises(constraint.ConstraintError, match="^no group setup_pushout"):
         constraint.cases(timing(), "setup_pushout")
@@ -98,6 +156,10 @@ def test_timing_of_a_hand_liberty():
     assert found.tables[("hold", "rise")].at(related_pin_transition=1.25) == pytest.approx(0.45)
     assert found.tables[("hold", "fall")].at(related_pin_transition=2.0) == pytest.approx(0.2)
     assert found.tables[("setup", "rise")].at() == pytest.approx(-0.02)
+    # high pulse from rise_constraint, low pulse from fall_constraint
+    assert found.tables[("width_high", None)].at() == pytest.approx(0.25)
+    assert found.tables[("width_low", None)].at() == pytest.approx(0.5)
+    assert found.tables[("recovery", None)].at() == pytest.approx(-0.1)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -112,6 +174,9 @@ def test_timing_of_a_hand_liberty():
      "index_1 does not rise"),
     ("rise_constraint (hold_5)", "rise_constraint (hold_7)", "no template .hold_7. of rise_constraint"),
     ("timing_type : hold_rising;", "timing_type : hold_falling;", "no hold_rising arc from CLK on pin D"),
+    ("timing_type : min_pulse_width;", "timing_type : minimum_period;", "no min_pulse_width arc from CLK on pin CLK"),
+    ("timing_type : recovery_rising;", "timing_type : removal_rising;", "no recovery_rising arc from CLK on pin RESET"),
+    ('values ("-0.1");', 'values ("-0.1, 0.2");', "rise_constraint of recovery_rising arc .* is not a scalar"),
     ('          index_2 (', '          index_3 (', "cell_rise of rising_edge arc from CLK on pin Q has no index_2"),
 ])
 def test_broken_hand_liberty_fails(tmp_path, old, new, message):
@@ -178,14 +243,27 @@ def test_worst_case_of_the_group_is_the_figure(delays, worst):
     assert (name, value) == (worst[0], pytest.approx(worst[1]))
 
 
+@pytest.mark.parametrize("group, delays, worst", [
+    ("width_pushout", (0.5, 0.56, 0.52, 0.5), ("width_high_fall_c0p05_d0p05", 0.12)),
+    ("width_pushout", (0.5, 0.52, 0.56, 0.5), ("width_low_rise_c0p05_d0p05", 0.12)),
+    ("recovery_pushout", (0.53, 0.51), ("recovery_rise_c0p05_d0p05", 0.06)),
+    ("recovery_pushout", (0.51, 0.53), ("recovery_clocked_rise_c0p05_d0p05", 0.06)),
+])
+def test_worst_width_and_recovery_case(group, delays, worst):
+    cases = constraint.cases(timing(), group)
+    results = constraint.judge(clean_waves(cases, delays), cases, VDD)
+    name, value = constraint.figures(results)[group]
+    assert (name, value) == (worst[0], pytest.approx(worst[1]))
+
+
 @pytest.mark.parametrize("pushout, met", [(0.099, True), (0.101, False)])
 def test_push_out_against_the_signoff_row(pushout, met):
     cases = constraint.cases(timing(), "hold_pushout")
     results = constraint.judge(clean_waves(cases, (0.5 * (1 + pushout), 0.5, 0.5, 0.5)), cases, VDD)
     _, rows = reset.limits(TG, command=constraint.COMMAND, printed=constraint.FIGURES)
     found = {figure: value for figure, (_, value) in constraint.figures(results).items()}
-    verdicts = {row.figure.partition(".")[2]: ok for row, _, ok in reset.verdicts(found | {"data_slew_pushout": 0.0},
-                                                                                     rows)}
+    others = {figure: 0.0 for figure in constraint.FIGURES if figure != "hold_pushout"}
+    verdicts = {row.figure.partition(".")[2]: ok for row, _, ok in reset.verdicts(found | others, rows)}
     assert verdicts["hold_pushout"] is met
 
 
@@ -218,8 +296,7 @@ def test_rows_of_the_configuration():
         name, rows = reset.limits(cell, command=constraint.COMMAND, printed=constraint.FIGURES)
         assert name == f"constraint_{short}"
         assert [(row.figure, row.low, row.high) for row in rows.values()] == [
-            (f"constraint_{short}.hold_pushout", None, characterise.PUSHOUT),
-            (f"constraint_{short}.data_slew_pushout", None, characterise.PUSHOUT)]
+            (f"constraint_{short}.{figure}", None, characterise.PUSHOUT) for figure in constraint.FIGURES]
 
 
 def test_signoff_form_without_its_environment_fails(monkeypatch, capsys):

@@ -37,6 +37,30 @@ library (ot_hv_hand) {
         }
       }
     }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (scalar) {
+          values ("0.25");
+        }
+        fall_constraint (scalar) {
+          values ("0.5");
+        }
+      }
+    }
+    pin (RESET_B) {
+      direction : input;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (scalar) {
+          values ("-0.1");
+        }
+      }
+    }
     pin (Q) {
       direction : output;
       timing () {
