@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import math
 import os
 import re
@@ -652,36 +653,67 @@ class Search:
     low_ns: float        # this end must fail
     high_ns: float       # this end must pass
     clock_slew: int = NOMINAL_SLEW   # index in SLEWS_NS of the clock edge under test
+    steps: int = STEPS
+    clocked_reset: bool = False      # a second copy sees CLK rise and fall inside the reset
 
     @property
     def job(self):
         return f"{self.name}/slew{self.clock_slew}" if self.name in HOLD_TABLES else self.name
 
     @property
+    def copies(self):
+        """The copies of the session. A step passes only when every copy passes, so the value
+        is the worse of theirs: both levels of D for a clock width, and for a clocked reset both
+        starts of the reset."""
+        if self.name in ("width_clk_high", "width_clk_low"):
+            return ("d1", "d0")
+        return ("plain", "clocked") if self.clocked_reset else ("test",)
+
+    @property
     def clock_ns(self):
-        """50 % of the clock edge under test. A hold search needs room before it only for its
-        clock ramp and for a D edge at the low end, so its clock comes right after the lead."""
+        """50 % of the clock edge under test. A search needs room before it only for the edges
+        that its bracket can place there: a hold search for its clock ramp and a D edge at the low
+        end, a high width or a reset width for nothing, a low width for the whole low phase, and a
+        clocked reset for the clock pulse inside the reset."""
+        first = LEAD_NS + ramp_ns(SLEWS_NS[NOMINAL_SLEW]) / 2
         if self.name in HOLD_TABLES:
-            return round(LEAD_NS + max(ramp_ns(SLEWS_NS[self.clock_slew]) / 2,
-                                       ramp_ns(SLEWS_NS[NOMINAL_SLEW]) / 2 - self.low_ns), 6)
-        return CLOCK_NS
+            return round(LEAD_NS + max(ramp_ns(SLEWS_NS[self.clock_slew]) / 2, first - LEAD_NS - self.low_ns), 6)
+        if self.name in ("width_clk_high", "width_reset_clk0", "width_reset_clk1"):
+            return round(first, 6)
+        if self.name == "width_clk_low":
+            return round(first + self.high_ns, 6)
+        return CLOCK_NS + (2 * CLOCKED_PULSE_NS if self.clocked_reset else 0.0)
 
 
 # Hold grows with the clock slew, because the cell's own clock inverters switch later on a slow pin
 # edge, so hold is a table over every clock slew of the delay tables. Setup moves the other way.
 HOLD_TABLES = ("hold_rise", "hold_fall")
 
+# A clock edge inside reset leaves the stack nodes of a sense stage discharged, and they come back
+# only by leakage, so a release near the clock resolves later than one from the operating point.
+# The recovery and removal of such cells are searched from both starts.
+CLOCKED_RESET_CELLS = ("ot_hv_dfrbp_sa_1",)
+CLOCKED_PULSE_NS = 1.0   # CLK high inside reset, and low after it before the earliest release
+
+# The widths take 9 steps over 2 ns, a finer step than 10 over 4 ns.
 SEARCHES = (
     Search("setup_rise", -1.5, 3.0),
     Search("setup_fall", -1.5, 3.0),
     *(Search(name, -0.5, 2.0, index) for name in HOLD_TABLES for index in range(len(SLEWS_NS))),
     Search("recovery", -1.5, 3.0),
     Search("removal", -1.5, 2.0),
-    Search("width_clk_high", 0.02, 4.0),
-    Search("width_clk_low", 0.02, 4.0),
-    Search("width_reset_clk0", 0.02, 4.0),
-    Search("width_reset_clk1", 0.02, 4.0),
+    Search("width_clk_high", 0.02, 2.0, steps=9),
+    Search("width_clk_low", 0.02, 2.0, steps=9),
+    Search("width_reset_clk0", 0.02, 2.0, steps=9),
+    Search("width_reset_clk1", 0.02, 2.0, steps=9),
 )
+
+
+def searches(cell):
+    if cell.name not in CLOCKED_RESET_CELLS:
+        return SEARCHES
+    return tuple(dataclasses.replace(search, clocked_reset=True) if search.name in ("recovery", "removal") else search
+                 for search in SEARCHES)
 
 
 @dataclass
@@ -690,96 +722,145 @@ class Stimulus:
     state: str           # side state of the static run at the start
     expect: int          # level of Q at the end
     criterion: str       # pushout, hold_low or final
+    copy: str = "test"
 
 
-def search_stimulus(search, value_ns, vdd, reference=False):
-    """Inputs of the copy under test at one value of the search. The reference of a push-out
-    test moves the constrained input at the first edge time or keeps it still."""
+def search_stimuli(search, value_ns, vdd, reference=False):
+    return [search_stimulus(search, value_ns, vdd, reference, copy) for copy in search.copies]
+
+
+def search_stimulus(search, value_ns, vdd, reference=False, copy=None):
+    """Inputs of one copy under test at one value of the search, by default the first. The
+    reference of a push-out test moves the constrained input at the first edge time, keeps it
+    still, or gives the pulse of the bracket's high end."""
+    copy = copy or search.copies[0]
+    if copy not in search.copies:
+        raise CharacteriseError(f"{search.name} has no copy {copy}")
     slew = SLEWS_NS[NOMINAL_SLEW]
     early = LEAD_NS + ramp_ns(slew) / 2
     clock_at = search.clock_ns
     kind, _, edge = search.name.partition("_")
+    pulsed = copy == "clocked"
+    pulse_at = early
+    if search.clocked_reset:
+        early += 2 * CLOCKED_PULSE_NS
 
     def clock():
-        return Wave(0, vdd).edge(clock_at, SLEWS_NS[search.clock_slew])
+        wave = Wave(0, vdd)
+        if pulsed:
+            wave.edge(pulse_at, slew).edge(pulse_at + CLOCKED_PULSE_NS, slew)
+        return wave.edge(clock_at, SLEWS_NS[search.clock_slew])
+
+    def made(inputs, state, expect, criterion):
+        return Stimulus(inputs, state, expect, criterion, copy)
 
     if kind == "setup":
         new = int(edge == "rise")
         d = Wave(1 - new, vdd).edge(early if reference else clock_at - value_ns, slew)
-        return Stimulus({"CLK": clock(), "D": d, "RESET_B": 1}, "q0_clk0" if new else "q1_clk0", new, "pushout")
+        return made({"CLK": clock(), "D": d, "RESET_B": 1}, "q0_clk0" if new else "q1_clk0", new, "pushout")
     if kind == "hold":
         # the edge named is the one of D at the constraint: the step back after the clock
         new = int(edge == "fall")
         d = Wave(new, vdd)
         if not reference:
             d.edge(clock_at + value_ns, slew)
-        return Stimulus({"CLK": clock(), "D": d, "RESET_B": 1}, "q0_clk0_d1" if new else "q1_clk0_d0", new,
-                        "pushout")
+        return made({"CLK": clock(), "D": d, "RESET_B": 1}, "q0_clk0_d1" if new else "q1_clk0_d0", new, "pushout")
     if kind == "recovery":
         reset_b = Wave(0, vdd).edge(early if reference else clock_at - value_ns, slew)
-        return Stimulus({"CLK": clock(), "D": 1, "RESET_B": reset_b}, "reset_d1", 1, "pushout")
+        return made({"CLK": clock(), "D": 1, "RESET_B": reset_b}, "reset_d1", 1, "pushout")
+    if search.name in ("width_clk_high", "width_clk_low"):
+        # a high pulse from the clock edge under test, or a low phase that ends in it
+        low = search.name.endswith("low")
+        new = int(copy == "d1")
+        width = search.high_ns if reference else value_ns
+        clk = Wave(int(low), vdd)
+        if low:
+            clk.edge(clock_at - width, slew).edge(clock_at, slew)
+        else:
+            clk.edge(clock_at, slew).edge(clock_at + width, slew)
+        return made({"CLK": clk, "D": new, "RESET_B": 1}, f"q{1 - new}_clk{int(low)}_d{new}", new, "pushout")
     if reference:
         raise CharacteriseError(f"{search.name} has no reference")
     if kind == "removal":
         reset_b = Wave(0, vdd).edge(clock_at + value_ns, slew)
-        return Stimulus({"CLK": clock(), "D": 1, "RESET_B": reset_b}, "reset_d1", 0, "hold_low")
-    if search.name in ("width_clk_high", "width_clk_low"):
-        low = search.name.endswith("low")
-        clk = Wave(int(low), vdd).edge(clock_at, slew).edge(clock_at + value_ns, slew)
-        return Stimulus({"CLK": clk, "D": 1, "RESET_B": 1}, "q0_clk1_d1" if low else "q0_clk0_d1", 1, "final")
+        return made({"CLK": clock(), "D": 1, "RESET_B": reset_b}, "reset_d1", 0, "hold_low")
     if search.name in ("width_reset_clk0", "width_reset_clk1"):
         high = search.name.endswith("clk1")
         reset_b = Wave(1, vdd).edge(clock_at, slew).edge(clock_at + value_ns, slew)
-        return Stimulus({"CLK": int(high), "D": 1, "RESET_B": reset_b}, "q1_clk1" if high else "q1_clk0", 0, "final")
+        return made({"CLK": int(high), "D": 1, "RESET_B": reset_b}, "q1_clk1" if high else "q1_clk0", 0, "final")
     raise CharacteriseError(f"no search named {search.name}")
 
 
 def search_stop_ns(search, value_ns):
-    return search.clock_ns + max(value_ns, 0) + SEARCH_WINDOW_NS
+    """The end of a run: SEARCH_WINDOW_NS past the clock edge under test or a later constrained
+    edge. The low phase of a width search lies before the clock."""
+    after = 0.0 if search.name == "width_clk_low" else max(value_ns, 0)
+    return search.clock_ns + after + SEARCH_WINDOW_NS
 
 
 def search_deck(cell, corner, netlist, search, cu_farads, seeds):
-    """The circuit of a search session: one copy with Q loaded, at the side state, and a source
-    for every input pin. The sources that move are altered by search_step."""
-    stimulus = search_stimulus(search, search.high_ns, corner.vdd)
+    """The circuit of a search session: a copy for each of the search's copies with Q loaded, at
+    its side state, with a source for every input pin. The sources that move are altered by
+    search_step."""
+    stimuli = search_stimuli(search, search.high_ns, corner.vdd)
     deck = Deck(cell, corner, netlist, f"{cell.name} {search.name} at {corner.name}", stop_ns=0,
                 max_step_ps=1000.0, session=True)
-    for pin, value in stimulus.inputs.items():
-        if isinstance(value, Wave):
-            deck.source(pin.lower(), value)
-        else:
-            deck.level(pin.lower(), value * corner.vdd)
-    deck.instance("test", {pin: pin.lower() for pin in stimulus.inputs}, {"Q": loads_farads(cu_farads)[CONSTRAINT_LOAD]})
-    seed(deck, "test", stimulus.state, seeds, internal_nodes(netlist, cell.name), ("Q", "Q_N"))
-    return deck, stimulus
+    inner = internal_nodes(netlist, cell.name)
+    for stimulus in stimuli:
+        for pin, value in stimulus.inputs.items():
+            if isinstance(value, Wave):
+                deck.source(input_node(pin, stimulus.copy), value)
+            else:
+                deck.level(input_node(pin, stimulus.copy), value * corner.vdd)
+        deck.instance(stimulus.copy, {pin: input_node(pin, stimulus.copy) for pin in stimulus.inputs},
+                      {"Q": loads_farads(cu_farads)[CONSTRAINT_LOAD]})
+        seed(deck, stimulus.copy, stimulus.state, seeds, inner, ("Q", "Q_N"))
+    return deck, stimuli
 
 
-def moving_sources(stimulus):
-    return alter_lines({pin.lower(): wave for pin, wave in stimulus.inputs.items() if isinstance(wave, Wave)})
+def input_node(pin, copy):
+    return f"{pin.lower()}_{copy}"
+
+
+def moving_sources(stimuli):
+    return alter_lines({input_node(pin, stimulus.copy): wave for stimulus in stimuli
+                        for pin, wave in stimulus.inputs.items() if isinstance(wave, Wave)})
 
 
 def reference_step(deck, search, vdd):
-    """Commands of the reference run of a push-out test: its CLK to Q delay."""
-    stimulus = search_stimulus(search, 0.0, vdd, reference=True)
-    q = node("test", "Q")
-    return [*moving_sources(stimulus), deck.tran(search_stop_ns(search, 0.0)),
-            delay_measure("reference_delay", "clk", True, q, stimulus.expect == 1, search.clock_ns - 1, vdd)[1:]]
-
-
-def search_step(deck, search, value_ns, vdd, reference_delay=None):
-    """Commands of one step: the altered sources, the transient and its measures."""
-    stimulus = search_stimulus(search, value_ns, vdd)
-    if (stimulus.criterion == "pushout") != (reference_delay is not None):
-        raise CharacteriseError(f"{search.name}: a reference delay goes with a push-out test, and only there")
-    stop = search_stop_ns(search, value_ns)
-    q = node("test", "Q")
-    lines = [*moving_sources(stimulus), deck.tran(stop), value_measure("q_final", q, stop - 0.5)[1:]]
-    if stimulus.criterion == "pushout":
-        # the copy is read where the reference has taken its delay plus the push-out
-        lines.append(f"meas tran q_check find v({q}) at={search.clock_ns * 1e-9 + (1 + PUSHOUT) * reference_delay:.6g}")
-    elif stimulus.criterion == "hold_low":
-        lines.append(f"meas tran q_peak max v({q}) from={search.clock_ns - 1:.6g}n to={stop:.6g}n")
+    """Commands of the reference run of a push-out test: the CLK to Q delay of each copy."""
+    stimuli = search_stimuli(search, 0.0, vdd, reference=True)
+    lines = [*moving_sources(stimuli), deck.tran(search_stop_ns(search, 0.0))]
+    for stimulus in stimuli:
+        lines.append(delay_measure(f"reference_delay_{stimulus.copy}", input_node("CLK", stimulus.copy), True,
+                                   node(stimulus.copy, "Q"), stimulus.expect == 1, search.clock_ns - 1, vdd)[1:])
     return lines
+
+
+def search_step(deck, search, value_ns, vdd, reference_delays=None):
+    """Commands of one step: the altered sources, the transient and the measures of each copy."""
+    stimuli = search_stimuli(search, value_ns, vdd)
+    pushout = stimuli[0].criterion == "pushout"
+    if pushout != (reference_delays is not None):
+        raise CharacteriseError(f"{search.name}: reference delays go with a push-out test, and only there")
+    stop = search_stop_ns(search, value_ns)
+    lines = [*moving_sources(stimuli), deck.tran(stop)]
+    for stimulus in stimuli:
+        copy, q = stimulus.copy, node(stimulus.copy, "Q")
+        lines.append(value_measure(f"q_final_{copy}", q, stop - 0.5)[1:])
+        if pushout:
+            # the copy is read where its reference has taken its delay plus the push-out
+            at = search.clock_ns * 1e-9 + (1 + PUSHOUT) * reference_delays[copy]
+            lines.append(f"meas tran q_check_{copy} find v({q}) at={at:.6g}")
+        elif stimulus.criterion == "hold_low":
+            lines.append(f"meas tran q_peak_{copy} max v({q}) from={search.clock_ns - 1:.6g}n to={stop:.6g}n")
+    return lines
+
+
+def copy_values(values, copy):
+    """The measures of one copy, without its suffix."""
+    suffix = f"_{copy}"
+    return {name.removesuffix(suffix): value for name, value in values.items() if name.endswith(suffix)}
 
 
 def judge_search(values, expect, criterion, vdd):
@@ -799,6 +880,18 @@ def judge_search(values, expect, criterion, vdd):
     if criterion == "hold_low":
         return values["q_peak"] <= SETTLED * vdd
     return True
+
+
+def judge_copies(values, stimuli, references, vdd):
+    """A step passes when every copy passes; each copy is judged, so a missing measure of any
+    copy is an error."""
+    found = []
+    for stimulus in stimuli:
+        own = copy_values(values, stimulus.copy)
+        if references is not None:
+            own["reference_delay"] = references[stimulus.copy]
+        found.append(judge_search(own, stimulus.expect, stimulus.criterion, vdd))
+    return all(found)
 
 
 def bisect(test, low, high, steps=STEPS):
@@ -875,10 +968,11 @@ def plan(cells, corners, netlists, cu):
                     jobs.append(deck_job(cell, corner, f"{kind}/{side}{load_index}",
                                          lambda seeds, c=cell, k=corner, n=netlist, t=kind, s=side, j=load_index,
                                          u=cu_farads: flip_flop_table_deck(c, k, n, t, s, j, u, seeds), True, blank, devices))
-            for search in SEARCHES:
-                runs = 2 + STEPS + (search_stimulus(search, search.high_ns, corner.vdd).criterion == "pushout")
+            for search in searches(cell):
+                runs = 2 + search.steps + (search_stimulus(search, search.high_ns, corner.vdd).criterion == "pushout")
                 longest = max(search_stop_ns(search, value) for value in (search.low_ns, search.high_ns))
-                jobs.append(Job(cell.name, corner.name, search.job, runs, runs * longest, runs * longest * devices,
+                copy_ns = runs * longest * len(search.copies)
+                jobs.append(Job(cell.name, corner.name, search.job, runs, runs * longest, copy_ns * devices,
                                 ("search", search), True))
     return jobs
 
@@ -945,24 +1039,23 @@ class Runner:
     def search(self, job, search, cu, seeds):
         cell, corner = self.cells[job.cell], self.corners[job.corner]
         vdd = corner.vdd
-        deck, stimulus = search_deck(cell, corner, self.netlists[cell.name], search, cu[corner.name], seeds)
+        deck, stimuli = search_deck(cell, corner, self.netlists[cell.name], search, cu[corner.name], seeds)
         steps = []
         try:
             with spice.Session(self.folder_of(job), deck.text(self.kit), self.kit, name=search.name) as session:
-                reference = None
-                if stimulus.criterion == "pushout":
-                    reference = need(session.command(reference_step(deck, search, vdd)), "reference_delay",
-                                     "reference run")
+                references = None
+                if stimuli[0].criterion == "pushout":
+                    values = session.command(reference_step(deck, search, vdd))
+                    references = {stimulus.copy: need(values, f"reference_delay_{stimulus.copy}", "reference run")
+                                  for stimulus in stimuli}
 
                 def test(value):
-                    values = session.command(search_step(deck, search, value, vdd, reference))
-                    if reference is not None:
-                        values = values | {"reference_delay": reference}
-                    passed = judge_search(values, stimulus.expect, stimulus.criterion, vdd)
+                    passed = judge_copies(session.command(search_step(deck, search, value, vdd, references)),
+                                          stimuli, references, vdd)
                     steps.append((value, passed))
                     return passed
 
-                return bisect(test, search.low_ns, search.high_ns), steps
+                return bisect(test, search.low_ns, search.high_ns, search.steps), steps
         except spice.SpiceError as error:
             raise CharacteriseError(one_line(error)) from error
 
@@ -1138,7 +1231,7 @@ def collect(cell, corner, results, cu_farads):
     ]
 
     # CONSTRAINTS
-    constraint = {search.job: results[search.job][0] for search in SEARCHES}
+    constraint = {search.job: results[search.job][0] for search in searches(cell)}
     data["constraints"] = {
         "setup_rise": constraint["setup_rise"], "setup_fall": constraint["setup_fall"],
         **{name: [constraint[f"{name}/slew{index}"] for index in range(len(SLEWS_NS))] for name in HOLD_TABLES},

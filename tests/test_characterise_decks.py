@@ -50,14 +50,17 @@ def test_reset_side_states_differ():
     assert len({(clk, d) for _, clk, d, _ in characterise.RESET_STATES}) == 4
 
 
-@pytest.mark.parametrize("search", characterise.SEARCHES, ids=lambda search: search.job)
+SENSE = characterise.Cell("ot_hv_dfrbp_sa_1", "flip_flop", characterise.FLIP_FLOP_PORTS)
+
+
+@pytest.mark.parametrize("search", characterise.searches(SENSE) + characterise.SEARCHES, ids=lambda search: search.job)
 def test_search_starts_at_its_side_state(search):
-    stimulus = characterise.search_stimulus(search, 0.3, VDD)
-    condition = states()[stimulus.state][1]
-    assert {pin: start_level(value) for pin, value in stimulus.inputs.items()} == \
-        {pin: level for pin, level in condition.items() if pin != "Q"}
-    # every search but removal asks Q to change
-    assert (condition["Q"] == stimulus.expect) == (search.name == "removal")
+    for stimulus in characterise.search_stimuli(search, 0.3, VDD):
+        condition = states()[stimulus.state][1]
+        assert {pin: start_level(value) for pin, value in stimulus.inputs.items()} == \
+            {pin: level for pin, level in condition.items() if pin != "Q"}
+        # every search but removal asks Q to change
+        assert (condition["Q"] == stimulus.expect) == (search.name == "removal")
 
 
 @pytest.mark.parametrize("toggle, pin, state, first", characterise.INPUT_TOGGLES)
@@ -116,16 +119,80 @@ def test_constrained_d_edge_is_the_one_named(name, edge, expect):
     assert stimulus.expect == expect
 
 
-@pytest.mark.parametrize("name, pin", [
-    ("width_clk_high", "CLK"), ("width_clk_low", "CLK"), ("width_reset_clk0", "RESET_B"),
-    ("width_reset_clk1", "RESET_B"),
+# A high pulse and a reset pulse start after the lead; a low phase ends in the clock edge under test.
+FIRST = characterise.LEAD_NS + characterise.ramp_ns(0.05) / 2
+
+
+@pytest.mark.parametrize("name, pin, start", [
+    ("width_clk_high", "CLK", FIRST), ("width_clk_low", "CLK", FIRST + 2.0),
+    ("width_reset_clk0", "RESET_B", FIRST), ("width_reset_clk1", "RESET_B", FIRST),
 ])
 @pytest.mark.parametrize("value", [0.3, 1.2])
-def test_pulse_is_as_wide_as_the_value(name, pin, value):
+def test_pulse_is_as_wide_as_the_value(name, pin, start, value):
     search = search_named(name)
-    stimulus = characterise.search_stimulus(search, value, VDD)
-    first, second = crossings(stimulus.inputs[pin], VDD / 2)
-    assert (first, second - first) == pytest.approx((characterise.CLOCK_NS, value))
+    for stimulus in characterise.search_stimuli(search, value, VDD):
+        first, second = crossings(stimulus.inputs[pin], VDD / 2)
+        if name == "width_clk_low":
+            assert (second, second - first) == pytest.approx((start, value))
+            assert characterise.search_stop_ns(search, value) == pytest.approx(start + characterise.SEARCH_WINDOW_NS)
+        else:
+            assert (first, second - first) == pytest.approx((start, value))
+            assert characterise.search_stop_ns(search, value) == pytest.approx(
+                start + value + characterise.SEARCH_WINDOW_NS)
+    assert search.clock_ns == pytest.approx(start)
+    # 9 steps over 2 ns: finer than 10 over 4 ns
+    assert (search.high_ns - search.low_ns) / 2 ** search.steps < 4 / 2 ** 10
+
+
+@pytest.mark.parametrize("name", ["width_clk_high", "width_clk_low"])
+def test_width_searches_take_both_data_levels_and_a_long_pulse_for_reference(name):
+    search = search_named(name)
+    stimuli = characterise.search_stimuli(search, 0.3, VDD)
+    assert [(stimulus.copy, stimulus.inputs["D"], stimulus.expect, stimulus.criterion) for stimulus in stimuli] == [
+        ("d1", 1, 1, "pushout"), ("d0", 0, 0, "pushout")]
+    for stimulus in stimuli:
+        assert states()[stimulus.state][1]["Q"] == 1 - stimulus.expect
+        reference = characterise.search_stimulus(search, 0.3, VDD, reference=True, copy=stimulus.copy)
+        first, second = crossings(reference.inputs["CLK"], VDD / 2)
+        assert second - first == pytest.approx(search.high_ns)
+        # the clock edge under test rises at the same time in both
+        rising = 0 if name == "width_clk_high" else 1
+        assert crossings(stimulus.inputs["CLK"], VDD / 2)[rising] == pytest.approx((first, second)[rising])
+
+
+@pytest.mark.parametrize("name, pin, sign", [("recovery", "RESET_B", -1), ("removal", "RESET_B", 1)])
+def test_clocked_reset_copy_sees_the_clock_inside_reset(name, pin, sign):
+    (search,) = [search for search in characterise.searches(SENSE) if search.name == name]
+    plain, clocked = characterise.search_stimuli(search, 0.2, VDD)
+    pulse = characterise.CLOCKED_PULSE_NS
+    assert (plain.copy, clocked.copy) == ("plain", "clocked") and search.job == name
+    assert search.clock_ns == pytest.approx(characterise.CLOCK_NS + 2 * pulse)
+    assert crossings(plain.inputs["CLK"], VDD / 2) == pytest.approx([search.clock_ns])
+    assert crossings(clocked.inputs["CLK"], VDD / 2) == pytest.approx([FIRST, FIRST + pulse, search.clock_ns])
+    for stimulus in (plain, clocked):
+        assert crossings(stimulus.inputs[pin], VDD / 2) == pytest.approx([search.clock_ns + sign * 0.2])
+    # RESET_B stays low through the pulse at both ends of the bracket
+    for value in (search.low_ns, search.high_ns):
+        release = crossings(characterise.search_stimulus(search, value, VDD, copy="clocked").inputs[pin], VDD / 2)[0]
+        assert release > FIRST + pulse + characterise.ramp_ns(0.05)
+    if name == "recovery":
+        for copy in search.copies:
+            reference = characterise.search_stimulus(search, 0.2, VDD, reference=True, copy=copy)
+            assert crossings(reference.inputs[pin], VDD / 2) == pytest.approx([FIRST + 2 * pulse])
+
+
+def test_clocked_reset_goes_to_the_sense_amplifier_cell_only():
+    def named(name):
+        return characterise.Cell(name, "flip_flop", characterise.FLIP_FLOP_PORTS)
+    clocked = [search.name for search in characterise.searches(named("ot_hv_dfrbp_sa_1")) if search.clocked_reset]
+    assert clocked == ["recovery", "removal"]
+    assert characterise.searches(named("ot_hv_dfrbp_tg_1")) == characterise.SEARCHES
+    assert characterise.searches(named("ot_hv_dfrbp_hl_1")) == characterise.SEARCHES
+
+
+def test_unknown_copy_fails():
+    with pytest.raises(characterise.CharacteriseError, match="^setup_rise has no copy clocked$"):
+        characterise.search_stimulus(search_named("setup_rise"), 0.3, VDD, copy="clocked")
 
 
 @pytest.mark.parametrize("name, pin, moves", [
@@ -140,7 +207,7 @@ def test_reference_moves_long_before_the_clock_or_not_at_all(name, pin, moves):
     assert stimulus.criterion == "pushout"
 
 
-@pytest.mark.parametrize("name", ["removal", "width_clk_high", "width_reset_clk1"])
+@pytest.mark.parametrize("name", ["removal", "width_reset_clk1"])
 def test_only_push_out_tests_have_a_reference(name):
     search = search_named(name)
     with pytest.raises(characterise.CharacteriseError, match=f"^{name} has no reference$"):
@@ -165,13 +232,43 @@ def test_push_out_step_reads_q_at_the_reference_delay_and_a_tenth(flip_flop, cor
     cell, netlist = flip_flop
     search = search_named("setup_rise")
     deck, _ = characterise.search_deck(cell, corner, netlist, search, CU, seeds)
-    lines = characterise.search_step(deck, search, 0.2, VDD, reference_delay=4e-10)
-    (check,) = [line for line in lines if line.startswith("meas tran q_check")]
+    lines = characterise.search_step(deck, search, 0.2, VDD, reference_delays={"test": 4e-10})
+    (check,) = [line for line in lines if line.startswith("meas tran q_check_test")]
     assert float(check.split("at=")[1]) == pytest.approx(characterise.CLOCK_NS * 1e-9 + 1.1 * 4e-10)
     stop = characterise.CLOCK_NS + 0.2 + characterise.SEARCH_WINDOW_NS
     assert f"tran 1p {stop:.6g}n 0 1000p" in lines
-    assert any(line.startswith("alter @vd[pwl]") for line in lines)
+    assert any(line.startswith("alter @vd_test[pwl]") for line in lines)
     assert not any(line.startswith("alter @vreset_b") for line in lines)
+
+
+def test_each_copy_is_read_at_its_own_reference(flip_flop, corner, seeds):
+    cell, netlist = flip_flop
+    search = search_named("width_clk_low")
+    deck, stimuli = characterise.search_deck(cell, corner, netlist, search, CU, seeds)
+    assert [instance["name"] for instance in deck.instances] == ["d1", "d0"]
+    lines = characterise.search_step(deck, search, 0.2, VDD, reference_delays={"d1": 4e-10, "d0": 5e-10})
+    for copy, delay in (("d1", 4e-10), ("d0", 5e-10)):
+        (check,) = [line for line in lines if line.startswith(f"meas tran q_check_{copy} ")]
+        assert f"v({copy}_q)" in check
+        assert float(check.split("at=")[1]) == pytest.approx(search.clock_ns * 1e-9 + 1.1 * delay)
+        assert any(line.startswith(f"alter @vclk_{copy}[pwl]") for line in lines)
+    reference = characterise.reference_step(deck, search, VDD)
+    assert sum(line.startswith("meas tran reference_delay_") for line in reference) == 2
+
+
+# Unequal copies in both orders: a step passes only when both copies pass.
+@pytest.mark.parametrize("d1, d0, passed", [(3.2, 0.1, True), (3.2, 3.2, False), (0.1, 0.1, False)])
+def test_step_needs_every_copy(d1, d0, passed):
+    stimuli = characterise.search_stimuli(search_named("width_clk_high"), 0.3, VDD)
+    values = {"q_final_d1": d1, "q_check_d1": d1, "q_final_d0": d0, "q_check_d0": d0}
+    assert characterise.judge_copies(values, stimuli, {"d1": 4e-10, "d0": 4e-10}, VDD) is passed
+
+
+def test_missing_measure_of_one_copy_fails():
+    stimuli = characterise.search_stimuli(search_named("width_clk_high"), 0.3, VDD)
+    values = {"q_final_d1": 0.1, "q_check_d1": 0.1, "q_final_d0": 0.1}
+    with pytest.raises(characterise.CharacteriseError, match="measures missing: q_check"):
+        characterise.judge_copies(values, stimuli, {"d1": 4e-10, "d0": 4e-10}, VDD)
 
 
 @pytest.mark.parametrize("name, reference", [("setup_rise", None), ("removal", 4e-10)])
@@ -179,8 +276,9 @@ def test_reference_delay_goes_with_push_out_only(flip_flop, corner, seeds, name,
     cell, netlist = flip_flop
     search = search_named(name)
     deck, _ = characterise.search_deck(cell, corner, netlist, search, CU, seeds)
-    with pytest.raises(characterise.CharacteriseError, match="reference delay goes with a push-out test"):
-        characterise.search_step(deck, search, 0.2, VDD, reference_delay=reference)
+    with pytest.raises(characterise.CharacteriseError, match="reference delays go with a push-out test"):
+        characterise.search_step(deck, search, 0.2, VDD, reference_delays=None if reference is None
+                                 else {"test": reference})
 
 
 def test_reference_step_measures_clk_to_q(flip_flop, corner, seeds):
@@ -189,7 +287,7 @@ def test_reference_step_measures_clk_to_q(flip_flop, corner, seeds):
     deck, _ = characterise.search_deck(cell, corner, netlist, search, CU, seeds)
     lines = characterise.reference_step(deck, search, VDD)
     (measure,) = [line for line in lines if line.startswith("meas tran reference_delay")]
-    assert "trig v(clk) val=1.65 rise=1" in measure and "targ v(test_q) val=1.65 fall=1" in measure
+    assert "trig v(clk_test) val=1.65 rise=1" in measure and "targ v(test_q) val=1.65 fall=1" in measure
 
 
 # TABLE DECKS

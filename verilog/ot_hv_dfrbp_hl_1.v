@@ -38,9 +38,9 @@ module ot_hv_dfrbp_hl_1 (Q, Q_N, CLK, D, RESET_B);
 
     // Yosys rejects $width, so the pulse-width checks are hidden from it.
 `ifndef YOSYS
-    $width(posedge CLK, 0.175);
-    $width(negedge CLK, 0.265);
-    $width(negedge RESET_B, 0.358);
+    $width(posedge CLK, 0.182);
+    $width(negedge CLK, 0.279);
+    $width(negedge RESET_B, 0.356);
 `endif
   endspecify
 endmodule

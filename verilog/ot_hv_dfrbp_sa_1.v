@@ -34,13 +34,13 @@ module ot_hv_dfrbp_sa_1 (Q, Q_N, CLK, D, RESET_B);
     // TIMING CHECKS
     $setuphold(posedge CLK, posedge D, -0.111, 0.213);
     $setuphold(posedge CLK, negedge D, -0.098, 0.384);
-    $recrem(posedge RESET_B, posedge CLK, -0.111, 0.141);
+    $recrem(posedge RESET_B, posedge CLK, -0.081, 0.141);
 
     // Yosys rejects $width, so the pulse-width checks are hidden from it.
 `ifndef YOSYS
-    $width(posedge CLK, 0.280);
-    $width(negedge CLK, 0.552);
-    $width(negedge RESET_B, 0.296);
+    $width(posedge CLK, 0.283);
+    $width(negedge CLK, 0.643);
+    $width(negedge RESET_B, 0.298);
 `endif
   endspecify
 endmodule

@@ -38,9 +38,9 @@ module ot_hv_dfrbp_tg_1 (Q, Q_N, CLK, D, RESET_B);
 
     // Yosys rejects $width, so the pulse-width checks are hidden from it.
 `ifndef YOSYS
-    $width(posedge CLK, 0.172);
-    $width(negedge CLK, 0.164);
-    $width(negedge RESET_B, 0.370);
+    $width(posedge CLK, 0.252);
+    $width(negedge CLK, 0.167);
+    $width(negedge RESET_B, 0.368);
 `endif
   endspecify
 endmodule
