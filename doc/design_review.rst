@@ -378,3 +378,9 @@ Found in the built library
      - high
      - Hold tables over the clock slew.
      - Constraint bench rows ``*_hold_slow_clock``.
+   * - B2
+     - Widths were searched with D = 1 and Q's end level only, and the recovery of
+       ot_hv_dfrbp_sa_1 from an unclocked reset only.
+     - high
+     - Both D levels under the 10 % rule, and a clocked-reset copy.
+     - Rows ``*_clock_width`` and ``*_recovery``.

@@ -75,16 +75,27 @@ same copies in decks of two.
 - Charges are read from a running integral of the source current. ngspice's ``.meas integ``
   gave 10.5 fC in place of 8.5 fC for a window that opened inside a long time step just
   before a current spike.
-- Setup, hold, recovery, removal and the pulse widths: a bisection of 10 steps after a check
-  of the bracket. One ngspice process in pipe mode holds one seeded copy with 4 C_u on Q, and
-  each step alters the input sources and runs one transient, with the clock edge under test
-  5 ns after the start. A hold search has its own session for each clock slew, with the clock
-  edge as soon after the 1 ns lead as its ramp and a D edge at the bracket's low end
-  (-0.5 ns) allow. Each transient ends 4 ns after the clock edge or the constrained edge,
-  whichever is later. The test passes while CLK to Q stays within 10 % of the value of a
-  reference run, in which the constrained input moves 4 ns before the clock or not at all, and
-  Q ends at the expected rail. Removal passes while Q stays below 10 % of vdd. The RESET_B
-  pulse width is the longer of the values with CLK low and with CLK high.
+- Setup, hold, recovery, removal and the pulse widths: a bisection after a check of the
+  bracket, 10 steps for setup, hold, recovery and removal and 9 steps over 2 ns for the widths.
+  One ngspice process in pipe mode holds the seeded copies of one search with 4 C_u on Q, and
+  each step alters the input sources and runs one transient. The clock edge under test comes
+  5 ns after the start for setup, recovery and removal, right after the 1 ns lead for a high
+  pulse and a RESET_B pulse, and after a low phase of up to 2 ns for a low pulse. A hold search
+  has its own session for each clock slew, with the clock edge as soon after the lead as its
+  ramp and a D edge at the bracket's low end (-0.5 ns) allow. Each transient ends 4 ns after
+  the clock edge or the constrained edge, whichever is later.
+- A constraint passes while CLK to Q stays within 10 % of the value of a reference run and Q
+  ends at the expected rail. In the reference the constrained input moves 4 ns before the clock
+  or not at all, and a CLK pulse lasts 2 ns. Removal passes while Q stays below 10 % of vdd.
+- A CLK width search holds two copies, one with D = 1 and Q = 0 and one with D = 0 and Q = 1,
+  and a step passes only when both pass. The RESET_B pulse width is the longer of the values
+  with CLK low and with CLK high.
+- The recovery and removal of ot_hv_dfrbp_sa_1 are searched on two copies as well. One starts
+  at the operating point of reset, and in the other CLK rises and falls inside the reset (1 ns
+  high, then 1 ns low before the reference release), as with reset held over a running clock.
+  That edge leaves the stack nodes of the sense stage discharged, and they come back only by
+  leakage (still not after 1 us), so a release near the next edge resolves late. The operating
+  point has them at 2.4 to 2.7 V.
 - Every transient uses Gear integration with ``trtol=0.1``, because signoff's arcs check
   allows 5 % or 2 ps and the fastest slews need the tight truncation error. Against
   ``trtol=0.1`` at tt, the largest change of a slew on nine seeded decks (1, 16 and 64 C_u of
@@ -94,8 +105,9 @@ same copies in decks of two.
   long, and with the trapezoidal rule 140 %. Steps of up to 1 ns are allowed in the quiet
   spans.
 
-The worst of several values (the slowest reset side state, the longer pulse width, the worse
-capacitance and the summary's worst delay) is picked by one function, otrank.characterise.worst.
+The worst of several values (the slowest reset side state, the longer RESET_B pulse width, the
+worse capacitance and the summary's worst delay) is picked by one function,
+otrank.characterise.worst.
 The named fault "reported worst delay taken as min" patches it.
 
 ot_hv_tap
@@ -111,7 +123,8 @@ Results
 -------
 
 The figures below are read from lib/ as committed at cd46a6a, where ``make lib`` wrote them,
-but for hold, which ``make lib`` wrote at 9be1405. Delays are at the nominal slew of 50 ps and a
+but for hold, which ``make lib`` wrote at 9be1405, and the pulse widths, which ``make lib`` wrote
+at 2f4d244. Delays are at the nominal slew of 50 ps and a
 load of 16 C_u (23.7 fF at tt, 22.8 fF at ss). signoff's logic, liberty and rebuilt checks pass
 on both files at cd46a6a and in ``.ci/run`` on a clean clone of f2cdb5a, which commits the hold
 tables, and its arcs check passes at cd46a6a. At f2cdb5a the arcs check holds one open item,
@@ -145,14 +158,17 @@ described under constraints at slow edges below.
      - -63 / 127
      - -81 / 185
    * - least pulse, CLK high / low, RESET_B low (ps)
-     - 172 / 164, 370
-     - 257 / 249, 568
+     - 252 / 167, 368
+     - 384 / 260, 569
    * - pin capacitance, CLK / D / RESET_B (fF)
      - 3.17 / 9.16 / 5.66
      - 3.05 / 9.02 / 5.45
    * - leakage, mean of ten states (pW)
      - 3.3
      - 380
+
+The least CLK high pulse is set by D = 0, where the slave is slower to flip before the falling
+clock closes it.
 
 D is the heaviest input because, with CLK low, it drives the master node through the open
 transmission gate. With CLK high it is 1.2 fF. The hold time is positive because the two clock
@@ -172,6 +188,13 @@ flip-flop meets the rule after clock edges of 0.5 ns and 2 ns at tt and ss (rows
 ``*_hold_slow_clock``). With the earlier scalar hold from a 50 ps clock edge, ot_hv_dfrbp_tg_1
 and ot_hv_dfrbp_hl_1 took the D that moved back on every case, and ot_hv_dfrbp_sa_1 on a rising
 D.
+
+The same bench places a CLK high pulse and a CLK low phase of the Liberty's least widths, with
+D = 1 and with D = 0, against pulses of 4 ns, and releases RESET_B at the Liberty recovery before a
+D = 1 capture, from a reset with CLK low and from one with a clock edge inside it, against a
+release 4 ns ahead (rows ``*_clock_width`` and ``*_recovery``). Every flip-flop meets both rows
+at tt and ss. The largest push-out is 9.2 %, the recovery of ot_hv_dfrbp_sa_1 after a clocked
+reset at ss (runs constraint_*_20261221T084236Z_2f4d244).
 
 Setup and hold are still taken with a 50 ps D edge. With D edges of 0.5 ns and 2 ns they are
 optimistic: at the Liberty setup each flip-flop misses the new D on some cases. At the Liberty
@@ -220,6 +243,15 @@ flip-flop and corner, and 196,872 and 217,032 device-ns for ot_hv_dfrbp_tg_1 at 
 217,966 and 240,286 for ot_hv_dfrbp_sa_1, and 232,028 and 255,788 for ot_hv_dfrbp_hl_1. Setup,
 recovery, removal, the pulse widths and every table other than hold came out the same as before
 at both corners.
+
+The width searches of both D levels and the second copy of the recovery and removal searches of
+ot_hv_dfrbp_sa_1 add 52 copy-runs per flip-flop and corner. They fit because the width and
+RESET_B pulse searches take 9 steps over 2 ns, and a high pulse and a RESET_B pulse start right
+after the lead. The plans (``make lib`` at 2f4d244) are 398 transients for each flip-flop and
+corner, and 193,202 and 213,362 device-ns for ot_hv_dfrbp_tg_1 at tt and ss, 225,930 and
+248,250 for ot_hv_dfrbp_sa_1, and 227,702 and 251,462 for ot_hv_dfrbp_hl_1. A table deck with
+all five loads would save 120 transients, but on one core its CLK decks of ot_hv_dfrbp_tg_1 took
+18.0 s against 9.8 s for the five decks of one load each.
 
 ``make lib`` at 9be1405 took 422 s for both corners of every cell under ``taskset -c 0,1``,
 against 269 s at e00e678 with a scalar hold. ot_hv_dfrbp_tg_1 took 134 s of worker time at tt

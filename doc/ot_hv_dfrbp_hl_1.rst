@@ -179,7 +179,7 @@ Timing
 ------
 
 From the committed Liberty files, with a 50 ps input edge: hold from ``make lib`` at 9be1405,
-the rest unchanged since ``make lib`` at f300faf. Delays are into 16 C_u on the output named
+the pulse widths from ``make lib`` at 2f4d244, the rest unchanged since ``make lib`` at f300faf. Delays are into 16 C_u on the output named
 (23.7 fF at tt, 22.8 fF at ss). Setup and hold are positive when D leads or trails the clock
 edge. Hold is a table over the clock slew, and the second hold row is its value at a 2 ns clock
 edge.
@@ -228,13 +228,13 @@ edge.
      - -63, 127
      - -111, 141
    * - least CLK high / low width
-     - 175 / 265
-     - 288 / 420
-     - 172 / 164
-     - 280 / 552
+     - 182 / 279
+     - 298 / 445
+     - 252 / 167
+     - 283 / 643
    * - least RESET_B low width
-     - 358
-     - 552
+     - 356
+     - 554
      -
      -
 

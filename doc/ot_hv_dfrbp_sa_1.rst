@@ -178,7 +178,8 @@ Timing
 ------
 
 From the committed Liberty files, with a 50 ps input edge: hold from ``make lib`` at 9be1405,
-the rest from ``make lib`` at df7ce5a. Delays are into 16 C_u on the output named (23.7 fF at
+the pulse widths and recovery from ``make lib`` at 2f4d244, the rest from ``make lib`` at
+df7ce5a. Delays are into 16 C_u on the output named (23.7 fF at
 tt, 22.8 fF at ss). Setup and hold are positive when D leads or trails the clock edge. Hold is a
 table over the clock slew, and the second hold row is its value at a 2 ns clock edge.
 
@@ -214,21 +215,31 @@ table over the clock slew, and the second hold row is its value at a 2 ns clock 
      - 491 / 726
      - 281 / 169
    * - recovery, removal of RESET_B
-     - -111, 141
-     - -168, 212
+     - -81, 141
+     - -129, 212
      - -63, 127
    * - least CLK high / low width
-     - 280 / 552
-     - 432 / 867
-     - 172 / 164
+     - 283 / 643
+     - 434 / 1033
+     - 252 / 167
 
 The stage decides after the two clock inverters and its own sense delay, so D may arrive about
 0.1 ns after the pin's edge, and must then stay until the decision is made: the hold time of a
 falling D is 352 ps at tt and 523 ps at ss with a 50 ps clock edge, and 472 ps and 726 ps with
 a 2 ns one. In the routed block, the sense-amplifier register
 takes D from Q of a transmission-gate bit, and OpenROAD reports a hold slack of 0.09 ns at tt
-and 0.14 ns at ss on that path (``make block`` on the tree of 9be1405). A low clock phase shorter than about 0.55 ns at tt
-leaves the stage without a full precharge.
+and 0.14 ns at ss on that path (``make block`` on the tree of 9be1405). A low clock phase shorter than 643 ps at tt and 1033 ps at ss
+leaves s_b and r_b short of a full precharge, and CLK to Q then grows by more than the Liberty
+note's 10 %. The least low phase at which Q still ends at the right rail is 552 ps at tt
+(``make lib`` at df7ce5a, which judged only that).
+
+A clock edge inside reset discharges the stack nodes of the sense stage (s_stack, r_stack, tail
+and reset_stack), which the operating point of reset has at 2.4 to 2.7 V, and they come back
+only by leakage. A release of RESET_B near the next rising edge then resolves late, so the
+recovery is searched from both starts and the Liberty holds the later one, set by the clocked
+reset. From the operating point alone it was -111 ps at tt and -168 ps at ss (``make lib`` at
+df7ce5a). Removal moves the safe way after a clocked reset, and its value comes from the
+operating point.
 
 Reset bench
 -----------

@@ -138,8 +138,8 @@ series (design review S1).
 ## Constraint bench
 
 The constraint bench (`python3 -m otrank.constraint`) puts each flip-flop at its own Liberty
-setup and hold in conditions that the characteriser's searches and signoff's arcs check leave
-out. signoff runs it as the benches constraint_tg, constraint_sa and constraint_hl at tt and ss
+setup, hold, least CLK widths and recovery in conditions that the characteriser's searches and
+signoff's arcs check leave out. signoff runs it as the benches constraint_tg, constraint_sa and constraint_hl at tt and ss
 on the extracted cells, against the committed Liberty of each corner, and `python3 -m
 otrank.constraint corners CELL` runs the same cases into a report in runs/.
 
@@ -147,7 +147,10 @@ One ngspice process per corner holds two copies of the cell for each case, with 
 Liberty's constraint searches (4 C_u) on Q and on Q_N. Each copy first stores the old level on a
 clock edge at 3 ns, and D takes the new level at 9 ns. In the copy under test the constrained D
 edge lies 5 % of the Liberty value past it on the safe side, and at least 5 ps, and in the
-reference D stays. The push-out is CLK to Q of the copy under test over that of the reference,
+reference D stays. A width case makes the CLK high pulse or low phase of the Liberty width plus
+5 %, against 4 ns in the reference. A recovery case holds D = 1 and RESET_B low from the start
+and releases it at the Liberty recovery plus 5 % before the clock edge at 14 ns, against 4 ns
+ahead in the reference. The push-out is CLK to Q of the copy under test over that of the reference,
 less 1, with Q read at its last 50 % crossing. A Q that ends more than a tenth of VDD from the
 new rail counts to the end of the run.
 
@@ -155,6 +158,8 @@ new rail counts to the end of the run.
 |---|---|---|
 | hold_pushout | hold of a rising and a falling D (50 ps edges) after clock edges of 0.5 ns and 2 ns | 0.1 |
 | data_slew_pushout | setup and hold of a rising and a falling D with edges of 0.5 ns and 2 ns, 50 ps clock edge | 0.1 |
+| width_pushout | CLK high pulse and CLK low phase of the Liberty widths, with D = 1 and with D = 0 | 0.1 |
+| recovery_pushout | recovery with CLK low through the reset, and with CLK rising at 3 ns and falling at 7 ns inside it | 0.1 |
 
 The limit is the Liberty note's rule for a constraint. The 5 % keeps a boundary that is a cliff
 (the hybrid latch keeps or loses the old D outright) from falling on either side with the time
