@@ -77,7 +77,9 @@ def test_d_edges_of_test_and_reference(kind, edge, new, sign):
     assert ramp == pytest.approx(0.5 / 0.6)
 
 
-@pytest.mark.parametrize("key, value", [(("hold", "rise"), 6.0), (("setup", "fall"), 6.0), (("hold", "fall"), -5.0)])
+@pytest.mark.parametrize("key, value", [
+    (("hold", "rise"), 6.0), (("setup", "fall"), 6.0), (("hold", "fall"), -5.0), (("width_high", None), 7.0),
+    (("width_low", None), 4.95), (("recovery", None), 7.0), (("recovery", None), -7.0)])
 def test_value_outside_the_bench_fails(key, value):
     values = dict(TG_TT) | {key: value}
     with pytest.raises(constraint.ConstraintError, match="outside the bench"):
@@ -125,15 +127,6 @@ def test_reset_and_clock_of_a_recovery_case(kind, clock_edges):
     assert crossings(test["RESET_B"], VDD / 2) == pytest.approx([CLOCK + 0.095])
     assert crossings(reference["RESET_B"], VDD / 2) == pytest.approx([CLOCK - 4.0])
     assert test["D"] == 1 and case.new == 1
-
-
-@pytest.mark.parametrize("key, value", [(("width_high", None), 7.0), (("width_low", None), 4.95),
-                                        (("recovery", None), 7.0), (("recovery", None), -7.0)])
-def test_width_or_recovery_outside_the_bench_fails(key, value):
-    values = dict(TG_TT) | {key: value}
-    with pytest.raises(constraint.ConstraintError, match="outside the bench"):
-        for group in constraint.GROUPS:
-            constraint.cases(timing(values), group)
 
 
 def test_missing_liberty_value_fails():
