@@ -165,6 +165,29 @@ The limit is the Liberty note's rule for a constraint. The 5 % keeps a boundary 
 (the hybrid latch keeps or loses the old D outright) from falling on either side with the time
 steps of the deck. The figures of every case go to cases.csv in the run folder.
 
+## Output load bench
+
+The output load bench (`python3 -m otrank.outputs`) checks that each arc of Q holds whatever the
+load on Q_N, and the other way round, within what the Liberty allows. signoff runs it as the
+benches outputs_tg, outputs_sa and outputs_hl at tt and ss on the extracted cells, against the
+committed Liberty of each corner, and `python3 -m otrank.outputs corners CELL` writes the same
+into a report in runs/.
+
+One ngspice process per corner holds six copies of the cell: at clock and RESET_B edges of 50 ps
+and of 2 ns (20 to 80 %), Q at the third load of the tables (16 C_u) with Q_N at its
+max_capacitance, the other way round, and both at their max_capacitance. RESET_B is released at
+2 ns, rising clock edges at 8, 20 and 32 ns take Q up, down and up, and RESET_B falls at 44 ns
+with CLK low. Each output is judged at its own load against the Liberty's table entry at the
+same edge and load, which the characteriser takes with the other output open.
+
+| Figure | Cases | Limit |
+|---|---|---|
+| arc_deviation | CLK to Q and Q_N rise and fall, RESET_B to Q fall and to Q_N rise, in every copy | 0.05 |
+
+A deviation is the difference from the Liberty, less 2 ps, over the Liberty value, so the limit
+is the 5 % or 2 ps to which the Liberty must re-simulate. The figures of every arc go to arcs.csv
+in the run folder.
+
 ## Hold chain bench
 
 `make hold-chain` runs `python3 -m otrank.chain` on the extracted netlist of each cell in the
