@@ -37,7 +37,7 @@ SEARCH_WINDOW_NS = 4.0   # simulated past the clock edge or a later constrained 
 CLOCK_NS = 5.0        # 50 % of the clock edge under test, in a copy that starts at an operating point
 
 # SEEDED DECKS
-LEAD_NS = 1.0         # quiet time from the operating point to the first edge
+LEAD_NS = 0.5         # quiet time from the operating point to the first edge
 
 # BUDGET
 BUDGET = 400          # transients per flip-flop and corner
@@ -363,7 +363,7 @@ class Schedule:
 
 def period_ns(slew_ns, corner):
     # The 64 C_u load needs a few ns to settle at ss; the slowest ramp adds its own length.
-    return round(2 * ramp_ns(slew_ns) + (10.0 if corner.process == "tt" else 12.0), 3)
+    return round(2 * ramp_ns(slew_ns) + (10.0 if corner.process == "tt" else 11.0), 3)
 
 
 def energy_measures(control, prefix, instance, schedule, event):

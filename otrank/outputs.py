@@ -183,8 +183,10 @@ class Result:
 
     @property
     def deviation(self):
-        """The difference over the Liberty value, less the 2 ps that signoff allows."""
-        excess = max(abs(self.simulated_ns - self.liberty_ns) - ALLOWED_PS * 1e-3, 0.0)
+        """How far the cell is slower than the Liberty, less the 2 ps that signoff allows, over the
+        Liberty value. A faster cell counts as none: a RESET_B arc is the slowest of four side
+        states, so it is pessimistic for the others by design."""
+        excess = max(self.simulated_ns - self.liberty_ns - ALLOWED_PS * 1e-3, 0.0)
         return excess / self.liberty_ns
 
 
@@ -264,7 +266,7 @@ def summary(cell, netlist, corners_, liberties, outcomes, judged):
     lines = [f"# {cell} output load bench", "",
              f"Netlist: {netlist}. Each output of a copy is judged at its own load against the Liberty, "
              "with the other output at the third load of the tables or at its max_capacitance. A deviation "
-             f"is the difference over the Liberty value, less {ALLOWED_PS:g} ps.", "",
+             f"is how far the cell is slower than the Liberty, less {ALLOWED_PS:g} ps, over the Liberty value.", "",
              "| corner | supply (V) | temperature (C) | Liberty | seconds |", "|---|---|---|---|---|"]
     for corner in corners_:
         lines.append(f"| {corner.name} | {corner.vdd:g} | {corner.temp:g} | {liberties[corner.name]} | "

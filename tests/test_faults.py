@@ -70,9 +70,9 @@ def drawn_layers(copy, cell):
             for index, info in zip(layout.layer_indexes(), layout.layer_infos())}
 
 
-# The s_stack wire runs under the devices from MN_S (column at x = 12.565 um) to MN_D
-# (16.075 um), 0.44 to 0.60 um above the lower edge, with its contact pads at both ends.
-S_STACK_WIRE = db.Box(12435, 440, 16205, 600)
+# The s_stack wire runs under the devices from MN_S (column at x = 14.965 um) to MN_D
+# (18.475 um), 0.44 to 0.60 um above the lower edge, with its contact pads at both ends.
+S_STACK_WIRE = db.Box(14835, 440, 18605, 600)
 
 
 def test_sense_node_fault_cuts_the_s_stack_wire(tmp_path):

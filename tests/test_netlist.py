@@ -374,7 +374,7 @@ def netlist_of(cell, tmp_path, schematic=None):
     ("ot_hv_tap", 0, []),
     (FLIP_FLOP, 4, [CORE]),
     (CORE, 24, []),
-    (STRONGARM, 4, [STRONGARM_CORE]),
+    (STRONGARM, 8, [STRONGARM_CORE]),
     (STRONGARM_CORE, 27, []),
     (HYBRID, 4, [HYBRID_CORE]),
     (HYBRID_CORE, 29, []),
@@ -448,6 +448,10 @@ MP_CLKN    sg13_hv_pmos clk_n         CLK      VDD           VDD 1.00
 MN_CLKN    sg13_hv_nmos clk_n         CLK      VSS           VSS 0.45
 MP_CLKP    sg13_hv_pmos clk_p         clk_n    VDD           VDD 1.50
 MN_CLKP    sg13_hv_nmos clk_p         clk_n    VSS           VSS 0.60
+MP_QOUT    sg13_hv_pmos Q             qn_latch VDD           VDD 1.50
+MN_QOUT    sg13_hv_nmos Q             qn_latch VSS           VSS 0.90
+MP_QNOUT   sg13_hv_pmos Q_N           q_latch  VDD           VDD 1.50
+MN_QNOUT   sg13_hv_nmos Q_N           q_latch  VSS           VSS 0.90
 """
 
 STRONGARM_CORE_DEVICES = """
@@ -536,7 +540,7 @@ def devices_written(elements):
 
 @pytest.mark.parametrize("cell, core, core_ports, clocks", [
     (FLIP_FLOP, CORE, ["Q", "Q_N", "CLK", "CLKB", "D", "RESET_B", "VDD", "VSS"], {"CLK": "clk_p", "CLKB": "clk_n"}),
-    (STRONGARM, STRONGARM_CORE, PORTS, {"CLK": "clk_p"}),
+    (STRONGARM, STRONGARM_CORE, PORTS, {"CLK": "clk_p", "Q": "q_latch", "Q_N": "qn_latch"}),
     (HYBRID, HYBRID_CORE, PORTS, {"CLK": "clk_p"}),
 ])
 def test_flip_flop_netlist_holds_cell_and_core(tmp_path, ci, cell, core, core_ports, clocks):

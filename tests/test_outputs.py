@@ -73,10 +73,11 @@ def test_edges_of_a_copy(slew):
 
 
 # JUDGE
-# Hand values: 5 % of the Liberty value after the 2 ps that signoff allows.
+# Hand values: 5 % of the Liberty value after the 2 ps that signoff allows, and a cell faster than
+# the Liberty counts as none.
 
-@pytest.mark.parametrize("simulated, deviation", [(1.052, 0.05), (1.0531, 0.0511), (0.948, 0.05), (1.0019, 0.0),
-                                                  (0.0119, 0.0), (0.0131, 0.11)])
+@pytest.mark.parametrize("simulated, deviation", [(1.052, 0.05), (1.0531, 0.0511), (0.948, 0.0), (0.6, 0.0),
+                                                  (1.0019, 0.0), (0.0119, 0.0), (0.0131, 0.11)])
 def test_deviation(simulated, deviation):
     liberty = 1.0 if simulated > 0.5 else 0.01
     result = outputs.Result(outputs.Copy(0.05, 0.016, 0.064), "Q", "CLK", "cell_fall", simulated, liberty)
@@ -182,4 +183,7 @@ def test_transmission_gate_cell_meets_its_liberty(tmp_path):
     # a swapped edge or a factor of 2 would show here: every arc within 5 % of the table
     for result in results:
         assert result.simulated_ns == pytest.approx(result.liberty_ns, rel=0.05), result.name
+    # and the figure is taken in the sense in which the Liberty would be optimistic
+    slowest = max(results, key=lambda result: result.simulated_ns - result.liberty_ns)
+    assert found["arc_deviation"][1] == pytest.approx(slowest.deviation)
     assert characterise.SLEWS_NS[0] in outputs.SLEWS_NS and characterise.SLEWS_NS[-1] in outputs.SLEWS_NS

@@ -208,7 +208,7 @@ def test_project_configuration():
     assert sorted(left_out) == ["clk_n", "clk_p", "master_keep_n", "master_keep_p", "nand_stack",
                                 "slave_keep_n", "slave_keep_p", "slave_reset"]
     _, judged_names, left_out = stopped.read_config(SA)
-    assert judged_names == ["Q", "Q_N", "s_b", "r_b", "d_b", "reset"]
+    assert judged_names == ["Q", "Q_N", "q_latch", "qn_latch", "s_b", "r_b", "d_b", "reset"]
     assert len(left_out) == 9
     _, judged_names, left_out = stopped.read_config(HL)
     assert judged_names == ["Q", "Q_N", "x", "latch", "latch_b", "clk_d", "window_1", "window_2", "reset"]
@@ -267,7 +267,8 @@ def test_nodes_of_the_schematic_netlists():
     nodes = stopped.place_nodes(TG_SCHEMATIC, TG, *stopped.read_config(TG))
     assert nodes["master"] == "x1.master" and nodes["Q_N"] == "q_n"
     nodes = stopped.place_nodes(SA_SCHEMATIC, SA, *stopped.read_config(SA))
-    assert nodes == {"Q": "q", "Q_N": "q_n", "s_b": "x1.s_b", "r_b": "x1.r_b", "d_b": "x1.d_b", "reset": "x1.reset"}
+    assert nodes == {"Q": "q", "Q_N": "q_n", "q_latch": "q_latch", "qn_latch": "qn_latch", "s_b": "x1.s_b",
+                     "r_b": "x1.r_b", "d_b": "x1.d_b", "reset": "x1.reset"}
     nodes = stopped.place_nodes(HL_SCHEMATIC, HL, *stopped.read_config(HL))
     assert nodes["x"] == "x1.x" and nodes["clk_d"] == "x1.clk_d" and len(nodes) == 9
 
@@ -322,9 +323,10 @@ def test_new_net_of_the_core_schematic_fails(tmp_path):
 
 @pytest.mark.parametrize("old, new, message", [
     (f".subckt {SA} ", ".subckt nokit_cell ", f"no .subckt {SA}"),
-    (f"x1 Q Q_N clk_p D RESET_B VDD VSS {SA}_core", f"x2 Q Q_N clk_p D RESET_B VDD VSS {SA}_core",
+    (f"x1 q_latch qn_latch clk_p D RESET_B VDD VSS {SA}_core", f"x2 q_latch qn_latch clk_p D RESET_B VDD VSS {SA}_core",
      "must hold only x1"),
-    (f"x1 Q Q_N clk_p D RESET_B VDD VSS {SA}_core", f"x1 Q Q_N clk_p D RESET_B VDD {SA}_core", "connects 6 nets to 7"),
+    (f"x1 q_latch qn_latch clk_p D RESET_B VDD VSS {SA}_core", f"x1 q_latch qn_latch clk_p D RESET_B VDD {SA}_core",
+     "connects 6 nets to 7"),
     (f".subckt {SA} Q Q_N CLK D RESET_B VDD VSS", f".subckt {SA} Q Q_N CLK D VDD VSS", "has ports"),
     ("XMN_QN_RESET qn_stack_r RESET_B VSS VSS sg13_hv_nmos w=0.90u l=0.45u ng=1 m=1\n.ends",
      "XMN_QN_RESET qn_stack_r RESET_B VSS VSS sg13_hv_nmos w=0.90u l=0.45u ng=1 m=1\n", "no .ends"),

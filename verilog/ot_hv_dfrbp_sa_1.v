@@ -22,24 +22,24 @@ module ot_hv_dfrbp_sa_1 (Q, Q_N, CLK, D, RESET_B);
 
   specify
     // CLOCK TO OUTPUT
-    (posedge CLK => (Q : D)) = (0.634, 0.610);
-    (posedge CLK => (Q_N : D)) = (0.604, 0.764);
+    (posedge CLK => (Q : D)) = (0.846, 0.617);
+    (posedge CLK => (Q_N : D)) = (0.724, 0.648);
 
     // RESET
     // Reset only makes Q fall and Q_N rise, so each arc has one Liberty delay. It fills
     // both slots, and the slot that never occurs (Q rise, Q_N fall) repeats it.
-    (negedge RESET_B => (Q : RESET_B)) = (0.577, 0.577);
-    (negedge RESET_B => (Q_N : RESET_B)) = (0.495, 0.495);
+    (negedge RESET_B => (Q : RESET_B)) = (0.430, 0.430);
+    (negedge RESET_B => (Q_N : RESET_B)) = (0.648, 0.648);
 
     // TIMING CHECKS
-    $setuphold(posedge CLK, posedge D, -0.111, 0.213);
-    $setuphold(posedge CLK, negedge D, -0.098, 0.384);
-    $recrem(posedge RESET_B, posedge CLK, -0.081, 0.141);
+    $setuphold(posedge CLK, posedge D, -0.116, 0.218);
+    $setuphold(posedge CLK, negedge D, -0.098, 0.359);
+    $recrem(posedge RESET_B, posedge CLK, -0.085, 0.141);
 
     // Yosys rejects $width, so the pulse-width checks are hidden from it.
 `ifndef YOSYS
-    $width(posedge CLK, 0.283);
-    $width(negedge CLK, 0.643);
+    $width(posedge CLK, 0.295);
+    $width(negedge CLK, 0.635);
     $width(negedge RESET_B, 0.298);
 `endif
   endspecify

@@ -184,9 +184,11 @@ same edge and load, which the characteriser takes with the other output open.
 |---|---|---|
 | arc_deviation | CLK to Q and Q_N rise and fall, RESET_B to Q fall and to Q_N rise, in every copy | 0.05 |
 
-A deviation is the difference from the Liberty, less 2 ps, over the Liberty value, so the limit
-is the 5 % or 2 ps to which the Liberty must re-simulate. The figures of every arc go to arcs.csv
-in the run folder.
+A deviation is how far the cell is slower than the Liberty, less 2 ps, over the Liberty value,
+so the limit is the 5 % or 2 ps to which the Liberty must re-simulate, in the sense in which STA
+would be optimistic. A cell faster than the table counts as none, because a RESET_B table holds
+the slowest of four levels of CLK and D and is pessimistic for the others by design. The figures
+of every arc go to arcs.csv in the run folder.
 
 ## Hold chain bench
 
