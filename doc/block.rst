@@ -101,19 +101,18 @@ Run of ``make block`` on the tree of 000d624, on this machine (OpenROAD with two
      - 120.00 um by 30.24 um, 6 rows of 250 sites
    * - cells
      - 8 ot_hv_dfrbp_tg_1, 1 ot_hv_dfrbp_sa_1, 2 ot_hv_dfrbp_hl_1, 9 ot_hv_inv_1, 36 ot_hv_tap
-       (12 endcaps and 24 taps), 911 ot_hv_fill_1
+       (12 endcaps and 24 taps), 906 ot_hv_fill_1
    * - utilisation
-     - 32.1 % by the logic cells (1163.6 um2), 39.3 % with the taps
+     - 32.4 % by the logic cells (1175.7 um2), 39.6 % with the taps
    * - routing
-     - 1670 um of global route, 175 vias, no violation after detailed routing
+     - 1656 um of global route, 175 vias, no violation after detailed routing
    * - largest distance to a tie
      - 16.89 um in the four middle rows, 8.25 um in the first and last
    * - worst setup slack
      - 17.38 ns at tt and 17.06 ns at ss, on a 20 ns clock
    * - worst hold slack
-     - 0.09 ns at tt (into serial_out_register and serial_latch_1) and 0.11 ns at ss (into
-       serial_latch_1), with hold read from the Liberty's clock-slew tables (``make block`` on
-       the tree of 9be1405)
+     - 0.09 ns at tt and 0.11 ns at ss (into serial_latch_1), with hold read from the Liberty's
+       clock-slew tables (``make block`` on the tree of fcc70bb)
 
 The timing uses the parasitics that OpenROAD estimates from the global route, with the clock
 propagated over its routed net, since the library has no clock buffer yet. The flow writes the

@@ -384,3 +384,9 @@ Found in the built library
      - high
      - Both D levels under the 10 % rule, and a clocked-reset copy.
      - Rows ``*_clock_width`` and ``*_recovery``.
+   * - B3
+     - Q of ot_hv_dfrbp_sa_1 fell only after Q_N charged its own load, up to 2.7 times the
+       Liberty within max_capacitance.
+     - high
+     - Output inverters from the other side of the latch.
+     - Rows ``*_arcs_other_output_load``.

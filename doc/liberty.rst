@@ -79,14 +79,14 @@ same copies in decks of two.
   bracket, 10 steps for setup, hold, recovery and removal and 9 steps over 2 ns for the widths.
   One ngspice process in pipe mode holds the seeded copies of one search with 4 C_u on Q, and
   each step alters the input sources and runs one transient. The clock edge under test comes
-  5 ns after the start for setup, recovery and removal, right after the 1 ns lead for a high
+  5 ns after the start for setup, recovery and removal, right after the 0.5 ns lead for a high
   pulse and a RESET_B pulse, and after a low phase of up to 2 ns for a low pulse. A hold search
   has its own session for each clock slew, with the clock edge as soon after the lead as its
   ramp and a D edge at the bracket's low end (-0.5 ns) allow. Each transient ends 4 ns after
   the clock edge or the constrained edge, whichever is later.
 - A constraint passes while CLK to Q stays within 10 % of the value of a reference run and Q
-  ends at the expected rail. In the reference the constrained input moves 4 ns before the clock
-  or not at all, and a CLK pulse lasts 2 ns. Removal passes while Q stays below 10 % of vdd.
+  ends at the expected rail. In the reference the constrained input moves 4.46 ns before the
+  clock or not at all, and a CLK pulse lasts 2 ns. Removal passes while Q stays below 10 % of vdd.
 - A CLK width search holds two copies, one with D = 1 and Q = 0 and one with D = 0 and Q = 1,
   and a step passes only when both pass. The RESET_B pulse width is the longer of the values
   with CLK low and with CLK high.
@@ -94,8 +94,8 @@ same copies in decks of two.
   at the operating point of reset, and in the other CLK rises and falls inside the reset (1 ns
   high, then 1 ns low before the reference release), as with reset held over a running clock.
   That edge leaves the stack nodes of the sense stage discharged, and they come back only by
-  leakage (still not after 1 us), so a release near the next edge resolves late. The operating
-  point has them at 2.4 to 2.7 V.
+  leakage, so a release near the next edge resolves late. The static run at tt has them at 2.42
+  to 2.74 V in reset (``make lib`` at fcc70bb).
 - Every transient uses Gear integration with ``trtol=0.1``, because signoff's arcs check
   allows 5 % or 2 ps and the fastest slews need the tight truncation error. Against
   ``trtol=0.1`` at tt, the largest change of a slew on nine seeded decks (1, 16 and 64 C_u of
@@ -122,13 +122,11 @@ pins, so that OpenROAD and OpenSTA can read a block that places it.
 Results
 -------
 
-The figures below are read from lib/ as committed at cd46a6a, where ``make lib`` wrote them,
-but for hold, which ``make lib`` wrote at 9be1405, and the pulse widths, which ``make lib`` wrote
-at 2f4d244. Delays are at the nominal slew of 50 ps and a
-load of 16 C_u (23.7 fF at tt, 22.8 fF at ss). signoff's logic, liberty and rebuilt checks pass
-on both files at cd46a6a and in ``.ci/run`` on a clean clone of f2cdb5a, which commits the hold
-tables, and its arcs check passes at cd46a6a. At f2cdb5a the arcs check holds one open item,
-described under constraints at slow edges below.
+The figures below are read from lib/ as committed at fcc70bb, where ``make lib`` wrote them.
+Delays are at the nominal slew of 50 ps and a load of 16 C_u (23.7 fF at tt, 22.8 fF at ss).
+In ``.ci/run`` on a clean clone of 6b24b16, with the files of 2f4d244, signoff's logic, liberty
+and rebuilt checks passed on both files, and its arcs check held one open item, described under
+constraints at slow edges below.
 
 .. list-table:: ot_hv_dfrbp_tg_1
    :header-rows: 1
@@ -141,7 +139,7 @@ described under constraints at slow edges below.
      - 661 / 658
    * - CLK to Q_N, rise / fall (ps)
      - 568 / 565
-     - 858 / 848
+     - 858 / 849
    * - RESET_B to Q fall, to Q_N rise (ps)
      - 488 / 621
      - 755 / 955
@@ -214,44 +212,31 @@ the transients, the simulated ns, and the device-ns: the transistors of every co
 ns that it is simulated for, summed over the plan. Run time follows the device-ns, and a plan
 fails past 260,000 device-ns or 400 transients for one cell at one corner.
 
-``make lib`` at cd46a6a took 99 s of worker time for ot_hv_dfrbp_tg_1 at tt
-(197,397 device-ns, 0.50 ms per device-ns) and 98 s at ss (237,717 device-ns, 0.41 ms), with
-two workers on two cores. At those rates the limit allows 130 s at tt and 107 s at ss, so seven
-flip-flops at both corners fit the 14 minutes of the CI budget on two cores. The plan for
-ot_hv_dfrbp_tg_1 is 296 transients per corner, of which 130 are the worst case of the ten
-bisections and their reference runs.
+The limit was set from ``make lib`` at cd46a6a, which took 99 s of worker time for
+ot_hv_dfrbp_tg_1 at tt (197,397 device-ns, 0.50 ms per device-ns) and 98 s at ss (237,717
+device-ns, 0.41 ms), with two workers on two cores. At those rates the limit allows 130 s at tt
+and 107 s at ss, so that seven flip-flops at both corners fit the 14 minutes of the CI budget on
+two cores.
 
-ot_hv_dfrbp_sa_1 has 31 transistors against 28, and at the old period of 14 ns per table event
-at ss its plan came to 263,187 device-ns, past the limit. The period at ss is now 13 ns, which
-gives 252,027 device-ns for ot_hv_dfrbp_sa_1 and 227,637 for ot_hv_dfrbp_tg_1. The ss Liberty of
-ot_hv_dfrbp_tg_1 made with 13 ns differs from the one made with 14 ns by at most 0.26 %, in the
-D pin capacitance, and its delay, slew and constraint values by less than 0.03 %.
+The period of a table event is 10 ns at tt and 11 ns at ss, plus twice the ramp, and every
+deck and search starts with a quiet lead of 0.5 ns from its operating point. The longest delay
+in the ss tables is 2.5 ns, well inside 11 ns. ot_hv_dfrbp_sa_1 has 35 transistors with its
+output inverters, against 28 in ot_hv_dfrbp_tg_1 and 33 in ot_hv_dfrbp_hl_1, and it sets the
+limit: at a period of 12 ns and a lead of 1 ns its plan came to 280,283 device-ns at ss.
 
-ot_hv_dfrbp_hl_1 has 33 transistors, and at 13 ns its plan at ss came to 279,717 device-ns with
-the latch stack drawn as six fingers and 268,287 with it as three devices. The period at
-ss is now 12 ns, which gives 256,407 device-ns for ot_hv_dfrbp_hl_1, 240,867 for
-ot_hv_dfrbp_sa_1 and 217,557 for ot_hv_dfrbp_tg_1 (``make lib`` at f300faf). Against the files
-made with 13 ns, the ss delays, slews and constraints of ot_hv_dfrbp_tg_1 moved by less than
-0.004 % and those of ot_hv_dfrbp_sa_1 by less than 0.26 % (a pin capacitance). Internal power
-values moved by up to 1.0 % (tg) and 1.5 % (sa), because each event's energy is integrated over
-a shorter period. The longest delay in the ss tables is 2.5 ns, well inside 12 ns.
+The plans (``make lib`` at fcc70bb) are 398 transients for
+each flip-flop and corner, and 185,922 and 196,002 device-ns for ot_hv_dfrbp_tg_1 at tt and ss,
+245,983 and 258,583 for ot_hv_dfrbp_sa_1, and 219,122 and 231,002 for ot_hv_dfrbp_hl_1. Against
+the files made with 12 ns and 1 ns, the tables of ot_hv_dfrbp_tg_1 and ot_hv_dfrbp_hl_1 moved by
+less than 0.05 % in delay and slew, and by up to 3.9 % in a few internal power entries near zero.
 
-The hold tables add eight searches per flip-flop and corner. To keep them within the limits,
-every search transient ends 4 ns after its last edge in place of 10 ns, and a hold search starts
-its clock right after the lead. The plans (``make lib`` at 9be1405) are 400 transients for each
-flip-flop and corner, and 196,872 and 217,032 device-ns for ot_hv_dfrbp_tg_1 at tt and ss,
-217,966 and 240,286 for ot_hv_dfrbp_sa_1, and 232,028 and 255,788 for ot_hv_dfrbp_hl_1. Setup,
-recovery, removal, the pulse widths and every table other than hold came out the same as before
-at both corners.
-
-The width searches of both D levels and the second copy of the recovery and removal searches of
-ot_hv_dfrbp_sa_1 add 52 copy-runs per flip-flop and corner. They fit because the width and
-RESET_B pulse searches take 9 steps over 2 ns, and a high pulse and a RESET_B pulse start right
-after the lead. The plans (``make lib`` at 2f4d244) are 398 transients for each flip-flop and
-corner, and 193,202 and 213,362 device-ns for ot_hv_dfrbp_tg_1 at tt and ss, 225,930 and
-248,250 for ot_hv_dfrbp_sa_1, and 227,702 and 251,462 for ot_hv_dfrbp_hl_1. A table deck with
-all five loads would save 120 transients, but on one core its CLK decks of ot_hv_dfrbp_tg_1 took
-18.0 s against 9.8 s for the five decks of one load each.
+Hold is a table of five searches per data edge. A width search holds a D = 1 copy and a
+D = 0 copy, and the recovery and removal searches of ot_hv_dfrbp_sa_1 a second copy with the
+clocked reset. They fit because the width and RESET_B pulse searches take 9 steps over 2 ns, a
+high pulse and a RESET_B pulse start right after the lead, and every search transient ends 4 ns
+after its last edge. A table deck with all five loads would save 120 transients, but on one core
+the CLK decks of ot_hv_dfrbp_tg_1 took 18.0 s that way against 9.8 s for the five decks of one
+load each.
 
 ``make lib`` at 9be1405 took 422 s for both corners of every cell under ``taskset -c 0,1``,
 against 269 s at e00e678 with a scalar hold. ot_hv_dfrbp_tg_1 took 134 s of worker time at tt

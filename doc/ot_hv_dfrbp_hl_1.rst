@@ -115,8 +115,7 @@ and 346 ps on the schematic netlist, which the schematic's text line gives).
 Layout
 ------
 
-The cell is 47 sites wide (22.56 um by 5.04 um, 113.70 um\ :sup:`2`, the same as
-ot_hv_dfrbp_sa_1) and holds 33 transistors from the kit's nmosHV and pmosHV PCells, with one
+The cell is 47 sites wide (22.56 um by 5.04 um, 113.70 um\ :sup:`2`) and holds 33 transistors from the kit's nmosHV and pmosHV PCells, with one
 substrate tie and one NWell tie of its own.
 
 - From left to right: the two clock inverters, the reset inverter, the window inverters on
@@ -360,7 +359,7 @@ Study
 
 In the study testbench at tt (run study_20261220T192211Z_f300faf), the library cell at its drawn
 sizes gives these minimum D-Q delays, worse data edge, beside the other two topologies (runs
-study_20261220T160331Z_df7ce5a and study_20261220T104500Z_7550e2f). The least D-Q lies at a
+study_20261221T093148Z_fcc70bb and study_20261220T104500Z_7550e2f). The least D-Q lies at a
 setup of about -160 ps at the pins, and the study note gives both forms and the energies.
 
 .. list-table::
@@ -372,19 +371,19 @@ setup of about -160 ps at the pins, and the study note gives both forms and the 
      - ot_hv_dfrbp_tg_1 (ps)
    * - EE4
      - 432.2
-     - 465.9
+     - 690.5
      - 427.3
    * - EE16
      - 519.3
-     - 575.3
+     - 788.4
      - 535.9
    * - EE64
      - 851.4
-     - 1002.1
+     - 1126.4
      - 888.2
    * - EE4-big
      - 825.1
-     - 945.4
+     - 1069.8
      - 825.8
 
 Monte Carlo

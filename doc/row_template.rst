@@ -95,7 +95,7 @@ arithmetic and the check of the placed rows.
 
 A tapless cell has a width limit of its own. signoff's drc check places each cell in a row of
 tap, cell, filler, cell and tap, and the filler in the middle must stay within 20 um of a tie,
-so a tapless cell may be about 40 sites (19.2 um) wide at most. ot_hv_dfrbp_sa_1 is 47 sites
+so a tapless cell may be about 40 sites (19.2 um) wide at most. ot_hv_dfrbp_sa_1 is 52 sites
 wide and carries a substrate and an NWell tie of its own for that reason (its cell note).
 
 Flip-flop sketch

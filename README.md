@@ -14,7 +14,7 @@ site (`ot_hv_site`), and never shares a row with sg13g2_stdcell.
 | ot_hv_tap | NWell tie to VDD, substrate tie to VSS | schematic, netlist, layout script, LEF, Liberty (area only), Verilog, rail bench |
 | ot_hv_fill_1 | filler, rails, wells, implants and thick oxide only | schematic, netlist, layout script, LEF, Liberty (area only), Verilog, rail bench |
 | ot_hv_dfrbp_tg_1 | D flip-flop, rising edge, asynchronous active-low reset, Q and Q_N | two-level schematic (core with CLK and CLKB), netlist, layout script, LEF, Liberty (tt, ss), Verilog with timing, function bench |
-| ot_hv_dfrbp_sa_1 | the same function, StrongARM sense-amplifier stage and NAND latch | two-level schematic (core with CLK), netlist, layout script, LEF, Liberty (tt, ss), Verilog with timing, reset bench, stopped-clock bench, hold chain bench |
+| ot_hv_dfrbp_sa_1 | the same function, StrongARM sense-amplifier stage, NAND latch and output inverters | two-level schematic (core with CLK), netlist, layout script, LEF, Liberty (tt, ss), Verilog with timing, reset bench, stopped-clock bench, hold chain bench |
 | ot_hv_dfrbp_hl_1 | the same function, hybrid latch with its own window | two-level schematic (core with CLK), netlist, layout script, LEF, Liberty (tt, ss), Verilog with timing, reset bench, stopped-clock bench, hold chain bench |
 
 The other flip-flops and cells, datasheets, the re-sizing and the ranking of the study are not
@@ -236,8 +236,8 @@ flip-flop at EE4, EE16, EE64 and EE4-big at tt, and writes its configuration, a 
 summary to `runs/RUN_ID/`, where RUN_ID names the target, the UTC time and the commit. `make
 study TOPOLOGY=ot_hv_dfrbp_tg_1 LOAD=EE16` runs one slice, and `RUNS=` moves the report. The
 whole set took 111 s on six cores (run study_20261220T104500Z_7550e2f), and `.ci/run` runs
-the EE16 slice of ot_hv_dfrbp_tg_1 as a smoke. ot_hv_dfrbp_sa_1 took 56 s on six cores (run
-study_20261220T160331Z_df7ce5a), and ot_hv_dfrbp_hl_1 160 s on two (run
+the EE16 slice of ot_hv_dfrbp_tg_1 as a smoke. ot_hv_dfrbp_sa_1 took 83 s on eight cores shared
+with other runs (run study_20261221T093148Z_fcc70bb), and ot_hv_dfrbp_hl_1 160 s on two (run
 study_20261220T192211Z_f300faf). The study note in doc/ gives the method and the
 figures.
 
