@@ -392,7 +392,7 @@ Monte Carlo
 ``make mc`` ran the full searches of 200 samples at each load point on the extracted library
 cell at tt with the kit's hv mismatch (run mc_20261220T192606Z_f300faf, 6217 s on six cores). At
 EE16 the D-Q mean was 519.3 ps with a sigma of 5.09 ps, against 3.60 ps for ot_hv_dfrbp_tg_1 and
-5.86 ps for ot_hv_dfrbp_sa_1, and the setup shift had a sigma of 4.3 ps (D rise) and 1.7 ps
+6.05 ps for ot_hv_dfrbp_sa_1, and the setup shift had a sigma of 4.3 ps (D rise) and 1.7 ps
 (D fall). No sample at any load point missed D at 20 ps ahead of the nominal capture boundary.
 The locked Monte Carlo rows of signoff name ot_hv_dfrbp_tg_1 and ot_hv_dfrbp_sa_1 only, so this
 cell has no CI bench. The study note gives the four load points.

@@ -4,7 +4,8 @@ ot_hv_dfrbp_sa_1
 ot_hv_dfrbp_sa_1 is a rising-edge D flip-flop with asynchronous active-low reset, built as the
 StrongARM flip-flop of "Load-Sensitive Flip-Flop Characterization" (section 3, Figure 2(b)): a
 sense-amplifier stage that decides on the rising clock edge, followed by a cross-coupled NAND
-latch that holds the decision while the stage precharges. It is the study's second topology.
+latch that holds the decision while the stage precharges, and two output inverters. It is the
+study's second topology.
 Its ports and their order are those of the kit's sg13g2_dfrbp_1.
 
 .. list-table::
@@ -48,9 +49,13 @@ decision: s_b falls for D = 1 and r_b falls for D = 0. The shorting device MN_SH
 is tied to VDD, joins the two stack nodes, so the low side keeps a path to the tail when D
 changes while CLK is high, and the stage stays static through the whole high phase.
 
-The output latch is Q = NAND(s_b, Q_N) and Q_N = NAND3(r_b, Q, RESET_B). A falling s_b raises Q,
-and a falling r_b raises Q_N, which then pulls Q down through the Q NAND. Q therefore falls one
-gate later than it rises, which is the known weakness of this output stage.
+The output latch is q_latch = NAND(s_b, qn_latch) and qn_latch = NAND3(r_b, q_latch, RESET_B). A
+falling s_b raises q_latch, and a falling r_b raises qn_latch, which then pulls q_latch down
+through the NAND2. Each latch node would wait for the other to move, so a pin on a latch node
+would make the delay of one output depend on the load of the other. The library cell therefore
+drives the pins with inverters from the other side of the latch (Q from qn_latch, Q_N from
+q_latch), and the latch nodes carry only each other and one inverter gate. Q rises three gates
+after s_b falls and falls two gates after r_b falls, and Q_N the other way round.
 
 Reset acts on the stage as well as on the latch. A reset of the latch alone would leave Q at 1
 while CLK is high and the stage holds s_b low, and Q would rise on release with no clock edge
@@ -100,6 +105,10 @@ tail, reset_stack and the NAND stack nodes) are named in the stopped-clock bench
      - MP_QN_R; MP_QN_Q, MP_QN_RESET; MN_QN_Q, MN_QN_R, MN_QN_RESET
      - 1.20; 0.60 each; 0.90 each
      - Q_N rises fast on r_b, then pulls Q down
+   * - output inverters (library cell)
+     - MP_QOUT, MN_QOUT; MP_QNOUT, MN_QNOUT
+     - 1.50, 0.90 each
+     - drive the pins, so that neither latch node sees a pin's load
 
 L is 0.45 um for every NMOS and 0.40 um for every PMOS. The widths were chosen on a
 hand-written copy of the schematic netlist at tt, ss, fs and sf of cornerMOShv.lib (3.3 V and
@@ -112,16 +121,24 @@ notes and are not repeated in CI. The schematic's text line gives the same sizin
 Layout
 ------
 
-The cell is 47 sites wide (22.56 um by 5.04 um, 113.70 um\ :sup:`2`) and holds 31 transistors
+The cell is 52 sites wide (24.96 um by 5.04 um, 125.80 um\ :sup:`2`) and holds 35 transistors
 from the kit's nmosHV and pmosHV PCells, with one substrate tie and one NWell tie of its own.
 For comparison, ot_hv_dfrbp_tg_1 covers 91.93 um\ :sup:`2` in 38 sites.
 
-- From left to right: the Q and Q_N NANDs, the reset inverter with MP_RESET_S and MP_PRE_S
-  above it, one diffusion chain of MN_RESET_CLK, MN_RESET_R and MN_R, then MN_S, MN_SHORT, MN_DB
-  and MN_D, MN_TAIL, the two ties, the D inverter and the two clock inverters.
+- From left to right: the two output inverters, the latch NAND2 and NAND3, the reset inverter
+  with MP_RESET_S and MP_PRE_S above it, one diffusion chain of MN_RESET_CLK, MN_RESET_R and
+  MN_R, then MN_S, MN_SHORT, MN_DB and MN_D, MN_TAIL, the two ties, the D inverter and the two
+  clock inverters.
 - Devices of unequal width never share a diffusion, because the gate end cap of the narrower
-  one would come 0.04 um from the wider Activ (Gat.d). The output PMOS therefore sit offset
+  one would come 0.04 um from the wider Activ (Gat.d). The latch PMOS therefore sit offset
   from their NMOS gates, and MN_SHORT and MN_TAIL have islands of their own.
+- The output inverters are one two-finger NMOS and one two-finger PMOS in the order Q,
+  qn_latch, rail, q_latch, Q_N, and share their rail columns.
+- qn_latch reaches the Q inverter in GatPoly all the way: a run at 2.27 um leaves the NAND2 gate,
+  passes under the q_latch drain column and the Q_N bar, and goes through a cut in the Q_N
+  inverter's gate. q_latch is contacted beside its drain column and runs in GatPoly at 1.86 um
+  under the Q_N bar into the N half of that gate, whose P half is contacted at 2.68 um and joined
+  to it by a Metal1 strap over the qn_latch run.
 - The sense NMOS start at 0.78 um, which frees a Metal1 track below them. It carries s_b from
   MN_S to the MN_R gate, and s_stack from MN_S and MN_SHORT to MN_D. That s_stack wire is the
   one that the planted fault cuts.
@@ -147,39 +164,40 @@ Pins are vertical Metal1 bars at site edges, each crossing two pin tracks or mor
      - y (um)
    * - Q
      - 0.48
-     - 0.44 to 3.08
+     - 0.44 to 4.60
    * - Q_N
-     - 3.36
-     - 0.44 to 1.50
+     - 1.92
+     - 0.44 to 4.60
    * - RESET_B
-     - 6.72
+     - 9.12
      - 0.695 to 1.72
    * - D
-     - 17.76
+     - 20.16
      - 2.24 to 3.085
    * - CLK
-     - 20.16
+     - 22.56
      - 1.955 to 2.665
 
 Sign-off
 --------
 
-In ``.ci/run`` on a clean clone of fac2b67, ``signoff run signoff/otrank.toml`` passed drc (the
-cell alone and in the rows of the check), abutment, lvs (31 devices and 7 ports), pex (26.7 fF of
-wiring capacitance, no resistors), lef, original, logic, liberty, arcs and rebuilt for this cell,
-and routed with the cell in the block (the register serial_out_register). The locked rows
-sa_ee16_capture_failures and sa_ee16_dq_sigma and the seven rows of the reset bench passed. The
+In ``.ci/run`` on a clean clone of 28afa22 (under ``taskset -c 6,7``), ``signoff run
+signoff/otrank.toml`` passed drc (the cell alone and in the rows of the check), abutment, lvs (35
+devices and 7 ports), pex (29.36 fF of wiring capacitance, no resistors), lef, original, logic,
+liberty, arcs and rebuilt for this cell, and routed with the cell in the block (the register
+serial_out_register). The locked rows sa_ee16_capture_failures and sa_ee16_dq_sigma, the seven
+rows of the reset bench, the width, recovery and hold rows of the constraint bench and the row
+of the output load bench passed, and sa_constraint_slow_data stays on the pending list. The
 fault sa_node_cut (tests/faults/sa_node_cut.patch) removes the s_stack wire under the sense
-devices in the layout script, and lvs catches it: the layout then has 22 nets against 20, with
+devices in the layout script, and lvs catches it: the layout then has 24 nets against 22, with
 s_stack, r_stack and tail unmatched. tests/test_faults.py checks that the patched GDS loses Metal1
 in that wire's box and nowhere else.
 
 Timing
 ------
 
-From the committed Liberty files, with a 50 ps input edge: hold from ``make lib`` at 9be1405,
-the pulse widths and recovery from ``make lib`` at 2f4d244, the rest from ``make lib`` at
-df7ce5a. Delays are into 16 C_u on the output named (23.7 fF at
+From the committed Liberty files (``make lib`` at fcc70bb), with a 50 ps input edge. Delays
+are into 16 C_u on the output named (23.7 fF at
 tt, 22.8 fF at ss). Setup and hold are positive when D leads or trails the clock edge. Hold is a
 table over the clock slew, and the second hold row is its value at a 2 ns clock edge.
 
@@ -191,55 +209,58 @@ table over the clock slew, and the second hold row is its value at a 2 ns clock 
      - ss
      - ot_hv_dfrbp_tg_1, tt
    * - CLK to Q rise / fall
-     - 600 / 577
-     - 907 / 880
-     - 441 / 436
+     - 812 / 583
+     - 1242 / 883
+     - 442 / 436
    * - CLK to Q_N rise / fall
-     - 570 / 730
-     - 862 / 1121
+     - 691 / 615
+     - 1056 / 926
      - 568 / 565
    * - RESET_B to Q fall, to Q_N rise
-     - 522, 446
-     - 806, 669
+     - 378, 593
+     - 574, 912
      - 488, 621
    * - setup, D rise / fall
-     - -111 / -98
-     - -173 / -146
+     - -116 / -98
+     - -177 / -146
      - -19 / 12
    * - hold, D rise / fall
-     - 184 / 352
-     - 281 / 523
+     - 186 / 328
+     - 289 / 486
      - 93 / 35
    * - hold at a 2 ns clock edge, D rise / fall
-     - 306 / 472
-     - 491 / 726
+     - 308 / 447
+     - 496 / 689
      - 281 / 169
    * - recovery, removal of RESET_B
-     - -81, 141
-     - -129, 212
+     - -85, 141
+     - -138, 209
      - -63, 127
    * - least CLK high / low width
-     - 283 / 643
-     - 434 / 1033
+     - 295 / 635
+     - 453 / 1014
      - 252 / 167
 
 The stage decides after the two clock inverters and its own sense delay, so D may arrive about
 0.1 ns after the pin's edge, and must then stay until the decision is made: the hold time of a
-falling D is 352 ps at tt and 523 ps at ss with a 50 ps clock edge, and 472 ps and 726 ps with
-a 2 ns one. In the routed block, the sense-amplifier register
-takes D from Q of a transmission-gate bit, and OpenROAD reports a hold slack of 0.09 ns at tt
-and 0.14 ns at ss on that path (``make block`` on the tree of 9be1405). A low clock phase shorter than 643 ps at tt and 1033 ps at ss
-leaves s_b and r_b short of a full precharge, and CLK to Q then grows by more than the Liberty
-note's 10 %. The least low phase at which Q still ends at the right rail is 552 ps at tt
-(``make lib`` at df7ce5a, which judged only that).
+falling D is 328 ps at tt and 486 ps at ss with a 50 ps clock edge, and 447 ps and 689 ps with
+a 2 ns one. In the routed block, the sense-amplifier register takes D from Q of a
+transmission-gate bit, and OpenROAD reports a hold slack of 0.11 ns at tt and 0.18 ns at
+ss on that path (``make block`` on the tree of fcc70bb). A low clock phase shorter than 635 ps
+at tt and 1014 ps at ss leaves s_b and r_b short of a full precharge, and CLK to Q then grows by
+more than the Liberty note's 10 %.
+
+Q rises three gates after s_b falls (the latch NAND2, the NAND3 and the Q inverter), so CLK to Q
+rise is the slow arc: 812 ps at tt into 16 C_u, where the cell drove Q from the NAND2 itself
+before it had output inverters (600 ps, ``make lib`` at 2f4d244). In exchange, every arc of Q
+and Q_N keeps its Liberty value for any load on the other output: the output load bench found
+the cell at most 0.43 % slower than the tables, after the 2 ps allowed, at tt and ss (run
+outputs_ot_hv_dfrbp_sa_1_20261221T093403Z_fcc70bb).
 
 A clock edge inside reset discharges the stack nodes of the sense stage (s_stack, r_stack, tail
-and reset_stack), which the operating point of reset has at 2.4 to 2.7 V, and they come back
-only by leakage. A release of RESET_B near the next rising edge then resolves late, so the
-recovery is searched from both starts and the Liberty holds the later one, set by the clocked
-reset. From the operating point alone it was -111 ps at tt and -168 ps at ss (``make lib`` at
-df7ce5a). Removal moves the safe way after a clocked reset, and its value comes from the
-operating point.
+and reset_stack), which the operating point of reset has at 2.42 to 2.74 V at tt, and they come
+back only by leakage. A release of RESET_B near the next rising edge then resolves late, so
+recovery and removal are searched from both starts and the Liberty holds the worse value.
 
 Reset bench
 -----------
@@ -269,38 +290,37 @@ deviation row is 0.1.
      - fs
      - sf
    * - reset_clk_high (VDD)
-     - 0.0056
-     - 0.0055
-     - 0.0056
-     - 0.0057
+     - 0.0001
+     - 0.0002
+     - 0.0001
+     - 0.0001
    * - removal (VDD)
-     - 0.0093
-     - 0.0091
-     - 0.0098
-     - 0.0089
+     - 0.0005
+     - 0.0004
+     - 0.0005
+     - 0.0005
    * - recovery (VDD)
-     - 0.0095
-     - 0.0094
-     - 0.0084
-     - 0.0106
+     - 0.0003
+     - 0.0003
+     - 0.0003
+     - 0.0003
    * - setup, D rise / fall (VDD)
-     - 0.0108 / 0.0095
-     - 0.0103 / 0.0094
-     - 0.0115 / 0.0084
-     - 0.0101 / 0.0106
+     - 0.0003 / 0.0003
+     - 0.0003 / 0.0003
+     - 0.0003 / 0.0003
+     - 0.0003 / 0.0003
    * - reset current, CLK low (nA)
-     - 2.95
+     - 2.90
      - 4.24
-     - 2.89
-     - 3.00
+     - 2.83
+     - 2.96
    * - reset current, CLK high (nA)
-     - 0.0010
-     - 0.118
-     - 0.0008
-     - 0.0025
+     - 0.0013
+     - 0.156
+     - 0.0011
+     - 0.0032
 
-The tt and ss columns come from the signoff run of ``.ci/run`` on a clean clone of fac2b67, and
-the fs and sf columns from run reset_ot_hv_dfrbp_sa_1_20261220T161410Z_336430e.
+All four columns come from run reset_ot_hv_dfrbp_sa_1_20261221T093253Z_fcc70bb.
 The current with CLK low is mostly internal nodes still settling through subthreshold
 conduction. The case of design review row S1, a copy of the schematic netlist without
 MN_RESET_CLK, draws about 116 uA there and fails the row (tests/test_reset.py).
@@ -309,17 +329,18 @@ Stopped clock
 -------------
 
 ``make stopped-clock`` holds CLK high for 10 us and then low for 10 us at tt and ss, while D
-toggles every 1 us, with one copy of the cell holding Q = 1 and one Q = 0. Q, Q_N, s_b, r_b, d_b
-and reset are judged from 20 ns after each input edge to the next, and must stay within 0.1 VDD
-of their rail. In run stopped_ot_hv_dfrbp_sa_1_20261220T161358Z_336430e the worst deviation was
-10.5 mV (d_b at tt with CLK high), and s_b and r_b stayed within 2.8 mV. The nodes between two
+toggles every 1 us, with one copy of the cell holding Q = 1 and one Q = 0. Q, Q_N, q_latch,
+qn_latch, s_b, r_b, d_b and reset are judged from 20 ns after each input edge to the next, and
+must stay within 0.1 VDD of their rail. In run stopped_ot_hv_dfrbp_sa_1_20261221T093336Z_fcc70bb
+the worst deviation was 10.5 mV (d_b at tt with CLK high), the latch nodes stayed within 3.0 mV
+and s_b and r_b within 2.3 mV. The nodes between two
 series devices are left out by name in tech/ot_hv_benches.toml: s_stack, r_stack, tail,
 reset_stack, q_stack, qn_stack_q and qn_stack_r.
 
 Study
 -----
 
-In the study testbench at tt (run study_20261220T160331Z_df7ce5a), the library cell at its drawn
+In the study testbench at tt (run study_20261221T093148Z_fcc70bb), the library cell at its drawn
 sizes gives these minimum D-Q delays, worse data edge, beside ot_hv_dfrbp_tg_1 (run
 study_20261220T104500Z_7550e2f). The study note gives both forms and the energies.
 
@@ -330,16 +351,16 @@ study_20261220T104500Z_7550e2f). The study note gives both forms and the energie
      - ot_hv_dfrbp_sa_1 (ps)
      - ot_hv_dfrbp_tg_1 (ps)
    * - EE4
-     - 465.9
+     - 690.5
      - 427.3
    * - EE16
-     - 575.3
+     - 788.4
      - 535.9
    * - EE64
-     - 1002.1
+     - 1126.4
      - 888.2
    * - EE4-big
-     - 945.4
+     - 1069.8
      - 825.8
 
 Monte Carlo
@@ -347,19 +368,19 @@ Monte Carlo
 
 signoff's bench mc_sa_ee16 runs the CI bench of the study note (``python3 -m otrank.mc sample``)
 on the extracted library cell at EE16 and tt, with the kit's hv mismatch, around the nominal
-point that ``make build`` writes to build/mc/ot_hv_dfrbp_sa_1/EE16.toml (minimum D-Q 575.3 ps
-rising and 546.5 ps falling, capture boundary at a setup of -121.9 ps and -218.1 ps). In the
-signoff runs of ``.ci/run`` on clean clones of df7ce5a and fac2b67 its 50 samples gave a D-Q
-mean of 576.24 ps, a sigma of 5.389 ps (566.2 to 590.7 ps), and no capture failure, so the locked
-rows sa_ee16_capture_failures and sa_ee16_dq_sigma pass. ot_hv_dfrbp_tg_1 gave 536.92 ps and
-3.714 ps in the same runs.
+point that ``make build`` writes to build/mc/ot_hv_dfrbp_sa_1/EE16.toml (minimum D-Q 788.4 ps
+rising and 552.9 ps falling, capture boundary at a setup of -121.9 ps and -218.1 ps). In the
+signoff run of ``.ci/run`` on a clean clone of 28afa22 its 50 samples gave a D-Q mean of
+788.87 ps, a sigma of 6.059 ps (778.4 to 809.5 ps), and no capture failure, so the locked rows
+sa_ee16_capture_failures and sa_ee16_dq_sigma pass. ot_hv_dfrbp_tg_1 gave 536.92 ps and 3.714 ps
+in the same run.
 
-One sample takes about 7 s on one core (``signoff sim`` at 4 samples: 28.7 s on one core, with
-signoff's own set-up), of which 4.9 s is the transient. That is over the 5 s of the CI budget and
-stands on the pending list (``todo:budget:mc_sa_sample``).
+One sample takes about 9.4 s on one core (``signoff sim`` at 4 samples on the clone of 28afa22:
+37.7 s on one core, with signoff's own set-up). That is over the 5 s of the CI budget and stands
+on the pending list (``todo:budget:mc_sa_sample``).
 
 ``make mc`` ran the full searches of 200 samples at each load point (run
-mc_20261220T161307Z_336430e). At EE16 the D-Q mean was 575.7 ps with a sigma of 5.86 ps, against
-3.60 ps for ot_hv_dfrbp_tg_1, and the setup shift had a sigma of 5.4 ps (D rise) and 4.2 ps
+mc_20261221T093850Z_fcc70bb). At EE16 the D-Q mean was 788.9 ps with a sigma of 6.05 ps, against
+3.60 ps for ot_hv_dfrbp_tg_1, and the setup shift had a sigma of 5.8 ps (D rise) and 4.2 ps
 (D fall). No sample at any load point missed D at 20 ps ahead of the nominal capture boundary.
 The study note gives the four load points.

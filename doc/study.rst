@@ -261,10 +261,11 @@ Observations
 ot_hv_dfrbp_sa_1
 ~~~~~~~~~~~~~~~~
 
-Run ``study_20261220T160331Z_df7ce5a`` (``make study TOPOLOGY=ot_hv_dfrbp_sa_1`` at df7ce5a, all
-load points and both forms, 56 s on six cores). The core takes CLK alone, so it has one clock
-buffer, sized to NMOS 1.37 um and PMOS 3.665 um. The library cell's buffer is 0.40 um and
-1.04 um. Energies are in fJ at 25 % activity.
+Run ``study_20261221T093148Z_fcc70bb`` (``make study TOPOLOGY=ot_hv_dfrbp_sa_1`` at fcc70bb, all
+load points and both forms, 83 s on eight cores shared with other runs). The core takes CLK
+alone, so it has one clock buffer, sized to NMOS 1.37 um and PMOS 3.675 um. The library cell's
+buffer is 0.40 um and 1.04 um. The library cell drives Q and Q_N through its output inverters,
+which the core does not have. Energies are in fJ at 25 % activity.
 
 .. list-table:: ot_hv_dfrbp_sa_1, D-Q rise / fall (ps), optimum setup rise / fall (ps) and energy
    :header-rows: 1
@@ -276,29 +277,29 @@ buffer, sized to NMOS 1.37 um and PMOS 3.665 um. The library cell's buffer is 0.
      - setup, library cell
      - energy, core / library cell
    * - EE4
-     - 489.9 / 516.5
-     - 458.0 / 465.9
-     - 44.9 / 5.8
-     - -68.8 / -115.3
-     - 387.7 / 443.7
+     - 497.2 / 529.4
+     - 690.5 / 472.9
+     - 44.8 / 3.1
+     - -65.8 / -112.7
+     - 390.3 / 468.7
    * - EE16
-     - 607.2 / 597.4
-     - 575.3 / 546.5
-     - 44.9 / 3.2
-     - -68.8 / -112.7
-     - 388.0 / 444.2
+     - 613.4 / 610.3
+     - 788.4 / 552.9
+     - 44.9 / 3.1
+     - -65.8 / -112.7
+     - 390.6 / 468.0
    * - EE64
-     - 1031.9 / 893.5
-     - 1002.1 / 842.6
-     - 44.9 / 6.1
+     - 1037.6 / 906.3
+     - 1126.4 / 810.1
+     - 44.9 / 6.0
      - -68.8 / -115.3
-     - 390.5 / 446.9
+     - 393.1 / 467.4
    * - EE4-big
-     - 975.9 / 877.5
-     - 945.4 / 825.3
-     - 17.8 / -16.9
-     - -92.4 / -115.9
-     - 389.6 / 446.2
+     - 981.6 / 890.1
+     - 1069.8 / 793.8
+     - 17.7 / -16.9
+     - -92.4 / -127.8
+     - 392.2 / 466.8
 
 The two drawn topologies side by side, library cells, worse data edge, from the two runs above.
 These are the drawn sizes, not the re-sized optimum of each load point, so they rank nothing
@@ -314,30 +315,32 @@ yet.
      - energy at 25 %, ot_hv_dfrbp_sa_1 (fJ)
    * - EE4
      - 427.3
-     - 465.9
+     - 690.5
      - 285.4
-     - 443.7
+     - 468.7
    * - EE16
      - 535.9
-     - 575.3
+     - 788.4
      - 284.4
-     - 444.2
+     - 468.0
    * - EE64
      - 888.2
-     - 1002.1
+     - 1126.4
      - 283.6
-     - 446.9
+     - 467.4
    * - EE4-big
      - 825.8
-     - 945.4
+     - 1069.8
      - 281.5
-     - 446.2
+     - 466.8
 
-* ot_hv_dfrbp_sa_1 is 39 to 120 ps slower than ot_hv_dfrbp_tg_1 at the drawn sizes, and the gap
-  grows with the load. Q rises through one PMOS of the Q NAND (1.20 um) where tg has a 1.50 um
-  inverter, and Q falls one gate after Q_N rises. That is the weak output stage that the paper
-  finds in this flip-flop.
-* A still cycle costs 390 to 415 fJ in the library cell (tg: 225 fJ), because the stage precharges
+* ot_hv_dfrbp_sa_1 is 238 to 263 ps slower than ot_hv_dfrbp_tg_1 at the drawn sizes, on the D
+  rise edge. Q rises three gates after s_b falls (the latch NAND2, the NAND3 and the Q inverter),
+  because the output inverters that keep Q's arcs free of the load on Q_N are driven from the
+  far side of the latch. In the core, where Q is the NAND2 itself, D-Q of that edge is 89 to
+  193 ps shorter at the unit driver. That is the weak output stage that the paper finds in this
+  flip-flop.
+* A still cycle costs 390 to 416 fJ in the library cell (tg: 225 fJ), because the stage precharges
   s_b and r_b and discharges one of them on every rising clock edge, whatever D does.
 * The optimum setup of the library cell is negative (D may arrive 69 to 116 ps after the pin's
   edge), because the stage decides after the two clock inverters and the sense delay. The
@@ -404,7 +407,7 @@ Three topologies
 ~~~~~~~~~~~~~~~~
 
 The three drawn topologies side by side, library cells at tt, worse data edge, from runs
-study_20261220T104500Z_7550e2f (tg), study_20261220T160331Z_df7ce5a (sa) and
+study_20261220T104500Z_7550e2f (tg), study_20261221T093148Z_fcc70bb (sa) and
 study_20261220T192211Z_f300faf (hl). These are the drawn sizes, not the re-sized optimum of
 each load point, so they rank nothing yet, and no test asserts an order.
 
@@ -420,31 +423,31 @@ each load point, so they rank nothing yet, and no test asserts an order.
      - energy, hl
    * - EE4
      - 427.3
-     - 465.9
+     - 690.5
      - 432.2
      - 285.4
-     - 443.7
+     - 468.7
      - 616.2
    * - EE16
      - 535.9
-     - 575.3
+     - 788.4
      - 519.3
      - 284.4
-     - 444.2
+     - 468.0
      - 615.9
    * - EE64
      - 888.2
-     - 1002.1
+     - 1126.4
      - 851.4
      - 283.6
-     - 446.9
+     - 467.4
      - 615.3
    * - EE4-big
      - 825.8
-     - 945.4
+     - 1069.8
      - 825.1
      - 281.5
-     - 446.2
+     - 466.8
      - 615.4
 
 * The hybrid latch is the fastest of the three at EE16 and EE64 (16 and 37 ps ahead of the
@@ -560,9 +563,9 @@ are the same. In the signoff run of .ci/run at 2420e49, its 50 samples at EE16 g
 mean of 536.92 ps and a sigma of 3.714 ps, as they did at 97d7a2b. The full searches of seeds 1 to 50 in the run above
 gave 536.79 ps and 3.714 ps, and no sample differed by more than 0.55 ps.
 
-ot_hv_dfrbp_sa_1, run ``mc_20261220T161307Z_336430e`` (``make mc TOPOLOGY=ot_hv_dfrbp_sa_1`` at
-336430e, 200 samples at each load point with seeds 1 to 200, 5278 s on six cores, about 40 s of
-one core per sample). Its nominal capture boundary lies after the clock edge at the pins.
+ot_hv_dfrbp_sa_1, run ``mc_20261221T093850Z_fcc70bb`` (``make mc TOPOLOGY=ot_hv_dfrbp_sa_1`` at
+fcc70bb, 200 samples at each load point with seeds 1 to 200, 8461 s on six and then eight cores
+shared with other runs). Its nominal capture boundary lies after the clock edge at the pins.
 
 .. list-table::
    :header-rows: 1
@@ -577,53 +580,53 @@ one core per sample). Its nominal capture boundary lies after the clock edge at 
      - Setup shift, D fall (ps)
      - Capture failures
    * - EE4
-     - 465.9
-     - 466.8
-     - 2.98
-     - 5.39 / 3.18
-     - -121.8 / -218.1
-     - -0.77 ± 5.40
-     - -0.99 ± 4.16
+     - 690.5
+     - 691.0
+     - 5.87
+     - 5.87 / 3.33
+     - -122.0 / -218.1
+     - -0.50 ± 5.81
+     - -0.97 ± 4.21
      - 0 of 200
    * - EE16
-     - 575.3
-     - 575.7
-     - 5.86
-     - 5.86 / 3.39
+     - 788.4
+     - 788.9
+     - 6.05
+     - 6.05 / 3.54
      - -121.9 / -218.1
-     - -0.89 ± 5.37
-     - -0.98 ± 4.16
+     - -0.52 ± 5.80
+     - -0.94 ± 4.21
      - 0 of 200
    * - EE64
-     - 1002.1
-     - 1002.3
-     - 8.60
-     - 8.60 / 4.63
-     - -121.8 / -218.1
-     - -1.12 ± 5.35
-     - -0.95 ± 4.14
+     - 1126.4
+     - 1127.1
+     - 7.53
+     - 7.53 / 4.89
+     - -121.9 / -218.1
+     - -0.55 ± 5.81
+     - -0.93 ± 4.21
      - 0 of 200
    * - EE4-big
-     - 945.4
-     - 945.6
-     - 8.32
-     - 8.32 / 4.57
+     - 1069.8
+     - 1070.2
+     - 7.18
+     - 7.18 / 4.86
      - -138.9 / -209.4
-     - +0.52 ± 2.56
-     - -0.66 ± 3.60
+     - +0.80 ± 2.86
+     - -0.65 ± 3.48
      - 0 of 200
 
-* D-Q is the D rise edge of each sample except at EE4, where D fall is the worse edge of most
-  samples, so the sigma of the worse edge (2.98 ps) lies below that of either edge alone.
-* The D-Q sigma of the D rise edge is 0.86 to 1.18 % of its mean, against 0.67 to 0.72 % for
-  ot_hv_dfrbp_tg_1. The stage decides on the difference of two sides, so its threshold and
-  mobility mismatch reach the delay directly.
-* The setup shift has a sigma of 4.1 to 5.4 ps at the unit driver, about twice that of
-  ot_hv_dfrbp_tg_1. The capture margin of 20 ps is about 3.7 times the largest, and no sample
+* D rise is the worse edge of every sample at every load point, so the D-Q sigma is that of the
+  rising edge, which passes the latch NAND2, the NAND3 and the Q inverter.
+* The D-Q sigma of the D rise edge is 0.67 to 0.85 % of its mean, against 0.67 to 0.72 % for
+  ot_hv_dfrbp_tg_1, and 1.2 to 1.9 times as large in ps. The stage decides on the difference of
+  two sides, so its threshold and mobility mismatch reach the delay directly.
+* The setup shift has a sigma of 4.2 to 5.8 ps at the unit driver, about twice that of
+  ot_hv_dfrbp_tg_1. The capture margin of 20 ps is about 3.4 times the largest, and no sample
   missed D.
-* In the signoff runs of ``.ci/run`` at df7ce5a and fac2b67, the CI bench mc_sa_ee16 gave a D-Q
-  mean of 576.24 ps and a sigma of 5.389 ps over its 50 samples. The full searches of seeds 1 to
-  50 above gave 576.15 ps and 5.341 ps, and no sample differed by more than 0.69 ps.
+* In the signoff run of ``.ci/run`` on a clean clone of 28afa22, the CI bench mc_sa_ee16 gave a
+  D-Q mean of 788.87 ps and a sigma of 6.059 ps over its 50 samples. The full searches of seeds 1
+  to 50 above gave 788.68 ps and 6.135 ps, and no sample differed by more than 0.73 ps.
 
 ot_hv_dfrbp_hl_1, run ``mc_20261220T192606Z_f300faf`` (``make mc TOPOLOGY=ot_hv_dfrbp_hl_1`` at
 f300faf, 200 samples at each load point with seeds 1 to 200, 6217 s on six cores, about 47 s of
@@ -680,8 +683,8 @@ the pins.
      - 0 of 200
 
 * D rise is the worse edge of every sample at every load point, so the D-Q sigma is that of the
-  rising edge: 1.1 % of the mean at EE4 and 0.8 % at EE64 and EE4-big, between
-  ot_hv_dfrbp_tg_1 (0.67 to 0.72 %) and ot_hv_dfrbp_sa_1 (0.86 to 1.18 %). Q rises through x
+  rising edge: 1.1 % of the mean at EE4 and 0.8 % at EE64 and EE4-big, against 0.67 to 0.72 % for
+  ot_hv_dfrbp_tg_1 and 0.67 to 0.85 % for ot_hv_dfrbp_sa_1. Q rises through x
   falling in the three-high stack and MP_L pulling latch up, and both are decided by single
   devices whose threshold mismatch reaches the delay directly.
 * The setup shift of a rising D has a sigma of 3.9 to 4.3 ps and a mean of about +1.2 ps, a

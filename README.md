@@ -207,7 +207,7 @@ build/runs). ot_hv_dfrbp_tg_1 is not in the list while its pending row stands.
 ## Liberty
 
 `make lib` characterises the logic cells on the netlists that `signoff extract` writes, at the
-corners of the locked limits, into `build/lib/`. It took 422 s on two cores at 9be1405, and
+corners of the locked limits, into `build/lib/`. It took 435 s on two cores at fcc70bb, and
 `.ci/run` prints its time. Hold is a table over the clock slew, and the other constraints are
 scalars at the nominal slew, as the note on Liberty characterisation in doc/ describes. `make
 liberty` copies the result to `lib/` for a commit, and `make verilog` writes the Verilog models,
@@ -257,8 +257,9 @@ test with D 20 ps ahead of the nominal capture boundary. The nominal point comes
 `make mc` runs the full searches of every sample (minimum D-Q, capture boundary and capture
 test) for the three flip-flops at the four load points with seeds 1 to 200,
 and writes its report to `runs/RUN_ID/`. ot_hv_dfrbp_tg_1 took 4247 s on six cores (run
-mc_20261220T124643Z_2f19c3d), about 32 s of one core per sample, and ot_hv_dfrbp_sa_1 5278 s
-(run mc_20261220T161307Z_336430e, `make mc TOPOLOGY=ot_hv_dfrbp_sa_1`), about 40 s a sample,
+mc_20261220T124643Z_2f19c3d), about 32 s of one core per sample, and ot_hv_dfrbp_sa_1 8461 s
+on six and then eight cores shared with other runs (run mc_20261221T093850Z_fcc70bb, `make mc
+TOPOLOGY=ot_hv_dfrbp_sa_1`), about 75 s a sample,
 and ot_hv_dfrbp_hl_1 6217 s (run mc_20261220T192606Z_f300faf), about 47 s a sample.
 The study note in doc/ gives their figures. `make mc
 TOPOLOGY=ot_hv_dfrbp_tg_1 LOAD=EE16 SAMPLES=3` runs a smoke. A point whose samples all give the
