@@ -390,3 +390,9 @@ Found in the built library
      - high
      - Output inverters from the other side of the latch.
      - Rows ``*_arcs_other_output_load``.
+   * - B4
+     - A power tool adds the internal energy of CLK, Q and Q_N for one clock edge that moves Q,
+       and the documents did not say so.
+     - low
+     - The Liberty note says what a power tool counts.
+     - None, a note only.

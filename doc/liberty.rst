@@ -60,7 +60,9 @@ same copies in decks of two.
   Each table entry is the slowest of the four.
 - Energy of an output arc: the supply energy of the event, less the static leakage over its
   span and less C_L V^2 when the loaded output rises. Q and Q_N each carry the whole energy of
-  the CLK event, as signoff measures it for each output pin.
+  the CLK event, as signoff measures it for each output pin. A power tool adds the energy of
+  every pin that switches, so it counts a clock edge that moves Q on CLK, on Q and on Q_N, and
+  overstates a cycle in which Q toggles. The CLK pin's energy is that of an edge with D = Q = 0.
 - Energy of an input pin (CLK with D equal to Q, D with CLK low and with CLK high, RESET_B with
   Q already 0): a copy per pin toggles the pin twice at each slew, starting from its seeded
   operating point. A copy that has just seen other edges would carry their tails into the

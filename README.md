@@ -209,9 +209,9 @@ build/runs). ot_hv_dfrbp_tg_1 is not in the list while its pending row stands.
 `make lib` characterises the logic cells on the netlists that `signoff extract` writes, at the
 corners of the locked limits, into `build/lib/`. It took 435 s on two cores at fcc70bb, and
 `.ci/run` prints its time. Hold is a table over the clock slew, and the other constraints are
-scalars at the nominal slew, as the note on Liberty characterisation in doc/ describes. `make
-liberty` copies the result to `lib/` for a commit, and `make verilog` writes the Verilog models,
-whose specify blocks come from the tt file. A dry run prints the transients, the simulated time
+scalars at the nominal slew, as the note on Liberty characterisation in doc/ describes, with what
+a power tool makes of the internal energies. `make liberty` copies the result to `lib/` for a
+commit, and `make verilog` writes the Verilog models, whose specify blocks come from the tt file. A dry run prints the transients, the simulated time
 and the device-ns (transistors times simulated ns, which set the budget) per cell and corner:
 
 ```
