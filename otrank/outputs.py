@@ -1,9 +1,6 @@
-import argparse
 import dataclasses
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
-from datetime import datetime, timezone
 from pathlib import Path
 
 from otrank import bench, reset, spice, verilog
@@ -288,49 +285,14 @@ def summary(cell, netlist, corners_, liberties, outcomes, judged):
 
 
 def corners_command(args):
-    cell, config = args.cell, args.config
     try:
-        _, rows = reset.limits(cell, config, command=COMMAND, printed=FIGURES)
-        corners_ = [reset.own_corner(name) for name in args.corners.split(",")]
-        liberties = {corner.name: reset.liberty_of(corner.name, cell, config) for corner in corners_}
+        reset.run_own_corners(args, COMMAND, FIGURES, "outputs", run_corner, summary)
     except reset.ResetError as error:
         raise OutputsError(str(error)) from None
-    netlist = Path(args.netlist or ROOT / "build" / "extracted" / f"{cell}.spice")
-    if not netlist.is_file():
-        raise OutputsError(f"no netlist {bench.shown(netlist)}")
-    kit = spice.kit_paths()
-    spice.check_kit(kit)
-
-    run_id = f"outputs_{cell}_{datetime.now(timezone.utc).strftime('%Y%m%dT%H%M%SZ')}_{bench.commit()}"
-    work = ROOT / "build" / "outputs" / run_id
-    with ThreadPoolExecutor(max_workers=max(args.workers, 1)) as pool:
-        futures = {corner.name: pool.submit(run_corner, cell, corner, netlist, liberties[corner.name],
-                                            work / corner.name, kit) for corner in corners_}
-        outcomes = {name: future.result() for name, future in futures.items()}
-    judged = {name: reset.verdicts({figure: value for figure, (_, value) in found.items()}, rows)
-              for name, (found, _, _) in outcomes.items()}
-    shown = {name: bench.shown(path) for name, path in liberties.items()}
-    reset.write_report(args.runs / run_id, summary(cell, bench.shown(netlist), corners_, shown, outcomes, judged),
-                       judged)
-    missed = reset.missed_rows(judged)
-    if missed:
-        raise OutputsError(f"{cell}: missed {', '.join(missed)}")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=COMMAND)
-    commands = parser.add_subparsers(dest="command", required=True)
-    sample = commands.add_parser("sample", help="one corner for signoff, from its SIGNOFF_ variables")
-    sample.add_argument("cell")
-    sample.add_argument("--config", type=Path, default=CONFIG, help="the configuration whose corners name the Liberty")
-    own = commands.add_parser("corners", help="corners of our own choice, judged by the rows of the configuration")
-    own.add_argument("cell")
-    own.add_argument("--corners", default="tt,ss")
-    own.add_argument("--config", type=Path, default=CONFIG)
-    own.add_argument("--netlist", help="default: build/extracted/CELL.spice from signoff extract")
-    own.add_argument("--runs", type=Path, default=ROOT / "runs", help="folder for the run report")
-    own.add_argument("--workers", type=int, default=2)
-    args = parser.parse_args(argv)
+    args = reset.bench_parser(COMMAND, "tt,ss").parse_args(argv)
     try:
         if args.command == "sample":
             sample_command(args.cell, args.config)

@@ -612,20 +612,53 @@ def missed_rows(judged):
             for name, rows_ in judged.items() for row, value, met in rows_ if not met]
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog=COMMAND)
+def bench_parser(command, corners):
+    """The two forms of a bench command: signoff's sample and our own corners."""
+    parser = argparse.ArgumentParser(prog=command)
     commands = parser.add_subparsers(dest="command", required=True)
     sample = commands.add_parser("sample", help="one corner for signoff, from its SIGNOFF_ variables")
     sample.add_argument("cell")
     sample.add_argument("--config", type=Path, default=CONFIG, help="the configuration whose corners name the Liberty")
-    own = commands.add_parser("corners", help="our own corners, judged by the rows of the configuration")
+    own = commands.add_parser("corners", help="corners of our own choice, judged by the rows of the configuration")
     own.add_argument("cell")
-    own.add_argument("--corners", default="fs,sf")
+    own.add_argument("--corners", default=corners)
     own.add_argument("--config", type=Path, default=CONFIG)
     own.add_argument("--netlist", help="default: build/extracted/CELL.spice from signoff extract")
     own.add_argument("--runs", type=Path, default=ROOT / "runs", help="folder for the run report")
     own.add_argument("--workers", type=int, default=2)
-    args = parser.parse_args(argv)
+    return parser
+
+
+def run_own_corners(args, command, figures, prefix, run_corner, summarise):
+    """A bench at the corners of ARGS, judged by the rows of its configuration, with a report in
+    the runs folder. RUN_CORNER gives (figures with their cases, results, seconds) of a corner."""
+    cell, config = args.cell, args.config
+    _, rows = limits(cell, config, command=command, printed=figures)
+    corners_ = [own_corner(name) for name in args.corners.split(",")]
+    liberties = {corner.name: liberty_of(corner.name, cell, config) for corner in corners_}
+    netlist = Path(args.netlist or ROOT / "build" / "extracted" / f"{cell}.spice")
+    if not netlist.is_file():
+        raise ResetError(f"no netlist {bench.shown(netlist)}")
+    kit = spice.kit_paths()
+    spice.check_kit(kit)
+
+    run_id = f"{prefix}_{cell}_{datetime.now(timezone.utc).strftime('%Y%m%dT%H%M%SZ')}_{bench.commit()}"
+    work = ROOT / "build" / prefix / run_id
+    with ThreadPoolExecutor(max_workers=max(args.workers, 1)) as pool:
+        futures = {corner.name: pool.submit(run_corner, cell, corner, netlist, liberties[corner.name],
+                                            work / corner.name, kit) for corner in corners_}
+        outcomes = {name: future.result() for name, future in futures.items()}
+    judged = {name: verdicts({figure: value for figure, (_, value) in found.items()}, rows)
+              for name, (found, _, _) in outcomes.items()}
+    shown = {name: bench.shown(path) for name, path in liberties.items()}
+    write_report(args.runs / run_id, summarise(cell, bench.shown(netlist), corners_, shown, outcomes, judged), judged)
+    missed = missed_rows(judged)
+    if missed:
+        raise ResetError(f"{cell}: missed {', '.join(missed)}")
+
+
+def main(argv=None):
+    args = bench_parser(COMMAND, "fs,sf").parse_args(argv)
     try:
         if args.command == "sample":
             sample_command(args.cell, args.config)
