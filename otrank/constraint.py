@@ -19,6 +19,10 @@ EDGE_NS = 0.1            # 20 to 80 %, reset and the first clock
 RELEASE_NS = 1.0
 CAPTURE_NS = 3.0         # first rising clock, which stores the old level
 CAPTURE_FALL_NS = 7.0
+# A sense stage recovers from its last evaluation by leakage, so the nominal setup and hold cases
+# have the capture 3 ns high and 4 ns low ahead of the clock under test.
+LATE_CAPTURE_NS = 7.0
+LATE_CAPTURE_FALL_NS = 10.0
 DATA_NS = 9.0            # D takes the new level here where the constraint does not place it
 CLOCK_NS = 14.0          # 50 % of the rising clock under test
 STOP_NS = 26.0
@@ -31,14 +35,17 @@ MARGIN = 0.05
 MARGIN_FLOOR_NS = 0.005
 
 # CASES
-# The hold of both D edges after slow clock edges, and setup and hold of both D edges with slow D
-# edges. The other edge of each case has the nominal slew of the tables. Then the least CLK high and
-# low widths for both D levels, and the recovery of a D = 1 capture, from a reset in which CLK stays
+# Setup and hold of both D edges at the nominal slews after the late capture, the hold of both D
+# edges after slow clock edges, and setup and hold of both D edges with slow D edges. The other
+# edge of each case has the nominal slew of the tables. Then the least CLK high and low widths for
+# both D levels, and the recovery of a D = 1 capture, from a reset in which CLK stays
 # low and from one in which CLK has risen and fallen, at the nominal slew.
 NOMINAL_SLEW_NS = 0.05
 CLOCK_SLEWS_NS = (0.5, 2.0)
 DATA_SLEWS_NS = (0.5, 2.0)
 GROUPS = {
+    "nominal_pushout": [(kind, edge, NOMINAL_SLEW_NS, NOMINAL_SLEW_NS) for kind in ("setup", "hold")
+                        for edge in ("rise", "fall")],
     "hold_pushout": [("hold", edge, clock, NOMINAL_SLEW_NS) for clock in CLOCK_SLEWS_NS for edge in ("rise", "fall")],
     "data_slew_pushout": [(kind, edge, NOMINAL_SLEW_NS, data) for data in DATA_SLEWS_NS
                           for kind in ("setup", "hold") for edge in ("rise", "fall")],
@@ -47,6 +54,7 @@ GROUPS = {
     "recovery_pushout": [(kind, "rise", NOMINAL_SLEW_NS, NOMINAL_SLEW_NS) for kind in ("recovery", "recovery_clocked")],
 }
 FIGURES = tuple(GROUPS)
+LATE_CAPTURE_GROUPS = ("nominal_pushout",)
 
 # the Liberty constraint that each kind of case is placed by
 LIBERTY_KIND = {"setup": "setup", "hold": "hold", "width_high": "width_high", "width_low": "width_low",
@@ -101,6 +109,12 @@ class Case:
     clock_slew_ns: float
     data_slew_ns: float
     value_ns: float          # from the Liberty at these slews
+    late_capture: bool = False   # the capture at LATE_CAPTURE_NS, falling at LATE_CAPTURE_FALL_NS
+
+    @property
+    def capture_ns(self):
+        """50 % of the rising and falling edges of the clock that stores the old level."""
+        return (LATE_CAPTURE_NS, LATE_CAPTURE_FALL_NS) if self.late_capture else (CAPTURE_NS, CAPTURE_FALL_NS)
 
     @property
     def offset_ns(self):
@@ -130,7 +144,7 @@ class Case:
         ramp = ramp_ns(self.data_slew_ns) / 2
         latest = STOP_NS - 6.0 - ramp
         if self.kind == "setup":
-            return CAPTURE_FALL_NS + ramp_ns(EDGE_NS) / 2 + ramp, latest
+            return self.capture_ns[1] + ramp_ns(EDGE_NS) / 2 + ramp, latest
         if self.kind == "hold":
             return DATA_NS + 2 * ramp, latest
         if self.kind == "width_high":
@@ -147,7 +161,8 @@ class Case:
         last = self.clock_slew_ns
         release = Wave(0, vdd).edge(RELEASE_NS, EDGE_NS)
         if self.kind in ("setup", "hold"):
-            clock = Wave(0, vdd).edge(CAPTURE_NS, EDGE_NS).edge(CAPTURE_FALL_NS, EDGE_NS).edge(CLOCK_NS, last)
+            rise, fall = self.capture_ns
+            clock = Wave(0, vdd).edge(rise, EDGE_NS).edge(fall, EDGE_NS).edge(CLOCK_NS, last)
             data = Wave(old, vdd)
             if self.kind == "setup" and not reference:
                 data.edge(CLOCK_NS - self.offset_ns, self.data_slew_ns)
@@ -185,7 +200,7 @@ def cases(timing, group):
             value = timing.tables[key].at(related_pin_transition=clock, constrained_pin_transition=data)
         except verilog.VerilogError as error:
             raise ConstraintError(str(error)) from None
-        case = Case(kind, edge, clock, data, value)
+        case = Case(kind, edge, clock, data, value, late_capture=group in LATE_CAPTURE_GROUPS)
         earliest, latest = case.room_ns
         if not earliest < case.moved_ns < latest:
             raise ConstraintError(f"{case.name}: the Liberty value {value:.3f} ns puts its edge at "
@@ -338,7 +353,10 @@ def summary(cell, netlist, corners_, liberties, outcomes, judged):
              f"Netlist: {netlist}. The load of the Liberty's constraint searches on Q and on Q_N, D and the clock "
              f"under test at the slews of each case, other edges {EDGE_NS * 1e3:g} ps (20 to 80 %). A push-out is "
              "CLK to Q at the Liberty value against CLK to Q of a reference, less 1, and a Q that ends off its rail "
-             f"counts to the end of the run. A setup or hold reference keeps D still, a width reference has a "
+             f"counts to the end of the run. A setup or hold case starts with a clock edge that stores the old "
+             f"D, {CLOCK_NS - LATE_CAPTURE_NS:g} ns ahead of the clock under test at the nominal slews and "
+             f"{CLOCK_NS - CAPTURE_NS:g} ns ahead with a slow edge. A setup or hold reference keeps D still, "
+             "a width reference has a "
              f"pulse of {REFERENCE_NS:g} ns and a recovery reference releases RESET_B {REFERENCE_NS:g} ns ahead of "
              "the clock.", "",
              "| corner | supply (V) | temperature (C) | Liberty | seconds |", "|---|---|---|---|---|"]

@@ -44,6 +44,35 @@ def test_groups_cover_both_edges_at_each_slow_slew():
     assert {case.clock_slew_ns for case in data} == {0.05}
 
 
+# Hand edges: the capture 7 ns ahead of the clock under test and falling 4 ns ahead of it at the
+# nominal slews, 11 and 7 ns ahead with a slow edge.
+@pytest.mark.parametrize("group, clock_edges", [
+    ("nominal_pushout", [7.0, 10.0, CLOCK]), ("hold_pushout", [3.0, 7.0, CLOCK]),
+    ("data_slew_pushout", [3.0, 7.0, CLOCK])])
+def test_capture_of_setup_and_hold_cases(group, clock_edges):
+    found = constraint.cases(timing(), group)
+    for case in found:
+        for reference in (False, True):
+            assert crossings(case.inputs(VDD, reference)["CLK"], VDD / 2) == pytest.approx(clock_edges)
+    if group == "nominal_pushout":
+        assert sorted((case.kind, case.edge, case.clock_slew_ns, case.data_slew_ns) for case in found) == sorted(
+            (kind, edge, 0.05, 0.05) for kind in ("setup", "hold") for edge in ("rise", "fall"))
+
+
+# A setup of 3.7 ns puts D at 10.115 ns, before the late capture has fallen (10.125 ns with the ramp
+# and D's own half ramp); 3.6 ns puts it at 10.22 ns.
+@pytest.mark.parametrize("value, inside", [(3.7, False), (3.6, True)])
+def test_setup_before_the_late_capture_falls(value, inside):
+    values = dict(TG_TT) | {("setup", "fall"): value}
+    if inside:
+        assert constraint.cases(timing(values), "nominal_pushout")
+    else:
+        with pytest.raises(constraint.ConstraintError, match="setup_fall_c0p05_d0p05: the Liberty value 3.700 ns"):
+            constraint.cases(timing(values), "nominal_pushout")
+    # the capture of the slow cases falls at 7 ns, so both lie inside there
+    assert constraint.cases(timing(values), "data_slew_pushout")
+
+
 @pytest.mark.parametrize("clock, value", [(0.5, 0.178711), (2.0, 0.28125)])
 def test_hold_is_read_at_the_clock_slew(clock, value):
     (case,) = [case for case in constraint.cases(timing(), "hold_pushout")

@@ -145,17 +145,20 @@ otrank.constraint corners CELL` runs the same cases into a report in runs/.
 
 One ngspice process per corner holds two copies of the cell for each case, with the load of the
 Liberty's constraint searches (4 C_u) on Q and on Q_N. Each copy first stores the old level on a
-clock edge at 3 ns, and D takes the new level at 9 ns. In the copy under test the constrained D
+clock edge at 3 ns, falling at 7 ns, and D takes the new level at 9 ns. In the setup and hold cases
+at the nominal 50 ps edges that clock edge comes at 7 ns and falls at 10 ns, so that CLK is low for
+4 ns before the edge under test, as in a running clock. In the copy under test the constrained D
 edge lies 5 % of the Liberty value past it on the safe side, and at least 5 ps, and in the
 reference D stays. A width case makes the CLK high pulse or low phase of the Liberty width plus
-5 %, against 4 ns in the reference. A recovery case holds D = 1 and RESET_B low from the start
-and releases it at the Liberty recovery plus 5 % before the clock edge at 14 ns, against 4 ns
-ahead in the reference. The push-out is CLK to Q of the copy under test over that of the reference,
-less 1, with Q read at its last 50 % crossing. A Q that ends more than a tenth of VDD from the
-new rail counts to the end of the run.
+5 %, against 4 ns in the reference. A recovery case holds D = 1 and RESET_B low from the start and
+releases it at the Liberty recovery plus 5 % before the clock edge at 14 ns, against 4 ns ahead in
+the reference. The push-out is CLK to Q of the copy under test over that of the reference, less 1,
+with Q read at its last 50 % crossing. A Q that ends more than a tenth of VDD from the new rail
+counts to the end of the run.
 
 | Figure | Cases | Limit |
 |---|---|---|
+| nominal_pushout | setup and hold of a rising and a falling D, 50 ps D and clock edges | 0.1 |
 | hold_pushout | hold of a rising and a falling D (50 ps edges) after clock edges of 0.5 ns and 2 ns | 0.1 |
 | data_slew_pushout | setup and hold of a rising and a falling D with edges of 0.5 ns and 2 ns, 50 ps clock edge | 0.1 |
 | width_pushout | CLK high pulse and CLK low phase of the Liberty widths, with D = 1 and with D = 0 | 0.1 |
