@@ -643,9 +643,9 @@ def input_energy_deck(cell, corner, netlist, states, toggle, values):
 
 # CONSTRAINT SEARCHES
 # One copy starts at the operating point of a side state and sees the clock edge under test
-# at CLOCK_NS. Every step of a bisection alters the input sources of that one circuit in one
-# ngspice session. For a push-out test the session first runs the reference, in which the
-# constrained input moves long before the clock or not at all.
+# at CLOCK_NS, and a clocked copy an earlier pulse as well. Every step of a bisection alters the
+# input sources of that one circuit in one ngspice session. For a push-out test the session first
+# runs the reference, in which the constrained input moves long before the clock or not at all.
 
 @dataclass(frozen=True)
 class Search:
@@ -654,7 +654,7 @@ class Search:
     high_ns: float       # this end must pass
     clock_slew: int = NOMINAL_SLEW   # index in SLEWS_NS of the clock edge under test
     steps: int = STEPS
-    clocked_reset: bool = False      # a second copy sees CLK rise and fall inside the reset
+    starts: tuple = ("test",)        # the operating point alone, or plain and clocked, or clocked alone
 
     @property
     def job(self):
@@ -663,37 +663,53 @@ class Search:
     @property
     def copies(self):
         """The copies of the session. A step passes only when every copy passes, so the value
-        is the worse of theirs: both levels of D for a clock width, and for a clocked reset both
-        starts of the reset."""
+        is the worse of theirs: both levels of D for a clock width, and the starts of the search
+        otherwise."""
         if self.name in ("width_clk_high", "width_clk_low"):
             return ("d1", "d0")
-        return ("plain", "clocked") if self.clocked_reset else ("test",)
+        return self.starts
+
+    @property
+    def clocked(self):
+        """A copy sees a clock pulse ahead of the edge under test."""
+        return "clocked" in self.copies
 
     @property
     def clock_ns(self):
         """50 % of the clock edge under test. A search needs room before it only for the edges
         that its bracket can place there: a hold search for its clock ramp and a D edge at the low
         end, a high width or a reset width for nothing, a low width for the whole low phase, and a
-        clocked reset for the clock pulse inside the reset."""
+        clocked reset for the pulse inside the reset. A clocked setup or hold has its pulse inside
+        the lead of CLOCK_NS."""
         first = LEAD_NS + ramp_ns(SLEWS_NS[NOMINAL_SLEW]) / 2
         if self.name in HOLD_TABLES:
-            return round(LEAD_NS + max(ramp_ns(SLEWS_NS[self.clock_slew]) / 2, first - LEAD_NS - self.low_ns), 6)
+            ramp = ramp_ns(SLEWS_NS[self.clock_slew]) / 2
+            at = LEAD_NS + max(ramp, first - LEAD_NS - self.low_ns)
+            if self.clocked:
+                at = max(at, CLOCK_NS)
+            return round(at, 6)
         if self.name in ("width_clk_high", "width_reset_clk0", "width_reset_clk1"):
             return round(first, 6)
         if self.name == "width_clk_low":
             return round(first + self.high_ns, 6)
-        return CLOCK_NS + (2 * CLOCKED_PULSE_NS if self.clocked_reset else 0.0)
+        if self.name in ("recovery", "removal") and self.clocked:
+            return CLOCK_NS + 2 * CLOCKED_PULSE_NS
+        return CLOCK_NS
 
 
 # Hold grows with the clock slew, because the cell's own clock inverters switch later on a slow pin
 # edge, so hold is a table over every clock slew of the delay tables. Setup moves the other way.
 HOLD_TABLES = ("hold_rise", "hold_fall")
 
-# A clock edge inside reset leaves the stack nodes of a sense stage discharged, and they come back
-# only by leakage, so a release near the clock resolves later than one from the operating point.
-# The recovery and removal of such cells are searched from both starts.
-CLOCKED_RESET_CELLS = ("ot_hv_dfrbp_sa_1",)
-CLOCKED_PULSE_NS = 1.0   # CLK high inside reset, and low after it before the earliest release
+# An evaluation leaves the stack nodes of a sense stage discharged, and they come back only by
+# leakage, so the next clock edge resolves sooner than one from the operating point. A clocked copy
+# sees a pulse that stores the old level: in a setup or hold CLK is then low for 3.46 ns before the
+# edge under test, and for a recovery or removal the pulse comes inside the reset. From that start
+# setup is later and hold shorter than from the operating point at every slew at tt and ss, so each
+# search of such a cell starts where its value is the worse, and recovery and removal from both.
+CLOCKED_CELLS = {"ot_hv_dfrbp_sa_1": {"setup_rise": ("clocked",), "setup_fall": ("clocked",),
+                                      "recovery": ("plain", "clocked"), "removal": ("plain", "clocked")}}
+CLOCKED_PULSE_NS = 1.0   # CLK high in a clocked copy, and low after it before the earliest release of a clocked reset
 
 # The widths take 9 steps over 2 ns, a finer step than 10 over 4 ns.
 SEARCHES = (
@@ -710,9 +726,8 @@ SEARCHES = (
 
 
 def searches(cell):
-    if cell.name not in CLOCKED_RESET_CELLS:
-        return SEARCHES
-    return tuple(dataclasses.replace(search, clocked_reset=True) if search.name in ("recovery", "removal") else search
+    starts = CLOCKED_CELLS.get(cell.name, {})
+    return tuple(dataclasses.replace(search, starts=starts[search.name]) if search.name in starts else search
                  for search in SEARCHES)
 
 
@@ -737,21 +752,33 @@ def search_stimulus(search, value_ns, vdd, reference=False, copy=None):
     if copy not in search.copies:
         raise CharacteriseError(f"{search.name} has no copy {copy}")
     slew = SLEWS_NS[NOMINAL_SLEW]
-    early = LEAD_NS + ramp_ns(slew) / 2
+    first = LEAD_NS + ramp_ns(slew) / 2
     clock_at = search.clock_ns
     kind, _, edge = search.name.partition("_")
     pulsed = copy == "clocked"
-    pulse_at = early
-    if search.clocked_reset:
-        early += 2 * CLOCKED_PULSE_NS
+    pulse_fall = first + CLOCKED_PULSE_NS
+    # the early edge of a reference, or the one that gives D its new level before a hold: in a
+    # clocked setup or hold as the pulse falls, and in a clocked reset after the low time that follows
+    early = first
+    if kind in ("recovery", "removal") and search.clocked:
+        early = pulse_fall + CLOCKED_PULSE_NS
+    elif pulsed:
+        early = pulse_fall
 
     def clock():
         wave = Wave(0, vdd)
         if pulsed:
-            wave.edge(pulse_at, slew).edge(pulse_at + CLOCKED_PULSE_NS, slew)
+            wave.edge(first, slew).edge(pulse_fall, slew)
         return wave.edge(clock_at, SLEWS_NS[search.clock_slew])
 
     def made(inputs, state, expect, criterion):
+        if pulsed:
+            for pin, wave in inputs.items():
+                # the pulse stores the old level, so nothing else moves before it falls
+                if isinstance(wave, Wave) and pin != "CLK" and len(wave.points) > 1 and \
+                        wave.points[1][0] < pulse_fall - ramp_ns(slew) / 2 - 1e-9:
+                    raise CharacteriseError(f"{search.name}: {pin} moves at {wave.points[1][0]:g} ns, before the "
+                                            f"pulse of the clocked copy falls")
         return Stimulus(inputs, state, expect, criterion, copy)
 
     if kind == "setup":
@@ -759,12 +786,17 @@ def search_stimulus(search, value_ns, vdd, reference=False, copy=None):
         d = Wave(1 - new, vdd).edge(early if reference else clock_at - value_ns, slew)
         return made({"CLK": clock(), "D": d, "RESET_B": 1}, "q0_clk0" if new else "q1_clk0", new, "pushout")
     if kind == "hold":
-        # the edge named is the one of D at the constraint: the step back after the clock
+        # the edge named is the one of D at the constraint: the step back after the clock. A
+        # clocked copy starts at the old level, which the pulse stores.
         new = int(edge == "fall")
         d = Wave(new, vdd)
+        state = "q0_clk0_d1" if new else "q1_clk0_d0"
+        if pulsed:
+            d = Wave(1 - new, vdd).edge(early, slew)
+            state = "q0_clk0" if new else "q1_clk0"
         if not reference:
             d.edge(clock_at + value_ns, slew)
-        return made({"CLK": clock(), "D": d, "RESET_B": 1}, "q0_clk0_d1" if new else "q1_clk0_d0", new, "pushout")
+        return made({"CLK": clock(), "D": d, "RESET_B": 1}, state, new, "pushout")
     if kind == "recovery":
         reset_b = Wave(0, vdd).edge(early if reference else clock_at - value_ns, slew)
         return made({"CLK": clock(), "D": 1, "RESET_B": reset_b}, "reset_d1", 1, "pushout")

@@ -51,9 +51,13 @@ def test_reset_side_states_differ():
 
 
 SENSE = characterise.Cell("ot_hv_dfrbp_sa_1", "flip_flop", characterise.FLIP_FLOP_PORTS)
+# hold of both starts, which no cell takes now
+CLOCKED_HOLDS = tuple(characterise.dataclasses.replace(search, starts=("plain", "clocked"))
+                      for search in characterise.SEARCHES if search.name in characterise.HOLD_TABLES)
 
 
-@pytest.mark.parametrize("search", characterise.searches(SENSE) + characterise.SEARCHES, ids=lambda search: search.job)
+@pytest.mark.parametrize("search", characterise.searches(SENSE) + characterise.SEARCHES + CLOCKED_HOLDS,
+                         ids=lambda search: f"{search.job}-{'-'.join(search.copies)}")
 def test_search_starts_at_its_side_state(search):
     for stimulus in characterise.search_stimuli(search, 0.3, VDD):
         condition = states()[stimulus.state][1]
@@ -181,13 +185,68 @@ def test_clocked_reset_copy_sees_the_clock_inside_reset(name, pin, sign):
             assert crossings(reference.inputs[pin], VDD / 2) == pytest.approx([FIRST + 2 * pulse])
 
 
-def test_clocked_reset_goes_to_the_sense_amplifier_cell_only():
+def test_clocked_starts_go_to_the_sense_amplifier_cell_only():
     def named(name):
         return characterise.Cell(name, "flip_flop", characterise.FLIP_FLOP_PORTS)
-    clocked = [search.name for search in characterise.searches(named("ot_hv_dfrbp_sa_1")) if search.clocked_reset]
-    assert clocked == ["recovery", "removal"]
+    starts = {search.job: search.copies for search in characterise.searches(named("ot_hv_dfrbp_sa_1"))
+              if search.clocked}
+    assert starts == {"setup_rise": ("clocked",), "setup_fall": ("clocked",), "recovery": ("plain", "clocked"),
+                      "removal": ("plain", "clocked")}
     assert characterise.searches(named("ot_hv_dfrbp_tg_1")) == characterise.SEARCHES
     assert characterise.searches(named("ot_hv_dfrbp_hl_1")) == characterise.SEARCHES
+
+
+# Hand edges of a clocked setup: the pulse at FIRST stores the old D and falls 1 ns later, the
+# reference D moves as it falls, and the edge under test stays at CLOCK_NS.
+@pytest.mark.parametrize("name, old", [("setup_rise", 0), ("setup_fall", 1)])
+def test_clocked_setup_stores_the_old_level_first(name, old):
+    (search,) = [search for search in characterise.searches(SENSE) if search.name == name]
+    pulse = characterise.CLOCKED_PULSE_NS
+    assert search.clock_ns == characterise.CLOCK_NS
+    (stimulus,) = characterise.search_stimuli(search, 0.2, VDD)
+    reference = characterise.search_stimulus(search, 0.2, VDD, reference=True)
+    for found in (stimulus, reference):
+        assert found.copy == "clocked" and found.state == ("q0_clk0" if old == 0 else "q1_clk0")
+        assert crossings(found.inputs["CLK"], VDD / 2) == pytest.approx([FIRST, FIRST + pulse, characterise.CLOCK_NS])
+        assert start_level(found.inputs["D"]) == old
+    assert crossings(stimulus.inputs["D"], VDD / 2) == pytest.approx([characterise.CLOCK_NS - 0.2])
+    assert crossings(reference.inputs["D"], VDD / 2) == pytest.approx([FIRST + pulse])
+    # the clocked copy adds nothing to the plan: one copy, the same transients
+    plain = search_named(name)
+    assert search.copies == ("clocked",) and search_stop(search) == search_stop(plain)
+
+
+def search_stop(search):
+    return [characterise.search_stop_ns(search, value) for value in (search.low_ns, search.high_ns)]
+
+
+# Hand edges of a clocked hold: D takes the new level as the pulse falls and steps back after the
+# clock under test, which comes at CLOCK_NS at every clock slew; the plain copy keeps the new level.
+@pytest.mark.parametrize("search", CLOCKED_HOLDS, ids=lambda search: search.job)
+def test_clocked_hold_stores_the_old_level_first(search):
+    pulse = characterise.CLOCKED_PULSE_NS
+    assert search.clock_ns == characterise.CLOCK_NS
+    plain, clocked = characterise.search_stimuli(search, 0.3, VDD)
+    new = int(search.name == "hold_fall")
+    assert (start_level(plain.inputs["D"]), start_level(clocked.inputs["D"])) == (new, 1 - new)
+    assert crossings(plain.inputs["D"], VDD / 2) == pytest.approx([characterise.CLOCK_NS + 0.3])
+    assert crossings(clocked.inputs["D"], VDD / 2) == pytest.approx([FIRST + pulse, characterise.CLOCK_NS + 0.3])
+    assert crossings(clocked.inputs["CLK"], VDD / 2) == pytest.approx([FIRST, FIRST + pulse, characterise.CLOCK_NS])
+    reference = characterise.search_stimulus(search, 0.3, VDD, reference=True, copy="clocked")
+    assert crossings(reference.inputs["D"], VDD / 2) == pytest.approx([FIRST + pulse])
+
+
+# The latest setup that a clocked copy allows puts D's ramp start at the start of the pulse's fall:
+# CLOCK_NS less 1 ns less FIRST. 1 ps more fails.
+@pytest.mark.parametrize("extra, allowed", [(0.0, True), (0.001, False)])
+def test_clocked_copy_refuses_an_edge_before_its_pulse_falls(extra, allowed):
+    (search,) = [search for search in characterise.searches(SENSE) if search.name == "setup_fall"]
+    value = characterise.CLOCK_NS - FIRST - characterise.CLOCKED_PULSE_NS + extra
+    if allowed:
+        assert characterise.search_stimulus(search, value, VDD)
+    else:
+        with pytest.raises(characterise.CharacteriseError, match="^setup_fall: D moves at .* before the pulse"):
+            characterise.search_stimulus(search, value, VDD)
 
 
 def test_unknown_copy_fails():

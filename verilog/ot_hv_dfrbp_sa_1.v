@@ -32,8 +32,8 @@ module ot_hv_dfrbp_sa_1 (Q, Q_N, CLK, D, RESET_B);
     (negedge RESET_B => (Q_N : RESET_B)) = (0.648, 0.648);
 
     // TIMING CHECKS
-    $setuphold(posedge CLK, posedge D, -0.116, 0.218);
-    $setuphold(posedge CLK, negedge D, -0.098, 0.359);
+    $setuphold(posedge CLK, posedge D, -0.111, 0.218);
+    $setuphold(posedge CLK, negedge D, -0.089, 0.359);
     $recrem(posedge RESET_B, posedge CLK, -0.085, 0.141);
 
     // Yosys rejects $width, so the pulse-width checks are hidden from it.
