@@ -396,3 +396,9 @@ Found in the built library
      - low
      - The Liberty note says what a power tool counts.
      - None, a note only.
+   * - B5
+     - Setup of ot_hv_dfrbp_sa_1 was searched from the operating point; after an evaluation a
+       late falling D pushed CLK to Q out 10.8 % at ss.
+     - low
+     - Setup searched after a clock pulse.
+     - Rows ``*_constraint_nominal``.

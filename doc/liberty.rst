@@ -88,7 +88,7 @@ same copies in decks of two.
   the clock edge or the constrained edge, whichever is later.
 - A constraint passes while CLK to Q stays within 10 % of the value of a reference run and Q
   ends at the expected rail. In the reference the constrained input moves 4.46 ns before the
-  clock or not at all, and a CLK pulse lasts 2 ns. Removal passes while Q stays below 10 % of vdd.
+  clock (3.46 ns in a clocked setup copy) or not at all, and a CLK pulse lasts 2 ns. Removal passes while Q stays below 10 % of vdd.
 - A CLK width search holds two copies, one with D = 1 and Q = 0 and one with D = 0 and Q = 1,
   and a step passes only when both pass. The RESET_B pulse width is the longer of the values
   with CLK low and with CLK high.
@@ -98,6 +98,16 @@ same copies in decks of two.
   That edge leaves the stack nodes of the sense stage discharged, and they come back only by
   leakage, so a release near the next edge resolves late. The static run at tt has them at 2.42
   to 2.74 V in reset (``make lib`` at fcc70bb).
+- The setup of ot_hv_dfrbp_sa_1 is searched on a clocked copy alone, as in a running clock: CLK
+  rises at the end of the lead to store the old D and falls 1 ns later, D's reference edge comes
+  as it falls, and CLK is then low for 3.46 ns before the edge under test. The stage resolves
+  sooner with its stack nodes discharged, so a late D has less time: from the clocked start the
+  setup of a rising and a falling D is 4.4 and 8.7 ps later at tt, and 4.3 and 17.6 ps later at
+  ss, than from the operating point. The same searches of hold from the clocked start alone gave
+  2.4 to 4.9 ps less at every clock slew at tt and ss, so hold starts at the operating point.
+  (The Liberty files of 51d829b, and the same code with the clocked start given to hold.) Both starts in one session would
+  take the plan of ot_hv_dfrbp_sa_1 at ss to 269,503 device-ns for setup and 325,354 for hold,
+  past the limit below.
 - Every transient uses Gear integration with ``trtol=0.1``, because signoff's arcs check
   allows 5 % or 2 ps and the fastest slews need the tight truncation error. Against
   ``trtol=0.1`` at tt, the largest change of a slew on nine seeded decks (1, 16 and 64 C_u of
@@ -178,13 +188,16 @@ a 2 ns clock edge because those inverters switch later on a slow pin edge.
 ot_hv_inv_1 gives 150 ps rising and 158 ps falling into 16 C_u at tt (217 ps and 215 ps at
 ss), with 3.96 fF on A.
 
-Constraints at slow edges
--------------------------
+Constraint bench
+----------------
 
 The constraint bench (``python3 -m otrank.constraint``, the signoff benches constraint_tg,
 constraint_sa and constraint_hl) sets D 5 % past each Liberty value on the safe side and judges
-CLK to Q by the rule above, with 4 C_u on Q and on Q_N. With hold read from its table, every
-flip-flop meets the rule after clock edges of 0.5 ns and 2 ns at tt and ss (rows
+CLK to Q by the rule above, with 4 C_u on Q and on Q_N. Each case first stores the old D on an
+earlier clock edge, as in a running clock. At the nominal 50 ps edges, with CLK low for 4 ns
+before the edge under test, every flip-flop meets the rule for setup and hold of both D edges at
+tt and ss, with push-outs of at most 8.8 % (rows ``*_constraint_nominal``). With hold read from
+its table, every flip-flop meets the rule after clock edges of 0.5 ns and 2 ns at tt and ss (rows
 ``*_hold_slow_clock``). With the earlier scalar hold from a 50 ps clock edge, ot_hv_dfrbp_tg_1
 and ot_hv_dfrbp_hl_1 took the D that moved back on every case, and ot_hv_dfrbp_sa_1 on a rising
 D.
@@ -193,13 +206,13 @@ The same bench places a CLK high pulse and a CLK low phase of the Liberty's leas
 D = 1 and with D = 0, against pulses of 4 ns, and releases RESET_B at the Liberty recovery before a
 D = 1 capture, from a reset with CLK low and from one with a clock edge inside it, against a
 release 4 ns ahead (rows ``*_clock_width`` and ``*_recovery``). Every flip-flop meets both rows
-at tt and ss. The largest push-out is 9.2 %, the recovery of ot_hv_dfrbp_sa_1 after a clocked
-reset at ss (runs constraint_*_20261221T084236Z_2f4d244).
+at tt and ss. The largest push-out is 9.2 %, the recovery of ot_hv_dfrbp_tg_1 after a clocked
+reset at ss (runs constraint_*_20261221T141932Z_51d829b).
 
 Setup and hold are still taken with a 50 ps D edge. With D edges of 0.5 ns and 2 ns they are
 optimistic: at the Liberty setup each flip-flop misses the new D on some cases. At the Liberty
 hold ot_hv_dfrbp_hl_1 loses the captured D with a 2 ns D edge, and the other two push CLK to Q
-out by up to 64 % (rows ``*_constraint_slow_data``). signoff's arcs check finds the same. It
+out by up to 62 % (rows ``*_constraint_slow_data``). signoff's arcs check finds the same. It
 judged the hold table of ot_hv_dfrbp_hl_1 at a 500 ps clock edge and gave D a 500 ps edge as
 well, where the cell still loses a falling D at 436 ps against the table's 415.5 ps at tt. A D slew
 axis on setup and hold does not fit the budget below, and the three rows and the arcs item are
@@ -234,7 +247,8 @@ less than 0.05 % in delay and slew, and by up to 3.9 % in a few internal power e
 
 Hold is a table of five searches per data edge. A width search holds a D = 1 copy and a
 D = 0 copy, and the recovery and removal searches of ot_hv_dfrbp_sa_1 a second copy with the
-clocked reset. They fit because the width and RESET_B pulse searches take 9 steps over 2 ns, a
+clocked reset. Its clocked setup copy has its pulse inside the 5 ns before the clock edge, and
+costs no more than the copy from the operating point. They fit because the width and RESET_B pulse searches take 9 steps over 2 ns, a
 high pulse and a RESET_B pulse start right after the lead, and every search transient ends 4 ns
 after its last edge. A table deck with all five loads would save 120 transients, but on one core
 the CLK decks of ot_hv_dfrbp_tg_1 took 18.0 s that way against 9.8 s for the five decks of one

@@ -196,7 +196,7 @@ in that wire's box and nowhere else.
 Timing
 ------
 
-From the committed Liberty files (``make lib`` at fcc70bb), with a 50 ps input edge. Delays
+From the committed Liberty files (``make lib`` at 51d829b), with a 50 ps input edge. Delays
 are into 16 C_u on the output named (23.7 fF at
 tt, 22.8 fF at ss). Setup and hold are positive when D leads or trails the clock edge. Hold is a
 table over the clock slew, and the second hold row is its value at a 2 ns clock edge.
@@ -221,8 +221,8 @@ table over the clock slew, and the second hold row is its value at a 2 ns clock 
      - 574, 912
      - 488, 621
    * - setup, D rise / fall
-     - -116 / -98
-     - -177 / -146
+     - -111 / -89
+     - -173 / -129
      - -19 / 12
    * - hold, D rise / fall
      - 186 / 328
@@ -260,7 +260,11 @@ outputs_ot_hv_dfrbp_sa_1_20261221T093403Z_fcc70bb).
 A clock edge inside reset discharges the stack nodes of the sense stage (s_stack, r_stack, tail
 and reset_stack), which the operating point of reset has at 2.42 to 2.74 V at tt, and they come
 back only by leakage. A release of RESET_B near the next rising edge then resolves late, so
-recovery and removal are searched from both starts and the Liberty holds the worse value.
+recovery and removal are searched from both starts and the Liberty holds the worse value. Every
+evaluation leaves the stack nodes discharged too, and the next edge resolves sooner, so a late
+D has less time: setup is searched after a clock pulse that stored the old D, with CLK low for
+3.46 ns before the edge under test, which gives 4 to 18 ps more than from the operating point.
+From that start hold is 2 to 5 ps shorter, and it is searched from the operating point.
 
 Reset bench
 -----------
@@ -320,7 +324,7 @@ deviation row is 0.1.
      - 0.0011
      - 0.0032
 
-All four columns come from run reset_ot_hv_dfrbp_sa_1_20261221T093253Z_fcc70bb.
+All four columns come from run reset_ot_hv_dfrbp_sa_1_20261221T141938Z_51d829b.
 The current with CLK low is mostly internal nodes still settling through subthreshold
 conduction. The case of design review row S1, a copy of the schematic netlist without
 MN_RESET_CLK, draws about 116 uA there and fails the row (tests/test_reset.py).
