@@ -266,6 +266,8 @@ def test_worst_case_of_the_group_is_the_figure(delays, worst):
 
 
 @pytest.mark.parametrize("group, delays, worst", [
+    ("nominal_pushout", (0.5, 0.56, 0.52, 0.5), ("setup_fall_c0p05_d0p05", 0.12)),
+    ("nominal_pushout", (0.5, 0.52, 0.56, 0.5), ("hold_rise_c0p05_d0p05", 0.12)),
     ("width_pushout", (0.5, 0.56, 0.52, 0.5), ("width_high_fall_c0p05_d0p05", 0.12)),
     ("width_pushout", (0.5, 0.52, 0.56, 0.5), ("width_low_rise_c0p05_d0p05", 0.12)),
     ("recovery_pushout", (0.53, 0.51), ("recovery_rise_c0p05_d0p05", 0.06)),
