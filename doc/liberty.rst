@@ -134,11 +134,11 @@ pins, so that OpenROAD and OpenSTA can read a block that places it.
 Results
 -------
 
-The figures below are read from lib/ as committed at fcc70bb, where ``make lib`` wrote them.
+The figures below are read from lib/ as committed at 51d829b, where ``make lib`` wrote them.
 Delays are at the nominal slew of 50 ps and a load of 16 C_u (23.7 fF at tt, 22.8 fF at ss).
-In ``.ci/run`` on a clean clone of 6b24b16, with the files of 2f4d244, signoff's logic, liberty
+In ``.ci/run`` on a clean clone of f3b860c, with the files of 51d829b, signoff's logic, liberty
 and rebuilt checks passed on both files, and its arcs check held one open item, described under
-constraints at slow edges below.
+the constraint bench below.
 
 .. list-table:: ot_hv_dfrbp_tg_1
    :header-rows: 1

@@ -181,13 +181,13 @@ Pins are vertical Metal1 bars at site edges, each crossing two pin tracks or mor
 Sign-off
 --------
 
-In ``.ci/run`` on a clean clone of 28afa22 (under ``taskset -c 6,7``), ``signoff run
+In ``.ci/run`` on a clean clone of f3b860c (under ``taskset -c 0-3``), ``signoff run
 signoff/otrank.toml`` passed drc (the cell alone and in the rows of the check), abutment, lvs (35
 devices and 7 ports), pex (29.36 fF of wiring capacitance, no resistors), lef, original, logic,
 liberty, arcs and rebuilt for this cell, and routed with the cell in the block (the register
 serial_out_register). The locked rows sa_ee16_capture_failures and sa_ee16_dq_sigma, the seven
-rows of the reset bench, the width, recovery and hold rows of the constraint bench and the row
-of the output load bench passed, and sa_constraint_slow_data stays on the pending list. The
+rows of the reset bench, the nominal, width, recovery and hold rows of the constraint bench and
+the row of the output load bench passed, and sa_constraint_slow_data stays on the pending list. The
 fault sa_node_cut (tests/faults/sa_node_cut.patch) removes the s_stack wire under the sense
 devices in the layout script, and lvs catches it: the layout then has 24 nets against 22, with
 s_stack, r_stack and tail unmatched. tests/test_faults.py checks that the patched GDS loses Metal1
