@@ -746,8 +746,8 @@ def search_stimuli(search, value_ns, vdd, reference=False):
 
 def search_stimulus(search, value_ns, vdd, reference=False, copy=None):
     """Inputs of one copy under test at one value of the search, by default the first. The
-    reference of a push-out test moves the constrained input at the first edge time, keeps it
-    still, or gives the pulse of the bracket's high end."""
+    reference of a push-out test moves the constrained input early (see below), keeps it still,
+    or gives the pulse of the bracket's high end."""
     copy = copy or search.copies[0]
     if copy not in search.copies:
         raise CharacteriseError(f"{search.name} has no copy {copy}")
